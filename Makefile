@@ -1,0 +1,50 @@
+# merit-carry: cells, checks, characterisation, blocks.  See README.md.
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= $(shell command -v /opt/eda/bin/python3 || command -v python3)
+
+C       ?=
+CORNERS ?= tt,ss
+CELLS   := $(shell grep -v '^\#' cells/LIST)
+
+.PHONY: setup cell check char release lib test clean help
+
+help:
+	@echo "make setup             check the tools and the kit"
+	@echo "make cell C=<cell>     views of one cell from cells/<cell>.mag into run/<cell>/"
+	@echo "make check C=<cell>    kit DRC (cell + abutment array) and netgen LVS"
+	@echo "make char C=<cell>     tclsh char/run.tcl <cell> -corners $(CORNERS)"
+	@echo "make release C=<cell>  copy the LEF, Liberty and Verilog of run/<cell>/ into lef/ lib/ verilog/"
+	@echo "make lib               cell + check + char for every cell in cells/LIST"
+	@echo "make block TREE=spine  the test block through OpenROAD-flow-scripts"
+	@echo "make test              the test suite (what .ci/run runs)"
+
+setup:
+	@tclsh scripts/setup.tcl
+
+cell:
+	@tclsh scripts/cell.tcl $(C)
+
+check:
+	@tclsh scripts/check.tcl $(C)
+
+char:
+	@tclsh char/run.tcl $(C) -corners $(CORNERS)
+
+release:
+	@tclsh scripts/release.tcl $(C)
+
+lib:
+	@set -e; for c in $(CELLS); do \
+	  $(MAKE) --no-print-directory cell C=$$c; \
+	  $(MAKE) --no-print-directory check C=$$c; \
+	  $(MAKE) --no-print-directory char C=$$c; \
+	done
+
+test:
+	@tclsh tests/run.tcl
+
+clean:
+	rm -rf run
+
+include blocks/block.mk

@@ -1,0 +1,61 @@
+# blocks/block.mk: place-and-route of a test block with our cells (included by the top
+# Makefile).  make block TREE=spine, then block_check / block_sta / block_drc / block_lvs
+# (or block_signoff for all four).  See blocks/README.md.
+BLOCK_MK_DIR := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
+BLOCK_ROOT   := $(abspath $(BLOCK_MK_DIR)/..)
+
+TREE        ?= spine
+BLOCK_VIEWS_MODE ?= auto
+BLOCK_CORES ?= 4
+BLOCK_RUN   ?= $(BLOCK_ROOT)/run/block/$(TREE)
+BLOCK_SEED  := $(shell awk '$$2=="MC(or_seed)"{print $$3}' $(BLOCK_ROOT)/tech/params.tcl)
+BLOCK_CELLS := $(shell cat $(BLOCK_ROOT)/blocks/$(TREE)/cells.txt 2>/dev/null)
+BLOCK_FLOW  ?= $(or $(FLOW_HOME),/opt/orfs/flow)
+
+# every ORFS folder inside the run folder: one job per folder
+BLOCK_ORFS = -C $(BLOCK_FLOW) \
+  DESIGN_CONFIG=$(BLOCK_ROOT)/blocks/$(TREE)/config.mk \
+  BLOCK_SRC=$(BLOCK_ROOT)/blocks/$(TREE) BLOCK_VIEWS=$(BLOCK_RUN)/views \
+  ME_CELLS="$(BLOCK_CELLS)" BLOCK_SEED=$(BLOCK_SEED) \
+  WORK_HOME=$(BLOCK_RUN) RESULTS_DIR=$(BLOCK_RUN)/results LOG_DIR=$(BLOCK_RUN)/logs \
+  OBJECTS_DIR=$(BLOCK_RUN)/objects REPORTS_DIR=$(BLOCK_RUN)/reports \
+  NUM_CORES=$(BLOCK_CORES)
+
+.PHONY: block block_views block_check block_sta block_drc block_lvs block_signoff block_clean
+
+# a fresh run every time: the ORFS make rules do not track our views
+block:
+	@test -f $(BLOCK_ROOT)/blocks/$(TREE)/config.mk || { echo "block: no blocks/$(TREE)/config.mk"; exit 1; }
+	rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_RUN)
+	PDK=ihp-sg13g2 $(BLOCK_ROOT)/scripts/block_views.sh $(TREE) $(BLOCK_RUN) $(BLOCK_VIEWS_MODE)
+	@start=$$(date +%s); \
+	PDK=ihp-sg13g2 $(MAKE) --no-print-directory $(BLOCK_ORFS) finish > $(BLOCK_RUN)/flow.log 2>&1; rc=$$?; \
+	echo "flow: $$(( $$(date +%s) - start )) s, log $(BLOCK_RUN)/flow.log"; \
+	if [ $$rc -ne 0 ] || [ ! -f $(BLOCK_RUN)/results/6_final.gds ]; then tail -30 $(BLOCK_RUN)/flow.log; echo "FAIL block $(TREE): flow"; exit 1; fi; \
+	echo "PASS block $(TREE): flow finished ($(BLOCK_RUN)/results/6_final.gds)"
+
+# run any ORFS target in the block's folder, e.g. make block_orfs T=gui_final
+block_orfs:
+	PDK=ihp-sg13g2 $(MAKE) $(BLOCK_ORFS) $(T)
+
+# placement and power: our cells on the right rows, rails lined up, PDN connected
+block_check:
+	@PDK=ihp-sg13g2 openroad -no_init -exit $(BLOCK_ROOT)/scripts/block_check.tcl \
+	  -- $(BLOCK_RUN) "$(BLOCK_CELLS)" 2>&1 | tee $(BLOCK_RUN)/check.log | grep -E '^(PASS|FAIL|ERROR)'; \
+	  grep -q '^PASS' $(BLOCK_RUN)/check.log
+
+block_sta:
+	@PDK=ihp-sg13g2 $(BLOCK_ROOT)/scripts/block_sta.sh $(BLOCK_RUN) $(TREE)
+
+block_drc:
+	@PDK=ihp-sg13g2 $(BLOCK_ROOT)/scripts/block_drc.sh $(BLOCK_RUN) $(TREE)
+
+block_lvs:
+	@PDK=ihp-sg13g2 $(BLOCK_ROOT)/scripts/block_lvs.sh $(BLOCK_RUN) $(TREE)
+
+block_signoff:
+	@rc=0; for s in block_check block_sta block_drc block_lvs; do \
+	  $(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) $$s TREE=$(TREE) || rc=1; done; exit $$rc
+
+block_clean:
+	rm -rf $(BLOCK_RUN)

@@ -1,0 +1,36 @@
+#!/usr/bin/env tclsh
+# make cell C=CELL: every view of CELL from its hand-placed .mag, into run/CELL/.
+#   CELL.gds (Magic GDS + the pSD bands), CELL.lef, CELL.lvs.spice, CELL.cap.spice (C),
+#   CELL.rcx.spice (R+C, extresist), CELL.cdl (from the xschem schematic), CELL.png
+set top [file dirname [file dirname [file normalize [info script]]]]
+source $top/tech/params.tcl
+source $top/scripts/common.tcl
+
+set cell [lindex $argv 0]
+check_cell_name $cell
+kit_or_die
+set rundir $top/run/$cell
+if {![file exists $top/cells/$cell.mag]} { fail "no layout for $cell: cells/$cell.mag does not exist" }
+if {![file exists $top/schematics/$cell.sch]} { fail "no schematic for $cell: schematics/$cell.sch does not exist" }
+
+# the run folder belongs to this cell; the char/ and check/ folders of earlier runs go too
+file delete -force $rundir
+file mkdir $rundir
+set rc $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+set ::env(CELL) $cell
+set ::env(RUNDIR) $rundir
+set ::env(TOP) $top
+catch {exec magic -dnull -noconsole -rcfile $rc $top/scripts/views.tcl < /dev/null > $rundir/views.log 2>@1}
+set log [read_file $rundir/views.log]
+if {![regexp "views: $cell done" $log]} {
+    set e [lsearch -inline -regexp [split $log \n] {^error:}]
+    fail [expr {$e ne "" ? [string range $e 7 end] : "Magic did not finish $cell (see run/$cell/views.log)"}]
+}
+run_or_die [list [python_exe] $top/scripts/add_psd.py $rundir/$cell.magic.gds $rundir/$cell.gds $cell] $rundir/add_psd.log "pSD band"
+file delete $rundir/$cell.magic.gds
+run_or_die [list sh $top/scripts/sch2spice.sh $cell $rundir] $rundir/sch2spice.log "schematic netlist"
+catch {exec [python_exe] $top/scripts/png.py $rundir/$cell.gds $cell $rundir/$cell.png 500 2>@1}
+foreach v {gds lef lvs.spice cap.spice rcx.spice cdl} {
+    if {![file exists $rundir/$cell.$v]} { fail "make cell did not write run/$cell/$cell.$v" }
+}
+puts "CELL PASS $cell: run/$cell/{$cell.gds,$cell.lef,$cell.lvs.spice,$cell.cap.spice,$cell.rcx.spice,$cell.cdl}"

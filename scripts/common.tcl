@@ -1,0 +1,39 @@
+# Small helpers shared by the tclsh scripts.
+proc fail {msg} { puts "error: $msg"; exit 1 }
+proc kit_or_die {} {
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg13g2/libs.tech]} {
+        set r [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "(unset)"}]
+        puts "nokit: no ihp-sg13g2 kit under PDK_ROOT=$r"
+        exit 1
+    }
+    set ::env(PDK) ihp-sg13g2
+}
+proc python_exe {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
+    return python3
+}
+proc read_file {p} { set f [open $p]; set s [read $f]; close $f; return $s }
+proc write_file {p s} { set f [open $p w]; puts -nonewline $f $s; close $f }
+# The library's cells are the names in cells/LIST.
+proc lib_cells {} {
+    set out {}
+    foreach l [split [read_file $::top/cells/LIST] \n] {
+        set l [string trim $l]
+        if {$l ne "" && ![string match #* $l]} { lappend out $l }
+    }
+    return $out
+}
+proc check_cell_name {cell} {
+    if {$cell eq ""} { fail "no cell given (C=<cell>); the cells are: [lib_cells]" }
+    if {$cell ni [lib_cells]} { fail "unknown cell '$cell' (not in cells/LIST: [lib_cells])" }
+}
+# run a command, its output into log; on failure print its last error line and exit
+proc run_or_die {cmd log what} {
+    if {[catch {exec {*}$cmd > $log 2>@1}]} {
+        set lines [split [string trim [read_file $log]] \n]
+        set e [lsearch -inline -regexp $lines {^(error|nokit)}]
+        if {$e eq ""} { set e [lindex $lines end] }
+        if {[string match nokit* $e]} { puts $e; exit 1 }
+        fail "$what failed: [regsub {^error: } $e {}] (log: [file tail $log])"
+    }
+}

@@ -1,0 +1,23 @@
+# Shared by the tests: paths, the library, verdict helpers.
+set top [file dirname [file dirname [file normalize [info script]]]]
+source $top/tech/params.tcl
+source $top/scripts/common.tcl
+set nfail 0
+proc ok {msg} { puts "ok   $msg" }
+proc bad {msg} { incr ::nfail; puts "FAIL $msg" }
+proc finish {what} {
+    if {$::nfail} { puts "FAIL $what: $::nfail failed"; exit 1 }
+    puts "PASS $what"; exit 0
+}
+# run a command; return {rc output}
+proc run {args} {
+    set rc [catch {exec {*}$args 2>@1} out opts]
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+        regsub {\nchild process exited abnormally$} $out {} out
+    }
+    return [list $rc $out]
+}
+proc lastline {s} { lindex [split [string trim $s] \n] end }
+set CELLS [lib_cells]

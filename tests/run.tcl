@@ -1,0 +1,69 @@
+#!/usr/bin/env tclsh
+# The test suite: tclsh tests/run.tcl ?-only t1,t5? ?-cell CELL?
+# Each test is tests/tN_*.tcl, run as its own process with its log in run/tests/tN.log;
+# a test passes when it exits 0.  t1 (the central cell rebuilt and signed off) runs first,
+# then the rest side by side (each in its own run folder), then t3, which reads t2's output.
+# Ends with "N passed, N failed"; exit status 1 when anything failed or did not run.
+set top [file dirname [file dirname [file normalize [info script]]]]
+source $top/tech/params.tcl
+source $top/scripts/common.tcl
+set only {}
+foreach {k v} $argv {
+    switch -- $k {
+        -only { set only [split $v ,] }
+        default { puts "usage: tclsh tests/run.tcl ?-only t1,t2,...?"; exit 2 }
+    }
+}
+set logdir $top/run/tests
+file mkdir $logdir
+set t0 [clock seconds]
+set passed 0
+set failed 0
+
+proc tests_named {pat} {
+    lsort [glob -nocomplain -tails -directory $::top/tests $pat]
+}
+proc wanted {t} { expr {$::only eq {} || [lindex [split $t _] 0] in $::only} }
+
+# No kit: the suite stops here and counts it as a failure, never as a pass or skip.
+if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/ihp-sg13g2/libs.tech]} {
+    set r [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "(unset)"}]
+    puts "nokit: no ihp-sg13g2 kit under PDK_ROOT=$r; no test can run"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+
+# run a set of tests side by side; wait for all; print one verdict line each
+proc run_batch {names} {
+    set chans {}
+    foreach t $names {
+        if {![wanted $t]} continue
+        set name [file rootname $t]
+        set start($name) [clock seconds]
+        set ch [open "|tclsh [file join $::top tests $t] > [file join $::logdir $name.log] 2>@1" r]
+        lappend chans $name $ch
+    }
+    foreach {name ch} $chans {
+        read $ch
+        set ok [expr {![catch {close $ch}]}]
+        set log [read_file [file join $::logdir $name.log]]
+        set lines [lsearch -all -inline -regexp [split $log \n] {^(PASS|FAIL|nokit)}]
+        set dt [expr {[clock seconds] - $start($name)}]
+        if {$ok} {
+            incr ::passed
+            puts [format "PASS %-14s %4ds  %s" $name $dt [lindex $lines end]]
+        } else {
+            incr ::failed
+            puts [format "FAIL %-14s %4ds  (log run/tests/%s.log)" $name $dt $name]
+            foreach l [lsearch -all -inline -regexp [split $log \n] {^(FAIL|nokit|error)}] { puts "       $l" }
+        }
+    }
+}
+
+puts "merit-carry tests on [exec nproc] cores, PDK_ROOT=$env(PDK_ROOT)"
+run_batch [tests_named t1_*.tcl]
+run_batch [lsearch -all -inline -not -regexp [tests_named t*_*.tcl] {^t(1|3)_}]
+run_batch [tests_named t3_*.tcl]
+puts "tests took [expr {[clock seconds] - $t0}] s"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 || $passed == 0}]
