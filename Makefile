@@ -7,7 +7,7 @@ C       ?=
 CORNERS ?= tt,ss
 CELLS   := $(shell grep -v '^\#' cells/LIST)
 
-.PHONY: setup cell check char release lib test clean help
+.PHONY: setup cell check char release report lib test clean help
 
 help:
 	@echo "make setup             check the tools and the kit"
@@ -15,6 +15,7 @@ help:
 	@echo "make check C=<cell>    kit DRC (cell + abutment array) and netgen LVS"
 	@echo "make char C=<cell>     tclsh char/run.tcl <cell> -corners $(CORNERS)"
 	@echo "make release C=<cell>  copy the LEF, Liberty and Verilog of run/<cell>/ into lef/ lib/ verilog/"
+	@echo "make report C=<cell>   reports/<cell>.md and .png (area, devices, DRC/LVS, delay, leakage)"
 	@echo "make lib               cell + check + char for every cell in cells/LIST"
 	@echo "make block TREE=spine  the test block through OpenROAD-flow-scripts"
 	@echo "make test              the test suite (what .ci/run runs)"
@@ -33,6 +34,9 @@ char:
 
 release:
 	@tclsh scripts/release.tcl $(C)
+
+report:
+	@tclsh scripts/report.tcl $(C)
 
 lib:
 	@set -e; for c in $(CELLS); do \

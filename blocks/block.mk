@@ -40,8 +40,9 @@ block_orfs:
 
 # placement and power: our cells on the right rows, rails lined up, PDN connected
 block_check:
-	@PDK=ihp-sg13g2 openroad -no_init -exit $(BLOCK_ROOT)/scripts/block_check.tcl \
-	  -- $(BLOCK_RUN) "$(BLOCK_CELLS)" 2>&1 | tee $(BLOCK_RUN)/check.log | grep -E '^(PASS|FAIL|ERROR)'; \
+	@PDK=ihp-sg13g2 BLOCK_RUN=$(BLOCK_RUN) BLOCK_TREE=$(TREE) BLOCK_ROOT=$(BLOCK_ROOT) \
+	  openroad -no_init -exit $(BLOCK_ROOT)/scripts/block_check.tcl > $(BLOCK_RUN)/check.log 2>&1; \
+	  grep -E '^(PASS|FAIL|ERROR)' $(BLOCK_RUN)/check.log || echo "FAIL block_check $(TREE): see $(BLOCK_RUN)/check.log"; \
 	  grep -q '^PASS' $(BLOCK_RUN)/check.log
 
 block_sta:

@@ -35,28 +35,42 @@ if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/ihp-sg13g2
 
 # run a set of tests side by side; wait for all; print one verdict line each
 proc run_batch {names} {
-    set chans {}
+    set ::running 0
+    set order {}
     foreach t $names {
         if {![wanted $t]} continue
         set name [file rootname $t]
-        set start($name) [clock seconds]
-        set ch [open "|tclsh [file join $::top tests $t] > [file join $::logdir $name.log] 2>@1" r]
-        lappend chans $name $ch
+        set ::start($name) [clock seconds]
+        set ::log($name) [open [file join $::logdir $name.log] w]
+        set ch [open "|tclsh [file join $::top tests $t] 2>@1" r]
+        fconfigure $ch -blocking 0 -buffering line
+        fileevent $ch readable [list collect $name $ch]
+        incr ::running
+        lappend order $name
     }
-    foreach {name ch} $chans {
-        read $ch
-        set ok [expr {![catch {close $ch}]}]
-        set log [read_file [file join $::logdir $name.log]]
-        set lines [lsearch -all -inline -regexp [split $log \n] {^(PASS|FAIL|nokit)}]
-        set dt [expr {[clock seconds] - $start($name)}]
-        if {$ok} {
-            incr ::passed
-            puts [format "PASS %-14s %4ds  %s" $name $dt [lindex $lines end]]
-        } else {
-            incr ::failed
-            puts [format "FAIL %-14s %4ds  (log run/tests/%s.log)" $name $dt $name]
-            foreach l [lsearch -all -inline -regexp [split $log \n] {^(FAIL|nokit|error)}] { puts "       $l" }
-        }
+    while {$::running > 0} { vwait ::running }
+    foreach name $order { verdict $name }
+}
+proc collect {name ch} {
+    puts -nonewline $::log($name) [read $ch]
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        set ::ok($name) [expr {![catch {close $ch}]}]
+        close $::log($name)
+        incr ::running -1
+    }
+}
+proc verdict {name} {
+    set log [read_file [file join $::logdir $name.log]]
+    set lines [lsearch -all -inline -regexp [split $log \n] {^(PASS|FAIL|nokit)}]
+    set dt [expr {[clock seconds] - $::start($name)}]
+    if {$::ok($name)} {
+        incr ::passed
+        puts [format "PASS %-14s %4ds  %s" $name $dt [lindex $lines end]]
+    } else {
+        incr ::failed
+        puts [format "FAIL %-14s %4ds  (log run/tests/%s.log)" $name $dt $name]
+        foreach l [lsearch -all -inline -regexp [split $log \n] {^(FAIL|nokit|error)}] { puts "       $l" }
     }
 }
 

@@ -6,7 +6,7 @@
 #     point named in the file;
 #   - one arc re-simulated within 5 % or 2 ps of its table (char/resim.tcl).
 source [file join [file dirname [info script]] lib.tcl]
-source [file join [file dirname [info script]] liberty.tcl]
+source $top/scripts/liberty.tcl
 cd $top
 set timing_tables {cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint}
 proc libcmp {a b} {

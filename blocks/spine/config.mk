@@ -15,7 +15,7 @@ export ADDITIONAL_TYP_LIBS = $(foreach c,$(ME_CELLS),$(BLOCK_VIEWS)/$(c)_tt.lib)
 export ADDITIONAL_GDS      = $(foreach c,$(ME_CELLS),$(BLOCK_VIEWS)/$(c).gds)
 export ADDITIONAL_SITES    = me_site
 # never let synthesis or the resizer pick our cells on their own
-export DONT_USE_CELLS      = sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2 $(ME_CELLS)
+export DONT_USE_CELLS      = $(ME_CELLS)   # the platform appends its own list
 # No instance dont_touch in P&R: it blocks global_connect (VDD/VSS) and CTS, which
 # must drive the domino CLK pins.  Synthesis keeps the gates (Liberty black box);
 # block_check verifies all of them survive with their names and connections.

@@ -73,3 +73,11 @@ our cells break M1.b).
   `run_lvs.py --run_mode=deep`; PASS on "Netlists match". Nothing is black-boxed: our
   cells are compared down to transistors. `lvs/xref.txt` lists the per-circuit result
   (`scripts/block_lvsdb.py`).
+
+## Results (spine, real me_dand2_x1 views, 8-core machine)
+flow 60 s; block_check PASS; block_sta PASS (worst max slack 1.548 ns, worst min slack
+0.095 ns); block_drc PASS, 0 errors (62-80 s); block_lvs PASS (5 s). Total ~2 min 10 s.
+Note: the worst hold path is a domino output captured by a flop on the same falling edge
+that precharges the gate (u_l2_*/CLK fall -> X fall -> q flop D, +0.095 ns): a real
+race of this clocking scheme, covered by the Liberty CLK falling_edge arc; it depends on
+the clock skew that CTS leaves between the domino CLK pins and the capture flops.
