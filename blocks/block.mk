@@ -5,7 +5,6 @@ BLOCK_MK_DIR := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 BLOCK_ROOT   := $(abspath $(BLOCK_MK_DIR)/..)
 
 TREE        ?= spine
-BLOCK_VIEWS_MODE ?= auto
 BLOCK_CORES ?= 4
 BLOCK_RUN   ?= $(BLOCK_ROOT)/run/block/$(TREE)
 BLOCK_SEED  := $(shell awk '$$2=="MC(or_seed)"{print $$3}' $(BLOCK_ROOT)/tech/params.tcl)
@@ -24,10 +23,13 @@ BLOCK_ORFS = -C $(BLOCK_FLOW) \
 .PHONY: block block_views block_check block_sta block_drc block_lvs block_signoff block_clean
 
 # a fresh run every time: the ORFS make rules do not track our views
+BLOCK_KIT = test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech || { echo "nokit: no ihp-sg13g2 kit under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+
 block:
+	@$(BLOCK_KIT)
 	@test -f $(BLOCK_ROOT)/blocks/$(TREE)/config.mk || { echo "block: no blocks/$(TREE)/config.mk"; exit 1; }
-	rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_RUN)
-	PDK=ihp-sg13g2 $(BLOCK_ROOT)/scripts/block_views.sh $(TREE) $(BLOCK_RUN) $(BLOCK_VIEWS_MODE)
+	@rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_RUN)
+	@PDK=ihp-sg13g2 $(BLOCK_ROOT)/scripts/block_views.sh $(TREE) $(BLOCK_RUN)
 	@start=$$(date +%s); \
 	PDK=ihp-sg13g2 $(MAKE) --no-print-directory $(BLOCK_ORFS) finish > $(BLOCK_RUN)/flow.log 2>&1; rc=$$?; \
 	echo "flow: $$(( $$(date +%s) - start )) s, log $(BLOCK_RUN)/flow.log"; \
@@ -40,18 +42,22 @@ block_orfs:
 
 # placement and power: our cells on the right rows, rails lined up, PDN connected
 block_check:
+	@$(BLOCK_KIT)
 	@PDK=ihp-sg13g2 BLOCK_RUN=$(BLOCK_RUN) BLOCK_TREE=$(TREE) BLOCK_ROOT=$(BLOCK_ROOT) \
 	  openroad -no_init -exit $(BLOCK_ROOT)/scripts/block_check.tcl > $(BLOCK_RUN)/check.log 2>&1; \
 	  grep -E '^(PASS|FAIL|ERROR)' $(BLOCK_RUN)/check.log || echo "FAIL block_check $(TREE): see $(BLOCK_RUN)/check.log"; \
 	  grep -q '^PASS' $(BLOCK_RUN)/check.log
 
 block_sta:
+	@$(BLOCK_KIT)
 	@PDK=ihp-sg13g2 $(BLOCK_ROOT)/scripts/block_sta.sh $(BLOCK_RUN) $(TREE)
 
 block_drc:
+	@$(BLOCK_KIT)
 	@PDK=ihp-sg13g2 $(BLOCK_ROOT)/scripts/block_drc.sh $(BLOCK_RUN) $(TREE)
 
 block_lvs:
+	@$(BLOCK_KIT)
 	@PDK=ihp-sg13g2 $(BLOCK_ROOT)/scripts/block_lvs.sh $(BLOCK_RUN) $(TREE)
 
 block_signoff:

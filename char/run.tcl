@@ -33,6 +33,13 @@ set corners [expr {$opt(corners) eq "" ? $MC(corners) : [split $opt(corners) ,]}
 foreach c $corners {
     if {![info exists MC(corner,$c)]} { ch::die "unknown corner '$c' (tech/params.tcl knows: $MC(corners))" }
 }
+# without -netlist: the extracted netlist of make cell, built first when missing or stale
+if {$opt(netlist) eq ""} {
+    if {[catch {exec tclsh [file join $root scripts cell.tcl] $cell -ifstale 2>@1} o]} {
+        puts stderr [string trim $o]; exit 1
+    }
+    if {$o ne ""} { puts $o }
+}
 set netlist [expr {$opt(netlist) eq "" ? [file join $root run $cell $cell.rcx.spice] : $opt(netlist)}]
 set netlist [file normalize $netlist]
 if {![file readable $netlist]} { ch::die "missing netlist $netlist (extract it, or pass -netlist FILE)" }

@@ -2,6 +2,9 @@
 # make cell C=CELL: every view of CELL from its hand-placed .mag, into run/CELL/.
 #   CELL.gds (Magic GDS + the pSD bands), CELL.lef, CELL.lvs.spice, CELL.cap.spice (C),
 #   CELL.rcx.spice (R+C, extresist), CELL.cdl (from the xschem schematic), CELL.png
+# tclsh scripts/cell.tcl CELL -ifstale: the same, but only when a view is missing or older
+# than cells/CELL.mag or schematics/CELL.sch (make check, char/run.tcl and make block call
+# it this way, so each works from a fresh clone).
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/tech/params.tcl
 source $top/scripts/common.tcl
@@ -12,6 +15,15 @@ kit_or_die
 set rundir $top/run/$cell
 if {![file exists $top/cells/$cell.mag]} { fail "no layout for $cell: cells/$cell.mag does not exist" }
 if {![file exists $top/schematics/$cell.sch]} { fail "no schematic for $cell: schematics/$cell.sch does not exist" }
+set views {gds lef lvs.spice cap.spice rcx.spice cdl}
+if {[lindex $argv 1] eq "-ifstale"} {
+    set src [expr {max([file mtime $top/cells/$cell.mag], [file mtime $top/schematics/$cell.sch])}]
+    set fresh 1
+    foreach v $views {
+        if {![file exists $rundir/$cell.$v] || [file mtime $rundir/$cell.$v] < $src} { set fresh 0 }
+    }
+    if {$fresh} { exit 0 }
+} elseif {[llength $argv] > 1} { fail "usage: tclsh scripts/cell.tcl CELL ?-ifstale?" }
 
 # the run folder belongs to this cell; the char/ and check/ folders of earlier runs go too
 file delete -force $rundir
@@ -30,7 +42,7 @@ run_or_die [list [python_exe] $top/scripts/add_psd.py $rundir/$cell.magic.gds $r
 file delete $rundir/$cell.magic.gds
 run_or_die [list sh $top/scripts/sch2spice.sh $cell $rundir] $rundir/sch2spice.log "schematic netlist"
 catch {exec [python_exe] $top/scripts/png.py $rundir/$cell.gds $cell $rundir/$cell.png 500 2>@1}
-foreach v {gds lef lvs.spice cap.spice rcx.spice cdl} {
+foreach v $views {
     if {![file exists $rundir/$cell.$v]} { fail "make cell did not write run/$cell/$cell.$v" }
 }
 puts "CELL PASS $cell: run/$cell/{$cell.gds,$cell.lef,$cell.lvs.spice,$cell.cap.spice,$cell.rcx.spice,$cell.cdl}"

@@ -13,9 +13,9 @@ set cell [lindex $argv 0]
 check_cell_name $cell
 kit_or_die
 set rundir $top/run/$cell
-foreach v {gds lvs.spice cdl} {
-    if {![file exists $rundir/$cell.$v]} { fail "no run/$cell/$cell.$v: run `make cell C=$cell` first" }
-}
+# the views of make cell, built first when missing or older than the sources
+if {[catch {exec tclsh $top/scripts/cell.tcl $cell -ifstale 2>@1} out]} { puts $out; exit 1 }
+if {$out ne ""} { puts $out }
 set chk $rundir/check
 file delete -force $chk
 file mkdir $chk

@@ -19,13 +19,17 @@ set cmd [list $py $deck --path=[file normalize $gds] --topcell=$cell --run_dir=[
 if {[catch {exec {*}$cmd > $rundir/drc.log 2>@1} err]} {
     # run_drc.py exits non-zero when it finds errors; the .lyrdb decides
 }
+if {![regexp {Total DRC violations|DRC run completed|Memory Usage} [read_file $rundir/drc.log]]} {
+    fail "DRC of $cell did not run (see $rundir/drc.log)"
+}
 set dbs [glob -nocomplain $rundir/*.lyrdb]
 if {[llength $dbs] == 0} { fail "DRC did not run on $cell (no .lyrdb, see $rundir/drc.log)" }
 array set byrule {}
 set total 0
 foreach db $dbs {
     set f [open $db]; set xml [read $f]; close $f
-    foreach {- cat} [regexp -all -inline {<item>\s*(?:<tags>[^<]*</tags>\s*)?<category>'?([^<']+)'?</category>} $xml] {
+    # every <item> of the report is one error; its <category> is the rule
+    foreach {- cat} [regexp -all -inline {<item>.*?<category>'?([^<']*?)'?</category>} $xml] {
         incr byrule($cat); incr total
     }
 }

@@ -35,7 +35,7 @@ file mkdir $top/reports
 file copy -force $r/$cell.png $top/reports/$cell.png
 write_file $top/reports/$cell.md "# $cell
 
-![layout]($cell.png)
+!\[layout\]($cell.png)
 
 | figure | value |
 |---|---|

@@ -56,6 +56,7 @@ proc collect {name ch} {
     if {[eof $ch]} {
         fconfigure $ch -blocking 1
         set ::ok($name) [expr {![catch {close $ch}]}]
+        set ::took($name) [expr {[clock seconds] - $::start($name)}]
         close $::log($name)
         incr ::running -1
     }
@@ -63,7 +64,7 @@ proc collect {name ch} {
 proc verdict {name} {
     set log [read_file [file join $::logdir $name.log]]
     set lines [lsearch -all -inline -regexp [split $log \n] {^(PASS|FAIL|nokit)}]
-    set dt [expr {[clock seconds] - $::start($name)}]
+    set dt $::took($name)
     if {$::ok($name)} {
         incr ::passed
         puts [format "PASS %-14s %4ds  %s" $name $dt [lindex $lines end]]

@@ -6,7 +6,10 @@ cd $top
 set scratch $top/run/tests/badinput
 file delete -force $scratch
 file mkdir $scratch
-foreach f [split [exec git ls-files] \n] {
+# the files git tracks plus the new ones it does not ignore; a tracked file deleted in the
+# work tree is not there to copy
+foreach f [split [exec git ls-files -c -o --exclude-standard] \n] {
+    if {![file isfile $f]} continue
     file mkdir [file dirname $scratch/$f]
     file copy $f $scratch/$f
 }

@@ -27,10 +27,10 @@ is missing (`nokit` for the kit).
 | command | what it does | output |
 |---|---|---|
 | `make cell C=me_dand2_x1` | Magic (batch, kit tech) reads `cells/C.mag`, runs Magic DRC, writes GDS (plus the pSD bands of `tech/params.tcl`), LEF, the LVS netlist (`ext2spice lvs`), the extracted netlist with C and with R+C (`extresist`), and the CDL of the xschem schematic | `run/C/` |
-| `make check C=me_dand2_x1` | kit KLayout DRC (`run_drc.py --no_density`, maximal rule set) on the cell and on its abutment array (beside itself, mirrored, rotated, stacked, and beside kit cells in both rows it spans), then netgen LVS against the schematic; a property error fails like a topology error | `run/C/check/` |
-| `tclsh char/run.tcl C -corners tt,ss` | one ngspice session per corner on the extracted netlist: every input vector against `cells/C.v`, then Liberty per corner and Verilog with specify (`char/README.md`) | `run/C/char/` |
+| `make check C=me_dand2_x1` | kit KLayout DRC (`run_drc.py --no_density`, maximal rule set) on the cell and on its abutment array (beside itself, mirrored, rotated, stacked, and beside kit cells in both rows it spans), then netgen LVS against the schematic; a property error fails like a topology error (runs `make cell` first when run/C/ is missing or older than the sources) | `run/C/check/` |
+| `tclsh char/run.tcl C -corners tt,ss` | one ngspice session per corner on the extracted netlist: every input vector against `cells/C.v`, then Liberty per corner and Verilog with specify (`char/README.md`); builds the cell's views first when missing or stale | `run/C/char/` |
 | `make release C=me_dand2_x1` | copies the regenerated LEF, Liberty and Verilog into `lef/`, `lib/`, `verilog/` (the committed views) | |
-| `make block TREE=spine` | the spine block through OpenROAD-flow-scripts, then `make block_signoff TREE=spine` for placement, STA, DRC and LVS of the routed block (`blocks/README.md`) | `run/block/spine/` |
+| `make block TREE=spine` | the spine block through OpenROAD-flow-scripts (committed LEF and Liberty; GDS and CDL from `make cell`, run first when missing or stale), then `make block_signoff TREE=spine` for placement, STA, DRC and LVS of the routed block (`blocks/README.md`) | `run/block/spine/` |
 | `make test` | the test suite | `run/tests/` |
 
 Corners: tt = `mos_tt` 1.20 V 25 C, ss = `mos_ss` 1.08 V 125 C.

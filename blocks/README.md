@@ -28,13 +28,9 @@ scripts can also be called directly: `scripts/block_{sta,drc,lvs}.sh RUN_DIR TRE
 
 ## Where the cell views come from
 `scripts/block_views.sh` copies them into `run/block/<TREE>/views/` (the flow and the checks
-read only that folder; `views/SOURCES.txt` says what was used):
-LEF `lef/<c>.lef` else `run/<c>/<c>.lef`; Liberty `lib/<c>_tt.lib` else
-`run/<c>/char/<c>_tt.lib`; GDS and CDL `run/<c>/<c>.{gds,cdl}` (`make cell C=<c>`).
-`BLOCK_VIEWS_MODE=auto` (default) falls back to a stand-in (`scripts/block_standin.py`, a
-flattened stack of kit and2_1 + fillers in our double-height frame, written to
-`run/block_standin/`) with a loud WARNING when a real view is missing; `=real` fails
-instead (use it in CI once the cell is committed); `=standin` forces the stand-in.
+read only that folder; `views/SOURCES.txt` says what was used): LEF `lef/<c>.lef` and
+Liberty `lib/<c>_tt.lib` (committed, `make release`), GDS and CDL `run/<c>/<c>.{gds,cdl}`
+(`make cell C=<c>`).  A missing view stops the block with one `error:` line.
 
 Flow settings (blocks/spine/config.mk): `ADDITIONAL_LEFS` = me_site.lef + cell LEF,
 `ADDITIONAL_TYP_LIBS` (this platform builds LIB_FILES from the typ list;
