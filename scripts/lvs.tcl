@@ -23,20 +23,20 @@ proc lvs_result {cell ok reason} {
     exit 1
 }
 
-set cell [expr {[info exists env(LVS_CELL)] ? $env(LVS_CELL) : "?"}]
+set lvscell [expr {[info exists env(LVS_CELL)] ? $env(LVS_CELL) : "?"}]
 foreach v {LVS_LAYOUT LVS_SCHEM LVS_CELL LVS_OUTDIR} {
     if {![info exists env($v)] || $env($v) eq ""} {
-        lvs_result $cell 0 "environment variable $v not set"
+        lvs_result $lvscell 0 "environment variable $v not set"
     }
 }
-if {![info exists env(PDK_ROOT)]} { lvs_result $cell 0 "nokit: PDK_ROOT not set" }
+if {![info exists env(PDK_ROOT)]} { lvs_result $lvscell 0 "nokit: PDK_ROOT not set" }
 set setup [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech netgen ihp-sg13g2_setup.tcl]
-if {![file readable $setup]} { lvs_result $cell 0 "nokit: no $setup" }
+if {![file readable $setup]} { lvs_result $lvscell 0 "nokit: no $setup" }
 set layout $env(LVS_LAYOUT)
 set schem  $env(LVS_SCHEM)
 set outdir $env(LVS_OUTDIR)
 foreach f [list $layout $schem] {
-    if {![file readable $f]} { lvs_result $cell 0 "cannot read $f" }
+    if {![file readable $f]} { lvs_result $lvscell 0 "cannot read $f" }
 }
 file mkdir $outdir
 
@@ -90,15 +90,15 @@ proc normalise {src dst cell} {
 
 set nlay [file join $outdir layout.spice]
 set nsch [file join $outdir schematic.spice]
-if {![normalise $layout $nlay $cell]} { lvs_result $cell 0 "no .subckt $cell in $layout" }
-if {![normalise $schem  $nsch $cell]} { lvs_result $cell 0 "no .subckt $cell in $schem" }
+if {![normalise $layout $nlay $lvscell]} { lvs_result $lvscell 0 "no .subckt $lvscell in $layout" }
+if {![normalise $schem  $nsch $lvscell]} { lvs_result $lvscell 0 "no .subckt $lvscell in $schem" }
 
 set report [file join $outdir lvs.report]
 file delete -force $report
-if {[catch {lvs "$nlay $cell" "$nsch $cell" $setup $report} err]} {
-    lvs_result $cell 0 "netgen error: $err"
+if {[catch {lvs "$nlay $lvscell" "$nsch $lvscell" $setup $report} err]} {
+    lvs_result $lvscell 0 "netgen error: $err"
 }
-if {![file readable $report]} { lvs_result $cell 0 "netgen wrote no $report" }
+if {![file readable $report]} { lvs_result $lvscell 0 "netgen wrote no $report" }
 
 # ---- judge the report ------------------------------------------------------------
 set fh [open $report r]
@@ -106,7 +106,7 @@ set rep [read $fh]
 close $fh
 # the top cell is compared last: judge from its "Subcircuit summary:" onwards
 set i [string last "Subcircuit summary:" $rep]
-if {$i < 0} { lvs_result $cell 0 "no subcircuit summary in $report" }
+if {$i < 0} { lvs_result $lvscell 0 "no subcircuit summary in $report" }
 set top [string range $rep $i end]
 
 set reasons {}
@@ -140,6 +140,6 @@ if {![regexp {Final result: Circuits match uniquely} $top] && ![llength $reasons
     lappend reasons "no unique match"
 }
 if {[llength $reasons]} {
-    lvs_result $cell 0 "[join $reasons {; }] (see $report)"
+    lvs_result $lvscell 0 "[join $reasons {; }] (see $report)"
 }
-lvs_result $cell 1 ""
+lvs_result $lvscell 1 ""

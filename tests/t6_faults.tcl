@@ -5,6 +5,8 @@
 #   inner    the series node between A and B cut     -> LVS and post-extraction function
 #   lefpin   a LEF pin moved off its shape           -> LEF-versus-GDS pin check
 #   libhalf  a Liberty delay halved                  -> Liberty re-simulation check
+#   lvs cases  a width and a keeper length off by a property only, a device missing, A and
+#              B swapped (tests/cases/lvs/) -> LVS; the good netlists (X- and M-form) pass
 source [file join [file dirname [info script]] lib.tcl]
 cd $top
 set c [lindex $CELLS 0]
@@ -92,4 +94,7 @@ if {$rc} { bad "libhalf: could not plant: $out" } else {
     lassign [run tclsh char/resim.tcl $c tt $d/${c}_tt.lib -netlist run/$c/$c.rcx.spice -out $d/resim] rc out
     caught libhalf "Liberty re-simulation" $rc $out
 }
+# LVS verdicts on the written cases: a property error fails like a topology error
+lassign [run bash tests/cases/lvs/run.sh $base/lvs_cases] rc out
+if {$rc} { bad "lvs cases: [lastline $out]" } else { ok "lvs cases: [lastline $out]" }
 finish "t6 every planted fault caught"
