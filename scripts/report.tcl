@@ -21,11 +21,13 @@ proc drc_total {f} { regexp {total (\d+)} [read_file $f] - n; return $n }
 set lvsok [regexp {Circuits match uniquely} [read_file $r/check/lvs/lvs.report]]
 set sn [exec tclsh $top/scripts/stack.tcl $r/$cell.rcx.spice nmos]
 set sp [exec tclsh $top/scripts/stack.tcl $r/$cell.rcx.spice pmos]
-set slew 0.0966; set load 0.0234
+# the point of the specify delays (char/run.tcl: P(spec_i), P(spec_j)): index 1 of both axes
 set rows {}
 foreach c $MC(corners) {
     set lib [lib_parse [read_file $top/lib/${cell}_$c.lib]]
-    set dr [lib_at [lib_table $lib $cell X CLK rising_edge cell_rise] $slew $load]
+    set tr [lib_table $lib $cell X CLK rising_edge cell_rise]
+    set slew [lindex $tr 0 1]; set load [lindex $tr 1 1]
+    set dr [lib_at $tr $slew $load]
     set df [lib_at [lib_table $lib $cell X CLK falling_edge cell_fall] $slew $load]
     set leak ""
     foreach e [lib_flat $lib] { if {[lindex $e 0 end] eq "cell_leakage_power"} { set leak [lindex $e 1] } }

@@ -14,12 +14,12 @@ ring and straps need > 53.6 um of core), OR_SEED = MC(or_seed) = 42, 4 cores.
 ## Commands (all from the repo root)
 | command | what it does | time (8-core machine) |
 | --- | --- | --- |
-| `make block TREE=spine` | fresh run in `run/block/spine/` (ORFS WORK_HOME, results/, logs/, objects/, reports/ inside): gathers the views, synth .. finish | ~1 min |
+| `make block TREE=spine` | fresh run in `run/block/spine/` (ORFS WORK_HOME, results/, logs/, objects/, reports/ inside): gathers the views (runs `make cell` first when a cell's views are missing or stale), synth .. finish | 1-2 min |
 | `make block_check TREE=spine` | placement/PDN check of the final DEF (below) | 2 s |
 | `make block_sta TREE=spine` | sign-off STA -> `run/block/spine/sta.rpt` | 1 s |
-| `make block_drc TREE=spine` | kit KLayout DRC on 6_final.gds -> `run/block/spine/drc/` | 50-80 s |
+| `make block_drc TREE=spine` | kit KLayout DRC on 6_final.gds -> `run/block/spine/drc/` | 60-85 s |
 | `make block_lvs TREE=spine` | write_cdl + kit KLayout LVS -> `run/block/spine/lvs/` | 5 s |
-| `make block_signoff TREE=spine` | the four checks above | ~1.5 min |
+| `make block_signoff TREE=spine` | the four checks above | 1.5 min |
 | `make block_orfs TREE=spine T=<target>` | any ORFS target in the block's folder (e.g. `gui_final`) | |
 
 Each sign-off step prints one `PASS ...`/`FAIL ...` line and exits non-zero on failure; the
@@ -71,8 +71,8 @@ our cells break M1.b).
   (`scripts/block_lvsdb.py`).
 
 ## Results (spine, real me_dand2_x1 views, 8-core machine)
-flow 60 s; block_check PASS; block_sta PASS (worst max slack 1.548 ns, worst min slack
-0.095 ns); block_drc PASS, 0 errors (62-80 s); block_lvs PASS (5 s). Total ~2 min 10 s.
+flow 60-100 s (100 s beside other jobs, from a fresh clone with the cell built first); block_check PASS; block_sta PASS (worst max slack 1.548 ns, worst min slack
+0.095 ns); block_drc PASS, 0 errors (62-82 s); block_lvs PASS (5-7 s). Total 2-3 min.
 Note: the worst hold path is a domino output captured by a flop on the same falling edge
 that precharges the gate (u_l2_*/CLK fall -> X fall -> q flop D, +0.095 ns): a real
 race of this clocking scheme, covered by the Liberty CLK falling_edge arc; it depends on
