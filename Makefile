@@ -5,7 +5,7 @@ export PYTHON_EXE ?= $(shell command -v /opt/eda/bin/python3 || command -v pytho
 
 C       ?=
 CORNERS ?= tt,ss
-CELLS   := $(shell grep -v '^\#' cells/LIST)
+CELLS   := $(shell awk '!/^#/ && NF {print $$1}' cells/LIST)
 
 .PHONY: setup cell check char release report lib test clean help
 

@@ -66,20 +66,19 @@ proc ch::kit_grids {} {
 }
 
 # ---- cells ---------------------------------------------------------------------
-# Per-cell description; the functional reference is always cells/CELL.v.
+# Per-cell description from the registry cells/LIST (scripts/common.tcl: cell_info):
 #   clock/output/power/ground: pin names; inputs: data inputs (in order);
 #   function: the evaluate function of the data inputs (Tcl-expr-able with & | !).
-array set ch::CELLS {
-    me_dand2_x1 {clock CLK output X power VDD ground VSS inputs {A B} function {(A&B)}}
-}
-
+# The functional reference is always cells/CELL.v.
 proc ch::cell_cfg {cell} {
     variable root
-    variable CELLS
-    if {![info exists CELLS($cell)] || ![file readable [file join $root cells $cell.v]]} {
-        ch::die "unknown cell '$cell' (no entry in char/lib.tcl or no cells/$cell.v)"
+    source [file join $root scripts common.tcl]
+    if {$cell ni [lib_cells]} { ch::die "unknown cell '$cell' (not in cells/LIST: [lib_cells])" }
+    set cfg [cell_info $cell]
+    if {![dict exists $cfg function] || ![file readable [file join $root cells $cell.v]]} {
+        ch::die "cell '$cell' has no function in cells/LIST or no cells/$cell.v"
     }
-    return $CELLS($cell)
+    return $cfg
 }
 
 # evaluate the function for a dict pin->0/1

@@ -40,7 +40,7 @@ if {$opt(netlist) eq ""} {
     }
     if {$o ne ""} { puts $o }
 }
-set netlist [expr {$opt(netlist) eq "" ? [file join $root run $cell $cell.rcx.spice] : $opt(netlist)}]
+set netlist [expr {$opt(netlist) eq "" ? [file join $root run $cell $cell.cap.spice] : $opt(netlist)}]
 set netlist [file normalize $netlist]
 if {![file readable $netlist]} { ch::die "missing netlist $netlist (extract it, or pass -netlist FILE)" }
 set out [file normalize [expr {$opt(out) eq "" ? [file join $root run $cell char] : $opt(out)}]]

@@ -14,14 +14,22 @@ proc python_exe {} {
 }
 proc read_file {p} { set f [open $p]; set s [read $f]; close $f; return $s }
 proc write_file {p s} { set f [open $p w]; puts -nonewline $f $s; close $f }
-# The library's cells are the names in cells/LIST.
-proc lib_cells {} {
+# The library's cells: cells/LIST, the one registry (first word the cell, then a dict).
+set ::mc_registry [file join [file dirname [file dirname [file normalize [info script]]]] cells LIST]
+proc lib_registry {} {
     set out {}
-    foreach l [split [read_file $::top/cells/LIST] \n] {
+    foreach l [split [read_file $::mc_registry] \n] {
         set l [string trim $l]
-        if {$l ne "" && ![string match #* $l]} { lappend out $l }
+        if {$l ne "" && ![string match #* $l]} { dict set out [lindex $l 0] [lrange $l 1 end] }
     }
     return $out
+}
+proc lib_cells {} { dict keys [lib_registry] }
+# the registry entry of one cell: dict clock output power ground inputs function
+proc cell_info {cell} {
+    set r [lib_registry]
+    if {![dict exists $r $cell]} { fail "unknown cell '$cell' (not in cells/LIST: [dict keys $r])" }
+    return [dict get $r $cell]
 }
 proc check_cell_name {cell} {
     if {$cell eq ""} { fail "no cell given (C=<cell>); the cells are: [lib_cells]" }

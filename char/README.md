@@ -67,54 +67,76 @@ Example with the hand netlist (2 corners in parallel, one core each):
   2 x 2.5 slews + 0.5 ns + 80 ns/pF x load before the next edge. A warning is printed
   when X has not settled to within 1 % by then.
 
-## What is measured
+## What is measured (the contract)
 
-* **Functional check.** All A,B combinations are applied in precharge (CLK=0) and then
-  evaluated (CLK rises with the inputs set up). Every monotonic input rise during
-  evaluate is applied too, and so is every fall of the inputs after firing (X must
-  hold), followed by precharge. That makes 35 vectors, 4 ns each, with 0.0966 ns edges
-  and a 0.0234 pF load. X is sampled 0.1 ns before the end of each vector and read as
-  logic 0 below 10 % VDD, 1 above 90 %, X otherwise. The reference is
-  `cells/CELL.v`, simulated with iverilog on the same vectors at the same times
-  (`<corner>/tb_func.v`). The result line is `FUNC PASS CELL corner (N vectors)` or
-  `FUNC FAIL CELL corner: vector k (...)`.
-* **CLK->X `rising_edge`** (evaluate): the data inputs are at a firing vector (A=B=1)
-  and CLK rises. Tables: `cell_rise`, `rise_transition`.
-* **CLK->X `falling_edge`** (precharge): CLK falls after X has settled high. Tables:
-  `cell_fall`, `fall_transition`.
-* **A->X and B->X**: `combinational`, `positive_unate`, rise tables only. CLK is high
-  (raised with a 0.0966 ns edge before the input moves) and the other input is 1.
-* **Internal power** (pJ): the supply energy integrated over the event, minus
-  `C_load x VDD^2` when X rises. Groups: CLK (rise_power = evaluate, fall_power =
-  precharge), A and B (rise_power).
-* **Pin capacitance** (pF): the charge the pin's source delivers over its edge,
-  divided by VDD. It is measured at slew 0.0966 ns and load 0.0234 pF, under the arc
-  conditions, so Miller charge is included.
-  * A and B: rise while evaluating, and fall after firing with CLK still high.
-  * CLK: rise (evaluate) and fall (precharge) with A=B=1.
-  * `capacitance` is the mean of `rise_capacitance` and `fall_capacitance`.
-* **Leakage** (pW): a DC operating point for every input state (A, B, CLK). X is the
-  value that precharge and evaluate leave (X=1 only for CLK&A&B), and the run checks
-  X in the solution. Power is `-sum(V x I)` over all sources, so the gate leakage
-  drawn from the input sources counts. `cell_leakage_power` is the mean of the 8
-  `when` states. The dynamic state "fired, then the inputs fell while CLK is high"
-  has no DC solution (its node D floats), so it has no entry.
-* **setup_falling / hold_falling** on A and B, related to CLK, as `rise_constraint`
-  tables (CONSTRAINT_4x4: constrained-pin slew x CLK slew). In the spine, domino
-  inputs are launched and outputs captured on the falling clock edge. Both are
-  measured with X loaded by 0.0234 pF, the other input at 1, and a bisection of 12
-  steps plus a bracket check at both ends. The passing end of the interval is
-  reported, so the value is conservative by at most one step (1-4 ps).
-  * setup: the least time from the data's rising 50 % point to CLK's falling 50 %
-    point for which X is above 90 % VDD at that CLK point. This is a valid, full
-    evaluate at the capturing edge. It is conservative: it includes the data->X
-    delay to 90 %.
-  * hold: the data stays low through evaluate and rises h ns after CLK's falling
-    50 % point. The hold is the least h for which X stays below 10 % VDD, i.e. no
-    glitch from the next cycle's data. It is negative for this cell: the foot turns
-    off before the data can discharge D.
-* **Area:** LEF `SIZE` from `run/CELL/CELL.lef` (or `lef/CELL.lef`). Otherwise the
-  `.mag` `FIXED_BBOX` width x 7.56. Otherwise 0, which the Liberty comment notes.
+This section is what every Liberty entry means.  `char/run.tcl` (the characteriser) and
+`bench/run.tcl` (the independent bench, its own decks and measurements) each implement
+it on their own; the bench checks the one against the other.  Below, F is the cell's
+evaluate function of its data inputs (cells/LIST), CLK its clock, X its output; a
+*vector* is a value of every data input; VDD, temperature and models are the corner's
+(tech/params.tcl).  Every input edge is an ideal tanh edge,
+`v = V/2 (1 + tanh((t - t50)/tau))`, `tau = slew / (2 atanh 0.6)`, so its 20-80 % time
+is the table slew; "an edge at t" means its 50 % point is at t.  Delays are 50 %-50 %,
+transitions 20-80 % of X.  X is loaded by a grounded capacitor (the table load).  Before
+every event the circuit has settled (every node within 1 % of its end value), and each
+measurement window ends when it has settled again, before any other source moves.
+
+Where a table claims a worst case it is the **largest value over the vector set named
+for it**, taken point by point (delay, transition and energy each on their own).
+
+* **Functional check.** Every vector is applied in precharge (CLK=0) and then evaluated
+  (CLK rises with the inputs set up); every monotonic input rise during evaluate; every
+  fall of the inputs after firing (X must hold), followed by precharge.  4 ns a vector,
+  0.0966 ns edges, 0.0234 pF load.  X is sampled 0.1 ns before the end of each vector and
+  read as 0 below 10 % VDD, 1 above 90 % VDD and X otherwise; the reference is
+  `cells/CELL.v` simulated with iverilog on the same vectors.
+* **CLK->X `rising_edge`** (evaluate): `cell_rise`, `rise_transition`, and the
+  `rise_power` of CLK.  Vector set: every vector v with F(v)=1, held from the start;
+  CLK low (precharged), then CLK rises (table slew).
+* **CLK->X `falling_edge`** (precharge): `cell_fall`, `fall_transition`, and the
+  `fall_power` of CLK.  Vector set: every vector v.  All data inputs high, CLK rises
+  (0.0966 ns) and X fires; the inputs that are 0 in v then fall (0.0966 ns) while CLK
+  stays high (X holds); then CLK falls (table slew).
+* **data pin P -> X** `combinational`, `positive_unate`, `cell_rise` and
+  `rise_transition` only, and the `rise_power` of P.  Vector set: every vector s of the
+  other data inputs that sensitises P (F(s, P=0)=0 and F(s, P=1)=1), held from the
+  start; CLK rises (0.0966 ns) with P low, then P rises (table slew).
+* **Internal power** (pJ): the energy delivered by the VDD supply from the start of the
+  event's edge (t50 - 2.5 slew) until settled, minus `C_load x VDD^2` when X rises.
+  Inside pin X, grouped by related pin: CLK `rise_power` (evaluate) and `fall_power`
+  (precharge); data pins `rise_power`.  The worst over the arc's vector set.
+* **Pin capacitance** (pF): the charge delivered by the pin's own source over its edge
+  (from t50 - 2.5 slew until settled), divided by VDD; slew 0.0966 ns (index_1[1]), X
+  loaded by 0.0234 pF (index_2[1]).  Conditions, each a rise then a fall of the pin:
+  * data pin P: every vector s of the other data inputs, with CLK low (precharge) and
+    with CLK high (CLK rose, 0.0966 ns, with P low); P rises, then falls.
+  * CLK: every vector v, held from the start; CLK rises, then falls.
+  `rise_capacitance` is the largest rise charge over the conditions, `fall_capacitance`
+  the largest fall charge, `capacitance` the larger of the two.
+* **Leakage** (pW): a DC operating point for every state: CLK=0 with every vector (X=0),
+  and CLK=1 with every vector (X = F(v)), as precharge then evaluate leave it (the
+  operating point is started from that X).  Power is `-sum(V x I)` over all sources, so
+  gate leakage drawn from the input sources counts.  One `leakage_power` group per
+  state, with `when` naming every input and X; `cell_leakage_power` is the mean of the
+  states.  The state "fired, then inputs fell while CLK is high" has no DC solution (a
+  floating node) and no entry.
+* **setup_falling / hold_falling** on each data pin P, related to CLK, as
+  `rise_constraint` tables (CONSTRAINT_4x4: index_1 = P's slew, index_2 = CLK's slew),
+  X loaded by 0.0234 pF.  Vector set: every sensitising side vector s of P, as for the
+  P->X arc.  CLK rises (index_2 slew), later falls (index_2 slew) at time tf.
+  * setup: P rises (index_1 slew) at tf - o.  It passes when X is above 90 % VDD at tf.
+    The setup time is the least passing o.
+  * hold: P stays low through evaluate and rises at tf + h.  It passes when X stays below
+    10 % VDD from CLK's rise until everything has settled.  The hold time is the least
+    passing h (negative when the foot turns off first).
+  The characteriser finds o and h by bisection and writes the passing end of its final
+  interval (conservative by at most one step, under 1 ps).
+* **max_capacitance** of X: for every transition table of X (rise_transition of the
+  rising_edge and combinational arcs, fall_transition of the falling_edge arc), the load
+  at which its row at the largest input slew (index_1 last) reaches `max_transition`
+  (the largest index_1 value, 2.5074 ns), by linear interpolation between the two table
+  loads around it (the last load when the row stays below it); the least of these.
+* **Area:** LEF `SIZE` from `run/CELL/CELL.lef` (or `lef/CELL.lef`).
 
 ## Liberty, OpenSTA and the output function
 
