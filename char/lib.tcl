@@ -1,4 +1,4 @@
-# char/lib.tcl: shared procedures of char/run.tcl and char/resim.tcl
+# char/lib.tcl: the procedures of char/run.tcl
 # (domino cell characterisation with ngspice for the IHP SG13G2 kit).
 
 namespace eval ch {
@@ -88,24 +88,6 @@ proc ch::feval {func vals} {
     return [expr $e]
 }
 
-# side values that make input $pin control the output (others chosen lowest first)
-proc ch::sensitize {cfg pin} {
-    set ins [dict get $cfg inputs]
-    set others [lsearch -all -inline -not -exact $ins $pin]
-    set n [llength $others]
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set v {}
-        set i 0
-        foreach o $others { dict set v $o [expr {($k >> $i) & 1}]; incr i }
-        set v0 [dict merge $v [dict create $pin 0]]
-        set v1 [dict merge $v [dict create $pin 1]]
-        if {![ch::feval [dict get $cfg function] $v0] && [ch::feval [dict get $cfg function] $v1]} {
-            return $v
-        }
-    }
-    ch::die "input $pin does not control the output"
-}
-
 # ---- netlist ---------------------------------------------------------------------
 # Copies the cell netlist into the run folder: continuation lines joined, M-lines that
 # call the kit's subcircuit models (sg13_*) turned into X-calls.  Returns the port list
@@ -172,99 +154,6 @@ proc ch::bexpr {v0 vdd edges} {
 
 # time (beyond t50) after which a tanh edge is within 0.1 % of its end value
 proc ch::edge_span {s} { return [expr {2.5 * $s}] }
-
-# ---- Liberty reader (small files: our own output) -----------------------------------
-proc ch::lib_tokens {txt} {
-    regsub -all {/\*.*?\*/} $txt " " txt
-    regsub -all {\\\n} $txt " " txt
-    set toks {}
-    foreach {m} [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $txt] {
-        lappend toks $m
-    }
-    return $toks
-}
-
-# group node: {type args attrs children}; attrs is a list of {name value} (values of
-# complex attributes such as values("..","..") are lists of strings)
-proc ch::lib_parse {txt} {
-    set toks [ch::lib_tokens $txt]
-    set i 0
-    set top [ch::lib_group toks i]
-    return $top
-}
-
-proc ch::unq {s} { if {[string index $s 0] eq "\""} { return [string range $s 1 end-1] }; return $s }
-
-proc ch::lib_group {tv iv} {
-    upvar $tv toks $iv i
-    # at: name ( args ) then a group body or not
-    set type [lindex $toks $i]; incr i
-    set args {}
-    if {[lindex $toks $i] eq "("} {
-        incr i
-        while {[lindex $toks $i] ne ")"} {
-            set t [lindex $toks $i]
-            if {$t ne ","} { lappend args [ch::unq $t] }
-            incr i
-        }
-        incr i
-    }
-    set attrs {}
-    set kids {}
-    if {[lindex $toks $i] ne "\{"} { return [list $type $args {} {}] }
-    incr i
-    while {$i < [llength $toks] && [lindex $toks $i] ne "\}"} {
-        set name [lindex $toks $i]
-        set nx [lindex $toks [expr {$i + 1}]]
-        if {$nx eq ":"} {
-            set v {}
-            incr i 2
-            while {[lindex $toks $i] ne ";" && [lindex $toks $i] ne "\}"} {
-                lappend v [ch::unq [lindex $toks $i]]; incr i
-            }
-            if {[lindex $toks $i] eq ";"} { incr i }
-            lappend attrs [list $name [join $v " "]]
-        } elseif {$nx eq "("} {
-            # group or complex attribute
-            set j [expr {$i + 2}]
-            while {[lindex $toks $j] ne ")"} { incr j }
-            if {[lindex $toks [expr {$j + 1}]] eq "\{"} {
-                lappend kids [ch::lib_group toks i]
-            } else {
-                set v {}
-                for {set k [expr {$i + 2}]} {$k < $j} {incr k} {
-                    set t [lindex $toks $k]
-                    if {$t ne ","} { lappend v [ch::unq $t] }
-                }
-                lappend attrs [list $name $v]
-                set i [expr {$j + 1}]
-                if {[lindex $toks $i] eq ";"} { incr i }
-            }
-        } else {
-            incr i
-        }
-    }
-    incr i
-    return [list $type $args $attrs $kids]
-}
-
-proc ch::lib_attr {g name} {
-    foreach a [lindex $g 2] { if {[lindex $a 0] eq $name} { return [lindex $a 1] } }
-    return ""
-}
-proc ch::lib_kids {g type} {
-    set r {}
-    foreach k [lindex $g 3] { if {[lindex $k 0] eq $type} { lappend r $k } }
-    return $r
-}
-# table group -> {index_1 index_2 rows}
-proc ch::lib_table {t} {
-    set i1 [string map {, " "} [join [ch::lib_attr $t index_1]]]
-    set i2 [string map {, " "} [join [ch::lib_attr $t index_2]]]
-    set rows {}
-    foreach r [ch::lib_attr $t values] { lappend rows [string map {, " "} $r] }
-    return [list $i1 $i2 $rows]
-}
 
 # ---- ngspice log ---------------------------------------------------------------------
 # .meas lines "name = value ..." and "RES key v1 v2 ..." lines

@@ -1,25 +1,29 @@
 #!/usr/bin/env tclsh
 # char/run.tcl: characterise a domino cell of merit-carry with ngspice.
-#   tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR?
+#   tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR? ?-only func? ?-model FILE.v?
 # Writes OUT/CELL_<corner>.lib, OUT/CELL.v and OUT/<corner>/ (run folders);
 # OUT defaults to run/CELL/char.  See char/README.md.
 
 source [file join [file dirname [info script]] lib.tcl]
 
 # ---------------------------------------------------------------- arguments
-proc usage {} { ch::die "usage: tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR?" }
+proc usage {} { ch::die "usage: tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR? ?-only func? ?-model FILE.v?" }
 if {[llength $argv] < 1} usage
 set cell [lindex $argv 0]
 set opt(corners) ""
 set opt(netlist) ""
 set opt(out) ""
 set opt(reuse) 0
+set opt(only) ""
+set opt(model) ""
 foreach {k v} [lrange $argv 1 end] {
     switch -- $k {
         -corners { set opt(corners) $v }
         -netlist { set opt(netlist) $v }
         -out     { set opt(out) $v }
         -reuse   { set opt(reuse) $v }
+        -only    { if {$v ne "func"} usage; set opt(only) $v }
+        -model   { set opt(model) $v }
         default  { usage }
     }
     if {$v eq ""} usage
@@ -29,6 +33,9 @@ ch::load_params
 set kit [ch::check_kit]
 set cfg [ch::cell_cfg $cell]
 set root $ch::root
+# the functional reference: cells/CELL.v unless -model names another (a test case)
+set model [file normalize [expr {$opt(model) eq "" ? [file join $root cells $cell.v] : $opt(model)}]]
+if {![file readable $model]} { ch::die "cannot read the Verilog model $model" }
 set corners [expr {$opt(corners) eq "" ? $MC(corners) : [split $opt(corners) ,]}]
 foreach c $corners {
     if {![info exists MC(corner,$c)]} { ch::die "unknown corner '$c' (tech/params.tcl knows: $MC(corners))" }
@@ -66,7 +73,7 @@ set P(func_load)   0.0234   ;# load of the functional check (pF)
 set P(func_step)   4.0      ;# ns per vector
 set P(aux_slew)    0.0966   ;# CLK edges that only set up a state (ns)
 set P(cons_load)   0.0234   ;# X load while measuring setup/hold (pF)
-set P(cons_iter)   12       ;# bisection steps per constraint
+set P(cons_iter)   14       ;# bisection steps per constraint (at most 0.5 ps)
 set P(cap_i)       1        ;# capacitance taken at slew index 1 (0.0966 ns) ...
 set P(cap_j)       1        ;# ... and load index 1 (0.0234 pF)
 set P(settle_k)    80.0     ;# ns per pF allowed for the output to settle
@@ -76,9 +83,41 @@ set P(spec_j)      1        ;#                 load index 1 (0.0234 pF)
 proc fmt {x} { return [format %.6g $x] }
 proc lc {s} { return [string tolower $s] }
 
-# sensitising side values per input, and one vector that fires the gate
-foreach p $INS { set SIDE($p) [ch::sensitize $cfg $p] }
-set FIRE [dict merge $SIDE([lindex $INS 0]) [dict create [lindex $INS 0] 1]]
+# vectors: integers over INS, first input the most significant bit
+set NV [expr {1 << [llength $INS]}]
+proc vec {v} {
+    global INS
+    set n [llength $INS]; set d {}; set i 0
+    foreach p $INS { dict set d $p [expr {($v >> ($n - 1 - $i)) & 1}]; incr i }
+    return $d
+}
+proc vec_name {d} { set w {}; dict for {p b} $d { lappend w $p=$b }; return [join $w { }] }
+# the contract's vector sets (char/README.md): evaluate = every firing vector;
+# precharge = every vector; data pin P = every sensitising vector of the other inputs
+set EVALV {}
+for {set v 0} {$v < $NV} {incr v} { if {[ch::feval $FUNC [vec $v]]} { lappend EVALV $v } }
+set ONES [expr {$NV - 1}]
+if {$ONES ni $EVALV} { ch::die "$cell: the all-ones vector does not fire X" }
+proc side_vectors {p} {
+    global INS
+    set others [lsearch -all -inline -not -exact $INS $p]
+    set out {}
+    for {set k 0} {$k < (1 << [llength $others])} {incr k} {
+        set d {}; set i 0
+        foreach o $others { dict set d $o [expr {($k >> ([llength $others] - 1 - $i)) & 1}]; incr i }
+        lappend out $d
+    }
+    return $out
+}
+foreach p $INS {
+    set SIDES($p) {}
+    foreach d [side_vectors $p] {
+        if {![ch::feval $FUNC [dict merge $d [dict create $p 0]]] && [ch::feval $FUNC [dict merge $d [dict create $p 1]]]} {
+            lappend SIDES($p) $d
+        }
+    }
+    if {$SIDES($p) eq ""} { ch::die "$cell: input $p does not control $XO" }
+}
 
 # ---------------------------------------------------------------- deck pieces
 proc header {corner title} {
@@ -111,9 +150,14 @@ proc instance {k srcs load vdd} {
 }
 
 
-# ---- timing/power/capacitance deck for input slew index i and load index j
+# ---- timing/power deck for input slew index i and load index j.  Instances (tags):
+#   p<v>  all inputs high, CLK rises (evaluate of the all-ones vector), the inputs that are
+#         0 in v fall, CLK falls: the precharge arc with v held
+#   e<v>  v held (a firing vector other than all-ones), CLK rises: the evaluate arc
+#   <pin><m>  CLK high, side vector m of SIDES(pin), the pin rises: the data arc
+# Measurements are named <what>_<i>_<j>_<tag>; collect takes the worst over the tags.
 proc deck_timing {corner i j} {
-    global MC SLEW LOAD P CK XO INS SIDE FIRE
+    global MC SLEW LOAD P CK XO INS SIDES NV ONES EVALV
     lassign $MC(corner,$corner) - vdd
     set s [lindex $SLEW $i]
     set L [lindex $LOAD $j]
@@ -123,47 +167,69 @@ proc deck_timing {corner i j} {
     set t [header $corner "timing, slew $s ns, load $L pF"]
     set m ""
     set tend 0
-    if {1} {
-        set W [expr {2 * $e + 0.5 + $P(settle_k) * $L}]
-        # -- clock arcs: inputs at a firing vector, CLK rises (evaluate) then falls
-        set k c_${i}_$j
-        set t1 [expr {$e + 0.3}]; set t2 [expr {$t1 + $W}]; set te [expr {$t2 + $W}]
+    set sfx ${i}_$j
+    # settling time after an edge of X, and after an edge that does not move X
+    set W [expr {2 * $e + 0.5 + $P(settle_k) * $L}]
+    set Wa [expr {2 * $ea + 0.5}]
+    set c [lc $CK]
+    # -- precharge (and the all-ones evaluate)
+    for {set v 0} {$v < $NV} {incr v} {
+        set k p${v}_$sfx
+        set t1 [expr {$e + 0.3}]
+        set ta [expr {$t1 + $W}]
+        set t2 [expr {$ta + $Wa}]
+        set te [expr {$t2 + $W}]
         set srcs [dict create $CK [list 0 [list [list $t1 $s 1] [list $t2 $s -1]]]]
-        dict for {p v} $FIRE { dict set srcs $p [list [expr {$v * $vdd}] {}] }
+        dict for {p b} [vec $v] {
+            dict set srcs $p [list $vdd [expr {$b ? {} : [list [list $ta $P(aux_slew) -1]]}]]
+        }
         append t [instance $k $srcs $L $vdd]
-        set c [lc $CK]_$k
-        append m ".meas tran cr_d_${i}_$j TRIG v($c) VAL=$vh RISE=1 TARG v(x_$k) VAL=$vh RISE=1\n"
-        append m ".meas tran cr_t_${i}_$j TRIG v(x_$k) VAL=$v2 RISE=1 TARG v(x_$k) VAL=$v8 RISE=1\n"
-        append m ".meas tran cr_e_${i}_$j INTEG i(vdd_$k) FROM=[fmt [expr {$t1-$e}]]n TO=[fmt [expr {$t2-$e}]]n\n"
-        append m ".meas tran cr_q_${i}_$j INTEG i(b[lc $CK]_$k) FROM=[fmt [expr {$t1-$e}]]n TO=[fmt [expr {$t2-$e}]]n\n"
-        append m ".meas tran cr_s_${i}_$j FIND v(x_$k) AT=[fmt [expr {$t2-$e}]]n\n"
-        append m ".meas tran cf_d_${i}_$j TRIG v($c) VAL=$vh FALL=1 TARG v(x_$k) VAL=$vh FALL=1\n"
-        append m ".meas tran cf_t_${i}_$j TRIG v(x_$k) VAL=$v8 FALL=1 TARG v(x_$k) VAL=$v2 FALL=1\n"
-        append m ".meas tran cf_e_${i}_$j INTEG i(vdd_$k) FROM=[fmt [expr {$t2-$e}]]n TO=[fmt $te]n\n"
-        append m ".meas tran cf_q_${i}_$j INTEG i(b[lc $CK]_$k) FROM=[fmt [expr {$t2-$e}]]n TO=[fmt $te]n\n"
-        append m ".meas tran cf_s_${i}_$j FIND v(x_$k) AT=[fmt $te]n\n"
+        if {$v == $ONES} {
+            append m ".meas tran cr_d_${sfx}_p$v TRIG v(${c}_$k) VAL=$vh RISE=1 TARG v(x_$k) VAL=$vh RISE=1\n"
+            append m ".meas tran cr_t_${sfx}_p$v TRIG v(x_$k) VAL=$v2 RISE=1 TARG v(x_$k) VAL=$v8 RISE=1\n"
+            append m ".meas tran cr_e_${sfx}_p$v INTEG i(vdd_$k) FROM=[fmt [expr {$t1-$e}]]n TO=[fmt [expr {$ta-$ea}]]n\n"
+        }
+        append m ".meas tran cr_s_${sfx}_p$v FIND v(x_$k) AT=[fmt [expr {$t2-$e}]]n\n"
+        append m ".meas tran cf_d_${sfx}_p$v TRIG v(${c}_$k) VAL=$vh FALL=1 TARG v(x_$k) VAL=$vh FALL=1\n"
+        append m ".meas tran cf_t_${sfx}_p$v TRIG v(x_$k) VAL=$v8 FALL=1 TARG v(x_$k) VAL=$v2 FALL=1\n"
+        append m ".meas tran cf_e_${sfx}_p$v INTEG i(vdd_$k) FROM=[fmt [expr {$t2-$e}]]n TO=[fmt $te]n\n"
+        append m ".meas tran cf_s_${sfx}_p$v FIND v(x_$k) AT=[fmt $te]n\n"
         set tend [expr {max($tend, $te)}]
-        # -- data arcs: CLK high, side inputs sensitising, input rises (X rises), then
-        #    falls while CLK is still high (X holds), then CLK falls
-        foreach p $INS {
-            set lp [lc $p]
-            set k ${lp}_${i}_$j
+    }
+    # -- evaluate with the other firing vectors held
+    foreach v $EVALV {
+        if {$v == $ONES} continue
+        set k e${v}_$sfx
+        set t1 [expr {$e + 0.3}]
+        set te [expr {$t1 + $W}]
+        set srcs [dict create $CK [list 0 [list [list $t1 $s 1]]]]
+        dict for {p b} [vec $v] { dict set srcs $p [list [expr {$b * $vdd}] {}] }
+        append t [instance $k $srcs $L $vdd]
+        append m ".meas tran cr_d_${sfx}_e$v TRIG v(${c}_$k) VAL=$vh RISE=1 TARG v(x_$k) VAL=$vh RISE=1\n"
+        append m ".meas tran cr_t_${sfx}_e$v TRIG v(x_$k) VAL=$v2 RISE=1 TARG v(x_$k) VAL=$v8 RISE=1\n"
+        append m ".meas tran cr_e_${sfx}_e$v INTEG i(vdd_$k) FROM=[fmt [expr {$t1-$e}]]n TO=[fmt $te]n\n"
+        append m ".meas tran cr_s_${sfx}_e$v FIND v(x_$k) AT=[fmt $te]n\n"
+        set tend [expr {max($tend, $te)}]
+    }
+    # -- data arcs: CLK high, a sensitising side vector, the input rises (X rises)
+    foreach p $INS {
+        set lp [lc $p]
+        set n 0
+        foreach side $SIDES($p) {
+            set k ${lp}${n}_$sfx
             set tc [expr {$ea + 0.2}]
             set ta [expr {$tc + $ea + 0.3 + $e}]
-            set taf [expr {$ta + $W}]
-            set tcf [expr {$taf + $e + $ea + 0.3}]
-            set te [expr {$tcf + $ea}]
-            set srcs [dict create $CK [list 0 [list [list $tc $P(aux_slew) 1] [list $tcf $P(aux_slew) -1]]]]
-            dict for {q v} $SIDE($p) { dict set srcs $q [list [expr {$v * $vdd}] {}] }
-            dict set srcs $p [list 0 [list [list $ta $s 1] [list $taf $s -1]]]
+            set te [expr {$ta + $W}]
+            set srcs [dict create $CK [list 0 [list [list $tc $P(aux_slew) 1]]]]
+            dict for {q b} $side { dict set srcs $q [list [expr {$b * $vdd}] {}] }
+            dict set srcs $p [list 0 [list [list $ta $s 1]]]
             append t [instance $k $srcs $L $vdd]
-            append m ".meas tran ${lp}_d_${i}_$j TRIG v(${lp}_$k) VAL=$vh RISE=1 TARG v(x_$k) VAL=$vh RISE=1\n"
-            append m ".meas tran ${lp}_t_${i}_$j TRIG v(x_$k) VAL=$v2 RISE=1 TARG v(x_$k) VAL=$v8 RISE=1\n"
-            append m ".meas tran ${lp}_e_${i}_$j INTEG i(vdd_$k) FROM=[fmt [expr {$ta-$e}]]n TO=[fmt [expr {$taf-$e}]]n\n"
-            append m ".meas tran ${lp}_qr_${i}_$j INTEG i(b${lp}_$k) FROM=[fmt [expr {$ta-$e}]]n TO=[fmt [expr {$taf-$e}]]n\n"
-            append m ".meas tran ${lp}_qf_${i}_$j INTEG i(b${lp}_$k) FROM=[fmt [expr {$taf-$e}]]n TO=[fmt [expr {$tcf-$ea}]]n\n"
-            append m ".meas tran ${lp}_s_${i}_$j FIND v(x_$k) AT=[fmt [expr {$taf-$e}]]n\n"
+            append m ".meas tran ${lp}_d_${sfx}_$n TRIG v(${lp}_$k) VAL=$vh RISE=1 TARG v(x_$k) VAL=$vh RISE=1\n"
+            append m ".meas tran ${lp}_t_${sfx}_$n TRIG v(x_$k) VAL=$v2 RISE=1 TARG v(x_$k) VAL=$v8 RISE=1\n"
+            append m ".meas tran ${lp}_e_${sfx}_$n INTEG i(vdd_$k) FROM=[fmt [expr {$ta-$e}]]n TO=[fmt $te]n\n"
+            append m ".meas tran ${lp}_s_${sfx}_$n FIND v(x_$k) AT=[fmt $te]n\n"
             set tend [expr {max($tend, $te)}]
+            incr n
         }
     }
     append t $m ".end\n"
@@ -172,11 +238,65 @@ proc deck_timing {corner i j} {
     return [list $t $tend $tm]
 }
 
+# ---- pin capacitance deck (slew index cap_i, load index cap_j).  Conditions (tags):
+#   q<pin>_<m>_<c>  the other data inputs at vector m of side_vectors, CLK at c (1: CLK
+#                   rose first with the pin low); the pin rises, then falls
+#   qc<v>           data inputs at vector v; CLK rises, then falls
+proc deck_cap {corner} {
+    global MC SLEW LOAD P CK INS NV
+    lassign $MC(corner,$corner) - vdd
+    set s [lindex $SLEW $P(cap_i)]
+    set L [lindex $LOAD $P(cap_j)]
+    set e [ch::edge_span $s]
+    set W [expr {2 * $e + 0.5 + $P(settle_k) * $L}]
+    set t [header $corner "pin capacitance, slew $s ns, load $L pF"]
+    set m ""
+    set tend 0
+    foreach p $INS {
+        set lp [lc $p]
+        set n 0
+        foreach side [side_vectors $p] {
+            foreach c {0 1} {
+                set k q${lp}_${n}_$c
+                set tc [expr {$e + 0.2}]
+                set ta [expr {$tc + $W}]
+                set taf [expr {$ta + $W}]
+                set te [expr {$taf + $W}]
+                set srcs {}
+                if {$c} { dict set srcs $CK [list 0 [list [list $tc $s 1]]] }
+                dict for {q b} $side { dict set srcs $q [list [expr {$b * $vdd}] {}] }
+                dict set srcs $p [list 0 [list [list $ta $s 1] [list $taf $s -1]]]
+                append t [instance $k $srcs $L $vdd]
+                append m ".meas tran qr_$k INTEG i(b${lp}_$k) FROM=[fmt [expr {$ta-$e}]]n TO=[fmt [expr {$taf-$e}]]n\n"
+                append m ".meas tran qf_$k INTEG i(b${lp}_$k) FROM=[fmt [expr {$taf-$e}]]n TO=[fmt $te]n\n"
+                set tend [expr {max($tend, $te)}]
+            }
+            incr n
+        }
+    }
+    set c [lc $CK]
+    for {set v 0} {$v < $NV} {incr v} {
+        set k qc$v
+        set t1 [expr {$e + 0.2}]
+        set t2 [expr {$t1 + $W}]
+        set te [expr {$t2 + $W}]
+        set srcs [dict create $CK [list 0 [list [list $t1 $s 1] [list $t2 $s -1]]]]
+        dict for {q b} [vec $v] { dict set srcs $q [list [expr {$b * $vdd}] {}] }
+        append t [instance $k $srcs $L $vdd]
+        append m ".meas tran qr_$k INTEG i(b${c}_$k) FROM=[fmt [expr {$t1-$e}]]n TO=[fmt [expr {$t2-$e}]]n\n"
+        append m ".meas tran qf_$k INTEG i(b${c}_$k) FROM=[fmt [expr {$t2-$e}]]n TO=[fmt $te]n\n"
+        set tend [expr {max($tend, $te)}]
+    }
+    append t $m ".end\n"
+    set tm [expr {max(0.002, $s / 10.0)}]
+    return [list $t $tend $tm]
+}
+
 # ---- setup/hold deck for constrained slew index ia and clock slew index ic.
 # Four kinds of instance per data input, each with a DC source o_<key> that shifts the
 # data edge (in ns); the .control code bisects all keys in lockstep.
 proc deck_cons {corner ia ic} {
-    global MC CSLEW P CK INS SIDE
+    global MC CSLEW P CK INS SIDES
     lassign $MC(corner,$corner) - vdd
     set sP [lindex $CSLEW $ia]; set sC [lindex $CSLEW $ic]
     set eP [ch::edge_span $sP]; set eC [ch::edge_span $sC]
@@ -185,38 +305,45 @@ proc deck_cons {corner ia ic} {
     set tend 0
     foreach p $INS {
         set lp [lc $p]
-        # setup: data rises o ns before the CLK falling 50 % point; pass when X is
-        # above 90 % VDD at that point.  Search o in [lo, hi].
-        set k su_$lp
-        set lo -0.2
-        set hi [expr {2.0 + 1.5 * $sP + 1.0 * $sC}]
-        set t1 [expr {$eC + 0.3}]
-        set t2 [expr {$t1 + $eC + $eP + $hi + 0.3}]
-        set srcs [dict create $CK [list 0 [list [list $t1 $sC 1] [list $t2 $sC -1]]]]
-        dict for {q v} $SIDE($p) { dict set srcs $q [list [expr {$v * $vdd}] {}] }
-        dict set srcs $p [list 0 [list [list $t2 $sP 1 "-v(o_$k)"]]]
-        append t [instance $k $srcs $P(cons_load) $vdd]
-        append t "Vo_$k o_$k 0 [fmt $lo]\n"
-        lappend keys [list $k $lo $hi "meas tran m_$k FIND v(x_$k) AT=[fmt $t2]n" "m_$k ge [fmt [expr {0.9 * $vdd}]]"]
-        set tend [expr {max($tend, $t2 + 0.05)}]
-        # hold: data rises h ns after the CLK falling 50 % point; pass when X stays
-        # below 10 % VDD.  Search h in [lo, hi].
-        set k ho_$lp
-        set lo [expr {-(0.5 + 1.5 * $sP + 1.0 * $sC)}]
-        set hi [expr {0.5 + 1.5 * $sC + 0.6 * $sP}]
-        set t1 [expr {$eC + 0.3}]
-        set t2 [expr {$t1 + $eC + $eP - $lo + 0.3}]
-        set te [expr {$t2 + $hi + $eP + 0.5}]
-        set srcs [dict create $CK [list 0 [list [list $t1 $sC 1] [list $t2 $sC -1]]]]
-        dict for {q v} $SIDE($p) { dict set srcs $q [list [expr {$v * $vdd}] {}] }
-        dict set srcs $p [list 0 [list [list $t2 $sP 1 "+v(o_$k)"]]]
-        append t [instance $k $srcs $P(cons_load) $vdd]
-        append t "Vo_$k o_$k 0 [fmt $lo]\n"
-        lappend keys [list $k $lo $hi "meas tran m_$k MAX v(x_$k) FROM=[fmt $t1]n TO=[fmt $te]n" "m_$k lt [fmt [expr {0.1 * $vdd}]]"]
-        set tend [expr {max($tend, $te)}]
+        set n 0
+        foreach side $SIDES($p) {
+            # setup: data rises o ns before the CLK falling 50 % point; pass when X is
+            # above 90 % VDD at that point.  Search o in [lo, hi].
+            set k su_${lp}$n
+            set lo -0.2
+            set hi [expr {2.0 + 1.5 * $sP + 1.0 * $sC}]
+            set t1 [expr {$eC + 0.3}]
+            set t2 [expr {$t1 + $eC + $eP + $hi + 0.3}]
+            set srcs [dict create $CK [list 0 [list [list $t1 $sC 1] [list $t2 $sC -1]]]]
+            dict for {q v} $side { dict set srcs $q [list [expr {$v * $vdd}] {}] }
+            dict set srcs $p [list 0 [list [list $t2 $sP 1 "-v(o_$k)"]]]
+            append t [instance $k $srcs $P(cons_load) $vdd]
+            append t "Vo_$k o_$k 0 [fmt $lo]\n"
+            lappend keys [list $k $lo $hi "meas tran m_$k FIND v(x_$k) AT=[fmt $t2]n" "m_$k ge [fmt [expr {0.9 * $vdd}]]"]
+            set tend [expr {max($tend, $t2 + 0.05)}]
+            # hold: data rises h ns after the CLK falling 50 % point; pass when X stays
+            # below 10 % VDD.  Search h in [lo, hi].
+            set k ho_${lp}$n
+            set lo [expr {-(0.5 + 1.5 * $sP + 1.0 * $sC)}]
+            set hi [expr {0.5 + 1.5 * $sC + 0.6 * $sP}]
+            set t1 [expr {$eC + 0.3}]
+            set t2 [expr {$t1 + $eC + $eP - $lo + 0.3}]
+            set te [expr {$t2 + $hi + $eP + 0.5}]
+            set srcs [dict create $CK [list 0 [list [list $t1 $sC 1] [list $t2 $sC -1]]]]
+            dict for {q v} $side { dict set srcs $q [list [expr {$v * $vdd}] {}] }
+            dict set srcs $p [list 0 [list [list $t2 $sP 1 "+v(o_$k)"]]]
+            append t [instance $k $srcs $P(cons_load) $vdd]
+            append t "Vo_$k o_$k 0 [fmt $lo]\n"
+            lappend keys [list $k $lo $hi "meas tran m_$k MAX v(x_$k) FROM=[fmt $t1]n TO=[fmt $te]n" "m_$k lt [fmt [expr {0.1 * $vdd}]]"]
+            set tend [expr {max($tend, $te)}]
+            incr n
+        }
     }
     append t ".end\n"
-    set tm [expr {min(0.05, max(0.02, min($sP, $sC) / 2.0))}]
+    # time step: X's crossing at the CLK edge (setup) and its glitch peak (hold) are read
+    # between time points, so a fifth of the faster edge, within 10-20 ps (within 0.6 ps
+    # of 2 ps steps; 20-50 ps were off by up to 3.2 ps)
+    set tm [expr {min(0.02, max(0.01, min($sP, $sC) / 5.0))}]
     # control code
     set tr "tran [fmt $tm]n [fmt [expr {$tend + 0.1}]]n 0 [fmt $tm]n"
     set c ""
@@ -381,10 +508,19 @@ foreach corner $corners {
     lassign [deck_func $corner $seq] txt tf
     write_file [file join $d func.cir] $txt
     append ctl "source func.cir\ntran 10p [fmt [expr {$tf + 0.1}]]n 0 20p\necho \"RES done_func 1\"\ndestroy all\nremcirc\n"
+    if {$opt(only) eq "func"} {
+        append ctl "echo \"RES done_all 1\"\nquit\n.endc\n.end\n"
+        write_file [file join $d master.cir] $ctl
+        continue
+    }
     # leakage
     lassign [deck_leak $corner] txt c
     write_file [file join $d leak.cir] $txt
     append ctl "source leak.cir\n$c" "destroy all\nremcirc\n"
+    # pin capacitance
+    lassign [deck_cap $corner] txt te tm
+    write_file [file join $d cap.cir] $txt
+    append ctl "source cap.cir\ntran [fmt $tm]n [fmt [expr {$te + 0.1}]]n 0 [fmt $tm]n\ndestroy all\nremcirc\n"
     # timing
     for {set i 0} {$i < [llength $SLEW]} {incr i} {
         for {set j 0} {$j < [llength $LOAD]} {incr j} {
@@ -441,7 +577,7 @@ proc get {R k} {
 }
 
 proc func_check {corner R seq} {
-    global MC out cell INS CK root
+    global MC out cell INS CK root model
     lassign $MC(corner,$corner) - vdd
     set d [file join $out $corner]
     # Verilog reference: simulate cells/CELL.v on the same vectors
@@ -460,7 +596,7 @@ proc func_check {corner R seq} {
     }
     append tb "    \$finish;\n  end\nendmodule\n"
     write_file [file join $d tb_func.v] $tb
-    if {[catch {exec iverilog -o [file join $d tb_func.vvp] [file join $d tb_func.v] [file join $root cells $cell.v] 2>@1} msg]} {
+    if {[catch {exec iverilog -o [file join $d tb_func.vvp] [file join $d tb_func.v] $model 2>@1} msg]} {
         return "iverilog: $msg"
     }
     set vo [exec vvp -n [file join $d tb_func.vvp]]
@@ -489,41 +625,71 @@ proc collect {corner R} {
     set D {}
     set ni [llength $SLEW]; set nj [llength $LOAD]
     set warn {}
+    # the worst (largest) over the tags of one measurement
+    # (each value times scale first: -VDD turns INTEG i(vdd) into supply energy)
+    proc worst {R what tags {scale 1}} {
+        set w ""
+        foreach tag $tags {
+            set x [expr {$scale * [get $R ${what}_$tag]}]
+            if {$w eq "" || $x > $w} { set w $x }
+        }
+        return $w
+    }
+    set etags {}
+    foreach v $::EVALV { lappend etags [expr {$v == $::ONES ? "p$v" : "e$v"}] }
+    set ptags {}
+    for {set v 0} {$v < $::NV} {incr v} { lappend ptags p$v }
     for {set i 0} {$i < $ni} {incr i} {
         for {set j 0} {$j < $nj} {incr j} {
             set L [expr {[lindex $LOAD $j] * 1e-12}]
             set sfx ${i}_$j
-            if {[get $R cr_s_$sfx] < 0.99 * $vdd || [get $R cf_s_$sfx] > 0.01 * $vdd} {
-                lappend warn "clock arc ($sfx) output not settled"
+            set et {}; set pt {}
+            foreach tag $etags { lappend et ${sfx}_$tag }
+            foreach tag $ptags { lappend pt ${sfx}_$tag }
+            foreach tag $pt {
+                if {[get $R cr_s_$tag] < 0.99 * $vdd} { lappend warn "precharge arc ($tag): X did not hold high" }
+                if {[get $R cf_s_$tag] > 0.01 * $vdd} { lappend warn "precharge arc ($tag): X not settled low" }
             }
-            dict set D cr_d $i $j [expr {[get $R cr_d_$sfx] * 1e9}]
-            dict set D cr_t $i $j [expr {[get $R cr_t_$sfx] * 1e9}]
-            dict set D cf_d $i $j [expr {[get $R cf_d_$sfx] * 1e9}]
-            dict set D cf_t $i $j [expr {[get $R cf_t_$sfx] * 1e9}]
-            # energies (pJ): supply energy; the rising output's load energy C V^2 removed
-            dict set D cr_e $i $j [expr {(-$vdd * [get $R cr_e_$sfx] - $L * $vdd * $vdd) * 1e12}]
-            dict set D cf_e $i $j [expr {(-$vdd * [get $R cf_e_$sfx]) * 1e12}]
+            dict set D cr_d $i $j [expr {[worst $R cr_d $et] * 1e9}]
+            dict set D cr_t $i $j [expr {[worst $R cr_t $et] * 1e9}]
+            dict set D cf_d $i $j [expr {[worst $R cf_d $pt] * 1e9}]
+            dict set D cf_t $i $j [expr {[worst $R cf_t $pt] * 1e9}]
+            # energies (pJ): supply energy, the rising output's load energy C V^2 removed
+            dict set D cr_e $i $j [expr {([worst $R cr_e $et -$vdd] - $L * $vdd * $vdd) * 1e12}]
+            dict set D cf_e $i $j [expr {[worst $R cf_e $pt -$vdd] * 1e12}]
             foreach p $INS {
                 set lp [string tolower $p]
-                if {[get $R ${lp}_s_$sfx] < 0.99 * $vdd} { lappend warn "$p arc ($sfx) output not settled" }
-                dict set D ${lp}_d $i $j [expr {[get $R ${lp}_d_$sfx] * 1e9}]
-                dict set D ${lp}_t $i $j [expr {[get $R ${lp}_t_$sfx] * 1e9}]
-                dict set D ${lp}_e $i $j [expr {(-$vdd * [get $R ${lp}_e_$sfx] - $L * $vdd * $vdd) * 1e12}]
+                set dt {}
+                for {set n 0} {$n < [llength $::SIDES($p)]} {incr n} {
+                    lappend dt ${sfx}_$n
+                    if {[get $R ${lp}_s_${sfx}_$n] < 0.99 * $vdd} { lappend warn "$p arc ($sfx, side $n) output not settled" }
+                }
+                dict set D ${lp}_d $i $j [expr {[worst $R ${lp}_d $dt] * 1e9}]
+                dict set D ${lp}_t $i $j [expr {[worst $R ${lp}_t $dt] * 1e9}]
+                dict set D ${lp}_e $i $j [expr {([worst $R ${lp}_e $dt -$vdd] - $L * $vdd * $vdd) * 1e12}]
             }
         }
     }
-    # capacitances (pF) from the charge drawn from the pin's source over its edge
-    set sfx $P(cap_i)_$P(cap_j)
+    # capacitances (pF): the worst rise and the worst fall charge of the pin's source over
+    # the conditions of deck_cap; capacitance is the larger of the two
     foreach p $INS {
         set lp [string tolower $p]
-        set r [expr {-[get $R ${lp}_qr_$sfx] / $vdd * 1e12}]
-        set f [expr {[get $R ${lp}_qf_$sfx] / $vdd * 1e12}]
-        dict set D cap $p [list [expr {($r + $f) / 2}] $r $f]
+        set r 0; set f 0
+        for {set n 0} {$n < (1 << ([llength $INS] - 1))} {incr n} {
+            foreach c {0 1} {
+                set r [expr {max($r, -[get $R qr_q${lp}_${n}_$c] / $vdd * 1e12)}]
+                set f [expr {max($f, [get $R qf_q${lp}_${n}_$c] / $vdd * 1e12)}]
+            }
+        }
+        dict set D cap $p [list [expr {max($r, $f)}] $r $f]
     }
-    set r [expr {-[get $R cr_q_$sfx] / $vdd * 1e12}]
-    set f [expr {[get $R cf_q_$sfx] / $vdd * 1e12}]
-    dict set D cap $::CK [list [expr {($r + $f) / 2}] $r $f]
-    # setup / hold (ns): the passing end of each bisection interval
+    set r 0; set f 0
+    for {set v 0} {$v < $::NV} {incr v} {
+        set r [expr {max($r, -[get $R qr_qc$v] / $vdd * 1e12)}]
+        set f [expr {max($f, [get $R qf_qc$v] / $vdd * 1e12)}]
+    }
+    dict set D cap $::CK [list [expr {max($r, $f)}] $r $f]
+    # setup / hold (ns): the passing end of each bisection interval, worst over the sides
     set nc [llength $CSLEW]
     for {set ia 0} {$ia < $nc} {incr ia} {
         for {set ic 0} {$ic < $nc} {incr ic} {
@@ -533,8 +699,15 @@ proc collect {corner R} {
             }
             foreach p $INS {
                 set lp [string tolower $p]
-                dict set D su_$lp $ia $ic [lindex [get $R su_${lp}_${ia}_$ic] 1]
-                dict set D ho_$lp $ia $ic [lindex [get $R ho_${lp}_${ia}_$ic] 1]
+                set su ""; set ho ""
+                for {set n 0} {$n < [llength $::SIDES($p)]} {incr n} {
+                    set x [lindex [get $R su_${lp}${n}_${ia}_$ic] 1]
+                    if {$su eq "" || $x > $su} { set su $x }
+                    set x [lindex [get $R ho_${lp}${n}_${ia}_$ic] 1]
+                    if {$ho eq "" || $x > $ho} { set ho $x }
+                }
+                dict set D su_$lp $ia $ic $su
+                dict set D ho_$lp $ia $ic $ho
             }
         }
     }
@@ -603,6 +776,26 @@ proc area_of {cell} {
     return [list 0 "unknown (no run/$cell/$cell.lef or .mag)"]
 }
 
+# what was characterised, for the Liberty header
+proc tool_version {exe flag re} {
+    if {[catch {exec $exe $flag 2>@1} o] && $o eq ""} { return $exe }
+    if {[regexp $re $o m]} { return $m }
+    return $exe
+}
+proc netlist_rel {} {
+    global netlist root
+    if {[string match $root/* $netlist]} { return [string range $netlist [string length $root/] end] }
+    return $netlist
+}
+proc netlist_desc {} {
+    global netlist cell root
+    set how "given with -netlist"
+    if {$netlist eq [file join $root run $cell $cell.cap.spice]} {
+        set how "Magic [tool_version magic --version {[0-9.]+}] extraction of cells/$cell.mag: ext2spice, C only\n   with coupling capacitors kept as coupling (cthresh 0), no resistance"
+    }
+    return "[netlist_rel]\n   ($how)"
+}
+
 proc write_lib {corner D file} {
     global MC cell SLEW LOAD CSLEW INS CK XO P netlist
     lassign $MC(corner,$corner) mos vdd temp
@@ -610,23 +803,30 @@ proc write_lib {corner D file} {
     lassign [area_of $cell] area asrc
     set s1 [join $SLEW {, }]; set l1 [join $LOAD {, }]; set c1 [join $CSLEW {, }]
     set t "/* $lib: merit-carry domino cell $cell, corner $corner ($mos, $vdd V, $temp C).
-   Generated by char/run.tcl with ngspice (kit models, one session per corner) from
-   [file tail $netlist].  Area: $asrc.
+   Generated by char/run.tcl with [tool_version ngspice -v {ngspice-\S+}] (kit models, one session per
+   corner, one thread) from the netlist [netlist_desc].
+   Area: $asrc.
    Stimulus: ideal tanh-shaped input edges; index_1 input slew = 20-80 % time.
    Delays 50 %-50 %, transitions 20-80 % (slew_derate 1).
-   Domino timing: CLK rising_edge arc = evaluate (X rises, data inputs at a firing
-   vector); CLK falling_edge arc = precharge (X falls); data inputs -> X combinational,
-   positive_unate, rise only (CLK high, other inputs sensitising).
+   Every table is the worst (largest) value over its vector set, point by point
+   (char/README.md, section What is measured):
+   CLK rising_edge arc = evaluate (X rises), over every firing vector held;
+   CLK falling_edge arc = precharge (X falls), after firing, over every vector held;
+   data inputs -> X combinational, positive_unate, rise only (CLK high), over every
+   sensitising vector of the other inputs.
    setup_falling / hold_falling (rise_constraint, related CLK, measured by bisection
    with X loaded by $P(cons_load) pF; data and clock slews as indexed):
      setup = least time from the data rising 50 % point to the CLK falling 50 % point
              for which X is above 90 % VDD at the CLK falling 50 % point;
      hold  = least time from the CLK falling 50 % point to the data rising 50 % point
              (data low through evaluate) for which X stays below 10 % VDD.
+   Pin capacitance: charge of the pin's source over its edge / VDD at slew
+   [lindex $SLEW $P(cap_i)] ns, load [lindex $LOAD $P(cap_j)] pF, the worst over every state of the other pins.
+   max_capacitance: where a transition table's row at the largest slew reaches it.
    Internal energy (pJ): supply energy over the event, less C_load*VDD^2 for a rising X.
    Leakage (pW): power from all sources (supply and inputs, so gate leakage counts). */
 library ($lib) \{
-  comment : \"merit-carry $cell $corner; generated by char/run.tcl\";
+  comment : \"merit-carry $cell $corner; char/run.tcl on [netlist_rel]\";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : \"1uA\";
@@ -639,7 +839,7 @@ library ($lib) \{
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
   default_leakage_power_density : 0;
-  default_max_capacitance : [lindex $LOAD end];
+  default_max_capacitance : [format %.6g [max_cap $D]];
   default_max_fanout : 8;
   default_max_transition : [lindex $SLEW end];
   default_output_pin_cap : 0;
@@ -685,6 +885,7 @@ library ($lib) \{
   cell ($cell) \{
     area : [format %.4f $area];
     dont_touch : true;
+    dont_use : true;
 "
     set lk [dict get $D leak]
     set sum 0.0
@@ -698,9 +899,9 @@ library ($lib) \{
     append t "    pg_pin ($gn) \{\n      voltage_name : $gn;\n      pg_type : primary_ground;\n    \}\n"
     # output
     append t "    pin ($XO) \{\n      direction : output;\n"
-    if {$::LIB_FUNCTION} { append t "      function : \"[dict get $::cfg function]\";\n" }
+    append t "      function : \"[lib_function]\";\n"
     append t "      related_power_pin : $pw;\n      related_ground_pin : $gn;\n"
-    append t "      min_capacitance : [lindex $LOAD 0];\n      max_capacitance : [lindex $LOAD end];\n"
+    append t "      max_capacitance : [format %.6g [max_cap $D]];\n"
     set T TIMING_DELAY_7x7ds1
     append t "      timing () \{\n        related_pin : \"$CK\";\n        timing_type : rising_edge;\n"
     append t [tbl $T $SLEW $LOAD $D {cell_rise cr_d}] [tbl $T $SLEW $LOAD $D {rise_transition cr_t}] "      \}\n"
@@ -742,8 +943,35 @@ library ($lib) \{
     write_file $file $t
 }
 
-# X function: see char/README.md ("Output function")
-set LIB_FUNCTION 0
+# X's function for the tools that read one (char/README.md, "the output function"): the
+# evaluate function gated by the clock, X = CLK & F, which is what the cell settles to
+# with its inputs held.
+proc lib_function {} { return "($::CK&[dict get $::cfg function])" }
+
+# max_capacitance: the least load at which a transition table's row at the largest input
+# slew reaches the largest slew (max_transition), linear between table loads
+proc max_cap {D} {
+    global SLEW LOAD INS
+    set lim [lindex $SLEW end]
+    set last [expr {[llength $SLEW] - 1}]
+    set best [lindex $LOAD end]
+    set keys {cr_t cf_t}
+    foreach p $INS { lappend keys [string tolower $p]_t }
+    foreach k $keys {
+        for {set j 0} {$j < [llength $LOAD]} {incr j} {
+            set y [dict get $D $k $last $j]
+            if {$y < $lim} continue
+            if {$j == 0} { set L [lindex $LOAD 0] } else {
+                set y0 [dict get $D $k $last [expr {$j - 1}]]
+                set x0 [lindex $LOAD [expr {$j - 1}]]; set x1 [lindex $LOAD $j]
+                set L [expr {$x0 + ($lim - $y0) * ($x1 - $x0) / ($y - $y0)}]
+            }
+            set best [expr {min($best, $L)}]
+            break
+        }
+    }
+    return $best
+}
 
 set libs {}
 foreach corner $corners {
@@ -767,6 +995,7 @@ foreach corner $corners {
         puts "FUNC FAIL $cell $corner: $msg"
         set fail 1
     }
+    if {$opt(only) eq "func"} continue
     if {[catch {collect $corner $R} D]} {
         lerr "$corner: $D"
         continue
@@ -807,6 +1036,7 @@ proc write_verilog {} {
         puts "char: wrote $vf (specify from $vc, slew [lindex $SLEW $i] / load [lindex $LOAD $j])"
     }
 }
+if {$opt(only) eq "func"} { exit $fail }
 write_verilog
 
 # ---------------------------------------------------------------- OpenSTA check
@@ -844,7 +1074,27 @@ proc sta_check {corner lf} {
         puts "char: $corner: OpenSTA loads [file tail $lf] cleanly (report in $d/sta.log)"
     }
 }
-foreach {corner lf} $libs { sta_check $corner $lf }
+# ---------------------------------------------------------------- Yosys check
+# Yosys reads the Liberty as a cell model (the output function) and as a black box,
+# with no warning.
+proc yosys_check {corner lf} {
+    global out
+    if {[auto_execok yosys] eq ""} { lerr "yosys not on PATH, Liberty not checked"; return }
+    set log [file join $out $corner yosys.log]
+    if {[catch {exec yosys -p "read_liberty $lf; read_liberty -lib -overwrite $lf; hierarchy; stat" > $log 2>@1}]} {
+        lerr "$corner: Yosys cannot read [file tail $lf] (see $log)"
+        return
+    }
+    set bad [lsearch -all -inline -regexp [split [read_file $log] \n] {(?i)warning|error}]
+    if {$bad ne ""} {
+        lerr "$corner: Yosys: [lindex $bad 0] (see $log)"
+    } else {
+        puts "char: $corner: Yosys reads [file tail $lf] (function and black box) without warning"
+    }
+}
+proc read_file {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+
+foreach {corner lf} $libs { sta_check $corner $lf; yosys_check $corner $lf }
 
 dict for {c s} $RT { puts "char: runtime $c [format %.1f $s] s" }
 exit $fail

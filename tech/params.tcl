@@ -76,3 +76,51 @@ set MC(slew_hi)        0.8
 # ---- flow ------------------------------------------------------------------------
 set MC(or_seed)        42
 set MC(drc_threads)    2
+
+# ---- view and extraction gates (scripts/netcap.tcl, scripts/libcmp.tcl) --------------
+# netcap: every net's total capacitance, and every pair's coupling, of a netlist within
+# this many percent of the C-only extraction's
+set MC(netcap_tol)     2
+# libcmp: a committed Liberty number within this many percent of the regenerated one,
+# or within the floor (ns) in timing tables (cell_rise .. fall_constraint)
+set MC(libcmp_tol)     1
+set MC(libcmp_floor_ns) 0.0005
+
+# ---- the independent Liberty bench (bench/run.tcl; reasons in bench/README.md) --------
+# tolerances: delay and transition max(3 %, 2 ps); setup/hold 2 ps; internal power, pin
+# capacitance and leakage 5 %
+set MC(bench_tol_time_pct)     3
+set MC(bench_tol_time_ns)      0.002
+set MC(bench_tol_cons_ns)      0.002
+set MC(bench_tol_power_pct)    5
+set MC(bench_tol_cap_pct)      5
+set MC(bench_tol_leak_pct)     5
+# decks: tanh edges sampled as PWL every ln2/N tau over +-3 slews (N below); options
+set MC(bench_pwl_n)            6
+set MC(bench_options)          "reltol=1e-4"
+# timeline: first edge after this; each event gets 3 slews + this + per pF of load
+set MC(bench_t0_ns)            0.3
+set MC(bench_settle_ns)        1.0
+set MC(bench_settle_ns_per_pf) 80
+# TMAX: the faster of the input edge and the expected X edge (this + per pF), divided,
+# kept within lo..hi (ns)
+set MC(bench_xedge_ns)         0.05
+set MC(bench_xedge_ns_per_pf)  12
+set MC(bench_tmax_div)         10
+set MC(bench_tmax_lo)          0.0005
+set MC(bench_tmax_hi)          0.1
+
+# ---- kit rules and check thresholds the boundary tests sit on ---------------------------
+# the kit's manufacturing grid ("grid" in libs.tech/klayout/tech/drc/rule_decks/
+# sg13g2_tech_default.json)
+set MC(grid)           0.005
+# M1.b: min. Metal1 space or notch ("M1_b" in the same file; rule_decks/beol/5_16_metal1.drc)
+set MC(m1_b)           0.18
+# scripts/xor_kit.py: a window reproduces a kit cell when, on each of Activ, GatPoly and
+# Metal1, area(ours XOR kit) < xor_thresh x max(area ours, area kit)
+set MC(xor_thresh)     0.01
+# setup/hold: first round this many trials over a guessed range, then two a round around
+# the estimate until the bracket is narrower than eps (ns); at most this many rounds
+set MC(bench_cons_k1)          4
+set MC(bench_cons_eps_ns)      0.001
+set MC(bench_cons_rounds)      12

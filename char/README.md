@@ -6,28 +6,34 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
 
 ## Usage
 
-    tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR?
-    tclsh char/resim.tcl CELL CORNER LIBFILE ?-netlist FILE?
-    tclsh char/selftest.tcl CELL CORNER LIBFILE ?-netlist FILE?
+    tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR? ?-only func? ?-model FILE.v?
 
-* `CELL` needs an entry in `ch::CELLS` (char/lib.tcl) and a model in `cells/CELL.v`.
-  Today the only cell is `me_dand2_x1`. The entry names the clock, output and supply
-  pins, the data inputs and the evaluate function.
-* Default netlist: `run/CELL/CELL.rcx.spice` (Magic extraction). Until that file exists,
-  use the hand netlist: `-netlist tests/cases/char/me_dand2_x1.sch.spice`. Devices can
-  be X-calls of `sg13_lv_nmos/pmos`, or M-lines, which are rewritten to X-calls in the
-  run folder's copy `cell.spice`.
+* `CELL` needs a line in the registry `cells/LIST` (clock, output and supply pins, the
+  data inputs and the evaluate function) and a model in `cells/CELL.v`.
+* Default netlist: `run/CELL/CELL.cap.spice`, Magic's extraction with every parasitic
+  capacitance and the coupling capacitors kept as coupling (`ext2spice cthresh 0`), no
+  resistance.  It is built first (`scripts/cell.tcl CELL -ifstale`) when missing or
+  stale.  Why not the R+C netlist `CELL.rcx.spice` (extresist): it turns coupling into
+  ground capacitance and counts the pins' coupling twice (the dynamic node of
+  me_dand2_x1 carries 0.655 fF in it against 1.030 fF; `scripts/netcap.tcl` prints the
+  comparison), and its resistors are 15-18 ohm, far too small to matter.  It stays as a
+  cross-check: `tests/t9_gates.tcl` prints its net-by-net comparison.  Devices can be
+  X-calls of `sg13_lv_nmos/pmos`, or M-lines, which are rewritten to X-calls in the run
+  folder's copy `cell.spice`.
 * Default corners: `MC(corners)` in tech/params.tcl, i.e. tt (mos_tt, 1.20 V, 25 C)
   and ss (mos_ss, 1.08 V, 125 C).
 * Output (OUT defaults to `run/CELL/char`):
   * `OUT/CELL_<corner>.lib`
   * `OUT/CELL.v`
   * `OUT/<corner>/`, the run folder: decks, `.spiceinit` copied from the kit,
-    `master.cir`, `ngspice.log`, the iverilog testbench, and `sta/` (the OpenSTA check).
+    `master.cir`, `ngspice.log`, the iverilog testbench, `sta/` (the OpenSTA check) and
+    `yosys.log` (the Yosys check).
+* `-only func` runs the functional check alone (seconds); `-model FILE.v` takes another
+  Verilog reference than `cells/CELL.v` (the test cases of the check use both).
 * Exit status:
   * 0 when every check passes.
   * 1 on any of these: `FUNC FAIL`; a missing measurement; a Liberty file that OpenSTA
-    warns about; a Verilog file that does not compile; a usage error.
+    or Yosys warns about; a Verilog file that does not compile; a usage error.
 * Errors print one line, `error: ...`, and nothing is written. This covers an unknown
   cell, a missing netlist and an unknown corner. A missing `$PDK_ROOT/ihp-sg13g2`
   gives `error: nokit: ...`.
@@ -37,8 +43,6 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
 Example with the hand netlist (2 corners in parallel, one core each):
 
     tclsh char/run.tcl me_dand2_x1 -netlist tests/cases/char/me_dand2_x1.sch.spice
-    tclsh char/resim.tcl me_dand2_x1 tt run/me_dand2_x1/char/me_dand2_x1_tt.lib
-    tclsh char/selftest.tcl me_dand2_x1 tt run/me_dand2_x1/char/me_dand2_x1_tt.lib
 
 ## Simulation set-up
 
@@ -62,9 +66,12 @@ Example with the hand netlist (2 corners in parallel, one core each):
 * **Time step:** each timing deck has its own TMAX: a tenth of the faster of the input
   slew and the expected output edge (0.04 ns + 12 ns/pF x load), kept within 2-100 ps.
   Against a 1 ps reference this is within 0.3 % on delay and transition (checked at
-  slew/load (0,0), (6,0) and (3,3)). Setup/hold decks use 20-50 ps; the constraints
-  then agree with 5 ps steps within 4 ps. After the rising edge, the deck waits
-  2 x 2.5 slews + 0.5 ns + 80 ns/pF x load before the next edge. A warning is printed
+  slew/load (0,0), (6,0) and (3,3)).  The setup/hold decks read X's crossing at the CLK
+  edge (setup) and its glitch peak (hold) between time points, so they take a fifth of
+  the faster edge, kept within 10-20 ps: against 2 ps steps the constraints agree within
+  0.6 ps (the earlier 20-50 ps were off by up to 3.2 ps, on the hold at the smallest
+  slews); 14 bisection steps leave at most 0.5 ps.  After an edge of X, the deck waits
+  2 x 2.5 slews + 0.5 ns + 80 ns/pF x load before the next edge.  A warning is printed
   when X has not settled to within 1 % by then.
 
 ## What is measured (the contract)
@@ -143,17 +150,20 @@ for it**, taken point by point (delay, transition and energy each on their own).
 * The header follows the kit: units ns, pF, pW, V, 1 uA, 1 kohm; thresholds
   50/20/80; `nom_*`; `operating_conditions` named like the library
   (`CELL_<corner>`); `voltage_map`.
-* The cell has `pg_pin` VDD and VSS, `dont_touch : true`, and `clock : true` on CLK.
-* The output function: OpenSTA 3.1 reads the library without a warning in every
-  variant tried, and its reports are identical in all of them:
-  * no `function`
-  * `function : "(A&B)"`
-  * `function : "(A&B&CLK)"`
-
-  The Liberty has **no `function`** on X. A domino X is neither `A&B` (it is 0 in
-  precharge) nor a static function of CLK. A function would also let synthesis or a
-  resizer treat the cell as a plain AND gate. Timing comes only from the arcs. To
-  change this, set `LIB_FUNCTION` in char/run.tcl.
+* The cell has `pg_pin` VDD and VSS, `dont_touch : true`, `dont_use : true` and
+  `clock : true` on CLK.
+* The output function is `CLK & F`, e.g. `function : "(CLK&(A&B))"`: what X settles to
+  with the inputs held (0 in precharge, F in evaluate).  It is not the whole truth (X
+  holds high when the inputs fall during evaluate), so the timing comes only from the
+  arcs, and `dont_use` keeps synthesis from mapping plain logic onto a domino cell.
+  OpenSTA reads it without a warning (the `sta/` check) and so does Yosys, as a cell
+  model and as a black box (`yosys.log`: `read_liberty`, then `read_liberty -lib`).
+* The header comment names the tool (ngspice's version), the netlist and how it was
+  extracted (Magic's version, C only with coupling, no R); the `comment` attribute names
+  the netlist.
+* `max_capacitance` of X comes from the cell's own tables (see the contract above): about
+  0.217 pF at tt and 0.136 pF at ss for me_dand2_x1, where the table's last load, 0.3 pF,
+  would let X rise in 3.45 ns (tt) and 5.41 ns (ss), past the 2.5074 ns max_transition.
 * The check in `OUT/<corner>/sta/` builds two chained cells: u1 is fed from inputs
   launched on the falling clock edge, and u2 evaluates u1's X. With a 4 ns clock it
   runs `report_checks` (max and min, and to u2/A) and `report_check_types`. Any line
@@ -172,22 +182,11 @@ delays come from the **tt** Liberty (or from the first corner run, if tt is not 
 X only ever falls because of CLK, so a fall "from" A or B uses the precharge delay. The
 file is compiled with `iverilog -gspecify`.
 
-## Re-simulation check
+## Independent check
 
-`char/resim.tcl` builds an independent deck in `run/CELL/resim/<corner>/`. The clock
-edge is an 81-point PWL sample of the tanh edge, the step is finer (TMAX = edge/25),
-and the deck is a single instance. It re-simulates CLK->X rise at the middle table
-point (index 3,3: slew 0.3294 ns, load 0.0648 pF) and compares the result with
-LIBFILE's table value. It passes if they agree within max(5 %, 2 ps). The netlist is
-taken from the first of these that exists:
-
-1. `-netlist`
-2. `<LIBFILE dir>/<corner>/cell.spice`
-3. `run/CELL/char/<corner>/cell.spice`
-4. `run/CELL/CELL.rcx.spice`
-
-`char/selftest.tcl` runs it on LIBFILE (must pass) and on a copy whose CLK->X cell_rise
-table is halved (must fail).
+`bench/run.tcl` re-simulates every entry kind of every Liberty at the corners and the
+middle of every table with its own decks and measurements (`bench/README.md`); it
+replaced the one-point re-simulation (`char/resim.tcl`) that was here.
 
 ## Runtime
 
