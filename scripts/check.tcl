@@ -3,7 +3,10 @@
 #   1. kit KLayout DRC (maximal rules, no density) on the cell: 0 errors
 #   2. the same DRC on the abutment array (scripts/abut.py): 0 errors
 #   3. netgen LVS of the extracted layout against the xschem schematic: unique match and
-#      no property error
+#      no property error (w/l within the kit setup's 1 %)
+#   4. the kit's KLayout LVS deck (run_lvs.py --run_mode=deep, strict about top-level ports)
+#      on the GDS against the same schematic: match (scripts/lvs_kit.tcl)
+# CHECK PASS only when every step passes.
 # The two DRC runs go side by side, each with MC(drc_threads) threads, each in its own folder.
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/tech/params.tcl
@@ -37,5 +40,11 @@ if {[catch {exec sh $top/scripts/lvs.sh $rundir/$cell.lvs.spice $rundir/$cell.cd
 }
 set v [lsearch -inline -regexp [split $out \n] {^(LVS (PASS|FAIL)|nokit|error)}]
 puts [expr {$v ne "" ? $v : "LVS FAIL $cell: [lindex [split [string trim $out] \n] end]"}]
+if {[catch {exec tclsh $top/scripts/lvs_kit.tcl $rundir/$cell.gds $rundir/$cell.cdl $cell $chk/klvs 2>@1} out]} {
+    set ok 0
+}
+set v [lsearch -inline -regexp [split $out \n] {^KLVS (PASS|FAIL)}]
+if {![string match "KLVS PASS *" $v]} { set ok 0 }
+puts [expr {$v ne "" ? $v : "KLVS FAIL $cell: [lindex [split [string trim $out] \n] end]"}]
 if {!$ok} { puts "CHECK FAIL $cell"; exit 1 }
 puts "CHECK PASS $cell"

@@ -14,8 +14,9 @@ Method (all geometry flattened and merged, integer database units):
     (offsets 0, 0.48, ... W-Wk); Wk == W is the plain full-width comparison.
     In each window [o, o+Wk] x [0, 3.78] the half-row is clipped to the window, the kit
     cell to its own boundary box, and Activ (1/0), GatPoly (5/0), Metal1 (8/0) are XORed.
-  * THRESHOLD: a window counts as "reproduced" when, on EACH of the three layers,
-        area(A xor B) < 1 % of max(area(A), area(B))      (A = ours, B = kit)
+  * THRESHOLD (MC(xor_thresh) in tech/params.tcl, 0.01): a window counts as "reproduced"
+    when, on EACH of the three layers,
+        area(A xor B) < xor_thresh x max(area(A), area(B))      (A = ours, B = kit)
     (both empty on a layer counts as equal).  So an exact copy (empty XOR) and a
     near-copy (a few shapes nudged or a small shape added/removed) both fail.
 
@@ -37,11 +38,13 @@ try:
 except ImportError:  # pragma: no cover
     print("error: python module klayout not found (run with $PYTHON_EXE)")
     sys.exit(2)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import params  # noqa: E402  (tech/params.tcl)
 
 ROW_H = 3.78          # tech/params.tcl MC(kit_row_h)
 CELL_H = 7.56         # MC(cell_h)
 SITE_W = 0.48         # MC(kit_site_w)
-THRESH = 0.01         # relative XOR area threshold, per layer
+THRESH = params.num(params.load(), "xor_thresh")   # relative XOR area threshold, per layer
 LAYERS = [("Activ", 1, 0), ("GatPoly", 5, 0), ("Metal1", 8, 0)]
 BOUNDARY = (189, 4)
 

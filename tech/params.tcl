@@ -75,7 +75,7 @@ set MC(slew_hi)        0.8
 
 # ---- flow ------------------------------------------------------------------------
 set MC(or_seed)        42
-set MC(drc_threads)    2
+set MC(drc_threads)    1
 
 # ---- view and extraction gates (scripts/netcap.tcl, scripts/libcmp.tcl) --------------
 # netcap: every net's total capacitance, and every pair's coupling, of a netlist within

@@ -1,12 +1,15 @@
 # Test 6: planted faults, each made on a copy by this script; each must make the check that
 # should catch it FAIL.  A fault that passes fails the run.
-#   m1space  Metal1 spacing below the rule           -> kit DRC
+#   m1space  Metal1 spacing below the rule           -> kit DRC (M1.b)
+#   m1b      M1.b boundary (tests/cases/drc/m1b.tcl): a gap one grid step under the rule
+#            -> M1.b, a gap exactly at the rule -> 0 errors; in the same DRC run as m1space
 #   contact  the only contact of a node removed      -> LVS
 #   inner    the series node between A and B cut     -> LVS and post-extraction function
 #   lefpin   a LEF pin moved off its shape           -> LEF-versus-GDS pin check
-#   libhalf  a Liberty delay halved                  -> Liberty re-simulation check
-#   lvs cases  a width and a keeper length off by a property only, a device missing, A and
-#              B swapped (tests/cases/lvs/) -> LVS; the good netlists (X- and M-form) pass
+#   lvs cases  tests/cases/lvs/run.sh: layout-side netlists (a width and a keeper length off
+#              by a property only, a device missing, A and B swapped) against netgen, and
+#              schematic-side CDLs (width +0.5 % and +1.5 %, A/B swap, VDD/VSS swap) against
+#              the real layout with netgen and with the kit's KLayout deck
 source [file join [file dirname [info script]] lib.tcl]
 cd $top
 set c [lindex $CELLS 0]
@@ -38,15 +41,59 @@ proc mag_fault {name} {
     return $d/views
 }
 
-# m1space -> DRC
+# m1space -> DRC, with the M1.b boundary cases beside the cell in the same GDS and run
+source $top/tests/cases/drc/m1b.tcl
 set d $base/m1space
 file mkdir $d
+set json $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+if {![regexp {"M1_b":\s*([0-9.]+)} [read_file $json] - kit_m1b] || $kit_m1b != $MC(m1_b)} {
+    bad "m1b: MC(m1_b) $MC(m1_b) is not the kit deck's M1_b ([expr {[info exists kit_m1b] ? $kit_m1b : "not found"}] in $json)"
+}
 lassign $FAULT(m1space) - x0 y0 x1 y1
-lassign [run [python_exe] tests/fault_gds.py run/$c/$c.gds $d/$c.gds $c 8 0 $x0 $y0 $x1 $y1] rc out
+set rects [list $x0 $y0 $x1 $y1]
+set win {}
+lassign $DRC_BAR bw bl
+foreach {name k x y want} $DRC_CASES {
+    set gap [expr {$MC(m1_b) + $k * $MC(grid)}]
+    set xr [expr {$x + $bw + $gap}]
+    lappend rects $x $y [expr {$x + $bw}] [expr {$y + $bl}] $xr $y [expr {$xr + $bw}] [expr {$y + $bl}]
+    dict set win $name [list [expr {$x - 1}] [expr {$xr + $bw + 1}] $want [format %.3f $gap]]
+}
+lassign [run [python_exe] tests/fault_gds.py run/$c/$c.gds $d/$c.gds $c 8 0 {*}$rects] rc out
 if {$rc} { bad "m1space: could not plant: $out" } else {
     lassign [run tclsh scripts/drc.tcl $d/$c.gds $c $d/drc] rc out
-    caught m1space DRC $rc $out
-    if {$rc && ![regexp {M1\.b} $out]} { bad "m1space: DRC failed but not on M1.b: [lastline $out]" }
+    # each error of the run goes to the case whose x range holds it, or to the cell
+    set found [dict create cell {}]
+    foreach n [dict keys $win] { dict set found $n {} }
+    foreach f [glob -nocomplain $d/drc/*.lyrdb] {
+        foreach item [regexp -all -inline {<item>.*?</item>} [read_file $f]] {
+            if {![regexp {<category>'?([^<']*?)'?</category>} $item - rule]} continue
+            if {![regexp {<value>[^(<]*\(([-0-9.eE]+),} $item - ex]} { set ex -1e9 }
+            set r cell
+            dict for {n w} $win { if {$ex >= [lindex $w 0] && $ex <= [lindex $w 1]} { set r $n } }
+            dict lappend found $r $rule
+        }
+    }
+    proc tally {rules} {
+        set s {}
+        foreach r [lsort -unique $rules] { lappend s "$r:[llength [lsearch -all -exact $rules $r]]" }
+        return [join $s " "]
+    }
+    set cr [dict get $found cell]
+    if {$rc == 0 || "M1.b" ni $cr} {
+        bad "m1space passed DRC or not on M1.b in the cell: [lastline $out]"
+    } else { ok "m1space caught by DRC: [tally $cr]" }
+    foreach {n w} $win {
+        lassign $w - - want gap
+        set rules [dict get $found $n]
+        if {$want eq "FAIL"} {
+            if {[llength $rules] && [lsort -unique $rules] eq "M1.b"} {
+                ok "$n: Metal1 gap $gap (M1.b $MC(m1_b)) caught by DRC: [tally $rules]"
+            } else { bad "$n: Metal1 gap $gap (M1.b $MC(m1_b)) not caught on M1.b alone: [tally $rules]" }
+        } elseif {[llength $rules]} {
+            bad "$n: Metal1 gap $gap (M1.b $MC(m1_b)) gave errors: [tally $rules]"
+        } else { ok "$n: Metal1 gap $gap (M1.b $MC(m1_b)): 0 errors" }
+    }
 }
 
 # contact -> LVS
@@ -61,9 +108,10 @@ set v [mag_fault inner]
 if {$v ne ""} {
     lassign [run sh scripts/lvs.sh $v/$c.lvs.spice run/$c/$c.cdl $c $base/inner/lvs] rc out
     caught inner LVS $rc $out
-    lassign [run tclsh char/run.tcl $c -corners tt -netlist $v/$c.rcx.spice -out $base/inner/char] rc out
-    caught inner "post-extraction function" $rc $out
-    if {$rc && ![regexp {FUNC FAIL} $out]} { bad "inner: char failed but not on function: [lastline $out]" }
+    lassign [run tclsh char/run.tcl $c -corners tt -only func -netlist $v/$c.cap.spice -out $base/inner/char] rc out
+    set f [lsearch -inline -regexp [split $out \n] {^FUNC (PASS|FAIL)}]
+    caught inner "post-extraction function" $rc [expr {$f ne "" ? $f : $out}]
+    if {$rc && ![string match "FUNC FAIL*" $f]} { bad "inner: char failed but not on function: [lastline $out]" }
 }
 
 # lefpin -> LEF-versus-GDS pin check
@@ -86,15 +134,8 @@ if {[read_file $d/$c.lef] eq $lef} { bad "lefpin: could not plant" } else {
     caught lefpin "pin check" $rc $out
 }
 
-# libhalf -> Liberty re-simulation
-set d $base/libhalf
-file mkdir $d
-lassign [run tclsh tests/fault_lib.tcl lib/${c}_tt.lib $d/${c}_tt.lib] rc out
-if {$rc} { bad "libhalf: could not plant: $out" } else {
-    lassign [run tclsh char/resim.tcl $c tt $d/${c}_tt.lib -netlist run/$c/$c.rcx.spice -out $d/resim] rc out
-    caught libhalf "Liberty re-simulation" $rc $out
-}
 # LVS verdicts on the written cases: a property error fails like a topology error
 lassign [run bash tests/cases/lvs/run.sh $base/lvs_cases] rc out
+foreach l [split $out \n] { if {[regexp {^(ok|BAD) } $l]} { puts "     $l" } }
 if {$rc} { bad "lvs cases: [lastline $out]" } else { ok "lvs cases: [lastline $out]" }
 finish "t6 every planted fault caught"

@@ -14,6 +14,7 @@ set stages [list \
     "make block"     [list make -s block TREE=spine] \
     "drc.tcl"        [list tclsh scripts/drc.tcl run/$c/$c.gds $c run/tests/nokit_drc] \
     "lvs.sh"         [list sh scripts/lvs.sh run/$c/$c.lvs.spice run/$c/$c.cdl $c run/tests/nokit_lvs] \
+    "lvs_kit.tcl"    [list tclsh scripts/lvs_kit.tcl run/$c/$c.gds run/$c/$c.cdl $c run/tests/nokit_klvs] \
     "sch2spice.sh"   [list sh scripts/sch2spice.sh $c run/tests/nokit_sch] \
     "xor_kit.py"     [list [python_exe] scripts/xor_kit.py run/$c/$c.gds $c] \
 ]

@@ -13,6 +13,10 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "..", "scripts"))
+import params  # noqa: E402  (tech/params.tcl)
+
+THRESH = params.num(params.load(), "xor_thresh")  # scripts/xor_kit.py's threshold
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
                    "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
@@ -27,7 +31,12 @@ CASES = {
     "me_xcase_embed_top":  ("FAIL", 4800, [("sg13g2_nand4_1", 1440, "top", True)], "rects"),
     "me_xcase_near":       ("FAIL", 1920, [("sg13g2_nand2_1", 0, "bottom", False)], "nudge"),
     "me_xcase_unrelated":  ("PASS", 2880, [], "rects"),
+    # the threshold itself: a copy with a notch cut out of its Metal1 VSS rail so that the
+    # Metal1 XOR is 0.99 (caught) or 1.01 (passes) times the threshold; Activ, GatPoly equal
+    "me_xcase_thr_under":  ("FAIL", 1920, [("sg13g2_nand2_1", 0, "bottom", False)], ("notch", 0.99)),
+    "me_xcase_thr_over":   ("PASS", 1920, [("sg13g2_nand2_1", 0, "bottom", False)], ("notch", 1.01)),
 }
+NOTCH_H = 100  # nm: the notch's height, from y = 0 up, inside the rail (0.22 above y = 0)
 
 
 def place(kit, name, x, half, mx):
@@ -58,6 +67,7 @@ def rects(top, L, w):
 
 
 def make(kit, name, w, placements, extra, path):
+    """Write the case; for a notch case return the Metal1 XOR it reaches (relative)."""
     L = db.Layout()
     L.dbu = kit.dbu
     top = L.create_cell(name)
@@ -79,6 +89,22 @@ def make(kit, name, w, placements, extra, path):
             info = kit.get_info(li)
             r = db.Region(kc.begin_shapes_rec(li)).transformed(t)
             top.shapes(L.layer(info.layer, info.datatype)).insert(r)
+    if isinstance(extra, tuple) and extra[0] == "notch":
+        # Metal1 of the kit cell inside its boundary (what xor_kit.py compares with)
+        kn = placements[0][0]
+        kc = kit.cell(kn)
+        kb = kc.bbox_per_layer(kit.find_layer(189, 4))
+        ka = (db.Region(kc.begin_shapes_rec(kit.find_layer(8, 0))) & db.Region(kb)).area()
+        length = int(round(extra[1] * THRESH * ka / NOTCH_H))
+        li = L.layer(8, 0)
+        r = db.Region(top.shapes(li)).merged() - db.Region(db.Box(0, 0, length, NOTCH_H))
+        top.shapes(li).clear()
+        top.shapes(li).insert(r)
+        # the Metal1 XOR the case reaches, as xor_kit.py measures it at x = 0
+        win = db.Region(db.Box(0, 0, kb.width(), ROW))
+        kr = db.Region(kc.begin_shapes_rec(kit.find_layer(8, 0))).transformed(place(kit, kn, 0, "bottom", False)) & win
+        ours = r & win
+        rel = (ours ^ kr).area() / max(ours.area(), kr.area())
     if extra == "nudge":
         # near-copy: move one Metal1 polygon of the interior by 20 nm in x
         li = L.layer(8, 0)
@@ -91,6 +117,7 @@ def make(kit, name, w, placements, extra, path):
         top.shapes(li).insert(r.merged())
     top.shapes(L.layer(189, 4)).insert(db.Box(0, 0, w, H))
     L.write(path)
+    return rel if isinstance(extra, tuple) else None
 
 
 def main():
@@ -104,8 +131,15 @@ def main():
     bad = 0
     for name, (exp, w, pl, extra) in CASES.items():
         path = os.path.join(a.dir, name + ".gds")
-        make(kit, name, w, pl, extra, path)
-        print("wrote %s (expect %s)" % (path, exp))
+        rel = make(kit, name, w, pl, extra, path)
+        note = ""
+        if rel is not None:
+            # the case must sit on its side of the threshold, close to it
+            side = (rel < THRESH) == (exp == "FAIL") and abs(rel / THRESH - extra[1]) < 0.005
+            bad += not side
+            note = ", Metal1 XOR %.4f %% vs threshold %.4f %%%s" % (
+                100 * rel, 100 * THRESH, "" if side else " BAD: not where the case wants it")
+        print("wrote %s (expect %s%s)" % (path, exp, note))
         if a.check:
             p = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "xor_kit.py"),
                                 path, name, "--out", a.dir], capture_output=True, text=True)
