@@ -20,9 +20,12 @@ outdir=$(cd "$outdir" && pwd)
 tmp=$(mktemp -d "$outdir/.sch2spice.XXXXXX") || die "cannot make temp dir in $outdir"
 trap 'rm -rf "$tmp"' EXIT
 log=$outdir/$cell.sch2spice.log
-# xschem resolves symbols through the kit xschemrc library path plus the schematic's dir
+# xschem resolves symbols through the kit xschemrc library path plus the schematic's dir.
+# Where HOME has no .xschem some runs exit 1 with no netlist (FACTS.md): make it first;
+# undo in memory keeps runs that start together from clashing.
+[ -n "${HOME:-}" ] && mkdir -p "$HOME/.xschem" 2>/dev/null
 ( cd "$root" && xschem -n -s -q -x --rcfile "$rc" \
-    --tcl 'set lvs_netlist 1; set top_is_subckt 1' \
+    --tcl 'set lvs_netlist 1; set top_is_subckt 1; set undo_type memory' \
     -o "$tmp" -N "$cell.spice" "$sch" ) >"$log" 2>&1 \
   || die "xschem failed on $sch (see $log)"
 raw=$tmp/$cell.spice
