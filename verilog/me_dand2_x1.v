@@ -17,8 +17,8 @@ module me_dand2_x1 (A, B, CLK, X);
   // Delays (ns) from me_dand2_x1_tt.lib at input slew 0.0966 ns, load 0.0234 pF
   // (char/run.tcl).  X rises from CLK (evaluate) or a data input, falls from CLK.
   specify
-    (CLK => X) = (0.4306, 0.2729);
-    (A => X) = (0.4215, 0.2729);
-    (B => X) = (0.4274, 0.2729);
+    (CLK => X) = (0.4486, 0.2832);
+    (A => X) = (0.4413, 0.2832);
+    (B => X) = (0.4456, 0.2832);
   endspecify
 endmodule
