@@ -176,7 +176,8 @@ proc deck_timing {corner i j} {
     for {set v 0} {$v < $NV} {incr v} {
         set k p${v}_$sfx
         set t1 [expr {$e + 0.3}]
-        set ta [expr {$t1 + $W}]
+        # the inputs' fall starts (ta - ea) once the evaluate has settled (t1 + W)
+        set ta [expr {$t1 + $W + $ea}]
         set t2 [expr {$ta + $Wa}]
         set te [expr {$t2 + $W}]
         set srcs [dict create $CK [list 0 [list [list $t1 $s 1] [list $t2 $s -1]]]]

@@ -95,3 +95,28 @@ proc lib_at {tbl x y} {
     if {$r < 0 || $c < 0} { error "($x, $y) is not an index point" }
     return [lindex $vals [expr {$r * [llength $i2] + $c}]]
 }
+# write a tree from lib_parse back as Liberty text (comments are not kept).  Attributes
+# written in the complex form name (args); are the ones below; a simple value is quoted
+# unless it is a plain word or number.
+set lib__complex {index_1 index_2 index_3 values capacitive_load_unit voltage_map library_features define}
+proc lib_write {nodes {ind ""}} {
+    set out ""
+    foreach nd $nodes {
+        if {[lindex $nd 0] eq "group"} {
+            lassign $nd - name args kids
+            append out "$ind$name ($args) \{\n[lib_write $kids "$ind  "]$ind\}\n"
+        } elseif {[lindex $nd 1] in $::lib__complex} {
+            lassign $nd - name value
+            if {$name eq "values"} {
+                set rows [regexp -all -inline {"[^"]*"} $value]
+                if {[llength $rows] > 1} { set value " \\\n$ind  [join $rows ", \\\n$ind  "] \\\n$ind" }
+            }
+            append out "$ind$name ($value);\n"
+        } else {
+            lassign $nd - name value
+            if {![regexp {^[A-Za-z0-9_.+-]+$} $value]} { set value "\"$value\"" }
+            append out "$ind$name : $value;\n"
+        }
+    }
+    return $out
+}

@@ -95,20 +95,36 @@ set MC(bench_tol_cons_ns)      0.002
 set MC(bench_tol_power_pct)    5
 set MC(bench_tol_cap_pct)      5
 set MC(bench_tol_leak_pct)     5
-# decks: tanh edges sampled as PWL every ln2/N tau over +-3 slews (N below); options
+# decks: tanh edges faster than bench_bsrc_slew (ns) sampled as PWL every ln2/N tau over
+# +-3 slews (N below); slower ones exact tanh B-sources; ngspice options
 set MC(bench_pwl_n)            6
+set MC(bench_bsrc_slew)        0.5
 set MC(bench_options)          "reltol=1e-4"
-# timeline: first edge after this; each event gets 3 slews + this + per pF of load
+# timeline: first edge after this; an edge spans +-this many slews (tanh within 0.1 %);
+# each event gets its edge + this + per pF of load to settle
 set MC(bench_t0_ns)            0.3
+set MC(bench_edge_slews)       2.5
 set MC(bench_settle_ns)        1.0
 set MC(bench_settle_ns_per_pf) 80
-# TMAX: the faster of the input edge and the expected X edge (this + per pF), divided,
-# kept within lo..hi (ns)
+# TMAX: the faster of the expected X edge (this + per pF) and the fastest B-source edge,
+# divided, kept within lo..hi (ns)
 set MC(bench_xedge_ns)         0.05
 set MC(bench_xedge_ns_per_pf)  12
 set MC(bench_tmax_div)         10
 set MC(bench_tmax_lo)          0.0005
 set MC(bench_tmax_hi)          0.1
+# setup/hold: a first round of k1 trials over a guessed range (0 .. G + both slews for
+# setup, -(G + both slews) .. G for hold; widened when it does not bracket), then two
+# trials a round around the estimate until the bracket is narrower than eps (ns); at
+# most this many rounds; a setup trial ends this long after the CLK edge; the trials
+# take TMAX times this, with ngspice's own step control tightened by these options
+set MC(bench_cons_k1)          4
+set MC(bench_cons_guess_ns)    1.0
+set MC(bench_cons_eps_ns)      0.001
+set MC(bench_cons_rounds)      12
+set MC(bench_cons_after_ns)    0.5
+set MC(bench_cons_tmax_x)      6
+set MC(bench_cons_options)     "reltol=1e-6 trtol=1"
 
 # ---- kit rules and check thresholds the boundary tests sit on ---------------------------
 # the kit's manufacturing grid ("grid" in libs.tech/klayout/tech/drc/rule_decks/
@@ -119,8 +135,3 @@ set MC(m1_b)           0.18
 # scripts/xor_kit.py: a window reproduces a kit cell when, on each of Activ, GatPoly and
 # Metal1, area(ours XOR kit) < xor_thresh x max(area ours, area kit)
 set MC(xor_thresh)     0.01
-# setup/hold: first round this many trials over a guessed range, then two a round around
-# the estimate until the bracket is narrower than eps (ns); at most this many rounds
-set MC(bench_cons_k1)          4
-set MC(bench_cons_eps_ns)      0.001
-set MC(bench_cons_rounds)      12

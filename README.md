@@ -27,8 +27,9 @@ is missing (`nokit` for the kit).
 | command | what it does | output |
 |---|---|---|
 | `make cell C=me_dand2_x1` | Magic (batch, kit tech) reads `cells/C.mag`, runs Magic DRC, writes GDS (plus the pSD bands of `tech/params.tcl`), LEF, the LVS netlist (`ext2spice lvs`), the extracted netlist with C and with R+C (`extresist`), and the CDL of the xschem schematic | `run/C/` |
-| `make check C=me_dand2_x1` | kit KLayout DRC (`run_drc.py --no_density`, maximal rule set) on the cell and on its abutment array (beside itself, mirrored, rotated, stacked, and beside kit cells in both rows it spans), then netgen LVS against the schematic; a property error fails like a topology error (runs `make cell` first when run/C/ is missing or older than the sources) | `run/C/check/` |
-| `tclsh char/run.tcl C -corners tt,ss` | one ngspice session per corner on the extracted netlist: every input vector against `cells/C.v`, then Liberty per corner and Verilog with specify (`char/README.md`); builds the cell's views first when missing or stale | `run/C/char/` |
+| `make check C=me_dand2_x1` | kit KLayout DRC (`run_drc.py --no_density`, maximal rule set, one worker) on the cell and on its abutment array (beside itself, mirrored, rotated, stacked, and beside kit cells in both rows it spans); then LVS against the schematic twice: netgen with the kit setup (1 % on w and l; a property error fails like a topology error) and the kit's KLayout deck (`run_lvs.py --run_mode=deep`, strict about top-level ports, verdict read from its log and `.lvsdb`, `scripts/lvs_kit.tcl`) (runs `make cell` first when run/C/ is missing or older than the sources) | `run/C/check/` |
+| `tclsh char/run.tcl C -corners tt,ss` | one ngspice session per corner on the C-only extracted netlist (`run/C/C.cap.spice`): every input vector against `cells/C.v`, then Liberty per corner (every table the worst over its vector set) and Verilog with specify; OpenSTA and Yosys read the Liberty without warning (`char/README.md`, which is also the contract of what each entry means); builds the cell's views first when missing or stale | `run/C/char/` |
+| `tclsh bench/run.tcl C -corners tt,ss` | the independent bench: its own decks and measurements re-simulate every Liberty entry kind at the corners and middle of every table and compare with `lib/C_<corner>.lib` (`bench/README.md`) | `run/C/bench/` |
 | `make release C=me_dand2_x1` | copies the regenerated LEF, Liberty and Verilog into `lef/`, `lib/`, `verilog/` (the committed views) | |
 | `make block TREE=spine` | the spine block through OpenROAD-flow-scripts (committed LEF and Liberty; GDS and CDL from `make cell`, run first when missing or stale), then `make block_signoff TREE=spine` for placement, STA, DRC and LVS of the routed block (`blocks/README.md`) | `run/block/spine/` |
 | `make test` | the test suite | `run/tests/` |
@@ -39,9 +40,11 @@ Corners: tt = `mos_tt` 1.20 V 25 C, ss = `mos_ss` 1.08 V 125 C.
 
 - `tech/` the conventions, written once: `params.tcl` (numbers every script reads),
   `README.md` (what they mean), `me_site.lef` (our double-height site).
-- `cells/` hand-placed Magic layouts (`.mag`), Verilog models, `LIST` (the library).
+- `cells/` hand-placed Magic layouts (`.mag`), Verilog models, `LIST` (the registry:
+  every cell with its pins and evaluate function, read by every script).
 - `schematics/` xschem schematics, sizing notes and the keeper sizing bench.
-- `char/` characterisation; `scripts/` the view, check and report scripts;
+- `char/` characterisation; `bench/` the independent Liberty bench; `scripts/` the view,
+  check and report scripts;
   `blocks/` test blocks for OpenROAD-flow-scripts.
 - `lef/`, `lib/`, `verilog/` committed views; `reports/` one short report per cell.
 - `tests/` the suite; `tests/cases/` inputs the project wrote, `tests/fixtures/` inputs
@@ -52,19 +55,46 @@ Corners: tt = `mos_tt` 1.20 V 25 C, ss = `mos_ss` 1.08 V 125 C.
 
 `make test` runs `tests/run.tcl`, which ends with `N passed, N failed`:
 
-1. `t1_cell` every cell rebuilt from source; DRC 0 on cell and abutment array; LVS match.
-2. `t2_func` post-extraction function for all vectors at tt and ss.
+1. `t1_cell` every cell rebuilt from source; DRC 0 on cell and abutment array; LVS match
+   in netgen and in the kit's KLayout deck.
+2. `t2_func` post-extraction function for all vectors at tt and ss (the same run writes
+   the Liberty); its cases (`tests/cases/func/`): one vector of the reference wrong at
+   ss and X at 0.85 VDD where a 1 needs 0.9 must fail, X at 0.92 VDD must pass.
 3. `t3_views` committed LEF equals the regenerated one and its pins sit on the GDS
-   shapes; committed Liberty within 1 % (or 0.5 ps) of the regenerated one; specify
-   delays equal the Liberty's; one arc re-simulated within 5 % or 2 ps.
+   shapes; committed Liberty within 1 % (or 0.5 ps in timing tables) of the regenerated
+   one (`scripts/libcmp.tcl`); specify delays equal the Liberty's.
 4. `t4_xor` no kit cell reproduced (KLayout XOR of Activ, GatPoly, Metal1 per half-row,
-   both orientations).
+   both orientations); a copy 0.99x the threshold away is caught, 1.01x passes.
 5. `t5_block` the routed spine block: OpenSTA reads our Liberty without error, merged
    GDS DRC 0, KLayout LVS match.
-6. `t6_faults` planted faults, each of which must fail its check.
+6. `t6_faults` planted faults, each of which must fail its check: a Metal1 gap under
+   M1.b (and one grid step under it; exactly at the rule gives 0 errors), a contact and
+   an inner node cut (LVS and function), a LEF pin off its shape; the LVS cases of
+   `tests/cases/lvs/` in netgen and the kit deck (a width 1.5 % off, A/B and VDD/VSS
+   swapped, a device missing).
 7. `t7_nokit` with `PDK_ROOT` at an empty folder every stage stops with one `nokit` line
    and the suite fails.
 8. `t8_badinput` an unknown cell, a missing `.mag`, a missing schematic: one clear
    error line each, committed files untouched.
+9. `t9_gates` every view gate at its limit (`tests/cases/gates/`, `tests/cases/netcap/`):
+   the netlist the characteriser simulates against Magic's C-only extraction net by net
+   (`scripts/netcap.tcl`: each net's total and each pair's coupling within 2 %; +-2.1 %
+   fails, +-1.9 % passes, a coupling moved to ground fails; the R+C netlist's comparison
+   is printed, not gated); Liberty x1.012 / x0.988 fail and x1.008 / x0.992 pass, under
+   the 0.5 ps floor +-0.6 ps fail and +-0.4 ps pass; a LEF coordinate one database unit
+   off fails; a LEF pin 5 nm off its shape fails, 5 nm inside passes; a specify delay
+   one last digit off fails.
+10. `t10_bench` the independent bench on every cell's committed Liberty at tt and ss,
+   then 38 planted Liberty faults (every entry kind x2 and x0.5, rise and fall tables
+   exchanged, rising and falling edge exchanged, setup and hold exchanged, sense
+   flipped, a table transposed, the least-leaky state as the cell's leakage, a pin
+   capacitance at its smallest condition, a tt table in the ss file) that must each fail
+   on their entry, and 28 tolerance boundary cases (`tests/cases/libfaults/`).
 
-`.ci/run` prints UNMET.md and runs the command under "Run the tests:" above.
+The bench's tolerances (`tech/params.tcl`, `MC(bench_tol_*)`; reasons in
+`bench/README.md`): delay and transition max(3 %, 2 ps); setup and hold 2 ps; internal
+power, pin capacitance and leakage 5 %; max_capacitance: the worst transition at that
+load equals max_transition within the transition tolerance.
+
+`.ci/run` installs any missing tool from Debian (`scripts/install.sh`, idempotent),
+prints UNMET.md and runs the command under "Run the tests:" above.

@@ -15,3 +15,4 @@ is cut while it holds a row.
 | 8 | `make corners` | not started (needs row 3) | - |
 | 9 | me_dand2_x1 keeper on-current 10-25 % of the pull-down stack at sf | 45 % at L = 0.65 (W = 0.30); the keeper loses the fight at every corner, but costs about +75 % CLK->X; reaching 25 % needs L >= 1.2 or a split keeper (schematics/me_dand2_x1.md) | - |
 | 10 | me_dand2_x1 area: the top half-row of the double-height frame holds no devices | 3.84 x 7.56 um; a later revision should use both halves | - |
+| 11 | LVS property boundary in the kit's KLayout deck: a width 0.5 % off passes (as in netgen, 1 %) | the deck sets no MOS tolerance (rule_decks/mos_extraction.lvs, custom_reader.lvs), so KLayout compares W and L to a relative 1e-6: 0.5 % off fails there (tests/cases/lvs/README.md); netgen passes it | - |
