@@ -710,10 +710,13 @@ proc bn::leak_meas {log info} {
 }
 
 # ---- one corner -----------------------------------------------------------------------------
-# the table points the bench simulates: the four corners and the middle of a grid of n
+# the table points the bench simulates: the four corners and the middle of a grid of n,
+# and the point of the specify delays and the report's figures (MC(spec_point))
 proc bn::points {n} {
     set l [expr {$n - 1}]; set m [expr {$n / 2}]
-    return [list [list 0 0] [list 0 $l] [list $l 0] [list $l $l] [list $m $m]]
+    set pts [list [list 0 0] [list 0 $l] [list $l 0] [list $l $l] [list $m $m]]
+    if {$::MC(spec_point) ni $pts} { lappend pts $::MC(spec_point) }
+    return $pts
 }
 # What was simulated, as one string: netlist text, corner, kit grids, cell entry, the
 # bench's own code and numbers.  The cache of a corner is valid while this is unchanged.
@@ -723,7 +726,7 @@ proc bn::cache_key {} {
     package require md5
     set k [list [read_file $S(netlist)] $S(cell) $S(corner) $S(model) $S(V) $S(T) \
         $S(idx1) $S(idx2) $S(cidx1) $S(cidx2) [cell_info $S(cell)] $S(step) \
-        [read_file $top/bench/sim.tcl] [lsort -stride 2 [array get ::MC bench_*]]]
+        [read_file $top/bench/sim.tcl] [lsort -stride 2 [array get ::MC bench_*]] $::MC(spec_point)]
     return [md5::md5 -hex $k]
 }
 # everything but max_capacitance: dict of measurements (see bench/README.md)

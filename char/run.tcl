@@ -77,8 +77,7 @@ set P(cons_iter)   14       ;# bisection steps per constraint (at most 0.5 ps)
 set P(cap_i)       1        ;# capacitance taken at slew index 1 (0.0966 ns) ...
 set P(cap_j)       1        ;# ... and load index 1 (0.0234 pF)
 set P(settle_k)    80.0     ;# ns per pF allowed for the output to settle
-set P(spec_i)      1        ;# specify delays: slew index 1 (0.0966 ns)
-set P(spec_j)      1        ;#                 load index 1 (0.0234 pF)
+lassign $MC(spec_point) P(spec_i) P(spec_j)  ;# specify delays: slew and load index
 
 proc fmt {x} { return [format %.6g $x] }
 proc lc {s} { return [string tolower $s] }

@@ -10,10 +10,13 @@
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/scripts/common.tcl
 
-lassign $argv gds cdl cell outdir
+lassign $argv gds cdl cell outdir_arg
+# the verdict line, printed and (once OUTDIR exists) kept in OUTDIR/klvs.verdict
 proc verdict {ok reason} {
-    if {$ok} { puts "KLVS PASS $::cell"; exit 0 }
-    puts "KLVS FAIL $::cell: $reason"; exit 1
+    set line [expr {$ok ? "KLVS PASS $::cell" : "KLVS FAIL $::cell: $reason"}]
+    puts $line
+    if {[info exists ::outdir] && [file isdirectory $::outdir]} { write_file $::outdir/klvs.verdict $line\n }
+    exit [expr {!$ok}]
 }
 if {[llength $argv] != 4} { set cell ?; verdict 0 "usage: tclsh scripts/lvs_kit.tcl GDS CDL CELL OUTDIR" }
 set r [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "(unset)"}]
@@ -23,7 +26,7 @@ set ::env(PDK) ihp-sg13g2
 foreach f [list $gds $cdl] {
     if {![file readable $f]} { verdict 0 "cannot read $f" }
 }
-set outdir [file normalize $outdir]
+set outdir [file normalize $outdir_arg]
 file delete -force $outdir
 file mkdir $outdir
 set cmd [list [python_exe] $deck --layout=[file normalize $gds] --netlist=[file normalize $cdl] \

@@ -72,6 +72,9 @@ set MC(delay_th)       0.5
 set MC(slew_lo)        0.2
 set MC(slew_hi)        0.8
 # index grids are read from the kit's typical Liberty (7x7) by char/run.tcl
+# the table point {index_1 index_2} of the specify delays and of the report's figures
+# (slew 0.0966 ns, load 0.0234 pF); the bench simulates it besides the corners and middle
+set MC(spec_point)     {1 1}
 
 # ---- flow ------------------------------------------------------------------------
 set MC(or_seed)        42

@@ -46,7 +46,8 @@ own.
   `TIMING_DELAY_7x7ds1` and `CONSTRAINT_4x4` from the kit's
   `sg13g2_stdcell_typ_1p20V_25C.lib` itself. Values are compared at the four corners and
   the middle of each table: (0,0) (0,6) (6,0) (6,6) (3,3), or (0,0) (0,3) (3,0) (3,3)
-  (2,2) for 4x4.
+  (2,2) for 4x4, and at `MC(spec_point)` (1,1): the point of the specify delays and of
+  the figures in `reports/`, so every reported figure is checked too.
 * **Arcs**: each arc's `timing_type` and `related_pin` come from what the simulation
   shows:
   * X rises when CLK rises: `rising_edge`, with `cell_rise` and `rise_transition`.
