@@ -190,13 +190,9 @@ replaced the one-point re-simulation (`char/resim.tcl`) that was here.
 
 ## Runtime
 
-One core per corner; both corners run at the same time. Measured on the 8-core dev
-machine with other work running:
-
-| netlist | tt | ss |
-| --- | --- | --- |
-| hand netlist | 120-142 s | 124-144 s |
-| first Magic rcx netlist | about 127 s | about 127 s |
-
-Roughly 45 % of the time goes to the 49 timing decks and 55 % to the 16 setup/hold
-bisections.
+One core per corner; both corners run at the same time.  me_dand2_x1 on the C-only
+netlist, 8-core machine otherwise idle: tt 209 s, ss 215 s (7.0 CPU-minutes for both).
+Of a corner, the 49 timing decks (6 instances each: 4 precharge vectors, the data arcs)
+take about 75 s, the 16 setup/hold decks (14 bisection steps at 10-20 ps) about 130 s,
+functional, leakage and capacitance decks 2-3 s.  Before the worst-case vector sets and
+the finer setup/hold steps it was about 76 s a corner.
