@@ -74,8 +74,9 @@ Corners: tt = `mos_tt` 1.20 V 25 C, ss = `mos_ss` 1.08 V 125 C.
    swapped, a device missing).
 7. `t7_nokit` with `PDK_ROOT` at an empty folder every stage stops with one `nokit` line
    and the suite fails.
-8. `t8_badinput` an unknown cell, a missing `.mag`, a missing schematic: one clear
-   error line each, committed files untouched.
+8. `t8_badinput` an unknown cell, a missing `.mag`, a missing schematic, a broken
+   `.mag`, a wrong corner (char and bench): one clear error line each, committed files
+   untouched.
 9. `t9_gates` every view gate at its limit (`tests/cases/gates/`, `tests/cases/netcap/`):
    the netlist the characteriser simulates against Magic's C-only extraction net by net
    (`scripts/netcap.tcl`: each net's total and each pair's coupling within 2 %; +-2.1 %
