@@ -7,7 +7,7 @@ C       ?=
 CORNERS ?= tt,ss
 CELLS   := $(shell awk '!/^#/ && NF {print $$1}' cells/LIST)
 
-.PHONY: setup cell check char release report lib test clean help
+.PHONY: setup cell check char release report lib test clean help die corners
 
 help:
 	@echo "make setup             check the tools and the kit"
@@ -50,5 +50,10 @@ test:
 
 clean:
 	rm -rf run
+
+# not built yet: one line naming the figure's row in UNMET.md
+UNMET_ROW = awk -F'|' -v c="$(1)" 'index($$0, c) {gsub(/ /, "", $$2); print $$2; exit}' UNMET.md
+die corners:
+	@echo "error: make $@ is not built yet (UNMET.md row $$($(call UNMET_ROW,make $@)))"; exit 1
 
 include blocks/block.mk

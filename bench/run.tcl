@@ -24,7 +24,7 @@ foreach {k v} [lrange $argv 1 end] {
 kit_or_die
 check_cell_name $cell
 set corners [split [dict get $opt -corners] ,]
-foreach c $corners { if {![info exists MC(corner,$c)]} { fail "unknown corner '$c' (tech/params.tcl has: $MC(corners))" } }
+foreach c $corners { if {![info exists MC(corner,$c)]} { fail "unknown corner '$c' (known: $MC(corners_known); default and released: $MC(corners))" } }
 set step [dict get $opt -step]
 if {![string is double -strict $step] || $step <= 0} { fail "-step wants a positive number, not '$step'" }
 set out [expr {[dict get $opt -out] ne "" ? [file normalize [dict get $opt -out]] : "$top/run/$cell/bench"}]

@@ -20,7 +20,7 @@ proc bn::setup {cell corner netlist} {
     array unset S
     set info [cell_info $cell]
     foreach k {clock output power ground inputs function} { set S($k) [dict get $info $k] }
-    if {![info exists MC(corner,$corner)]} { error "unknown corner '$corner' (tech/params.tcl has: $MC(corners))" }
+    if {![info exists MC(corner,$corner)]} { error "unknown corner '$corner' (known: $MC(corners_known))" }
     lassign $MC(corner,$corner) S(model) S(V) S(T)
     set S(cell) $cell
     set S(corner) $corner

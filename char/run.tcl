@@ -38,7 +38,7 @@ set model [file normalize [expr {$opt(model) eq "" ? [file join $root cells $cel
 if {![file readable $model]} { ch::die "cannot read the Verilog model $model" }
 set corners [expr {$opt(corners) eq "" ? $MC(corners) : [split $opt(corners) ,]}]
 foreach c $corners {
-    if {![info exists MC(corner,$c)]} { ch::die "unknown corner '$c' (tech/params.tcl knows: $MC(corners))" }
+    if {![info exists MC(corner,$c)]} { ch::die "unknown corner '$c' (known: $MC(corners_known); default and released: $MC(corners))" }
 }
 # without -netlist: the extracted netlist of make cell, built first when missing or stale
 if {$opt(netlist) eq ""} {
@@ -1011,7 +1011,7 @@ foreach corner $corners {
 # ---------------------------------------------------------------- Verilog with specify
 proc write_verilog {} {
     global out cell root libs DATA P SLEW LOAD INS CK XO
-    set vc [expr {[dict exists $libs tt] ? "tt" : [lindex $libs 0]}]
+    set vc [expr {[dict exists $libs $::MC(spec_corner)] ? $::MC(spec_corner) : [lindex $libs 0]}]
     if {$vc eq ""} return
     set D $DATA($vc)
     set i $P(spec_i); set j $P(spec_j)

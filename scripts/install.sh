@@ -19,6 +19,13 @@ want vvp      iverilog
 want yosys    yosys
 want python3  python3
 echo 'package require json' | tclsh >/dev/null 2>&1 || need+=(tcllib)
+command -v taskset >/dev/null 2>&1 || need+=(util-linux)
+# Python: the klayout module, which our scripts and the kit's run_drc.py/run_lvs.py import
+py=${PYTHON_EXE:-$(command -v /opt/eda/bin/python3 || command -v python3)}
+if [ -n "$py" ] && ! "$py" -c 'import klayout.db' >/dev/null 2>&1; then
+  echo "install: PyPI klayout for $py"
+  "$py" -m pip install -q klayout || { echo "error: install: pip could not install klayout for $py"; exit 1; }
+fi
 if [ ${#need[@]} -eq 0 ]; then
   echo "install: every tool is on PATH"
   exit 0

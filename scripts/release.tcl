@@ -2,6 +2,9 @@
 # make release C=CELL: copy the regenerated views that are committed (LEF, per-corner
 # Liberty, Verilog with specify) from run/CELL/ into lef/, lib/ and verilog/.
 # The tests compare these committed files with a fresh regeneration.
+# It releases the corners of MC(corners) only, each Liberty only when its header names
+# its corner, and the Verilog only when its specify delays come from MC(spec_corner)'s
+# Liberty (char/run.tcl -corners ff writes a Verilog with ff delays: that is refused).
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/tech/params.tcl
 source $top/scripts/common.tcl
@@ -12,6 +15,18 @@ set pairs [list $r/$cell.lef $top/lef/$cell.lef $r/char/$cell.v $top/verilog/$ce
 foreach c $MC(corners) { lappend pairs $r/char/${cell}_$c.lib $top/lib/${cell}_$c.lib }
 foreach {src dst} $pairs {
     if {![file exists $src]} { fail "nothing to release: [file tail $src] is missing (make cell, make char first)" }
+}
+foreach c $MC(corners) {
+    lassign $MC(corner,$c) mos vdd temp
+    set head [string range [read_file $r/char/${cell}_$c.lib] 0 400]
+    if {![regexp "corner $c \\($mos, $vdd V, $temp C\\)" $head]} {
+        fail "not released: run/$cell/char/${cell}_$c.lib does not say it is corner $c ($mos, $vdd V, $temp C)"
+    }
+}
+set v [read_file $r/char/$cell.v]
+if {![regexp "from ${cell}_(\\w+)\\.lib at input slew" $v - vc] || $vc ne $MC(spec_corner)} {
+    set got [expr {[info exists vc] ? "the $vc Liberty" : "no Liberty named"}]
+    fail "not released: run/$cell/char/$cell.v has specify delays from $got, not $MC(spec_corner) (run char/run.tcl $cell -corners [join $MC(corners) ,])"
 }
 foreach {src dst} $pairs {
     file mkdir [file dirname $dst]

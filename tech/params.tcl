@@ -61,6 +61,8 @@ set MC(inv_ratio)      1.3333
 
 # ---- corners (kit names) -----------------------------------------------------------
 set MC(corners)        {tt ss}
+# every corner the scripts know (MC(corners) is the default set and the released one)
+set MC(corners_known)  {tt ss ff sf fs}
 set MC(corner,tt)      {mos_tt 1.20 25}
 set MC(corner,ss)      {mos_ss 1.08 125}
 set MC(corner,ff)      {mos_ff 1.32 -40}
@@ -75,6 +77,8 @@ set MC(slew_hi)        0.8
 # the table point {index_1 index_2} of the specify delays and of the report's figures
 # (slew 0.0966 ns, load 0.0234 pF); the bench simulates it besides the corners and middle
 set MC(spec_point)     {1 1}
+# the corner whose Liberty gives the specify delays of the released Verilog
+set MC(spec_corner)    tt
 
 # ---- flow ------------------------------------------------------------------------
 set MC(or_seed)        42
