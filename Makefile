@@ -1,5 +1,13 @@
 # merit-carry: cells, checks, characterisation, blocks.  See README.md.
+# The kit is ihp-sg13g2 whatever the machine's default PDK (the environment's PDK is
+# overridden here); a PDK named on the command line that is not it stops every target.
+override PDK_ASKED := $(PDK)
 export PDK := ihp-sg13g2
+ifneq ($(origin PDK),file)
+ifneq ($(PDK_ASKED),ihp-sg13g2)
+$(error nokit: PDK=$(PDK_ASKED) is not a kit of this project (only ihp-sg13g2 under PDK_ROOT))
+endif
+endif
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= $(shell command -v /opt/eda/bin/python3 || command -v python3)
 
