@@ -61,7 +61,7 @@ foreach c $corners {
     }
 }
 
-# simulate what the cache does not hold: one child process a corner, two at a time
+# simulate what the cache does not hold: one child process a corner, at most MC_JOBS (scripts/common.tcl: mc_jobs) at a time
 proc need {c} {
     global cell netlist out step loads
     if {[catch {bn::setup $cell $c $netlist} e]} { fail [regsub {^error: } $e {}] }
@@ -75,7 +75,7 @@ set todo {}
 foreach c $corners { if {[need $c]} { lappend todo $c } }
 set timer [expr {[file executable /usr/bin/time] ? [list /usr/bin/time -f "%U %S" -o] : ""}]
 while {[llength $todo]} {
-    set batch [lrange $todo 0 1]
+    set batch [lrange $todo 0 [expr {[mc_jobs] - 1}]]
     set todo [lrange $todo 2 end]
     set chans {}
     foreach c $batch {

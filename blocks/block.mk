@@ -1,15 +1,24 @@
 # blocks/block.mk: place-and-route of a test block with our cells (included by the top
-# Makefile).  make block TREE=spine, then block_check / block_sta / block_drc / block_lvs
-# (or block_signoff for all four).  See blocks/README.md.
+# Makefile).  make block TREE=spine, then block_check / block_sta / block_spec / block_drc /
+# block_lvs (or block_signoff for all five).  See blocks/README.md.
 BLOCK_MK_DIR := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 BLOCK_ROOT   := $(abspath $(BLOCK_MK_DIR)/..)
 
 TREE        ?= spine
-BLOCK_CORES ?= 4
+BLOCK_CORES ?= $(or $(MC_JOBS),$(shell nproc))
 BLOCK_RUN   ?= $(BLOCK_ROOT)/run/block/$(TREE)
 BLOCK_SEED  := $(shell awk '$$2=="MC(or_seed)"{print $$3}' $(BLOCK_ROOT)/tech/params.tcl)
 BLOCK_CELLS := $(shell cat $(BLOCK_ROOT)/blocks/$(TREE)/cells.txt 2>/dev/null)
 BLOCK_FLOW  ?= $(or $(FLOW_HOME),/opt/orfs/flow)
+
+# the Liberty corners of the sign-off STA (SPEC(<corner>,our_lib) of the block's spec):
+# block_views.sh gathers the tt Liberty the flow uses; the others are added beside it
+BLOCK_SPEC      := $(BLOCK_ROOT)/blocks/$(TREE)/spec.tcl
+BLOCK_LIBCORNERS = $(shell awk '$$1=="set" && $$2 ~ /^SPEC\(.*,our_lib\)$$/ {print $$3}' $(BLOCK_SPEC) 2>/dev/null)
+BLOCK_LIBS_SIGNOFF = cd $(BLOCK_ROOT) && for c in $(BLOCK_CELLS); do for k in $(BLOCK_LIBCORNERS); do \
+	  f=lib/$${c}_$$k.lib; test -f $(BLOCK_RUN)/views/$${c}_$$k.lib && continue; \
+	  test -f $$f || { echo "error: block $(TREE) needs $$f (make release C=$$c)"; exit 1; }; \
+	  cp $$f $(BLOCK_RUN)/views/ && echo "$$c lib_$$k=$$f (sign-off STA)" >> $(BLOCK_RUN)/views/SOURCES.txt; done; done
 
 # every ORFS folder inside the run folder: one job per folder
 BLOCK_ORFS = -C $(BLOCK_FLOW) \
@@ -20,7 +29,7 @@ BLOCK_ORFS = -C $(BLOCK_FLOW) \
   OBJECTS_DIR=$(BLOCK_RUN)/objects REPORTS_DIR=$(BLOCK_RUN)/reports \
   NUM_CORES=$(BLOCK_CORES)
 
-.PHONY: block block_views block_check block_sta block_drc block_lvs block_signoff block_clean
+.PHONY: block block_views block_check block_sta block_spec block_drc block_lvs block_signoff block_clean
 
 # a fresh run every time: the ORFS make rules do not track our views
 BLOCK_KIT = test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech || { echo "nokit: no ihp-sg13g2 kit under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
@@ -30,6 +39,7 @@ block:
 	@test -f $(BLOCK_ROOT)/blocks/$(TREE)/config.mk || { echo "block: no blocks/$(TREE)/config.mk"; exit 1; }
 	@rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_RUN)
 	@PDK=ihp-sg13g2 $(BLOCK_ROOT)/scripts/block_views.sh $(TREE) $(BLOCK_RUN)
+	@$(BLOCK_LIBS_SIGNOFF)
 	@start=$$(date +%s); \
 	PDK=ihp-sg13g2 $(MAKE) --no-print-directory $(BLOCK_ORFS) finish > $(BLOCK_RUN)/flow.log 2>&1; rc=$$?; \
 	echo "flow: $$(( $$(date +%s) - start )) s, log $(BLOCK_RUN)/flow.log"; \
@@ -52,6 +62,11 @@ block_sta:
 	@$(BLOCK_KIT)
 	@PDK=ihp-sg13g2 $(BLOCK_ROOT)/scripts/block_sta.sh $(BLOCK_RUN) $(TREE)
 
+# what the flow and the sign-off STA really used against the block's spec (after block_sta)
+block_spec:
+	@$(BLOCK_KIT)
+	@tclsh $(BLOCK_ROOT)/scripts/block_spec.tcl $(BLOCK_RUN) $(TREE)
+
 block_drc:
 	@$(BLOCK_KIT)
 	@PDK=ihp-sg13g2 $(BLOCK_ROOT)/scripts/block_drc.sh $(BLOCK_RUN) $(TREE)
@@ -61,7 +76,7 @@ block_lvs:
 	@PDK=ihp-sg13g2 $(BLOCK_ROOT)/scripts/block_lvs.sh $(BLOCK_RUN) $(TREE)
 
 block_signoff:
-	@rc=0; for s in block_check block_sta block_drc block_lvs; do \
+	@rc=0; for s in block_check block_sta block_spec block_drc block_lvs; do \
 	  $(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) $$s TREE=$(TREE) || rc=1; done; exit $$rc
 
 block_clean:

@@ -40,6 +40,9 @@ set corners [expr {$opt(corners) eq "" ? $MC(corners) : [split $opt(corners) ,]}
 foreach c $corners {
     if {![info exists MC(corner,$c)]} { ch::die "unknown corner '$c' (known: $MC(corners_known); default and released: $MC(corners))" }
 }
+# the core cap (env MC_JOBS, scripts/common.tcl): at most this many corners at once
+source [file join $root scripts common.tcl]
+set jobs [mc_jobs]
 # without -netlist: the extracted netlist of make cell, built first when missing or stale
 if {$opt(netlist) eq ""} {
     if {[catch {exec tclsh [file join $root scripts cell.tcl] $cell -ifstale 2>@1} o]} {
@@ -542,29 +545,44 @@ foreach corner $corners {
 }
 
 # ---------------------------------------------------------------- run corners in parallel
+# at most $jobs corners at once (one ngspice each), the next one starting as one finishes;
+# one progress line as each starts and as each finishes
 set running 0
+set queue $corners
 proc on_read {corner fh} {
-    global running tstop
+    global running tstop cell tstart
     read $fh
     if {[eof $fh]} {
         fconfigure $fh -blocking 1
         set ::rc($corner) [expr {[catch {close $fh}] ? 1 : 0}]
         set tstop($corner) [clock milliseconds]
+        progress "char: $cell $corner" $tstart($corner)
         incr running -1
     }
 }
-foreach corner $corners {
+proc start_corner {corner} {
+    global out opt tstart tstop running cell t0
     set d [file join $out $corner]
     set tstart($corner) [clock milliseconds]
-    if {$opt(reuse)} { set tstop($corner) $tstart($corner); continue }
+    if {$opt(reuse)} { set tstop($corner) $tstart($corner); return }
     file delete [file join $d ngspice.end]
     set fh [open "|sh -c {cd '$d' && ngspice -b master.cir > ngspice.log 2>&1; date +%s.%N > ngspice.end}" r]
     fconfigure $fh -blocking 0
     fileevent $fh readable [list on_read $corner $fh]
     incr running
+    puts "char: $cell $corner started at [secs_since $t0] s"
+    flush stdout
 }
-puts "char: $cell: simulating corners [join $corners {, }] in parallel (netlist $netlist)"
-while {$running > 0} { vwait running }
+puts "char: $cell: simulating corners [join $corners {, }], at most $jobs at a time (MC_JOBS), netlist $netlist"
+flush stdout
+set t0 [clock milliseconds]
+while {[llength $queue] || $running > 0} {
+    while {[llength $queue] && $running < $jobs} {
+        start_corner [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+    }
+    if {$running > 0} { vwait running }
+}
 
 # ---------------------------------------------------------------- results
 set fail 0

@@ -45,3 +45,40 @@ proc run_or_die {cmd log what} {
         fail "$what failed: [regsub {^error: } $e {}] (log: [file tail $log])"
     }
 }
+# The pins a cell's layout must carry as ports: the registry's (inputs, clock, output,
+# power, ground), then any other pin of the .subckt CELL line of a netlist (e.g. the CDL).
+proc subckt_pins {file cell} {
+    # join SPICE continuation lines, then find ".subckt CELL pin ..."
+    regsub -all {\n\+} [read_file $file] { } txt
+    foreach l [split $txt \n] {
+        if {[string equal -nocase [lindex $l 0] .subckt] && [lindex $l 1] eq $cell} {
+            return [lsearch -all -inline -not -glob [lrange $l 2 end] *=*]
+        }
+    }
+    fail "no .subckt $cell in $file"
+}
+proc cell_pins {cell {netlist ""}} {
+    set i [cell_info $cell]
+    set pins {}
+    foreach k {inputs clock output power ground} {
+        if {[dict exists $i $k]} { lappend pins {*}[dict get $i $k] }
+    }
+    if {$netlist ne ""} {
+        foreach p [subckt_pins $netlist $cell] { if {$p ni $pins} { lappend pins $p } }
+    }
+    return $pins
+}
+# The core cap, one knob for every stage: env MC_JOBS, the most processes (ngspice runs,
+# DRC threads, tests, ORFS cores) a stage runs at once; default: the machine's cores.
+proc mc_jobs {} {
+    if {![info exists ::env(MC_JOBS)] || $::env(MC_JOBS) eq ""} { return [exec nproc] }
+    set j [string trim $::env(MC_JOBS)]
+    if {![string is digit -strict $j] || [scan $j %d] < 1} {
+        fail "MC_JOBS='$::env(MC_JOBS)' is not a positive integer (the most cores to use)"
+    }
+    return [scan $j %d]
+}
+# Progress: one line "WHAT done in N s" (N: whole seconds since t0, a [clock milliseconds]),
+# flushed at once so that a pipe or log shows it while the work goes on.
+proc secs_since {t0} { expr {round(([clock milliseconds] - $t0) / 1000.0)} }
+proc progress {what t0} { puts "$what done in [secs_since $t0] s"; flush stdout }

@@ -1,6 +1,6 @@
 # Magic batch: every view of one cell from its hand-placed .mag.
 #   magic -dnull -noconsole -rcfile <kit magicrc> scripts/views.tcl   (env: CELL, RUNDIR, TOP)
-# (env MAGDIR: folder of the .mag, default cells/)
+# (env MAGDIR: folder of the .mag, default cells/; env MC_PINS: the pins that must be ports)
 # Writes into RUNDIR: CELL.magic.gds (raw; scripts/add_psd.py adds the pSD bands),
 # CELL.lef, CELL.lvs.spice (ext2spice lvs), CELL.rcx.spice (R+C via extresist),
 # CELL.cap.spice (C only) and the .ext files under RUNDIR/ext.
@@ -15,11 +15,51 @@ proc die {msg} { puts "error: $msg"; quit -noprompt }
 set magdir [expr {[info exists env(MAGDIR)] ? [file normalize $env(MAGDIR)] : "$top/cells"}]
 set mag $magdir/$cell.mag
 if {![file exists $mag]} { die "no layout for $cell: $mag" }
+# the .mag as the error lines name it: relative to the tree when inside it
+set magrel [expr {[string match $top/* $mag] ? [string range $mag [string length $top/] end] : $mag}]
 file mkdir $rundir/ext
 addpath $magdir
-load $cell -silent
+# Magic reports a broken .mag (a format error, a bad line, an unknown layer) on stdout and
+# stderr while it reads the file and goes on with what it could read: catch those lines
+# (a channel transform on both) and stop on them; they go on into the log as well.
+namespace eval readmsg { variable text "" }
+proc readmsg::t {cmd h args} {
+    switch -- $cmd {
+        initialize { return {initialize finalize write} }
+        write      { append ::readmsg::text [lindex $args 0]; return "" }
+        default    { return "" }
+    }
+}
+chan push stdout readmsg::t
+chan push stderr readmsg::t
+set loaderr [catch {load $cell -silent} loadmsg]
+chan pop stderr
+chan pop stdout
+set said [string trim $readmsg::text]
+if {$said ne ""} { puts "magic: $said" }
+if {$loaderr} { die "$magrel: Magic: $loadmsg" }
 if {[cellname list self] ne $cell} { die "could not load $mag" }
+# Magic's message as one line: its lines up to the format error when there is one; the
+# "line N of the .tech file" prefix that Magic puts before an unknown layer of a .mag dropped
+set lines {}
+foreach l [split $said \n] {
+    regsub {^\S+\.tech: line \d+: section \(none\):\s*} [string trim $l] {} l
+    if {$l ne ""} { lappend lines $l }
+    if {[string match "*contained format error*" $l]} { die "$magrel: Magic: [join $lines {; }]" }
+}
+set said [join $lines { }]
 select top cell
+# every pin of the schematic and of the registry (env MC_PINS, from make cell) must be a
+# port (a label with a port line) of the layout, or the LEF and the LVS netlist lack it
+if {[info exists env(MC_PINS)]} {
+    set ports {}
+    for {set i [port first]} {$i ne "" && $i >= 0} {set i [port $i next]} { lappend ports [port $i name] }
+    set missing [lmap p $env(MC_PINS) { if {$p in $ports} continue; set p }]
+    if {[llength $missing]} {
+        die "$magrel: no port label for pin [join $missing {, }] of the schematic and cells/LIST (the layout's ports: [join $ports { }])[expr {$said ne "" ? "; Magic: $said" : ""}]"
+    }
+}
+if {$said ne ""} { die "$magrel: Magic: $said" }
 
 # frame checks that the later steps rely on
 set bb [property FIXED_BBOX]

@@ -84,6 +84,14 @@ set MC(spec_corner)    tt
 set MC(or_seed)        42
 set MC(drc_threads)    1
 
+# ---- block sign-off (scripts/block_sta.tcl, scripts/block_spec.tcl) -------------------
+# block_spec: a value the flow or the sign-off STA used equals the block spec's
+# (blocks/<tree>/spec.tcl) within this relative difference: the STA session holds
+# floats (1.08 V reads back as 1.0800000429), write_sdc writes 4 decimals
+set MC(block_spec_tol)  1e-6
+# block_sta: the shortest passing period of a corner is searched by bisection to this step (ns)
+set MC(block_period_step) 0.001
+
 # ---- view and extraction gates (scripts/netcap.tcl, scripts/libcmp.tcl) --------------
 # netcap: every net's total capacitance, and every pair's coupling, of a netlist within
 # this many percent of the C-only extraction's
@@ -142,3 +150,15 @@ set MC(m1_b)           0.18
 # scripts/xor_kit.py: a window reproduces a kit cell when, on each of Activ, GatPoly and
 # Metal1, area(ours XOR kit) < xor_thresh x max(area ours, area kit)
 set MC(xor_thresh)     0.01
+
+# ---- library DRC (scripts/libdrc.py: every cell and its abutment arrays in one GDS) -------
+# regions of that GDS lie this far apart: beyond every spacing rule of the layers a standard
+# cell draws (the largest, NW.b1, 1.8) and every tap distance (LU.a, LU.b: 20), so regions
+# neither interact nor lend each other taps
+set MC(libdrc_gap)      20.0
+# the arrays are cut into rows (columns) at most this long
+set MC(libdrc_row_w)    200.0
+# kit cells beside ours (both kit rows, both ways round, both sides): ties, decaps, fills,
+# the antenna diode, a flop, a latch and logic, among them those whose pSD or NWell reach
+# furthest past the frame (decap_4 and ebufn_2 pSD, nor2b_1 NWell, dlhq_1 NWell low edge)
+set MC(libdrc_kit_cells) {sg13g2_tiehi sg13g2_tielo sg13g2_decap_4 sg13g2_decap_8 sg13g2_fill_1 sg13g2_fill_2 sg13g2_antennanp sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2b_1 sg13g2_ebufn_2 sg13g2_dfrbp_1 sg13g2_dlhq_1}

@@ -2,7 +2,8 @@
 # The test suite: tclsh tests/run.tcl ?-only t1,t5? ?-cell CELL?
 # Each test is tests/tN_*.tcl, run as its own process with its log in run/tests/tN.log;
 # a test passes when it exits 0.  t1 (the central cell rebuilt and signed off) runs first,
-# then the rest side by side (each in its own run folder), then t3, which reads t2's output.
+# then the rest side by side (each in its own run folder), then t3, which reads t2's output;
+# at most MC_JOBS tests at once (env, default the machine's cores; exported to the tests).
 # Ends with "N passed, N failed"; exit status 1 when anything failed or did not run.
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/tech/params.tcl
@@ -33,12 +34,19 @@ if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/ihp-sg13g2
     exit 1
 }
 
-# run a set of tests side by side; wait for all; print one verdict line each
+# the core cap (env MC_JOBS, default the machine's cores): at most this many tests at once;
+# the tests and the stages they run read the same MC_JOBS
+set jobs [mc_jobs]
+set env(MC_JOBS) $jobs
+
+# run a set of tests side by side, at most $jobs at once; wait for all; print one verdict
+# line each.  A line as each test starts and ends, with the seconds since the suite started.
 proc run_batch {names} {
     set ::running 0
     set order {}
     foreach t $names {
         if {![wanted $t]} continue
+        while {$::running >= $::jobs} { vwait ::running }
         set name [file rootname $t]
         set ::start($name) [clock seconds]
         set ::log($name) [open [file join $::logdir $name.log] w]
@@ -47,6 +55,8 @@ proc run_batch {names} {
         fileevent $ch readable [list collect $name $ch]
         incr ::running
         lappend order $name
+        puts "tests: $name started at [expr {[clock seconds] - $::t0}] s"
+        flush stdout
     }
     while {$::running > 0} { vwait ::running }
     foreach name $order { verdict $name }
@@ -58,6 +68,8 @@ proc collect {name ch} {
         set ::ok($name) [expr {![catch {close $ch}]}]
         set ::took($name) [expr {[clock seconds] - $::start($name)}]
         close $::log($name)
+        puts "tests: $name ended at [expr {[clock seconds] - $::t0}] s ([expr {$::ok($name) ? "passed" : "failed"}], $::took($name) s)"
+        flush stdout
         incr ::running -1
     }
 }
@@ -71,11 +83,20 @@ proc verdict {name} {
     } else {
         incr ::failed
         puts [format "FAIL %-14s %4ds  (log run/tests/%s.log)" $name $dt $name]
-        foreach l [lsearch -all -inline -regexp [split $log \n] {^(FAIL|nokit|error)}] { puts "       $l" }
+        # the reason: the test's FAIL, nokit and error lines and the verdicts it quotes
+        # (DRC FAIL, LIBCMP FAIL, ...); when it has none (it crashed): Tcl's error message,
+        # the line before "while executing", else its last line
+        set ls [split [string trim $log] \n]
+        set why [lsearch -all -inline -regexp $ls {^\s*((FAIL|nokit|error)\y|[A-Z]+ FAIL\y)}]
+        if {$why eq ""} {
+            set i [lsearch -exact $ls "    while executing"]
+            set why [list [lindex $ls [expr {$i >= 1 ? $i - 1 : "end"}]]]
+        }
+        foreach l $why { puts "       [string trim $l]" }
     }
 }
 
-puts "merit-carry tests on [exec nproc] cores, PDK_ROOT=$env(PDK_ROOT)"
+puts "merit-carry tests on [exec nproc] cores, at most $jobs at once (MC_JOBS), PDK_ROOT=$env(PDK_ROOT)"
 run_batch [tests_named t1_*.tcl]
 run_batch [lsearch -all -inline -not -regexp [tests_named t*_*.tcl] {^t(1|3)_}]
 run_batch [tests_named t3_*.tcl]

@@ -1,16 +1,29 @@
 # Test 5: the routed block.  The spine block (two levels of me_dand2_x1 between
 # falling-edge kit flops) through OpenROAD-flow-scripts with our site; then placement and
-# power, OpenSTA on our Liberty (no error, every domino output timed), kit DRC 0 on the
-# merged GDS and kit KLayout LVS match.
+# power, sign-off STA at every corner of the block's spec (blocks/spine/spec.tcl: tt =
+# kit typ + our tt Liberty, ss = kit slow + our ss, both with the platform's one RC set;
+# no error, every domino output timed, no negative slack), what the flow and the STA
+# really used equals the spec, kit DRC 0 on the merged GDS and kit KLayout LVS match.
+# Then the spec comparison's planted faults (tests/cases/blockspec/: a period 1 % and one
+# digit off, a derate missing and one extra, the corner-RC pairs swapped, no SPEF at
+# ss), each applied to a copy of what was read back from this run, must fail on their
+# value, and the unchanged read-back must pass: no flow rerun.
 source [file join [file dirname [info script]] lib.tcl]
 cd $top
+# the run folder of blocks/block.mk (BLOCK_RUN moves it)
+set run [expr {[info exists env(BLOCK_RUN)] ? $env(BLOCK_RUN) : "$top/run/block/spine"}]
 lassign [run make -s block TREE=spine] rc out
 if {$rc} { bad "make block TREE=spine: [lastline $out]" } else {
     ok [lastline $out]
-    foreach s {block_check block_sta block_drc block_lvs} {
+    foreach s {block_check block_sta block_spec block_drc block_lvs} {
         lassign [run make -s $s TREE=spine] rc out
         set v [lsearch -inline -regexp [split $out \n] {^(PASS|FAIL)}]
         if {$rc} { bad "$s: [expr {$v ne {} ? $v : [lastline $out]}]" } else { ok "$s: $v" }
     }
+    if {[file exists $run/sta.rpt]} { set fh [open $run/sta.rpt]; puts [string trimright [read $fh]]; close $fh }
+    foreach f [lsort [glob $top/tests/cases/blockspec/*.tcl]] {
+        lassign [run tclsh scripts/block_spec.tcl $run spine -case $f] rc out
+        if {$rc} { bad "blockspec [lastline $out]" } else { ok "blockspec [lastline $out]" }
+    }
 }
-finish "t5 spine block routed, STA, DRC 0, LVS match"
+finish "t5 spine block routed, STA at tt and ss, constraints = spec, DRC 0, LVS match"

@@ -6,7 +6,15 @@ export DESIGN_NICKNAME = spine
 export PLATFORM        = ihp-sg13g2
 
 export VERILOG_FILES = $(BLOCK_SRC)/spine.v
+# constraint.sdc sources spec.tcl (BLOCK_SRC reaches it through the environment)
 export SDC_FILE      = $(BLOCK_SRC)/constraint.sdc
+
+# synthesis (ABC) constraints from the block's spec too, not from the platform's defaults
+# or from parsing the SDC: clock period (ps), driving cell, output load (fF)
+block_spec = $(shell awk '$$1=="set" && $$2=="SPEC($(1))" {print $$3}' $(BLOCK_SRC)/spec.tcl)
+export ABC_CLOCK_PERIOD_IN_PS := $(shell awk 'BEGIN {print $(call block_spec,period) * 1000}')
+override export ABC_DRIVER_CELL := $(call block_spec,driving_cell)
+override export ABC_LOAD_IN_FF  := $(shell awk 'BEGIN {print $(call block_spec,load) * 1000}')
 
 # our cells: site LEF first, then the cell LEF(s); typ Liberty (this platform builds
 # LIB_FILES from TYP_LIB_FILES = kit typ + ADDITIONAL_TYP_LIBS); GDS for the merge.

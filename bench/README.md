@@ -22,7 +22,7 @@ own.
   runs no simulation (about 0.3 s). Change any of those inputs and that corner is
   simulated again.
 * `-step F`: scales every time step by F. It exists for the step-halving check below.
-* Corners that need simulating run as child processes (`bench/sim.tcl`), two at a time,
+* Corners that need simulating run as child processes (`bench/sim.tcl`), at most `MC_JOBS` at a time (default: nproc),
   with one ngspice each. The bench prints `bench: CELL corner simulated in T s, C CPU-s`.
 * Output: one line per comparison:
 

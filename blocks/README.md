@@ -8,29 +8,59 @@ The rules live in `blocks/block.mk` (included by the top Makefile).
 `blocks/spine/spine.v`: 8 inputs launched by kit flops (sg13g2_dfrbpq_1, falling edge),
 4 x `me_dand2_x1` (level 1) on their outputs, 2 x `me_dand2_x1` (level 2), 2 outputs
 captured by kit flops on the falling edge. All domino CLK pins are on `clk` (evaluate
-while high). Clock 5 ns (`constraint.sdc`), die 100 x 96 um (the platform PDN's TopMetal
-ring and straps need > 53.6 um of core), OR_SEED = MC(or_seed) = 42, 4 cores.
+while high). Constraints from the block's spec (below; clock 5 ns), die 100 x 96 um (the
+platform PDN's TopMetal ring and straps need > 53.6 um of core), OR_SEED = MC(or_seed) = 42.
+
+## The spec: one source of the timing numbers
+`blocks/<TREE>/spec.tcl` (one `set SPEC(key) value` a line, ns and pF) states: the clock
+and its period, the clock uncertainty for setup and for hold, the I/O delays and the clock
+edge they refer to (every input but the clock, every output), the driving cell and pin of
+the inputs, the output load, max transition and max capacitance on the design, the flat
+derates (early and late on cell and on net delays, data and clock paths; the setup/hold
+checks are not derated) and the sign-off corners with their corner-RC pairs.  Nothing
+else carries a number: `constraint.sdc` sources the spec (`$BLOCK_SRC/spec.tcl`) and
+`config.mk` takes ABC's clock period, driving cell and load from it (instead of the
+platform's defaults, buf_4 and 6 fF).
+
+Corner-RC pairs of spine (values as in the spec):
+| corner | MOS (tech/params.tcl) | kit Liberty ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib) | our Liberty | RC |
+| --- | --- | --- | --- | --- |
+| tt | mos_tt 1.20 V 25 C | sg13g2_stdcell_typ_1p20V_25C.lib | lib/me_dand2_x1_tt.lib | nom |
+| ss | mos_ss 1.08 V 125 C | sg13g2_stdcell_slow_1p08V_125C.lib | lib/me_dand2_x1_ss.lib | nom |
+
+The ihp-sg13g2 platform ships one RC set: the OpenRCX rules
+`$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules` (RCX_RULES, one model, index 0),
+byte for byte the kit's `libs.tech/librelane/openrcx/IHP_rcx_patterns.rules` (its "nom").
+The flow extracts the routed block with it (`results/6_final.spef`); both corners read
+that SPEF.  P&R itself runs at tt only, on the platform's copy of the kit typ Liberty
+(revision 0.1.3; the sign-off reads the kit's own files under PDK_ROOT, revision 0.1.4,
+whose tables differ in the last digits).  The derates (+-5 % on cells and nets) are
+judgement values (the kit has no OCV data; the net derate stands in for the RC corners
+the platform lacks).
 
 ## Commands (all from the repo root)
 | command | what it does | time (8-core machine) |
 | --- | --- | --- |
 | `make block TREE=spine` | fresh run in `run/block/spine/` (ORFS WORK_HOME, results/, logs/, objects/, reports/ inside): gathers the views (runs `make cell` first when a cell's views are missing or stale), synth .. finish | 1-2 min |
 | `make block_check TREE=spine` | placement/PDN check of the final DEF (below) | 2 s |
-| `make block_sta TREE=spine` | sign-off STA -> `run/block/spine/sta.rpt` | 1 s |
+| `make block_sta TREE=spine` | sign-off STA at every corner of the spec -> `run/block/spine/sta.rpt` (summary), `sta_<corner>.rpt` | 1 s |
+| `make block_spec TREE=spine` | what the flow and the STA used against the spec (after block_sta) -> `run/block/spine/spec/` | 0.1 s |
 | `make block_drc TREE=spine` | kit KLayout DRC on 6_final.gds -> `run/block/spine/drc/` | 60-85 s |
 | `make block_lvs TREE=spine` | write_cdl + kit KLayout LVS -> `run/block/spine/lvs/` | 5 s |
-| `make block_signoff TREE=spine` | the four checks above | 1.5 min |
+| `make block_signoff TREE=spine` | the five checks above | 1.5 min |
 | `make block_orfs TREE=spine T=<target>` | any ORFS target in the block's folder (e.g. `gui_final`) | |
 
 Each sign-off step prints one `PASS ...`/`FAIL ...` line and exits non-zero on failure; the
-scripts can also be called directly: `scripts/block_{sta,drc,lvs}.sh RUN_DIR TREE`.
+scripts can also be called directly: `scripts/block_{sta,drc,lvs}.sh RUN_DIR TREE`,
+`tclsh scripts/block_spec.tcl RUN_DIR TREE`.
 `BLOCK_RUN=<dir>` moves the run folder (one job per folder); `BLOCK_CORES` (default 4).
 
 ## Where the cell views come from
 `scripts/block_views.sh` copies them into `run/block/<TREE>/views/` (the flow and the checks
 read only that folder; `views/SOURCES.txt` says what was used): LEF `lef/<c>.lef` and
 Liberty `lib/<c>_tt.lib` (committed, `make release`), GDS and CDL `run/<c>/<c>.{gds,cdl}`
-(`make cell C=<c>`).  A missing view stops the block with one `error:` line.
+(`make cell C=<c>`); `blocks/block.mk` adds the Liberty of the spec's other sign-off
+corners (`lib/<c>_ss.lib`).  A missing view stops the block with one `error:` line.
 
 Flow settings (blocks/spine/config.mk): `ADDITIONAL_LEFS` = me_site.lef + cell LEF,
 `ADDITIONAL_TYP_LIBS` (this platform builds LIB_FILES from the typ list;
@@ -51,13 +81,35 @@ our cells break M1.b).
   VSS/VDD/VSS cover the cell's bottom/middle/top edges over its width; VDD/VSS pins on
   nets VDD/VSS; `check_power_grid` on VDD and VSS. R0 and MX placements are both legal
   (the frame is symmetric: VSS-VDD-VSS), and detailed placement uses both.
-* **block_sta** (`scripts/block_sta.{sh,tcl}`, OpenSTA, typ Liberty + our Liberty, final
-  netlist, SDC and SPEF): the max and min path through every domino output, the worst
-  max/min path into every register data pin (the falling-edge captures: OpenSTA names the
-  inverted clock `clk'` rise), max slew/cap violators, `check_setup -verbose`. Fails on
+* **block_sta** (`scripts/block_sta.{sh,tcl}`, one OpenSTA session per corner of the spec:
+  the corner's kit Liberty and our Liberty, final netlist, the flow's 6_final.sdc and
+  SPEF): the max and min path through every domino output, the precharge race (below),
+  the worst max/min path into every register data pin (the falling-edge captures:
+  OpenSTA names the inverted clock `clk'` rise), max slew/cap violators,
+  `check_setup -verbose`, and the shortest period that passes setup and hold (bisection
+  to MC(block_period_step), every other constraint as in the spec). A corner fails on
   any error, any warning while reading our Liberty or naming our cells, a domino output
-  without a constrained max or min path, negative slack, or any check_setup finding
-  (unclocked registers, unconstrained endpoints, missing I/O delays, loops).
+  without a constrained max or min path, negative slack, a slew or capacitance
+  violation, or any check_setup finding (unclocked registers, unconstrained endpoints,
+  missing I/O delays, loops); the line names the corner with its numbers.  Each session
+  also writes what it used (`sta_<c>.sdc` by write_sdc, `sta_<c>.readback`).
+  The precharge race: a domino output falls at the CLK falling edge (precharge) while the
+  capturing flop samples it on that same edge; its margin is the worst hold slack of the
+  paths domino CLK fall -> X fall -> capture.  It does not depend on the period.
+* **block_spec** (`scripts/block_spec.tcl`, tclsh): reads back what was really used and
+  compares every value with the spec (numbers within MC(block_spec_tol) = 1e-6 relative;
+  names exactly; anything read back that the spec does not name fails too): ABC's
+  period, driving cell and load (`results/clock_period.txt`, `objects/abc.constr`); the
+  SDC the flow wrote (`6_final.sdc`: clock, period, uncertainties, every port's I/O delay,
+  edge and clock, driving cell and pin, load, max transition and capacitance, derates);
+  the same from each STA session's write_sdc; and queried in each session: the clock
+  period, the uncertainty the worst setup and hold paths apply, the limits the slew and
+  capacitance checks apply, the Liberty libraries loaded (name, file, nominal V and T
+  against MC(corner,<c>)), the SPEF read (the flow's, every driven net annotated) and
+  the rules and model it was extracted with (flow log, RCX-0435/0431; the rules file
+  must equal the kit's).  `spec/readback.txt` holds the read-back, `spec/mismatches.txt`
+  the differences.  `-case FILE` applies a planted fault (tests/cases/blockspec/) to a
+  copy of the read-back and runs the same comparison.
 * **block_drc** (`scripts/block_drc.sh`): `run_drc.py --no_density --mp=2 --density_thr=2`
   with the maximal rule set (no --disable_extra_rules); errors counted from the .lyrdb
   (`scripts/block_lyrdb_count.py`, per-rule counts in `drc/count.txt`), 0 required. The
@@ -70,7 +122,23 @@ our cells break M1.b).
   cells are compared down to transistors. `lvs/xref.txt` lists the per-circuit result
   (`scripts/block_lvsdb.py`).
 
-## Results (spine, real me_dand2_x1 views, 8-core machine)
+## Results (spine, real me_dand2_x1 views)
+Sign-off STA with the spec (period 5 ns, derates +-5 %), flow on 2 cores (taskset),
+slacks in ns:
+
+| corner | worst setup | worst hold | precharge race | shortest passing period |
+| --- | --- | --- | --- | --- |
+| tt | 1.487 | 0.091 | 0.091 (u_l2_0/X -> q[0]) | 2.026 |
+| ss | 0.876 | 0.178 | 0.178 (u_l2_0/X -> q[0]) | 3.249 |
+
+Both corners pass at 5 ns.  The worst setup path at both corners is the half-cycle
+evaluate path (level-1 CLK rise -> X rise -> level-2 A/B, setup_falling against the
+level-2 CLK fall; our ss setup time is 1.13 ns), which sets the shortest period.  The
+race margin grows at ss: the precharge delay (0.127 -> 0.207 ns) outgrows the clock skew
+from the domino CLK pins to the capture flops (0.058 -> 0.094 ns).
+block_spec: 223 values read back, all equal the spec.
+
+Earlier (before the spec; typ only, no derates, 8-core machine):
 flow 60-100 s (100 s beside other jobs, from a fresh clone with the cell built first); block_check PASS; block_sta PASS (worst max slack 1.548 ns, worst min slack
 0.095 ns); block_drc PASS, 0 errors (62-82 s); block_lvs PASS (5-7 s). Total 2-3 min.
 Note: the worst hold path is a domino output captured by a flop on the same falling edge
