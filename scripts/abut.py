@@ -20,7 +20,7 @@ def main(src, cell, dst):
     mc = params.load()
     H = params.num(mc, 'cell_h')
     R = params.num(mc, 'kit_row_h')
-    kit = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds')
+    kit = os.path.join(os.environ.get('PDK_ROOT') or '/opt/pdk', 'ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds')
     ly = db.Layout()
     ly.read(src)
     ours = ly.cell(cell)

@@ -1,5 +1,8 @@
 # Small helpers shared by the tclsh scripts.
 proc fail {msg} { puts "error: $msg"; exit 1 }
+# PDK_ROOT unset or empty means the kit's usual place, at every entry point (as the
+# Makefile and char/ do); PDK is always ihp-sg13g2 for what we start
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { set ::env(PDK_ROOT) /opt/pdk }
 proc kit_or_die {} {
     if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg13g2/libs.tech]} {
         set r [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "(unset)"}]

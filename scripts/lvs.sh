@@ -6,6 +6,7 @@ set -u
 if [ $# -ne 4 ]; then echo "LVS FAIL ?: usage: scripts/lvs.sh LAYOUT_SPICE SCHEM_CDL CELL OUTDIR"; exit 2; fi
 here=$(cd "$(dirname "$0")" && pwd)
 export PDK=ihp-sg13g2
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 setup=${PDK_ROOT:-}/$PDK/libs.tech/netgen/$PDK"_setup.tcl"
 if [ -z "${PDK_ROOT:-}" ] || [ ! -f "$setup" ]; then
   echo "LVS FAIL $3: nokit: no $PDK netgen setup under PDK_ROOT=${PDK_ROOT:-<unset>}"; exit 1

@@ -6,7 +6,7 @@ import klayout.lay as lay
 
 
 def main(src, cell, out, px='900'):
-    lyp = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp')
+    lyp = os.path.join(os.environ.get('PDK_ROOT') or '/opt/pdk', 'ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp')
     v = lay.LayoutView()
     v.load_layout(src, True)
     if os.path.exists(lyp):

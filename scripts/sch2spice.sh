@@ -11,7 +11,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 export PDK=ihp-sg13g2
 sch=schematics/$cell.sch
 [ -f "$root/$sch" ] || die "no schematic for $cell: $sch"
-[ -n "${PDK_ROOT:-}" ] || die "nokit: PDK_ROOT is not set"
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 rc=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
 [ -f "$rc" ] || die "nokit: no $PDK kit under PDK_ROOT=$PDK_ROOT ($rc missing)"
 command -v xschem >/dev/null || die "xschem not found in PATH"

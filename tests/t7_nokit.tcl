@@ -10,6 +10,7 @@ set c [lindex $CELLS 0]
 set stages [list \
     "make cell"      [list make -s cell C=$c] \
     "make check"     [list make -s check C=$c] \
+    "make PDK=nokit" [list make -s cell C=$c PDK=nokit] \
     "char/run.tcl"   [list tclsh char/run.tcl $c -corners tt,ss] \
     "make block"     [list make -s block TREE=spine] \
     "drc.tcl"        [list tclsh scripts/drc.tcl run/$c/$c.gds $c run/tests/nokit_drc] \
