@@ -36,7 +36,9 @@ BLOCK_KIT = test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech || { echo "nokit: no ihp-sg
 
 block:
 	@$(BLOCK_KIT)
-	@test -f $(BLOCK_ROOT)/blocks/$(TREE)/config.mk || { echo "block: no blocks/$(TREE)/config.mk"; exit 1; }
+	@test -f $(BLOCK_ROOT)/blocks/$(TREE)/config.mk || { row=$$(cd $(BLOCK_ROOT) && $(call UNMET_ROW,TREE=$(TREE))); \
+	  if [ -n "$$row" ]; then echo "error: make block TREE=$(TREE) is not built yet (UNMET.md row $$row)"; \
+	  else echo "error: no block $(TREE) (no blocks/$(TREE)/config.mk; the blocks: $$(ls $(BLOCK_ROOT)/blocks | grep -v '[.]' | tr '\n' ' '))"; fi; exit 1; }
 	@rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_RUN)
 	@PDK=ihp-sg13g2 $(BLOCK_ROOT)/scripts/block_views.sh $(TREE) $(BLOCK_RUN)
 	@$(BLOCK_LIBS_SIGNOFF)

@@ -73,6 +73,9 @@ foreach {what cmd want} [list \
     "char corner"   [list tclsh char/run.tcl $c -corners nokit] {*unknown corner*} \
     "bench corner"  [list tclsh bench/run.tcl $c -corners nokit] {*unknown corner*} \
     "bench unknown" {tclsh bench/run.tcl me_nosuch_x1 -corners tt} {*unknown cell*} \
+    "make die"      {make -s die} {*not built yet (UNMET.md row 7)} \
+    "make corners"  {make -s corners} {*not built yet (UNMET.md row 8)} \
+    "block bk32"    {make -s block TREE=bk32} {*not built yet (UNMET.md row 6)} \
     "MC_JOBS"       [list env MC_JOBS=0 tclsh char/run.tcl $c -corners tt] {MC_JOBS='0' is not a positive integer*} \
     {*}$cases \
 ] {
