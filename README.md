@@ -30,11 +30,31 @@ is missing (`nokit` for the kit).
 | `make check C=me_dand2_x1` | kit KLayout DRC (`run_drc.py --no_density`, maximal rule set, one worker) on the cell and on its abutment array (beside itself, mirrored, rotated, stacked, and beside kit cells in both rows it spans); then LVS against the schematic twice: netgen with the kit setup (1 % on w and l; a property error fails like a topology error) and the kit's KLayout deck (`run_lvs.py --run_mode=deep`, strict about top-level ports, verdict read from its log and `.lvsdb`, `scripts/lvs_kit.tcl`) (runs `make cell` first when run/C/ is missing or older than the sources) | `run/C/check/` |
 | `tclsh char/run.tcl C -corners tt,ss` | one ngspice session per corner on the C-only extracted netlist (`run/C/C.cap.spice`): every input vector against `cells/C.v`, then Liberty per corner (every table the worst over its vector set) and Verilog with specify; OpenSTA and Yosys read the Liberty without warning (`char/README.md`, which is also the contract of what each entry means); builds the cell's views first when missing or stale | `run/C/char/` |
 | `tclsh bench/run.tcl C -corners tt,ss` | the independent bench: its own decks and measurements re-simulate every Liberty entry kind at the corners and middle of every table and compare with `lib/C_<corner>.lib` (`bench/README.md`) | `run/C/bench/` |
-| `make release C=me_dand2_x1` | copies the regenerated LEF, Liberty and Verilog into `lef/`, `lib/`, `verilog/` (the committed views) | |
-| `make block TREE=spine` | the spine block through OpenROAD-flow-scripts (committed LEF and Liberty; GDS and CDL from `make cell`, run first when missing or stale), then `make block_signoff TREE=spine` for placement, STA, DRC and LVS of the routed block (`blocks/README.md`) | `run/block/spine/` |
+| `make release C=me_dand2_x1` | copies the regenerated LEF, Liberty (the corners of `MC(corners)`, each only if its header names its corner) and Verilog (only with specify delays from `MC(spec_corner)`, tt) into `lef/`, `lib/`, `verilog/` (the committed views); refuses with one line otherwise | |
+| `make report C=me_dand2_x1` | `reports/C.md` and `.png`: size, devices, longest series stack, DRC and LVS verdicts, CLK->X delays and leakage at the specify point from the committed Liberty (needs `make check` first) | `reports/` |
+| `make lib` | `make cell`, `make check` and `char/run.tcl` for every cell of `cells/LIST` | `run/` |
+| `make block TREE=spine` | the spine block through OpenROAD-flow-scripts (committed LEF and Liberty; GDS and CDL from `make cell`, run first when missing or stale): synthesis to the routed GDS, with the constraints of `blocks/spine/spec.tcl` | `run/block/spine/` |
+| `make block_signoff TREE=spine` | after `make block`: placement check, sign-off STA at tt and ss (worst slacks, the precharge race, the shortest passing period), the spec read back from what the flow and STA used, kit DRC of the merged GDS and kit KLayout LVS (`blocks/README.md`) | `run/block/spine/` |
 | `make test` | the test suite | `run/tests/` |
+| `make die`, `make corners`, `make block TREE=bk32` | not built yet: one line naming their row in UNMET.md | |
 
-Corners: tt = `mos_tt` 1.20 V 25 C, ss = `mos_ss` 1.08 V 125 C.
+Times on 2 cores (`taskset -c 0,1`, `MC_JOBS=2`): `make cell` 1 s; `make check` about 20 s;
+`char/run.tcl C -corners tt,ss` about 250 s (one core a corner); `bench/run.tcl` about
+45 s a corner (cached after: 0.3 s); `make block` and `make block_signoff` together about
+100 s; `make test` about 380 s (12.3 CPU-minutes).
+
+Cores: `MC_JOBS` (environment; default `nproc`) is the most processes one stage runs at
+once: `char/run.tcl` and `bench/run.tcl` simulate at most MC_JOBS corners at a time,
+`tests/run.tcl` runs at most MC_JOBS tests at a time and passes MC_JOBS on, `make block`
+gives the flow `NUM_CORES=$MC_JOBS`, and the kit DRC takes at most MC_JOBS workers.
+Anything but a positive integer stops with one `error:` line.  Long stages print one
+progress line as each part ends, with its elapsed seconds (`char: C tt done in 234 s`,
+`tests: t2_func ended at 357 s`).
+
+Corners: tt = `mos_tt` 1.20 V 25 C, ss = `mos_ss` 1.08 V 125 C (the default and released
+set, `MC(corners)`); ff, sf and fs are known to char and bench too.  `PDK_ROOT` unset
+means `/opt/pdk` everywhere; `make ... PDK=nokit` (any PDK but ihp-sg13g2 on the command
+line) stops with one `nokit` line.
 
 ## Layout
 
@@ -65,8 +85,19 @@ Corners: tt = `mos_tt` 1.20 V 25 C, ss = `mos_ss` 1.08 V 125 C.
    one (`scripts/libcmp.tcl`); specify delays equal the Liberty's.
 4. `t4_xor` no kit cell reproduced (KLayout XOR of Activ, GatPoly, Metal1 per half-row,
    both orientations); a copy 0.99x the threshold away is caught, 1.01x passes.
-5. `t5_block` the routed spine block: OpenSTA reads our Liberty without error, merged
-   GDS DRC 0, KLayout LVS match.
+5. `t5_block` the routed spine block.  Its timing numbers come from one file,
+   `blocks/spine/spec.tcl` (clock period, setup and hold uncertainty, IO delays, driving
+   cell, load, max transition and capacitance, +-5 % cell and net derates, and the
+   corner-RC pairs); `constraint.sdc` sources it and `config.mk` gives its values to
+   ABC.  Sign-off STA at tt (kit typ + our tt Liberty) and ss (kit slow + our ss), both
+   with the platform's one RC set (OpenRCX `rcx_patterns.rules`, identical to the kit's
+   `IHP_rcx_patterns.rules`) through the flow's SPEF: tt setup 1.487, hold 0.091,
+   precharge race 0.091 ns, shortest period 2.026 ns; ss setup 0.876, hold 0.178, race
+   0.178 ns, shortest period 3.249 ns.  `block_spec` reads back what the flow and each
+   STA session really used (223 values) and compares each with the spec; its cases
+   (`tests/cases/blockspec/`: a period 1 % off and one digit off, a derate missing and
+   one extra, the corner-RC pairs swapped, no SPEF at ss) must each fail.  Then merged
+   GDS DRC 0 and KLayout LVS match.
 6. `t6_faults` planted faults, each of which must fail its check: a Metal1 gap under
    M1.b (and one grid step under it; exactly at the rule gives 0 errors), a contact and
    an inner node cut (LVS and function), a LEF pin off its shape; the LVS cases of
@@ -74,9 +105,11 @@ Corners: tt = `mos_tt` 1.20 V 25 C, ss = `mos_ss` 1.08 V 125 C.
    swapped, a device missing).
 7. `t7_nokit` with `PDK_ROOT` at an empty folder every stage stops with one `nokit` line
    and the suite fails.
-8. `t8_badinput` an unknown cell, a missing `.mag`, a missing schematic, a broken
-   `.mag`, a wrong corner (char and bench): one clear error line each, committed files
-   untouched.
+8. `t8_badinput` an unknown cell, a missing `.mag`, a missing schematic, a wrong corner
+   (char and bench), `MC_JOBS=0`, `make die`, `make corners`, `make block TREE=bk32`, and
+   the broken layouts of `tests/cases/badinput/` (a truncated or garbled `.mag`, an
+   unknown layer, a pin label or port cut): one clear error line each (Magic's own
+   message for a `.mag` it cannot read), committed files untouched.
 9. `t9_gates` every view gate at its limit (`tests/cases/gates/`, `tests/cases/netcap/`):
    the netlist the characteriser simulates against Magic's C-only extraction net by net
    (`scripts/netcap.tcl`: each net's total and each pair's coupling within 2 %; +-2.1 %
@@ -91,6 +124,9 @@ Corners: tt = `mos_tt` 1.20 V 25 C, ss = `mos_ss` 1.08 V 125 C.
    flipped, a table transposed, the least-leaky state as the cell's leakage, a pin
    capacitance at its smallest condition, a tt table in the ss file) that must each fail
    on their entry, and 28 tolerance boundary cases (`tests/cases/libfaults/`).
+11. `t11_release` `make release` refuses a Verilog with ff delays and a Liberty whose
+   header names another corner, with one line and nothing copied
+   (`tests/cases/release/`); the views as char writes them are released.
 
 The bench's tolerances (`tech/params.tcl`, `MC(bench_tol_*)`; reasons in
 `bench/README.md`): delay and transition max(3 %, 2 ps); setup and hold 2 ps; internal
