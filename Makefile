@@ -15,16 +15,18 @@ C       ?=
 CORNERS ?= tt,ss
 CELLS   := $(shell awk '!/^#/ && NF {print $$1}' cells/LIST)
 
-.PHONY: setup cell check char release report lib test clean help die corners
+.PHONY: setup cell check libcheck char release report lib test clean help die corners
 
 help:
 	@echo "make setup             check the tools and the kit"
 	@echo "make cell C=<cell>     views of one cell from cells/<cell>.mag into run/<cell>/"
 	@echo "make check C=<cell>    kit DRC (cell + abutment array) and netgen LVS"
+	@echo "make libcheck          one kit DRC run for every cell of cells/LIST and its abutment arrays, then LVS per cell"
 	@echo "make char C=<cell>     tclsh char/run.tcl <cell> -corners $(CORNERS)"
 	@echo "make release C=<cell>  copy the LEF, Liberty and Verilog of run/<cell>/ into lef/ lib/ verilog/"
 	@echo "make report C=<cell>   reports/<cell>.md and .png (area, devices, DRC/LVS, delay, leakage)"
-	@echo "make lib               cell + check + char for every cell in cells/LIST"
+	@echo "make lib               cell for every cell, libcheck, then char for every cell in cells/LIST"
+	@echo "make die | corners     not built yet: one line naming the UNMET.md row"
 	@echo "make block TREE=spine  the test block through OpenROAD-flow-scripts"
 	@echo "make test              the test suite (what .ci/run runs)"
 
@@ -37,6 +39,9 @@ cell:
 check:
 	@tclsh scripts/check.tcl $(C)
 
+libcheck:
+	@tclsh scripts/check.tcl -lib
+
 char:
 	@tclsh char/run.tcl $(C) -corners $(CORNERS)
 
@@ -47,11 +52,9 @@ report:
 	@tclsh scripts/report.tcl $(C)
 
 lib:
-	@set -e; for c in $(CELLS); do \
-	  $(MAKE) --no-print-directory cell C=$$c; \
-	  $(MAKE) --no-print-directory check C=$$c; \
-	  $(MAKE) --no-print-directory char C=$$c; \
-	done
+	@set -e; for c in $(CELLS); do $(MAKE) --no-print-directory cell C=$$c; done; \
+	$(MAKE) --no-print-directory libcheck; \
+	for c in $(CELLS); do $(MAKE) --no-print-directory char C=$$c; done
 
 test:
 	@tclsh tests/run.tcl

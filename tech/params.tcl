@@ -158,7 +158,13 @@ set MC(xor_thresh)     0.01
 set MC(libdrc_gap)      20.0
 # the arrays are cut into rows (columns) at most this long
 set MC(libdrc_row_w)    200.0
-# kit cells beside ours (both kit rows, both ways round, both sides): ties, decaps, fills,
-# the antenna diode, a flop, a latch and logic, among them those whose pSD or NWell reach
-# furthest past the frame (decap_4 and ebufn_2 pSD, nor2b_1 NWell, dlhq_1 NWell low edge)
-set MC(libdrc_kit_cells) {sg13g2_tiehi sg13g2_tielo sg13g2_decap_4 sg13g2_decap_8 sg13g2_fill_1 sg13g2_fill_2 sg13g2_antennanp sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2b_1 sg13g2_ebufn_2 sg13g2_dfrbp_1 sg13g2_dlhq_1}
+# a verdict line names at most this many places (each set of placements an error touches);
+# drc.map has them all
+set MC(libdrc_show)     10
+# kit cells beside ours (both kit rows, both ways round, both sides) and in the kit-only
+# control region: a tie, a decap, a fill, the antenna diode, a flop, a latch and logic
+# (inv_1, nand2_1, dfrbp_1 and fill_1 as in the earlier abutment array), among them those
+# whose pSD or NWell reach furthest past the frame (decap_4 pSD -0.16, ebufn_2 pSD -0.30,
+# nor2b_1 NWell -0.27) or whose NWell starts lowest (dlhq_1, 1.595).  Each kit cell adds
+# about 0.8 s to the library DRC run.
+set MC(libdrc_kit_cells) {sg13g2_tiehi sg13g2_decap_4 sg13g2_fill_1 sg13g2_antennanp sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2b_1 sg13g2_ebufn_2 sg13g2_dfrbp_1 sg13g2_dlhq_1}

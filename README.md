@@ -27,7 +27,8 @@ is missing (`nokit` for the kit).
 | command | what it does | output |
 |---|---|---|
 | `make cell C=me_dand2_x1` | Magic (batch, kit tech) reads `cells/C.mag`, runs Magic DRC, writes GDS (plus the pSD bands of `tech/params.tcl`), LEF, the LVS netlist (`ext2spice lvs`), the extracted netlist with C and with R+C (`extresist`), and the CDL of the xschem schematic | `run/C/` |
-| `make check C=me_dand2_x1` | kit KLayout DRC (`run_drc.py --no_density`, maximal rule set, one worker) on the cell and on its abutment array (beside itself, mirrored, rotated, stacked, and beside kit cells in both rows it spans); then LVS against the schematic twice: netgen with the kit setup (1 % on w and l; a property error fails like a topology error) and the kit's KLayout deck (`run_lvs.py --run_mode=deep`, strict about top-level ports, verdict read from its log and `.lvsdb`, `scripts/lvs_kit.tcl`) (runs `make cell` first when run/C/ is missing or older than the sources) | `run/C/check/` |
+| `make check C=me_dand2_x1` | ONE kit KLayout DRC run (`run_drc.py --no_density`, maximal rule set, one worker; about 2x a bare run on the cell) on one GDS (`scripts/libdrc.py`) holding the cell alone, beside itself in every orientation (R0 MX MY R180) in rows stacked at the 7.56 um pitch on shared VSS rails, on top of itself, between kit cells (tie, decap, fill, antenna, flop, latch, logic) in both kit rows it spans, and a kit-only control region; each error is named by the placements it touches; then LVS against the schematic twice: netgen with the kit setup (1 % on w and l; a property error fails like a topology error) and the kit's KLayout deck (`run_lvs.py --run_mode=deep`, strict about top-level ports, verdict read from its log and `.lvsdb`, `scripts/lvs_kit.tcl`); runs `make cell` first when run/C/ is missing or older than the sources | `run/C/check/` |
+| `make libcheck` | the same for the whole library in one DRC start-up: every cell beside every other cell in every orientation (a configuration and its mirror image once: 4N^2+2N side-by-side and 8N^2+2N stacked abutments), then both LVS per cell; 17 s for today's library, about 6-8 minutes on one core for 30 cells | `run/libcheck/` |
 | `tclsh char/run.tcl C -corners tt,ss` | one ngspice session per corner on the C-only extracted netlist (`run/C/C.cap.spice`): every input vector against `cells/C.v`, then Liberty per corner (every table the worst over its vector set) and Verilog with specify; OpenSTA and Yosys read the Liberty without warning (`char/README.md`, which is also the contract of what each entry means); builds the cell's views first when missing or stale | `run/C/char/` |
 | `tclsh bench/run.tcl C -corners tt,ss` | the independent bench: its own decks and measurements re-simulate every Liberty entry kind at the corners and middle of every table and compare with `lib/C_<corner>.lib` (`bench/README.md`) | `run/C/bench/` |
 | `make release C=me_dand2_x1` | copies the regenerated LEF, Liberty (the corners of `MC(corners)`, each only if its header names its corner) and Verilog (only with specify delays from `MC(spec_corner)`, tt) into `lef/`, `lib/`, `verilog/` (the committed views); refuses with one line otherwise | |
@@ -75,8 +76,12 @@ line) stops with one `nokit` line.
 
 `make test` runs `tests/run.tcl`, which ends with `N passed, N failed`:
 
-1. `t1_cell` every cell rebuilt from source; DRC 0 on cell and abutment array; LVS match
-   in netgen and in the kit's KLayout deck.
+1. `t1_cell` every cell rebuilt from source; `make libcheck`: one DRC run, 0 errors on
+   every cell and its arrays, LVS match in netgen and in the kit's KLayout deck; in the
+   same run three planted mapping cases (`tests/cases/drc/libmap.tcl`): a Metal1 bar that
+   breaks M1.b only beside the cell's own mirror image is named against exactly that
+   pair, an error in a kit-only region fails as a control failure, an error inside a
+   cell is named as inside it.
 2. `t2_func` post-extraction function for all vectors at tt and ss (the same run writes
    the Liberty); its cases (`tests/cases/func/`): one vector of the reference wrong at
    ss and X at 0.85 VDD where a 1 needs 0.9 must fail, X at 0.92 VDD must pass.
