@@ -53,7 +53,7 @@ the platform lacks).
 Each sign-off step prints one `PASS ...`/`FAIL ...` line and exits non-zero on failure; the
 scripts can also be called directly: `scripts/block_{sta,drc,lvs}.sh RUN_DIR TREE`,
 `tclsh scripts/block_spec.tcl RUN_DIR TREE`.
-`BLOCK_RUN=<dir>` moves the run folder (one job per folder); `BLOCK_CORES` (default 4).
+`BLOCK_RUN=<dir>` moves the run folder (one job per folder); `BLOCK_CORES` (default `MC_JOBS`, else `nproc`).
 
 ## Where the cell views come from
 `scripts/block_views.sh` copies them into `run/block/<TREE>/views/` (the flow and the checks
