@@ -21,3 +21,10 @@ proc run {args} {
 }
 proc lastline {s} { lindex [split [string trim $s] \n] end }
 set CELLS [lib_cells]
+# a case file of tests/cases/: "# comment" lines, then a Tcl dict (one key and value a line)
+proc read_case {f} {
+    set s {}
+    foreach l [split [read_file $f] \n] { if {![string match #* [string trim $l]]} { append s $l \n } }
+    if {[catch {dict size $s}]} { error "$f is not a case file (a Tcl dict after # comments)" }
+    return $s
+}

@@ -9,10 +9,7 @@ set base $top/run/tests/release
 file delete -force $base
 foreach f [lsort [glob tests/cases/release/*.case]] {
     set name [file rootname [file tail $f]]
-    set k [dict create verilog {} lib {}]
-    foreach l [split [read_file $f] \n] {
-        if {[regexp {^(\w+)\s+(.*)$} $l - key val] && ![string match #* $l]} { dict set k $key [string trim $val] }
-    }
+    set k [dict merge [dict create verilog {} lib {}] [read_case $f]]
     set c [dict get $k cell]
     set s $base/$name
     foreach g [split [exec git ls-files -c] \n] {
@@ -36,7 +33,7 @@ foreach f [lsort [glob tests/cases/release/*.case]] {
     after 1100
     lassign [run make -s -C $s release C=$c] rc out
     set lines [lsearch -all -inline -not -regexp [split [string trim $out] \n] {^make(\[\d+\])?: }]
-    set want [lindex [dict get $k expect] 0]
+    set want [dict get $k expect]
     if {[string match error:* $want]} {
         set after {}
         foreach g [glob -nocomplain $s/lib/* $s/verilog/* $s/lef/*] { lappend after $g [file mtime $g] [file size $g] }

@@ -18,10 +18,7 @@ set base $top/run/tests/func_cases
 file delete -force $base
 foreach f [lsort [glob tests/cases/func/*.case]] {
     set name [file rootname [file tail $f]]
-    set k [dict create add {} model {}]
-    foreach l [split [read_file $f] \n] {
-        if {[regexp {^(\w+)\s+(.*)$} $l - key val]} { dict set k $key [string trim $val] }
-    }
+    set k [dict merge [dict create add {} model {}] [read_case $f]]
     set c [dict get $k cell]
     set d $base/$name
     file mkdir $d
@@ -29,7 +26,7 @@ foreach f [lsort [glob tests/cases/func/*.case]] {
     if {[dict get $k add] ne ""} {
         set lines {}
         foreach l [split [read_file $net] \n] {
-            if {[string match -nocase .ends* $l]} { lappend lines {*}[dict get $k add] }
+            if {[string match -nocase .ends* $l]} { lappend lines [dict get $k add] }
             lappend lines $l
         }
         set net $d/$c.spice

@@ -29,12 +29,6 @@ set d run/tests/t9
 file delete -force $d
 file mkdir $d
 
-# a case file: "# comment" lines, then a Tcl dict
-proc read_case {f} {
-    set s {}
-    foreach l [split [read_file $f] \n] { if {![string match #* [string trim $l]]} { append s $l \n } }
-    return $s
-}
 proc verdict {rc} { expr {$rc ? "FAIL" : "PASS"} }
 # one case's verdict against its expectation (and, for a FAIL, the reason it names)
 proc judge {name case rc out} {
