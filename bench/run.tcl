@@ -30,7 +30,7 @@ if {![string is double -strict $step] || $step <= 0} { fail "-step wants a posit
 set out [expr {[dict get $opt -out] ne "" ? [file normalize [dict get $opt -out]] : "$top/run/$cell/bench"}]
 set netlist [dict get $opt -netlist]
 if {$netlist eq ""} {
-    set netlist $top/run/$cell/$cell.cap.spice
+    set netlist $top/run/$cell/$cell.$MC(char_view).spice
     file mkdir $top/run
     run_or_die [list tclsh $top/scripts/cell.tcl $cell -ifstale] $top/run/bench_views_$cell.log "building the views of $cell"
 }

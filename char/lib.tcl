@@ -4,6 +4,8 @@
 namespace eval ch {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
+# the registry (lib_cells, cell_info), file helpers and the core cap (mc_jobs)
+source [file join $ch::root scripts common.tcl]
 
 # ---- messages -------------------------------------------------------------------
 proc ch::die {msg} {
@@ -72,7 +74,6 @@ proc ch::kit_grids {} {
 # The functional reference is always cells/CELL.v.
 proc ch::cell_cfg {cell} {
     variable root
-    source [file join $root scripts common.tcl]
     if {$cell ni [lib_cells]} { ch::die "unknown cell '$cell' (not in cells/LIST: [lib_cells])" }
     set cfg [cell_info $cell]
     if {![dict exists $cfg function] || ![file readable [file join $root cells $cell.v]]} {

@@ -41,7 +41,6 @@ foreach c $corners {
     if {![info exists MC(corner,$c)]} { ch::die "unknown corner '$c' (known: $MC(corners_known); default and released: $MC(corners))" }
 }
 # the core cap (env MC_JOBS, scripts/common.tcl): at most this many corners at once
-source [file join $root scripts common.tcl]
 set jobs [mc_jobs]
 # without -netlist: the extracted netlist of make cell, built first when missing or stale
 if {$opt(netlist) eq ""} {
@@ -50,7 +49,7 @@ if {$opt(netlist) eq ""} {
     }
     if {$o ne ""} { puts $o }
 }
-set netlist [expr {$opt(netlist) eq "" ? [file join $root run $cell $cell.cap.spice] : $opt(netlist)}]
+set netlist [expr {$opt(netlist) eq "" ? [file join $root run $cell $cell.$MC(char_view).spice] : $opt(netlist)}]
 set netlist [file normalize $netlist]
 if {![file readable $netlist]} { ch::die "missing netlist $netlist (extract it, or pass -netlist FILE)" }
 set out [file normalize [expr {$opt(out) eq "" ? [file join $root run $cell char] : $opt(out)}]]
@@ -494,7 +493,6 @@ proc deck_func {corner seq} {
     return [list $t [expr {$n * $P(func_step)}]]
 }
 
-proc write_file {f txt} { set fh [open $f w]; puts -nonewline $fh $txt; close $fh }
 
 # ---------------------------------------------------------------- build decks
 file mkdir $out
@@ -808,7 +806,7 @@ proc netlist_rel {} {
 proc netlist_desc {} {
     global netlist cell root
     set how "given with -netlist"
-    if {$netlist eq [file join $root run $cell $cell.cap.spice]} {
+    if {$netlist eq [file join $root run $cell $cell.$::MC(char_view).spice]} {
         set how "Magic [tool_version magic --version {[0-9.]+}] extraction of cells/$cell.mag: ext2spice, C only\n   with coupling capacitors kept as coupling (cthresh 0), no resistance"
     }
     return "[netlist_rel]\n   ($how)"
@@ -1110,7 +1108,6 @@ proc yosys_check {corner lf} {
         puts "char: $corner: Yosys reads [file tail $lf] (function and black box) without warning"
     }
 }
-proc read_file {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
 foreach {corner lf} $libs { sta_check $corner $lf; yosys_check $corner $lf }
 

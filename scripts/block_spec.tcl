@@ -20,6 +20,7 @@
 # expected one (and, for FAIL, the first mismatch names key).
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tech/params.tcl
+source $root/scripts/common.tcl
 lassign $argv run tree opt casefile
 if {$run eq "" || $tree eq "" || ($opt ne "" && ($opt ne "-case" || $casefile eq ""))} {
   puts "error: usage: tclsh scripts/block_spec.tcl RUN_DIR TREE ?-case FILE?"; exit 1
@@ -47,7 +48,6 @@ set flow_home [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs
 set pdk_root  [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set kit $pdk_root/ihp-sg13g2
 
-proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
 # ---- SDC as written by write_sdc: each command records what it sets ----------------
 # keys: clocks, clock_port, period, uncertainty_setup/_hold, propagated_clock,
@@ -145,7 +145,7 @@ proc sdc_read {file} {
   $i alias set_max_transition  sdc_limit max_transition
   $i alias set_max_capacitance sdc_limit max_capacitance
   $i alias unknown sdc_unknown
-  $i eval [slurp $file]
+  $i eval [read_file $file]
   interp delete $i
   return [dict remove $::SDC design]
 }
@@ -156,15 +156,15 @@ proc readback {run} {
   set rb {}
   # flow: synthesis constraints, extraction rules and model
   set f {}
-  if {[file exists $run/results/clock_period.txt]} { dict set f abc_period_ps [string trim [slurp $run/results/clock_period.txt]] }
+  if {[file exists $run/results/clock_period.txt]} { dict set f abc_period_ps [string trim [read_file $run/results/clock_period.txt]] }
   if {[file exists $run/objects/abc.constr]} {
-    foreach line [split [slurp $run/objects/abc.constr] \n] {
+    foreach line [split [read_file $run/objects/abc.constr] \n] {
       if {[regexp {^set_driving_cell\s+(\S+)} $line - v]} { dict set f abc_driving_cell $v }
       if {[regexp {^set_load\s+(\S+)} $line - v]} { dict set f abc_load_ff $v }
     }
   }
   if {[file exists $run/logs/6_report.log]} {
-    set log [slurp $run/logs/6_report.log]
+    set log [read_file $run/logs/6_report.log]
     if {[regexp {RCX-0435\] Reading extraction model file (\S+)} $log - v]} { dict set f rcx_rules $v }
     if {[regexp {RCX-0431\] Defined process_corner \S+ with ext_model_index (\d+)} $log - v]} { dict set f rcx_model $v }
   }
@@ -175,7 +175,7 @@ proc readback {run} {
     if {[file exists $run/sta_$c.sdc]} { dict set rb $c.sdc [sdc_read $run/sta_$c.sdc] }
     if {[file exists $run/sta_$c.readback]} {
       set d {}
-      foreach line [split [string trim [slurp $run/sta_$c.readback]] \n] { dict set d {*}$line }
+      foreach line [split [string trim [read_file $run/sta_$c.readback]] \n] { dict set d {*}$line }
       dict set rb $c $d
     }
   }
@@ -277,7 +277,7 @@ proc compare {rb} {
       if {![dict exists $f rcx_rules]} { lappend errs "$c: no extraction rules in the flow log (RC $rc)" } elseif {
           [file normalize [dict get $f rcx_rules]] ne [file normalize $rules]} {
         lappend errs "$c: RC rules [dict get $f rcx_rules], spec $rc = $rules"
-      } elseif {![file exists $kit/$SPEC(rc,$rc,kit)] || [slurp $rules] ne [slurp $kit/$SPEC(rc,$rc,kit)]} {
+      } elseif {![file exists $kit/$SPEC(rc,$rc,kit)] || [read_file $rules] ne [read_file $kit/$SPEC(rc,$rc,kit)]} {
         lappend errs "$c: RC rules $rules differ from the kit's $SPEC(rc,$rc,kit)"
       }
       apply $chk $c $f rcx_model $SPEC(rc,$rc,model)

@@ -73,6 +73,10 @@ set MC(corner,fs)      {mos_fs 1.20 25}
 set MC(delay_th)       0.5
 set MC(slew_lo)        0.2
 set MC(slew_hi)        0.8
+# the extraction that char/run.tcl characterises and bench/run.tcl re-simulates by default:
+# run/CELL/CELL.<char_view>.spice, Magic's C-only netlist with coupling kept (the R+C one
+# of extresist loses the coupling: char/README.md)
+set MC(char_view)      cap
 # index grids are read from the kit's typical Liberty (7x7) by char/run.tcl
 # the table point {index_1 index_2} of the specify delays and of the report's figures
 # (slew 0.0966 ns, load 0.0234 pF); the bench simulates it besides the corners and middle

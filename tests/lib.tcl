@@ -28,3 +28,14 @@ proc read_case {f} {
     if {[catch {dict size $s}]} { error "$f is not a case file (a Tcl dict after # comments)" }
     return $s
 }
+# a scratch copy of the tree in DIR: the files git tracks plus the new ones it does not
+# ignore (a tracked file deleted in the work tree is not there to copy)
+proc scratch_tree {dir} {
+    file delete -force $dir
+    file mkdir $dir
+    foreach f [split [exec git -C $::top ls-files -c -o --exclude-standard] \n] {
+        if {![file isfile $::top/$f]} continue
+        file mkdir [file dirname $dir/$f]
+        file copy $::top/$f $dir/$f
+    }
+}

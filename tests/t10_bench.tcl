@@ -16,10 +16,6 @@ set fcell me_dand2_x1
 
 # the bench on every committed Liberty
 foreach c $CELLS {
-    if {![file exists run/$c/$c.cap.spice]} {
-        lassign [run tclsh scripts/cell.tcl $c -ifstale] rc out
-        if {$rc} { bad "$c: no netlist: [lastline $out]"; continue }
-    }
     lassign [run tclsh bench/run.tcl $c -corners tt,ss -out $base/bench/$c] rc out
     write_file $base/$c.bench.txt $out
     foreach l [lsearch -all -inline -regexp [split $out \n] {^bench: }] { puts $l }

@@ -12,11 +12,7 @@ foreach f [lsort [glob tests/cases/release/*.case]] {
     set k [dict merge [dict create verilog {} lib {}] [read_case $f]]
     set c [dict get $k cell]
     set s $base/$name
-    foreach g [split [exec git ls-files -c] \n] {
-        if {![file isfile $g]} continue
-        file mkdir [file dirname $s/$g]
-        file copy $g $s/$g
-    }
+    scratch_tree $s
     file mkdir $s/run/$c/char
     file copy lef/$c.lef $s/run/$c/$c.lef
     set v [read_file verilog/$c.v]

@@ -7,15 +7,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 cd $top
 set scratch $top/run/tests/badinput
-file delete -force $scratch
-file mkdir $scratch
-# the files git tracks plus the new ones it does not ignore; a tracked file deleted in the
-# work tree is not there to copy
-foreach f [split [exec git ls-files -c -o --exclude-standard] \n] {
-    if {![file isfile $f]} continue
-    file mkdir [file dirname $scratch/$f]
-    file copy $f $scratch/$f
-}
+scratch_tree $scratch
 set c [lindex $CELLS 0]
 # cells that the scratch copy's list names but that lack a .mag / a schematic
 set f [open $scratch/cells/LIST a]; puts $f "me_nomag_x1\nme_nosch_x1"; close $f

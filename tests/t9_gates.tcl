@@ -42,11 +42,8 @@ proc judge {name case rc out} {
 }
 
 # ---- netcap gate ------------------------------------------------------------------
-# the netlist char/run.tcl characterises by default: run/CELL/CELL.<view>.spice
-if {![regexp {\nset netlist [^\n]*\$cell\.(\w+)\.spice} [read_file char/run.tcl] - view]} {
-    bad "cannot tell which netlist char/run.tcl characterises (no 'set netlist ... \$cell.VIEW.spice' line)"
-    set view cap
-}
+# the netlist char/run.tcl characterises by default: run/CELL/CELL.<MC(char_view)>.spice
+set view $MC(char_view)
 foreach c $CELLS {
     set cap run/$c/$c.cap.spice
     foreach f [lsort -unique [list $cap run/$c/$c.$view.spice run/$c/$c.rcx.spice]] {
