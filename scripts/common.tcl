@@ -28,7 +28,8 @@ proc lib_registry {} {
     return $out
 }
 proc lib_cells {} { dict keys [lib_registry] }
-# the registry entry of one cell: dict clock output power ground inputs function
+# the registry entry of one cell: dict clock output (a list of pins) power ground inputs
+# function (a dict: output pin -> its evaluate function of the inputs)
 proc cell_info {cell} {
     set r [lib_registry]
     if {![dict exists $r $cell]} { fail "unknown cell '$cell' (not in cells/LIST: [dict keys $r])" }

@@ -88,8 +88,9 @@ if {$n != 0 && ![info exists env(MC_FAULT_NO_MAGIC_DRC)]} {
 gds library $cell
 gds write $rundir/$cell.magic.gds
 
-# LEF: abstract with pins, obstruction on Metal1, our site
-lef write $rundir/$cell.lef -nomaster
+# LEF: abstract with pins (each pin only its labelled shape: the rest of its net, e.g. a
+# Metal2 jumper across a rail, goes into the obstruction), obstruction, our site
+lef write $rundir/$cell.lef -nomaster -pinonly
 
 # one extraction (Magic's default options: devices, capacitance, coupling, adjust)
 cd $rundir/ext
