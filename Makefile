@@ -15,7 +15,7 @@ C       ?=
 CORNERS ?= tt,ss
 CELLS   := $(shell awk '!/^#/ && NF {print $$1}' cells/LIST)
 
-.PHONY: setup cell check libcheck char release report lib test clean help die corners
+.PHONY: setup cell check libcheck char func release report lib test clean help die corners
 
 help:
 	@echo "make setup             check the tools and the kit"
@@ -23,6 +23,7 @@ help:
 	@echo "make check C=<cell>    kit DRC (cell + abutment array) and netgen LVS"
 	@echo "make libcheck          one kit DRC run for every cell of cells/LIST and its abutment arrays, then LVS per cell"
 	@echo "make char C=<cell>     tclsh char/run.tcl <cell> -corners $(CORNERS)"
+	@echo "make func C=<cell>     tclsh func/run.tcl <cell> -corners $(CORNERS): the extraction against the paper's equations"
 	@echo "make release C=<cell>  copy the LEF, Liberty and Verilog of run/<cell>/ into lef/ lib/ verilog/"
 	@echo "make report C=<cell>   reports/<cell>.md and .png (area, devices, DRC/LVS, delay, leakage)"
 	@echo "make lib               cell for every cell, libcheck, then char for every cell in cells/LIST"
@@ -44,6 +45,9 @@ libcheck:
 
 char:
 	@tclsh char/run.tcl $(C) -corners $(CORNERS)
+
+func:
+	@tclsh func/run.tcl $(C) -corners $(CORNERS)
 
 release:
 	@tclsh scripts/release.tcl $(C)

@@ -75,14 +75,15 @@ proc bc::table {entry kids grid templates tmpl} {
 proc bc::at {vals n2 i j} { lindex $vals [expr {$i * $n2 + $j}] }
 
 # ---- the expected arcs, from what the simulation showed ------------------------------------
-# dict {related timing_type} -> {sense S tables {name {kind cause quantity}} power {name ...}}
-proc bc::arcs {meas} {
+# the arcs of output P: dict {related timing_type} -> {sense S tables {name {kind cause
+# quantity}} power {name {kind cause share}} xdir D}, from the events in which P switches
+proc bc::arcs {meas p} {
     variable S
     set arcs {}
     dict for {k v} $meas {
-        if {[lindex $k 0] ne "tim"} continue
+        if {[lindex $k 0] ne "tim" || ![dict exists $v outs $p]} continue
         lassign $k - i j kind cause vec
-        set xdir [dict get $v xdir]; set cdir [dict get $v cdir]
+        set xdir [dict get $v outs $p xdir]; set cdir [dict get $v cdir]
         if {$cause eq $S(clock)} {
             set type [expr {$cdir eq "rise" ? "rising_edge" : "falling_edge"}]; set sense ""
         } else {
@@ -91,31 +92,58 @@ proc bc::arcs {meas} {
         }
         set id [list $cause $type]
         set a [dict create sense $sense tables [dict create cell_$xdir [list $kind $cause delay] ${xdir}_transition [list $kind $cause transition]] \
-            power [dict create ${xdir}_power [list $kind $cause energy]] xdir $xdir]
-        if {[dict exists $arcs $id] && [dict get $arcs $id] ne $a} { error "simulation: arc $id behaves differently across vectors or points" }
+            power [dict create ${xdir}_power [list $kind $cause share]] xdir $xdir]
+        if {[dict exists $arcs $id] && [dict get $arcs $id] ne $a} { error "simulation: arc $id -> $p behaves differently across vectors or points" }
         dict set arcs $id $a
     }
     return $arcs
 }
-# the worst (largest) of quantity q over the vectors of (kind, cause) at point (i, j)
-proc bc::worst {meas i j kind cause q} {
-    set w ""
-    dict for {k v} $meas {
-        if {[lindex $k 0] eq "tim" && [lindex $k 1] == $i && [lindex $k 2] == $j && [lindex $k 3] eq $kind && [lindex $k 4] eq $cause} {
-            set x [dict get $v $q]
-            if {$w eq "" || $x > $w} { set w $x }
-        }
-    }
-    return $w
+# the worst (largest) of quantity q of output P over the events of (kind, cause) at point
+# (i, j) in which P switches (q: delay, transition, or share: the event's energy share)
+proc bc::worst {meas i j kind cause q p} {
+    variable W
+    if {![info exists W(built)]} { bc::index $meas }
+    set k [list $i $j $kind $cause $q $p]
+    expr {[info exists W($k)] ? $W($k) : ""}
 }
-proc bc::worst_cons {meas kind pin i j} {
-    set w ""
+# the worst of every (point, kind, cause, quantity, output) in one pass over MEAS
+proc bc::index {meas} {
+    variable W
+    array unset W
     dict for {k v} $meas {
-        if {[lrange $k 0 2] eq [list cons $kind $pin] && [lindex $k 4] == $i && [lindex $k 5] == $j} {
-            if {$w eq "" || $v > $w} { set w $v }
+        if {[lindex $k 0] ne "tim"} continue
+        lassign $k - i j kind cause vec
+        set sh [dict get $v share]
+        dict for {o m} [dict get $v outs] {
+            foreach q {delay transition share} {
+                set x [expr {$q eq "share" ? $sh : [dict get $m $q]}]
+                set key [list $i $j $kind $cause $q $o]
+                if {![info exists W($key)] || $x > $W($key)} { set W($key) $x }
+            }
         }
     }
-    return $w
+    set W(built) 1
+}
+# setup/hold of pin P at (i, j): the bench's worst over every (output, side vector)
+proc bc::worst_cons {meas kind pin i j} {
+    set k [list cons $kind $pin $i $j]
+    expr {[dict exists $meas $k] ? [dict get $meas $k] : ""}
+}
+# a table's value at a bench point: (i, j) on the grid, or (i, @LOAD) interpolated in load
+# between the two index_2 loads around it
+proc bc::tval {vals i j} {
+    variable S
+    set n2 [llength $S(idx2)]
+    if {![string match @* $j]} { return [bc::at $vals $n2 $i $j] }
+    set c [string range $j 1 end]
+    for {set k 0} {$k < $n2 - 1} {incr k} {
+        set a [lindex $S(idx2) $k]; set b [lindex $S(idx2) [expr {$k + 1}]]
+        if {$c >= $a && $c <= $b} {
+            set ya [bc::at $vals $n2 $i $k]; set yb [bc::at $vals $n2 $i [expr {$k + 1}]]
+            return [expr {$ya + ($yb - $ya) * ($c - $a) / ($b - $a)}]
+        }
+    }
+    error "load $c outside the table"
 }
 
 # ---- the check ------------------------------------------------------------------------------
@@ -125,6 +153,8 @@ proc bc::check {cell corner libfile meas maxcap} {
     global MC
     array set S [array get bn::S]
     array unset R
+    variable W
+    array unset W
     set R(n) 0; set R(nfail) 0; set R(first) ""; set R(cell) $cell; set R(corner) $corner
     set tree [lib_parse [read_file $libfile]]
     set lib [lsearch -inline -index 1 $tree library]
@@ -175,7 +205,7 @@ proc bc::cell {kids meas maxcap} {
     variable R
     global MC
     set seen {}
-    set pins [concat $S(inputs) $S(clock) $S(output)]
+    set pins [concat $S(inputs) $S(clock) $S(outputs)]
     # the bench's leakage states
     set states {}
     dict for {k v} $meas { if {[lindex $k 0] eq "leak"} { dict set states [lindex $k 1] [dict get $v power] } }
@@ -229,7 +259,7 @@ proc bc::cell {kids meas maxcap} {
                 if {$args ni $pins} { bc::bad pin($args) - "not a pin of the cell"; continue }
                 if {[dict exists $seen pin($args)]} { bc::bad pin($args) - "given twice" }
                 dict set seen pin($args) 1
-                if {$args eq $S(output)} { bc::outpin $args $a4 $meas $maxcap } else { bc::inpin $args $a4 $meas }
+                if {$args in $S(outputs)} { bc::outpin $args $a4 $meas $maxcap } else { bc::inpin $args $a4 $meas }
             }
             default { bc::bad $name($args) - "not an entry of the contract" }
         }
@@ -247,7 +277,7 @@ proc bc::when {w} {
         if {[string match !* $lit]} { dict set d [string range $lit 1 end] 0 } else { dict set d $lit 1 }
     }
     set out {}
-    foreach p [concat $S(inputs) $S(clock) $S(output)] {
+    foreach p [concat $S(inputs) $S(clock) $S(outputs)] {
         if {![dict exists $d $p]} { return $w }
         lappend out [expr {[dict get $d $p] ? $p : "!$p"}]
     }
@@ -305,7 +335,7 @@ proc bc::inpin {p kids meas} {
     }
     foreach e {rise_capacitance fall_capacitance capacitance max_transition} { if {![dict exists $a $e]} { bc::bad $p/$e (none) missing } }
     if {$p eq $S(clock) && ![dict exists $a clock]} { bc::bad $p/clock (none) missing }
-    if {$p ne $S(clock) && [llength [bn::sensitising $p]]} {
+    if {$p ne $S(clock) && [llength [bn::sens_any $p]]} {
         foreach t {setup_falling hold_falling} {
             if {![info exists ::bc::seen_cons($p,$t)]} { bc::bad $p/$S(clock)/$t (none) missing }
         }
@@ -347,7 +377,7 @@ proc bc::outpin {p kids meas maxcap} {
     variable R
     set a [bc::attrs $kids]
     bc::pin_common $p $a output
-    set arcs [bc::arcs $meas]
+    set arcs [bc::arcs $meas $p]
     set seen {}; set pseen {}
     set grid [list $S(idx1) $S(idx2)]
     set n2 [llength $S(idx2)]
@@ -357,7 +387,7 @@ proc bc::outpin {p kids meas maxcap} {
             switch -- $name {
                 direction - related_power_pin - related_ground_pin {}
                 min_capacitance { bc::num $p/min_capacitance "index_2 first" $v [lindex $S(idx2) 0] exact }
-                max_capacitance { bc::maxcap $p $v $maxcap $arcs }
+                max_capacitance { bc::maxcap $p $v $maxcap }
                 function { bc::function $p $v $meas }
                 default { bc::bad $p/$name $v "not an entry of the contract" }
             }
@@ -397,9 +427,9 @@ proc bc::outpin {p kids meas maxcap} {
                 lassign [dict get $arc tables $yn] kind cause q
                 set vals [bc::table $e/$yn $yk $grid $R(templates) [bc::unq $yv]]
                 if {$vals eq ""} continue
-                foreach pt [bn::points [llength $S(idx1)]] {
+                foreach pt [bn::points [llength $S(idx1)] 1] {
                     lassign $pt i j
-                    bc::num $e/$yn ($i,$j) [bc::at $vals $n2 $i $j] [bc::worst $meas $i $j $kind $cause $q] time
+                    bc::num $e/$yn ($i,$j) [bc::tval $vals $i $j] [bc::worst $meas $i $j $kind $cause $q $p] time
                 }
             }
             if {[dict get $arc sense] ne "" && ![dict exists $ga timing_sense]} { bc::bad $e/timing_sense (none) missing }
@@ -420,9 +450,9 @@ proc bc::outpin {p kids meas maxcap} {
                 lassign [dict get $arc $yn] kind cause q
                 set vals [bc::table $e/$yn $yk $grid $R(templates) [bc::unq $yv]]
                 if {$vals eq ""} continue
-                foreach pt [bn::points [llength $S(idx1)]] {
+                foreach pt [bn::points [llength $S(idx1)] 1] {
                     lassign $pt i j
-                    bc::num $e/$yn ($i,$j) [bc::at $vals $n2 $i $j] [bc::worst $meas $i $j $kind $cause $q] power
+                    bc::num $e/$yn ($i,$j) [bc::tval $vals $i $j] [bc::worst $meas $i $j $kind $cause $q $p] power
                 }
             }
             foreach t [dict keys $arc] { if {![dict exists $tables $t]} { bc::bad $e/$t (none) missing } }
@@ -435,17 +465,19 @@ proc bc::outpin {p kids meas maxcap} {
     }
     foreach e {max_capacitance function} { if {![dict exists $a $e]} { bc::bad $p/$e (none) missing } }
 }
-# max_capacitance: at that load and the largest input slew, the worst transition of X over
+# max_capacitance of output P: at that load and the largest input slew, the worst transition of P over
 # every arc and vector must equal max_transition (index_1 last) within the transition
 # tolerance
-proc bc::maxcap {p v maxcap arcs} {
+proc bc::maxcap {p v maxcap} {
     variable S
     if {![string is double -strict $v] || $v <= 0} { bc::bad $p/max_capacitance $v "not a load"; return }
     set key [format %g $v]
     if {![dict exists $maxcap $key]} { bc::bad $p/max_capacitance $v "not simulated"; return }
     set worst ""; set which ""
     dict for {k m} [dict get $maxcap $key] {
-        if {$worst eq "" || [dict get $m transition] > $worst} { set worst [dict get $m transition]; set which [join $k :] }
+        if {![dict exists $m outs $p]} continue
+        set t [dict get $m outs $p transition]
+        if {$worst eq "" || $t > $worst} { set worst $t; set which [join $k :] }
     }
     set mt [lindex $S(idx1) end]
     set t [bc::tol time $mt]
@@ -453,7 +485,7 @@ proc bc::maxcap {p v maxcap arcs} {
     bc::line [expr {abs($d) <= $t}] $p/max_capacitance "load=[bc::g $v],slew=[bc::g $mt],worst=$which" \
         "[bc::g $mt](max_transition)" [bc::g $worst] [bc::g $d] [bc::g $t]
 }
-# function on X: what X settles to with the inputs held, i.e. X in every DC state the bench
+# function of output P: what P settles to with the inputs held, i.e. P in every DC state the bench
 # simulated (precharge and evaluate): CLK & F
 proc bc::function {p v meas} {
     variable S
@@ -467,7 +499,7 @@ proc bc::function {p v meas} {
         set x $e
         dict for {q b} $vals { regsub -all "\\m$q\\M" $x $b x }
         if {[catch {expr {[expr $x] ? 1 : 0}} f]} { bc::bad $p/function $v "cannot read: $f"; return }
-        if {$f != [dict get $m x]} { append bad " $st" }
+        if {$f != [dict get $m x $p]} { append bad " $st" }
     }
     bc::line [expr {$bad eq ""}] $p/function - "\"$v\"" [expr {$bad eq "" ? "agrees" : "differs at$bad"}] - -
 }

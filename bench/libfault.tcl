@@ -14,6 +14,9 @@
 #   capmin ENTRY PIN EDGE    ENTRY := the least over the bench's conditions of PIN's
 #                            EDGE (rise|fall) capacitance (-meas: the bench's cache)
 #   fromcorner ENTRY CORNER  ENTRY's table values from the same place in DIR/CELL_CORNER.lib
+#   delete ENTRY             an arc group removed (PIN/REL/TYPE, PIN/REL/internal_power)
+#   move ENTRY PIN           an arc group moved into pin PIN (another output)
+#   addleak WHEN VALUE       a leakage_power group added
 #   bench ENTRY POINT x A    the value at POINT ((i,j), or - for an attribute) := the
 #   bench ENTRY POINT + A    bench's value (-bench: the bench's output at the case's corner)
 #                            x (1+A), or + A
@@ -66,6 +69,14 @@ proc lf::find {tree entry} {
     if {[regexp {^leakage_power\((.*)\)$} $entry - w]} {
         set q [lf::kid $tree $p [list lf::is_leak $w]]
         if {$q ne ""} { set q [lf::kid $tree $q {lf::is_attr value}] }
+    } elseif {[llength $parts] == 3} {
+        # a whole arc group: PIN/REL/TIMING_TYPE or PIN/REL/internal_power
+        set q [lf::kid $tree $p [list lf::is_group pin [lindex $parts 0]]]
+        if {$q ne "" && [lindex $parts 2] eq "internal_power"} {
+            set q [lf::kid $tree $q [list lf::is_power [lindex $parts 1]]]
+        } elseif {$q ne ""} {
+            set q [lf::kid $tree $q [list lf::is_timing [lindex $parts 1] [lindex $parts 2]]]
+        }
     } elseif {[llength $parts] == 1} {
         set q [lf::kid $tree $p [list lf::is_attr $entry]]
     } else {
@@ -107,11 +118,34 @@ proc lf::put {treevar p nums} {
     lset tree {*}$vp 2 [join $rows ", "]
 }
 proc lf::fmt {x} { format %.9g $x }
+# remove the node at path P (a child of a group); returns it
+proc lf::cut {treevar p} {
+    upvar $treevar tree
+    set node [lindex $tree {*}$p]
+    set parent [lrange $p 0 end-1]
+    set kids [lindex $tree {*}$parent]
+    lset tree {*}$parent [lreplace $kids [lindex $p end] [lindex $p end]]
+    return $node
+}
+# append NODE to the children of the group at path P
+proc lf::paste {treevar p node} {
+    upvar $treevar tree
+    set kids [lindex $tree {*}$p 3]
+    lappend kids $node
+    lset tree {*}$p 3 $kids
+}
+proc lf::cellpath {tree} {
+    set p [lf::kid $tree "" {lf::is_group library *}]
+    if {$p ne ""} { set p [lf::kid $tree $p {lf::is_group cell *}] }
+    if {$p eq ""} { fail "no library/cell group" }
+    return $p
+}
 
 lassign $argv case in out
 if {$out eq ""} { fail "usage: tclsh bench/libfault.tcl CASE IN.lib OUT.lib ?-bench FILE? ?-meas FILE? ?-libdir DIR?" }
 set opt [dict create -bench "" -meas "" -libdir $top/lib]
 foreach {k v} [lrange $argv 3 end] { dict set opt $k $v }
+foreach f [list $case $in] { if {![file exists $f]} { fail "no file $f" } }
 set c [read_file $case]
 regsub -all -line {^\s*#.*$} $c {} c
 set tree [lib_parse [read_file $in]]
@@ -209,6 +243,24 @@ foreach e [dict get $c edits] {
             }
             lf::put tree $p $nums
             lappend did "$entry $point := $new (bench $b [expr {$mode eq "x" ? "x (1 + $a)" : "+ $a"}])"
+        }
+        delete {
+            lassign $args entry
+            lf::cut tree [lf::find $tree $entry]
+            lappend did "$entry deleted"
+        }
+        move {
+            lassign $args entry pin
+            set node [lf::cut tree [lf::find $tree $entry]]
+            set pp [lf::kid $tree [lf::cellpath $tree] [list lf::is_group pin $pin]]
+            if {$pp eq ""} { fail "no pin $pin in the Liberty" }
+            lf::paste tree $pp $node
+            lappend did "$entry moved to pin $pin"
+        }
+        addleak {
+            lassign $args when value
+            lf::paste tree [lf::cellpath $tree] [list group leakage_power "" [list [list attr when $when] [list attr value $value]]]
+            lappend did "leakage_power($when) := $value added"
         }
         default { fail "unknown edit '$op' in $case" }
     }

@@ -43,17 +43,17 @@ foreach c $corners {
     } else { fail "-lib $libarg is one file: give one corner (-corners CORNER), or a folder" }
     if {![file exists $libfile($c)]} { fail "no Liberty $libfile($c)" }
     if {[catch {lib_parse [read_file $libfile($c)]} tree]} { fail "$libfile($c): $tree" }
-    # the loads the max_capacitance check simulates at: X's max_capacitance
+    # the loads the max_capacitance check simulates at: each output's max_capacitance
     set loads($c) {}
     set info [cell_info $cell]
     foreach n $tree {
         foreach cg [lindex $n 3] {
             if {[lindex $cg 1] ne "cell" || [lindex $cg 2] ne $cell} continue
             foreach pg [lindex $cg 3] {
-                if {[lindex $pg 1] ne "pin" || [lindex $pg 2] ne [dict get $info output]} continue
+                if {[lindex $pg 1] ne "pin" || [string trim [lindex $pg 2] \"] ni [dict get $info output]} continue
                 foreach a [lindex $pg 3] {
                     if {[lindex $a 0] eq "attr" && [lindex $a 1] eq "max_capacitance" && [string is double -strict [lindex $a 2]] && [lindex $a 2] > 0} {
-                        lappend loads($c) [format %g [lindex $a 2]]
+                        if {[format %g [lindex $a 2]] ni $loads($c)} { lappend loads($c) [format %g [lindex $a 2]] }
                     }
                 }
             }
@@ -76,7 +76,7 @@ foreach c $corners { if {[need $c]} { lappend todo $c } }
 set timer [expr {[file executable /usr/bin/time] ? [list /usr/bin/time -f "%U %S" -o] : ""}]
 while {[llength $todo]} {
     set batch [lrange $todo 0 [expr {[mc_jobs] - 1}]]
-    set todo [lrange $todo 2 end]
+    set todo [lrange $todo [mc_jobs] end]
     set chans {}
     foreach c $batch {
         file mkdir $out/$c

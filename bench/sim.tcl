@@ -1,10 +1,12 @@
 # bench/sim.tcl: the bench's own simulations of char/README.md's contract (decks,
-# ngspice sessions, measurements).  Sourced by bench/run.tcl; run as a child process
-# (one a corner) it simulates one corner into its cache folder:
+# ngspice sessions, measurements), for cells with one or several outputs.  Sourced by
+# bench/run.tcl; run as a child process (one a corner) it simulates one corner into its
+# cache folder:
 #   tclsh bench/sim.tcl CELL CORNER NETLIST DIR STEP ?MAXCAP_LOAD ...?
-# Nothing here is shared with char/: decks are written here (fast tanh edges sampled as
-# PWL, slow ones exact B-source terms), measured here (wrdata waveforms: crossings and
-# integrals in Tcl; setup/hold by a bracketing search on a continuous pass metric), with
+# Nothing here is shared with char/: decks are written here (every input edge an exact
+# tanh B-source term whose step, 50 % time and tau sit on DC nodes), measured here
+# (wrdata waveforms: crossings and integrals in Tcl; setup/hold by a bracketing search on
+# a continuous pass metric, the worst member of a vector set found by elimination), with
 # time steps chosen here.
 namespace eval bn {
     variable top [file dirname [file dirname [file normalize [info script]]]]
@@ -13,13 +15,18 @@ source $bn::top/tech/params.tcl
 source $bn::top/scripts/common.tcl
 
 # ---- the cell, the corner, the kit ----------------------------------------------------
-# reads the registry, the corner, the kit's index grids and the netlist's port order
+# reads the registry (outputs: a list; function: a dict output -> evaluate function), the
+# corner, the kit's index grids, the netlist's port order and its dynamic nodes
 proc bn::setup {cell corner netlist} {
     variable S
     global MC
     array unset S
     set info [cell_info $cell]
     foreach k {clock output power ground inputs function} { set S($k) [dict get $info $k] }
+    set S(outputs) $S(output)
+    if {[lsort [dict keys $S(function)]] ne [lsort $S(outputs)]} {
+        error "registry: $cell's function names [dict keys $S(function)], its outputs are $S(outputs)"
+    }
     if {![info exists MC(corner,$corner)]} { error "unknown corner '$corner' (known: $MC(corners_known))" }
     lassign $MC(corner,$corner) S(model) S(V) S(T)
     set S(cell) $cell
@@ -28,12 +35,13 @@ proc bn::setup {cell corner netlist} {
     if {![file exists $S(netlist)]} { error "no netlist $netlist" }
     lassign [bn::kit_index] S(idx1) S(idx2) S(cidx1) S(cidx2)
     set S(ports) [bn::subckt_ports $S(netlist) $cell]
-    foreach p [concat $S(inputs) $S(clock) $S(output) $S(power) $S(ground)] {
+    foreach p [concat $S(inputs) $S(clock) $S(outputs) $S(power) $S(ground)] {
         if {[lsearch -exact -nocase $S(ports) $p] < 0} { error "netlist $netlist: subckt $cell has no port $p (ports: $S(ports))" }
     }
     set S(slew0) [lindex $S(idx1) 1]
     set S(load0) [lindex $S(idx2) 1]
     set S(step) 1.0
+    set S(dyn) [bn::dynamic_nodes]
 }
 # the kit typical Liberty's TIMING_DELAY_7x7ds1 and CONSTRAINT_4x4 grids
 proc bn::kit_index {} {
@@ -50,15 +58,85 @@ proc bn::kit_index {} {
     }
     return $out
 }
-proc bn::subckt_ports {netlist cell} {
+# the lines of the cell's .subckt (continuations joined), as word lists
+proc bn::subckt_lines {netlist cell} {
     set txt [regsub -all {\n\+} [read_file $netlist] { }]
+    set in 0; set out {}
     foreach l [split $txt \n] {
         set w [regexp -all -inline {\S+} $l]
-        if {[string equal -nocase [lindex $w 0] .subckt] && [string equal -nocase [lindex $w 1] $cell]} {
-            return [lsearch -all -inline -not -glob [lrange $w 2 end] *=*]
-        }
+        if {[string equal -nocase [lindex $w 0] .subckt] && [string equal -nocase [lindex $w 1] $cell]} { set in 1 }
+        if {$in} { lappend out $w }
+        if {$in && [string equal -nocase [lindex $w 0] .ends]} { return $out }
     }
-    error "netlist $netlist has no .subckt $cell"
+    if {!$in} { error "netlist $netlist has no .subckt $cell" }
+    return $out
+}
+proc bn::subckt_ports {netlist cell} {
+    set w [lindex [bn::subckt_lines $netlist $cell] 0]
+    return [lsearch -all -inline -not -glob [lrange $w 2 end] *=*]
+}
+# The dynamic nodes (the contract): the drain of a PMOS whose gate is the clock and whose
+# source is the supply, pulled down by NMOS.  Each: {node keeper pulldown}, keeper 1 when
+# another PMOS from the supply drives the node (it holds it when the pull-down is off),
+# pulldown the NMOS {a b gate} of the netlist (to find what conducts, bn::floating).
+proc bn::dynamic_nodes {} {
+    variable S
+    global MC
+    set nmos {}; set pmos {}
+    foreach w [lrange [bn::subckt_lines $S(netlist) $S(cell)] 1 end] {
+        set k [string toupper [string index [lindex $w 0] 0]]
+        if {$k ni {X M}} continue
+        set nets [lsearch -all -inline -not -glob [lrange $w 1 end] *=*]
+        if {[llength $nets] < 5} continue
+        lassign [lmap n [lrange $nets 0 3] {string tolower $n}] d g s b
+        set model [string tolower [lindex $nets 4]]
+        if {$model eq [string tolower $MC(nmos)]} { lappend nmos [list $d $g $s] }
+        if {$model eq [string tolower $MC(pmos)]} { lappend pmos [list $d $g $s] }
+    }
+    set vdd [string tolower $S(power)]; set clk [string tolower $S(clock)]
+    set out {}
+    foreach m $pmos {
+        lassign $m d g s
+        if {$g ne $clk} continue
+        if {$s eq $vdd} { set n $d } elseif {$d eq $vdd} { set n $s } else continue
+        if {$n eq $vdd || [lsearch -exact [concat {*}[lmap x $nmos {list [lindex $x 0] [lindex $x 2]}]] $n] < 0} continue
+        set keeper 0
+        foreach k $pmos {
+            lassign $k kd kg ks
+            if {$kg ne $clk && (($kd eq $n && $ks eq $vdd) || ($ks eq $n && $kd eq $vdd))} { set keeper 1 }
+        }
+        lappend out [list $n $keeper]
+    }
+    set S(nmos) $nmos
+    return $out
+}
+# the dynamic nodes that float in evaluate (CLK=1) with vector v held: no keeper, and no
+# path of conducting NMOS (gate a pin at 1) to ground
+proc bn::floating {v} {
+    variable S
+    set on [dict create [string tolower $S(clock)] 1]
+    dict for {p b} $v { if {$b} { dict set on [string tolower $p] 1 } }
+    set gnd [string tolower $S(ground)]
+    set out {}
+    foreach dn $S(dyn) {
+        lassign $dn n keeper
+        if {$keeper} continue
+        set seen [dict create $n 1]; set todo [list $n]; set down 0
+        while {[llength $todo] && !$down} {
+            set x [lindex $todo 0]; set todo [lrange $todo 1 end]
+            foreach m $S(nmos) {
+                lassign $m d g s
+                if {![dict exists $on $g]} continue
+                foreach {a b} [list $d $s $s $d] {
+                    if {$a ne $x || [dict exists $seen $b]} continue
+                    if {$b eq $gnd} { set down 1 }
+                    dict set seen $b 1; lappend todo $b
+                }
+            }
+        }
+        if {!$down} { lappend out $n }
+    }
+    return $out
 }
 # vectors: every value of the data inputs, as dicts pin -> 0/1, in counting order
 proc bn::vectors {pins} {
@@ -72,103 +150,75 @@ proc bn::vectors {pins} {
 }
 proc bn::vlabel {v} { set s ""; dict for {p b} $v { append s $b }; return $s }
 proc bn::vnames {v} { join [lmap {p b} $v {string cat $p = $b}] , }
-# the evaluate function at a vector (dict pin -> 0/1)
-proc bn::F {v} {
+# the evaluate function of output O at a vector (dict pin -> 0/1)
+proc bn::F {o v} {
     variable S
-    set e $S(function)
+    set e [dict get $S(function) $o]
     dict for {p b} $v { regsub -all "\\m$p\\M" $e $b e }
     expr {[expr $e] ? 1 : 0}
 }
-# the sensitising vectors of pin P: dicts of the other inputs with F(P=0)=0, F(P=1)=1
-proc bn::sensitising {pin} {
+# the outputs a vector fires
+proc bn::fires {v} { lmap o $bn::S(outputs) { if {[bn::F $o $v]} { set o } else continue } }
+# the sensitising vectors of pin P for output O: dicts of the other inputs with
+# F_O(P=0)=0, F_O(P=1)=1
+proc bn::sensitising {pin o} {
     variable S
     set out {}
     foreach s [bn::vectors [lsearch -all -inline -not -exact $S(inputs) $pin]] {
-        if {[bn::F [dict replace $s $pin 0]] == 0 && [bn::F [dict replace $s $pin 1]] == 1} { lappend out $s }
+        if {[bn::F $o [dict replace $s $pin 0]] == 0 && [bn::F $o [dict replace $s $pin 1]] == 1} { lappend out $s }
+    }
+    return $out
+}
+# the side vectors of P that sensitise it for some output: {s {outputs it sensitises}}
+proc bn::sens_any {pin} {
+    variable S
+    set out {}
+    foreach s [bn::vectors [lsearch -all -inline -not -exact $S(inputs) $pin]] {
+        set os {}
+        foreach o $S(outputs) { if {[bn::F $o [dict replace $s $pin 0]] == 0 && [bn::F $o [dict replace $s $pin 1]] == 1} { lappend os $o } }
+        if {[llength $os]} { lappend out [list $s $os] }
     }
     return $out
 }
 
 # ---- decks --------------------------------------------------------------------------
 # A waveform is {L0 {t50 slew L1} {t50 slew L2} ...}: levels as fractions of VDD, each
-# change an ideal tanh edge v = V/2 (1 + tanh((t - t50)/tau)), tau = slew/(2 atanh 0.6),
-# sampled every ln2/6 tau over +-3 slew (the 20 %, 50 % and 80 % points are samples).
-proc bn::pwl_points {wave} {
-    variable S
-    global MC
-    set V $S(V)
+# change an ideal tanh edge v = V/2 (1 + tanh((t - t50)/tau)), tau = slew/(2 atanh 0.6).
+# The source of one pin: V<name> from NODE to NODE_b at DC L0 (its current is the pin's);
+# in series a B-source whose slots each add an exact tanh edge, step * V/2 (1 +
+# tanh((t - t50)/tau)), with step, t50 (ns) and tau (ns) on DC nodes (so a trial can alter
+# them).  A slot with step 0 is idle.  slots: how many (at least the wave's edges).
+proc bn::edges {wave} {
+    set out {}
     set L [lindex $wave 0]
-    set pts [list 0 [expr {$L * $V}]]
-    set n $MC(bench_pwl_n)
     foreach e [lrange $wave 1 end] {
         lassign $e t50 slew L1
-        set tau [expr {$slew / log(4.0)}]  ;# 2 atanh(0.6) = ln 4
-        set k [expr {6 * $n}]              ;# 3 slews = 6 ln2 tau
-        for {set i -$k} {$i <= $k} {incr i} {
-            set x [expr {$i * log(2.0) / $n}]
-            set f [expr {$i == -$k ? 0.0 : $i == $k ? 1.0 : 0.5 * (1 + tanh($x))}]
-            lappend pts [format %.6e [expr {($t50 + $x * $tau) * 1e-9}]] [format %.6g [expr {($L + ($L1 - $L) * $f) * $V}]]
-        }
+        lappend out [list $t50 $slew [expr {$L1 - $L}]]
         set L $L1
     }
-    return $pts
+    return $out
 }
-proc bn::pwl {wave} {
-    if {[llength $wave] == 1} { return "DC [expr {[lindex $wave 0] * $bn::S(V)}]" }
-    set out "PWL("
-    set i 0
-    foreach {t v} [bn::pwl_points $wave] {
-        append out "$t $v "
-        if {[incr i] % 6 == 0} { append out "\n+ " }
-    }
-    return "[string trimright $out "\n+ "])"
-}
-# the same waveform for ngspice's alter command: [ t v t v ... ]
-proc bn::pwl_alter {wave} {
-    set p [bn::pwl_points $wave]
-    if {[llength $p] == 2} { lappend p 1e-6 [lindex $p 1] }
-    return "\[ $p \]"
-}
-# A waveform's edges split: fast ones (slew below bench_bsrc_slew) stay a PWL waveform
-# (levels summed over the fast edges only); slow ones become {t50 slew step} terms.
-proc bn::split_wave {wave} {
-    set fast [list [lindex $wave 0]]
-    set slow {}
-    set L [lindex $wave 0]; set Lf $L
-    foreach e [lrange $wave 1 end] {
-        lassign $e t50 slew L1
-        if {$slew < $::MC(bench_bsrc_slew)} {
-            set Lf [expr {$Lf + $L1 - $L}]
-            lappend fast [list $t50 $slew $Lf]
-        } else { lappend slow [list $t50 $slew [expr {$L1 - $L}]] }
-        set L $L1
-    }
-    return [list $fast $slow]
-}
-# The source of one pin: V<name> from NODE, the fast edges as PWL samples; in series a
-# B-source whose slots each add an exact tanh edge, step * V/2 (1 + tanh((t - t50)/tau)),
-# with step, t50 (ns) and tau (ns) on DC nodes (so a trial can alter them).  A slot with
-# step 0 is idle.  slots: how many (at least the wave's slow edges).
 proc bn::source {name node wave slots} {
-    lassign [bn::split_wave $wave] fast slow
-    set slots [expr {max($slots, [llength $slow])}]
-    if {$slots == 0} { return "V$name $node 0 [bn::pwl $fast]\n" }
-    set d "V$name $node ${node}_b [bn::pwl $fast]\n"
+    set edges [bn::edges $wave]
+    set slots [expr {max($slots, [llength $edges])}]
+    set L0 [expr {[lindex $wave 0] * $bn::S(V)}]
+    if {$slots == 0} { return "V$name $node 0 DC $L0\n" }
+    set d "V$name $node ${node}_b DC $L0\n"
     set terms {}
     for {set j 0} {$j < $slots} {incr j} {
         lappend terms "v(s${name}_$j)*0.5*(1+tanh((time*1e9-v(t${name}_$j))/v(u${name}_$j)))"
     }
     append d "B$name ${node}_b 0 V = [join $terms +]\n"
-    foreach {j sv tv uv} [bn::slot_values $slow $slots] {
+    foreach {j sv tv uv} [bn::slot_values $edges $slots] {
         append d "Vs${name}_$j s${name}_$j 0 DC $sv\nVt${name}_$j t${name}_$j 0 DC $tv\nVu${name}_$j u${name}_$j 0 DC $uv\n"
     }
     return $d
 }
-proc bn::slot_values {slow slots} {
+proc bn::slot_values {edges slots} {
     set out {}
     for {set j 0} {$j < $slots} {incr j} {
-        if {$j < [llength $slow]} {
-            lassign [lindex $slow $j] t50 slew step
+        if {$j < [llength $edges]} {
+            lassign [lindex $edges $j] t50 slew step
             lappend out $j [expr {$step * $bn::S(V)}] $t50 [expr {$slew / log(4.0)}]
         } else { lappend out $j 0 1e4 1 }
     }
@@ -176,20 +226,19 @@ proc bn::slot_values {slow slots} {
 }
 # the alter commands that give source NAME the waveform WAVE
 proc bn::source_alter {name wave slots} {
-    lassign [bn::split_wave $wave] fast slow
-    if {[llength $slow] > $slots} { error "waveform $wave needs more than $slots slots" }
+    set edges [bn::edges $wave]
+    if {[llength $edges] > $slots} { error "waveform $wave needs more than $slots slots" }
     set n [string tolower $name]
-    set d "alter @v$n\[pwl\] = [bn::pwl_alter $fast]\n"
-    if {$slots > 0} {
-        foreach {j sv tv uv} [bn::slot_values $slow $slots] {
-            append d "alter @vs${n}_$j\[dc\] = $sv\nalter @vt${n}_$j\[dc\] = $tv\nalter @vu${n}_$j\[dc\] = $uv\n"
-        }
+    set d "alter @v$n\[dc\] = [expr {[lindex $wave 0] * $bn::S(V)}]\n"
+    foreach {j sv tv uv} [bn::slot_values $edges $slots] {
+        append d "alter @vs${n}_$j\[dc\] = $sv\nalter @vt${n}_$j\[dc\] = $tv\nalter @vu${n}_$j\[dc\] = $uv\n"
     }
     return $d
 }
-# One instance: dict  pins {PIN WAVE ...}  c LOAD_pF  x0 {0|1|""}  ?slots {PIN N ...}?.
-# The cell's power pin gets its own DC source per instance (so its energy is its own);
-# ground is node 0.  Sources are named V<pin>_<k> (their currents i(v<pin>_<k>)).
+# One instance: dict  pins {PIN WAVE ...}  c LOAD_pF (on every output)  x0 {OUT 0|1 ...}
+# ?slots {PIN N ...}?.  The cell's power pin gets its own DC source per instance (so its
+# energy is its own); ground is node 0.  Sources are named V<pin>_<k> (currents
+# i(v<pin>_<k>)), outputs are nodes <out>_<k>.
 proc bn::deck {file insts body {options ""}} {
     variable S
     if {$options eq ""} { set options $::MC(bench_options) }
@@ -212,9 +261,9 @@ proc bn::deck {file insts body {options ""}} {
             set slots [expr {[dict exists $in slots $p] ? [dict get $in slots $p] : 0}]
             append d [bn::source ${lp}_$k ${lp}_$k $w $slots]
         }
-        append d "Cl_$k [string tolower $S(output)]_$k 0 [dict get $in c]p\n"
-        if {[dict exists $in x0] && [dict get $in x0] ne ""} {
-            append d ".nodeset v([string tolower $S(output)]_$k)=[expr {[dict get $in x0] * $S(V)}]\n"
+        foreach o $S(outputs) { append d "Cl[string tolower $o]_$k [string tolower $o]_$k 0 [dict get $in c]p\n" }
+        if {[dict exists $in x0]} {
+            dict for {o x} [dict get $in x0] { append d ".nodeset v([string tolower $o]_$k)=[expr {$x * $S(V)}]\n" }
         }
     }
     append d ".end\n"
@@ -233,10 +282,11 @@ proc bn::session {dir name decks} {
     file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $dir/.spiceinit
     set here [pwd]
     cd $dir
-    set rc [catch {exec env PDK=ihp-sg13g2 ngspice -b $name.cir > $name.log 2>@1}]
+    # stderr apart: its notes would land inside the printed lines
+    set rc [catch {exec env PDK=ihp-sg13g2 ngspice -b $name.cir > $name.log 2> $name.err}]
     cd $here
     set log [read_file $dir/$name.log]
-    foreach l [split $log \n] {
+    foreach l [concat [split $log \n] [split [read_file $dir/$name.err] \n]] {
         # a failed measure is an answer (the trial did not cross); any other error is not
         if {[regexp {[Ee]rror|ERROR} $l] && ![regexp {^Error: measure|out of interval} $l]} {
             error "ngspice $name: $l (log $dir/$name.log)"
@@ -268,29 +318,32 @@ proc bn::read_wr {file} {
 }
 
 # ---- measurements on waveforms --------------------------------------------------------
-# first time after t0 that vals crosses level in direction dir (rise|fall), interpolated
-proc bn::cross {ts vs level dir t0} {
-    set tp ""; set vp ""
+# one pass over a waveform after tw: the first crossings of 20/50/80 % of V (or of the
+# levels given) in direction dir (rise|fall), interpolated, and how many times it crosses
+# the 50 % level: {t20 t50 t80 n50}
+proc bn::edge_meas {ts vs V dir tw} {
+    set levels [list [expr {$::MC(slew_lo) * $V}] [expr {$::MC(delay_th) * $V}] [expr {$::MC(slew_hi) * $V}]]
+    set half [expr {0.5 * $V}]
+    set t20 ""; set t50 ""; set t80 ""; set n 0
+    set tp ""; set vp ""; set sp ""
+    set r [expr {$dir eq "rise"}]
     foreach t $ts v $vs {
-        if {$tp ne "" && $t > $t0} {
-            if {($dir eq "rise" && $vp < $level && $v >= $level) || ($dir eq "fall" && $vp > $level && $v <= $level)} {
-                return [expr {$tp + ($level - $vp) / ($v - $vp) * ($t - $tp)}]
+        if {$tp ne "" && $t > $tw} {
+            foreach L $levels var {t20 t50 t80} {
+                if {[set $var] eq "" && (($r && $vp < $L && $v >= $L) || (!$r && $vp > $L && $v <= $L))} {
+                    set tc [expr {$tp + ($L - $vp) / ($v - $vp) * ($t - $tp)}]
+                    if {$tc >= $tw} { set $var $tc }
+                }
             }
+        }
+        if {$t >= $tw} {
+            set s [expr {$v >= $half}]
+            if {$sp ne "" && $s != $sp} { incr n }
+            set sp $s
         }
         set tp $t; set vp $v
     }
-    return ""
-}
-# how many times vals crosses level after t0
-proc bn::ncross {ts vs level t0} {
-    set n 0; set sp ""
-    foreach t $ts v $vs {
-        if {$t < $t0} continue
-        set s [expr {$v >= $level}]
-        if {$sp ne "" && $s != $sp} { incr n }
-        set sp $s
-    }
-    return $n
+    return [list $t20 $t50 $t80 $n]
 }
 # the value at time t (interpolated)
 proc bn::at {ts vs t} {
@@ -318,111 +371,186 @@ proc bn::integ {ts vs t0 t1} {
     }
     return $sum
 }
-# the time each event takes to settle: its edge (bench_edge_slews), then the output
+# the time each event takes to settle: its edge (bench_edge_slews), then the outputs
 # (rule and margin in tech/params.tcl; every window is checked for settling)
 proc bn::settle {slew c} {
     global MC
     expr {$MC(bench_edge_slews) * $slew + $MC(bench_settle_ns) + $MC(bench_settle_ns_per_pf) * $c}
 }
-# TMAX of a deck: a fraction of the expected X edge, and of the fastest tanh (B-source) edge
-# among SLEWS (PWL edges are breakpoints, so ngspice steps through them on its own)
-proc bn::tmax {slews c} {
+# TMAX of a deck: a fraction of the expected output edge at load c (ngspice's own step
+# control follows the input edges, exact tanh terms)
+proc bn::tmax {c} {
     global MC
     set edge [expr {$MC(bench_xedge_ns) + $MC(bench_xedge_ns_per_pf) * $c}]
-    foreach s $slews { if {$s >= $MC(bench_bsrc_slew)} { set edge [expr {min($edge, $s)}] } }
     expr {min($MC(bench_tmax_hi), max($MC(bench_tmax_lo), $edge / $MC(bench_tmax_div))) * $bn::S(step)}
 }
+proc bn::near_rail {x V} { expr {abs($x) <= 0.01 * $V || abs($x - $V) <= 0.01 * $V} }
+# settled at t: within 1 % of VDD of a rail, or (an output of a keeperless cell may rest
+# off the rail: a floating dynamic node that shared its charge) moved less than 0.1 % of
+# VDD in the bench_settle_ns/2 before t
+proc bn::settled {ts vs t V} {
+    set x [bn::at $ts $vs $t]
+    if {[bn::near_rail $x $V]} { return 1 }
+    expr {abs($x - [bn::at $ts $vs [expr {$t - 0.5 * $::MC(bench_settle_ns)}]]) <= 0.001 * $V}
+}
 
-# ---- the decks of one corner ----------------------------------------------------------
-# Timing point (slew, c): one instance per arc and vector, the measured edge of every
-# instance at the same time t1.
-#   RE   CLK rises (slew) with v held, F(v)=1          -> X rises  (evaluate)
-#   FE   all inputs 1, CLK rises (slew0), X fires; inputs 0 in v fall (slew0); CLK falls (slew)
-#   CO   P rises (slew) after CLK rose (slew0), the others at a sensitising s
-proc bn::timing_deck {dir name slew c} {
+# ---- timing: the arcs of every output ---------------------------------------------------
+# Events at (slew, c), every output loaded by c.  One transient an event; the events of
+# one kind share their timeline and one circuit (bn::loop_deck).
+#   RE  v held (some output fires), CLK low, CLK rises (slew)       outputs F(v) rise
+#   FE  all inputs 1, CLK rises (slew0), every output fires; the inputs 0 in v fall
+#       (slew0); CLK falls (slew)                                    every output falls
+#   CO  side vector s of P held, CLK rises (slew0) with P low, P rises (slew)
+#                                                                    the outputs s sensitises rise
+proc bn::timing_events {slew c} {
     variable S
     set s0 $S(slew0)
     set E $::MC(bench_edge_slews)
-    set ta [expr {$::MC(bench_t0_ns) + $E * $s0}]
-    set tb [expr {$ta + [bn::settle $s0 $c] + $E * $s0}]
-    set t1 [expr {$tb + [bn::settle $s0 $c] + $E * $slew}]
-    set tend [expr {$t1 + [bn::settle $slew $c]}]
-    set insts {}; set meta {}
+    set t0 $::MC(bench_t0_ns)
+    set out {}
+    # RE
+    set t1 [expr {$t0 + $E * $slew}]
+    set ev {}
     foreach v [bn::vectors $S(inputs)] {
-        if {![bn::F $v]} continue
+        set os [bn::fires $v]
+        if {![llength $os]} continue
         set pins [dict create $S(clock) [list 0 [list $t1 $slew 1]]]
         dict for {p b} $v { dict set pins $p $b }
-        lappend insts [dict create pins $pins c $c x0 0]
-        lappend meta [list RE $S(clock) [bn::vlabel $v] 0]
+        lappend ev [list [list RE $S(clock) [bn::vlabel $v]] $pins $os]
     }
+    lappend out [dict create kind RE events $ev t1 $t1 tb "" tend [expr {$t1 + [bn::settle $slew $c]}]]
+    # FE
+    set ones [dict create]
+    foreach p $S(inputs) { dict set ones $p 1 }
+    if {[llength [bn::fires $ones]] != [llength $S(outputs)]} {
+        error "registry: the all-ones vector fires [bn::fires $ones], not every output ($S(outputs)): the contract's precharge arcs need it"
+    }
+    set ta [expr {$t0 + $E * $s0}]
+    set tb [expr {$ta + [bn::settle $s0 $c] + $E * $s0}]
+    set t1 [expr {$tb + [bn::settle $s0 0] + $E * $slew}]
+    set ev {}
     foreach v [bn::vectors $S(inputs)] {
         set pins [dict create $S(clock) [list 0 [list $ta $s0 1] [list $t1 $slew 0]]]
         dict for {p b} $v { dict set pins $p [expr {$b ? 1 : [list 1 [list $tb $s0 0]]}] }
-        lappend insts [dict create pins $pins c $c x0 0]
-        lappend meta [list FE $S(clock) [bn::vlabel $v] 1]
+        lappend ev [list [list FE $S(clock) [bn::vlabel $v]] $pins $S(outputs)]
     }
+    lappend out [dict create kind FE events $ev t1 $t1 tb $tb tend [expr {$t1 + [bn::settle $slew $c]}]]
+    # CO
+    set t1 [expr {$ta + [bn::settle $s0 $c] + $E * $slew}]
+    set ev {}
     foreach p $S(inputs) {
-        foreach s [bn::sensitising $p] {
+        foreach so [bn::sens_any $p] {
+            lassign $so s os
             set pins [dict create $S(clock) [list 0 [list $ta $s0 1]] $p [list 0 [list $t1 $slew 1]]]
             dict for {q b} $s { dict set pins $q $b }
-            lappend insts [dict create pins $pins c $c x0 0]
-            lappend meta [list CO $p [bn::vlabel $s] 0]
+            lappend ev [list [list CO $p [bn::vlabel $s]] $pins $os]
         }
     }
-    set saves {}
-    set x [string tolower $S(output)]
-    for {set k 1} {$k <= [llength $insts]} {incr k} { lappend saves v(${x}_$k) i(vvdd_$k) }
-    set tm [bn::tmax $slew $c]
-    set body "tran [format %.4g $tm]n [format %.6g $tend]n 0 [format %.4g $tm]n\nwrdata $name.txt $saves"
-    set dk [bn::deck $dir/$name.cir $insts $body]
-    return [list $dk [dict create file $dir/$name.txt meta $meta t1 $t1 tb $tb tend $tend slew $slew c $c]]
+    if {[llength $ev]} { lappend out [dict create kind CO events $ev t1 $t1 tb "" tend [expr {$t1 + [bn::settle $slew $c]}]] }
+    return $out
 }
-# measure a timing deck: dict {kind cause vec} -> {delay transition energy xdir cdir}
+# One circuit, many events: a deck of one instance whose every pin has a source of 2
+# slots; each event alters the sources, runs its transient and writes its waveforms
+# (SAVES, with _1 for the instance) to its own file NAME_<k>.txt.  events: {pins tend}.
+proc bn::loop_deck {dir name events c saves options} {
+    variable S
+    set all [concat $S(inputs) $S(clock)]
+    set pins {}; set slots {}
+    foreach p $all { dict set pins $p 0; dict set slots $p 2 }
+    set x0 {}
+    foreach o $S(outputs) { dict set x0 $o 0 }
+    set tm [bn::tmax $c]
+    set body ""
+    set files {}
+    set k 0
+    foreach ev $events {
+        incr k
+        lassign $ev w tend
+        foreach p $all {
+            set wave [expr {[dict exists $w $p] ? [dict get $w $p] : 0}]
+            append body [bn::source_alter [string tolower $p]_1 $wave 2]
+        }
+        append body "tran [format %.4g $tm]n [format %.6g $tend]n 0 [format %.4g $tm]n
+wrdata ${name}_$k.txt $saves
+destroy all
+"
+        lappend files $dir/${name}_$k.txt
+    }
+    return [list [bn::deck $dir/$name.cir [list [dict create pins $pins c $c x0 $x0 slots $slots]] $body $options] $files]
+}
+# the decks of one timing point: {deck info}, one a kind of event
+proc bn::timing_decks {dir name slew c} {
+    variable S
+    set out {}
+    set saves [concat [lmap o $S(outputs) {string cat v( [string tolower $o] _1)}] i(vvdd_1)]
+    foreach grp [bn::timing_events $slew $c] {
+        set nm ${name}_[dict get $grp kind]
+        set evs [lmap e [dict get $grp events] {list [lindex $e 1] [dict get $grp tend]}]
+        lassign [bn::loop_deck $dir $nm $evs $c $saves $::MC(bench_options)] dk files
+        set meta [lmap e [dict get $grp events] f $files {list [lindex $e 0] [lindex $e 2] $f}]
+        lappend out [list $dk [dict merge $grp [dict create meta $meta slew $slew c $c events {}]]]
+    }
+    return $out
+}
+# measure a timing deck: dict {kind cause vec} -> {share E outs {O {delay transition xdir}}
+# cdir D}; share is the event's supply energy (pJ, from t1 - 2.5 slew until tend) less
+# C V^2 for each output that rises, divided by the number of outputs that switch
 proc bn::timing_meas {info} {
     variable S
-    set w [bn::read_wr [dict get $info file]]
-    set ts [dict get $w time]
     set V $S(V)
-    set x [string tolower $S(output)]
+    set E $::MC(bench_edge_slews)
     dict with info {}
+    set tw [expr {$t1 - $E * $slew}]
     set out {}
-    set k 0
+    set k 1
     foreach m $meta {
-        incr k
-        lassign $m kind cause vec xpre
-        set vx [dict get $w v(${x}_$k)]
-        set iv [dict get $w i(vvdd_$k)]
-        set pre [bn::at $ts $vx [expr {$t1 - $::MC(bench_edge_slews) * $slew}]]
-        set post [lindex $vx end]
+        lassign $m key os file
+        set w [bn::read_wr $file]
+        set ts [dict get $w time]
+        lassign $key kind cause vec
         set what "$kind $cause $vec slew $slew load $c"
-        if {$kind eq "FE" && abs([bn::at $ts $vx $tb] - $V) > 0.01 * $V} { error "$what: X not settled high before the inputs fall ([bn::at $ts $vx $tb] V)" }
-        set lo [expr {abs($pre) <= 0.01 * $V}]; set hi [expr {abs($pre - $V) <= 0.01 * $V}]
-        if {!$lo && !$hi} { error "$what: X not settled before the edge ($pre V)" }
-        if {abs($post) > 0.01 * $V && abs($post - $V) > 0.01 * $V} { error "$what: X not settled at the end ($post V): window too short" }
-        if {abs($post - $pre) < 0.5 * $V} { error "$what: X does not switch ($pre V -> $post V)" }
-        set xdir [expr {$post > $pre ? "rise" : "fall"}]
-        set cdir [expr {$kind eq "FE" ? "fall" : "rise"}]
-        set tw [expr {$t1 - $::MC(bench_edge_slews) * $slew}]
-        if {[bn::ncross $ts $vx [expr {0.5 * $V}] $tw] != 1} { error "$what: X crosses 50 % more than once" }
-        set t50 [bn::cross $ts $vx [expr {$::MC(delay_th) * $V}] $xdir $tw]
-        set tlo [bn::cross $ts $vx [expr {$::MC(slew_lo) * $V}] $xdir $tw]
-        set thi [bn::cross $ts $vx [expr {$::MC(slew_hi) * $V}] $xdir $tw]
-        # energy (pJ) from the supply: V x charge (A ns = 1e-9 C); less C V^2 when X rises
-        set e [expr {-$V * [bn::integ $ts $iv [expr {$t1 - 2.5 * $slew}] $tend] * 1e3}]
-        if {$xdir eq "rise"} { set e [expr {$e - $c * $V * $V}] }
-        dict set out [list $kind $cause $vec] [dict create delay [expr {$t50 - $t1}] \
-            transition [expr {abs($thi - $tlo)}] energy $e xdir $xdir cdir $cdir]
+        set outs {}; set nrise 0; set sw {}
+        foreach o $S(outputs) {
+            set vx [dict get $w v([string tolower $o]_$k)]
+            set pre [bn::at $ts $vx $tw]
+            set post [lindex $vx end]
+            if {$kind eq "FE"} {
+                set xb [bn::at $ts $vx [expr {$tb - $E * $S(slew0)}]]
+                if {abs($xb - $V) > 0.01 * $V} { error "$what: $o not settled high before the inputs fall ($xb V)" }
+            }
+            if {![bn::settled $ts $vx $tw $V]} { error "$what: $o not settled before the edge ($pre V)" }
+            if {abs($post - $pre) < 0.5 * $V} {
+                # an output that does not switch stays within 10 % of VDD of its rail (a
+                # keeperless cell's output may drift there while a floating node leaks)
+                set r [expr {$pre > 0.5 * $V ? $V : 0.0}]
+                foreach t $ts x $vx { if {$t >= $tw && abs($x - $r) > 0.1 * $V} { error "$what: $o moves to $x V at $t ns without switching" } }
+                continue
+            }
+            if {![bn::settled $ts $vx [lindex $ts end] $V]} { error "$what: $o not settled at the end ($post V): window too short" }
+            lappend sw $o
+            set xdir [expr {$post > $pre ? "rise" : "fall"}]
+            lassign [bn::edge_meas $ts $vx $V $xdir $tw] t20 t50 t80 n50
+            if {$n50 != 1} { error "$what: $o crosses 50 % $n50 times" }
+            if {$xdir eq "rise"} { incr nrise }
+            dict set outs $o [dict create delay [expr {$t50 - $t1}] transition [expr {abs($t80 - $t20)}] xdir $xdir]
+        }
+        if {[lsort $sw] ne [lsort $os]} { error "$what: the outputs that switch ([join $sw ,]) are not the ones the function says ([join $os ,])" }
+        set iv [dict get $w i(vvdd_$k)]
+        # energy (pJ) from the supply: V x charge (A ns = 1e-9 C); less C V^2 per rising output
+        set e [expr {-$V * [bn::integ $ts $iv [expr {$t1 - 2.5 * $slew}] $tend] * 1e3 - $nrise * $c * $V * $V}]
+        dict set out $key [dict create share [expr {$e / [llength $sw]}] E $e outs $outs cdir [expr {$kind eq "FE" ? "fall" : "rise"}]]
     }
     return $out
 }
 
 # ---- setup and hold ----------------------------------------------------------------------
 # A trial: constraint point (sd = P's slew, sc = CLK's slew), kind setup|hold, pin P, side
-# vector s, offset x.  CLK rises at tr, falls at tf (50 % points); X loaded by load0.
-#   setup, x = o: P rises at tf - o; metric V(X, tf)/V - 0.9                (pass >= 0)
-#   hold,  x = h: P rises at tf + h; metric 0.1 - max V(X)/V from CLK's rise until both
-#              edges are over and X has had bench_settle_ns to settle       (pass >= 0)
-# (a setup trial stops bench_cons_after_ns after tf: only V(X, tf) counts)
+# vector s, offset x.  CLK rises at tr, falls at tf (50 % points); every output loaded by
+# load0.  For each output O of the trial:
+#   setup, x = o: P rises at tf - o; metric V(O, tf)/V - 0.9                (pass >= 0)
+#   hold,  x = h: P rises at tf + h; metric 0.1 - max V(O)/V from CLK's rise until both
+#              edges are over and O has had bench_settle_ns to settle       (pass >= 0)
+# (a setup trial stops bench_cons_after_ns after tf: only V(O, tf) counts)
 proc bn::cons_times {sd sc kind x} {
     variable S
     global MC
@@ -440,12 +568,11 @@ proc bn::cons_times {sd sc kind x} {
     return [list $tr $tf $t50 $tend]
 }
 # One round: one ngspice session; a deck of one instance per constraint point, each trial
-# a transient of it with its sources altered.  trials: {id i j kind pin s x}.
-# Returns dict id -> metric.
+# a transient of it with its sources altered.  trials: {id i j kind pin s x outs}.
+# Returns dict id -> dict output -> metric.
 proc bn::cons_round {dir name trials} {
     variable S
     set V $S(V)
-    set x [string tolower $S(output)]
     set bypt {}
     foreach t $trials { dict lappend bypt [lrange $t 1 2] $t }
     set decks {}
@@ -456,42 +583,50 @@ proc bn::cons_round {dir name trials} {
         foreach p $S(inputs) { dict set pins $p 0; dict set slots $p 1 }
         dict set pins $S(clock) 0; dict set slots $S(clock) 2
         set body ""
-        set tm [expr {$::MC(bench_cons_tmax_x) * [bn::tmax [list $sd $sc] $S(load0)]}]
+        set tm [expr {$::MC(bench_cons_tmax_x) * [bn::tmax $S(load0)]}]
         foreach t $ts {
-            lassign $t id - - kind pin s off
+            lassign $t id - - kind pin s off outs
             lassign [bn::cons_times $sd $sc $kind $off] tr tf t50 tend
             set w [dict create $S(clock) [list 0 [list $tr $sc 1] [list $tf $sc 0]] $pin [list 0 [list $t50 $sd 1]]]
             dict for {q b} $s { dict set w $q $b }
             dict for {q wave} $w { append body [bn::source_alter [string tolower $q]_1 $wave [dict get $slots $q]] }
             append body "tran [format %.4g $tm]n [format %.6g $tend]n 0 [format %.4g $tm]n\n"
-            if {$kind eq "setup"} {
-                append body "meas tran q$id find v(${x}_1) at=[format %.6g $tf]n\n"
-            } else {
-                append body "meas tran q$id max v(${x}_1) from=[format %.6g [expr {$tr - $::MC(bench_edge_slews) * $sc}]]n to=[format %.6g $tend]n\n"
+            foreach o $outs {
+                set x [string tolower $o]
+                if {$kind eq "setup"} {
+                    append body "meas tran q${id}_$x find v(${x}_1) at=[format %.6g $tf]n\n"
+                } else {
+                    append body "meas tran q${id}_$x max v(${x}_1) from=[format %.6g [expr {$tr - $::MC(bench_edge_slews) * $sc}]]n to=[format %.6g $tend]n\n"
+                }
             }
             append body "destroy all\n"
         }
-        lappend decks [bn::deck $dir/${name}_$i$j.cir [list [dict create pins $pins c $S(load0) x0 0 slots $slots]] $body $::MC(bench_cons_options)]
+        set x0 {}
+        foreach o $S(outputs) { dict set x0 $o 0 }
+        lappend decks [bn::deck $dir/${name}_$i$j.cir [list [dict create pins $pins c $S(load0) x0 $x0 slots $slots]] $body $::MC(bench_cons_options)]
     }
     set m [bn::meas_values [bn::session $dir $name $decks]]
     set out {}
     foreach t $trials {
-        lassign $t id i j kind pin s off
-        if {![dict exists $m q$id]} { error "setup/hold trial $t: no measure (log $dir/$name.log)" }
-        set q [dict get $m q$id]
-        set metric [expr {$kind eq "setup" ? $q / $V - 0.9 : 0.1 - $q / $V}]
-        dict set out $id $metric
+        lassign $t id i j kind pin s off outs
+        foreach o $outs {
+            set n q${id}_[string tolower $o]
+            if {![dict exists $m $n]} { error "setup/hold trial $t: no measure of $o (log $dir/$name.log)" }
+            set q [dict get $m $n]
+            dict set out $id $o [expr {$kind eq "setup" ? $q / $V - 0.9 : 0.1 - $q / $V}]
+        }
     }
     return $out
 }
-# The next trials of one search from its samples {x metric}, or {done ROOT}: the least
-# passing offset, interpolated within a final bracket narrower than bench_cons_eps_ns.
-# The estimate works on g = ln(0.1/(0.1 - m)), near linear in the offset where X
-# approaches a rail exponentially (setup: 0.1 - m = 1 - V(X,tf)/V; hold: X's peak/V):
-# r is the root of the parabola x(g) through the bracket ends and the next sample nearest
-# the root (linear with two); the two trials sit at r +- the gap between the parabola's
-# and the line's root.  While a bracket end is saturated (X far from the threshold), or
-# the last round shrank the bracket less than 2x, the trials go to its thirds instead.
+# The next trials of one search from its samples {x metric}, or {done ROOT "" XA XB}: the
+# least passing offset, interpolated within a final bracket [XA, XB] narrower than
+# bench_cons_eps_ns.  The estimate works on g = ln(0.1/(0.1 - m)), near linear in the
+# offset where an output approaches a rail exponentially (setup: 0.1 - m = 1 - V(O,tf)/V;
+# hold: O's peak/V): r is the root of the parabola x(g) through the bracket ends and the
+# next sample nearest the root (linear with two); the two trials sit at r +- the gap
+# between the parabola's and the line's root.  While a bracket end is saturated (far from
+# the threshold), or the last round shrank the bracket less than 2x, the trials go to its
+# thirds instead.
 proc bn::cons_g {m} { expr {log(0.1 / max(1e-4, 0.1 - $m))} }
 proc bn::cons_next {kind samples span wprev} {
     global MC
@@ -506,7 +641,7 @@ proc bn::cons_next {kind samples span wprev} {
     if {$ia > $ib} { error "$kind metric not monotonic: fails at [lindex $s $ia 0], passes at [lindex $s $ib 0]" }
     lassign [lindex $s $ia] xa ma; lassign [lindex $s $ib] xb mb
     set w [expr {$xb - $xa}]
-    if {$w <= $eps} { return [list done [expr {$xa + $w * (-$ma) / ($mb - $ma)}] ""] }
+    if {$w <= $eps} { return [list done [expr {$xa + $w * (-$ma) / ($mb - $ma)}] "" $xa $xb] }
     set ga [bn::cons_g $ma]; set gb [bn::cons_g $mb]
     set rl [expr {$xa + $w * (-$ga) / ($gb - $ga)}]
     # the third point: the nearer (in g) of the samples just outside the bracket
@@ -536,56 +671,150 @@ proc bn::cons_next {kind samples span wprev} {
     if {$t2 - $t1 < $eps / 4.0} { return [list more [list [expr {$xa + $w / 3.0}] [expr {$xa + 2 * $w / 3.0}]] $w] }
     return [list more [list $t1 $t2] $w]
 }
-# every setup and hold value of a corner: dict {kind pin svec i j} -> value (ns)
-proc bn::constraints {dir points} {
+# Every setup and hold table value of a corner: the worst (largest) over the members
+# (O, s) of pin P: every output O that P can raise and every side vector s sensitising P
+# for O.  Per (kind, P, point) one search, by elimination:
+#   1. a pilot member alone is searched to a bracket [xa, xb] under bench_cons_eps_ns
+#      (the first pilot: the member whose data arc is slowest, for setup, or fastest,
+#      for hold, at the timing spec point, from HINT {pin {member delay ...}}; only an
+#      order, the sweeps decide)
+#      (its least passing offset r lies in it); the best pilot so far is the one with
+#      the largest r;
+#   2. sweep: every member still a candidate is simulated at xs = the best r +
+#      bench_cons_sweep_ns; one that passes there has its least passing offset at or
+#      below xs and drops out for good;
+#   3. no candidate left: the answer is the best r (the largest of the set, or under it
+#      by at most bench_cons_sweep_ns).  Otherwise the candidate failing worst at xs
+#      becomes the next pilot (1).
+# So every member is simulated at least once at every point.  A trial simulates one side vector and
+# measures every output of it that is a candidate.  dict {kind pin i j} -> value (ns);
+# {trials kind pin i j} -> trials; {which kind pin i j} -> the worst member O:s.
+proc bn::constraints {dir points {hint {}}} {
     variable S
+    global MC
     set searches {}
     foreach p $S(inputs) {
-        foreach s [bn::sensitising $p] {
-            foreach kind {setup hold} {
-                foreach pt $points {
-                    lassign $pt i j
-                    set sd [lindex $S(cidx1) $i]; set sc [lindex $S(cidx2) $j]
-                    # the first round's range: G + both slews on the side the answer lies
-                    set g [expr {$::MC(bench_cons_guess_ns) + $sd + $sc}]
-                    if {$kind eq "setup"} { set lo 0.0; set hi $g } else { set lo [expr {-$g}]; set hi $::MC(bench_cons_guess_ns) }
-                    set xs {}
-                    for {set k 0} {$k < $::MC(bench_cons_k1)} {incr k} { lappend xs [expr {$lo + ($hi - $lo) * $k / ($::MC(bench_cons_k1) - 1.0)}] }
-                    dict set searches [list $kind $p [bn::vlabel $s] $i $j] [dict create s $s samples {} next $xs span [expr {$hi - $lo}] state ""]
+        set members {}
+        foreach so [bn::sens_any $p] {
+            lassign $so s os
+            foreach o $os { dict set members $o:[bn::vlabel $s] [list $o $s] }
+        }
+        if {![dict size $members]} continue
+        foreach kind {setup hold} {
+            foreach pt $points {
+                lassign $pt i j
+                set sd [lindex $S(cidx1) $i]; set sc [lindex $S(cidx2) $j]
+                # the first pilot's first round: G + both slews on the side the answer lies
+                set g [expr {$MC(bench_cons_guess_ns) + $sd + $sc}]
+                if {$kind eq "setup"} { set lo 0.0; set hi $g } else { set lo [expr {-$g}]; set hi $MC(bench_cons_guess_ns) }
+                set xs {}
+                for {set k 0} {$k < $MC(bench_cons_k1)} {incr k} { lappend xs [expr {$lo + ($hi - $lo) * $k / ($MC(bench_cons_k1) - 1.0)}] }
+                set pilot [lindex [dict keys $members] 0]
+                if {[dict exists $hint $p]} {
+                    set order [lsort -real -stride 2 -index 1 [expr {$kind eq "setup" ? "-decreasing" : "-increasing"}] [dict get $hint $p]]
+                    if {[dict exists $members [lindex $order 0]]} { set pilot [lindex $order 0] }
                 }
+                dict set searches [list $kind $p $i $j] [dict create members $members cand [lsearch -all -inline -not -exact [dict keys $members] $pilot] \
+                    phase pilot pilot $pilot who [list $pilot] next $xs span [expr {$hi - $lo}] state "" samples {} ntrials 0 best ""]
             }
         }
     }
     set out {}
     for {set round 1} {[dict size $searches] > 0} {incr round} {
-        if {$round > $::MC(bench_cons_rounds)} { error "setup/hold: no answer after $::MC(bench_cons_rounds) rounds for [dict keys $searches]" }
+        if {$round > $MC(bench_cons_rounds)} { error "setup/hold: no answer after $MC(bench_cons_rounds) rounds for [dict keys $searches]" }
         set trials {}; set id 0; set owner {}
         dict for {key sr} $searches {
-            lassign $key kind p sv i j
+            lassign $key kind p i j
+            set members [dict get $sr members]
+            # the members to simulate, by side vector (one trial measures every output)
+            set bys {}
+            foreach mid [dict get $sr who] { dict lappend bys [bn::vlabel [lindex [dict get $members $mid] 1]] $mid }
             foreach x [dict get $sr next] {
-                lappend trials [list [incr id] $i $j $kind $p [dict get $sr s] $x]
-                dict set owner $id [list $key $x]
+                dict for {sl mids} $bys {
+                    set s [lindex [dict get $members [lindex $mids 0]] 1]
+                    set outs [lmap mid $mids {lindex [dict get $members $mid] 0}]
+                    lappend trials [list [incr id] $i $j $kind $p $s $x $outs]
+                    dict set owner $id [list $key $x $sl]
+                }
             }
         }
         set res [bn::cons_round $dir cons$round $trials]
         dict for {id r} $res {
-            lassign [dict get $owner $id] key x
-            dict with searches $key { lappend samples [list $x $r] }
+            lassign [dict get $owner $id] key x sl
+            dict with searches $key {
+                incr ntrials
+                dict for {o m} $r { dict lappend samples $o:$sl [list $x $m] }
+            }
         }
         dict for {key sr} $searches {
-            lassign [bn::cons_next [lindex $key 0] [dict get $sr samples] [dict get $sr span] [dict get $sr state]] what v st
-            if {$what eq "done"} {
-                dict set out $key $v
-                dict set out [list trials {*}$key] [llength [dict get $sr samples]]
-                dict unset searches $key
+            set samples [dict get $sr samples]
+            set cand [dict get $sr cand]
+            set best [dict get $sr best]
+            if {[dict get $sr phase] eq "pilot"} {
+                set pilot [dict get $sr pilot]
+                lassign [bn::cons_next [lindex $key 0] [dict get $samples $pilot] [dict get $sr span] [dict get $sr state]] what v st xa xb
+                if {$what ne "done"} {
+                    dict set searches $key next $v
+                    dict set searches $key state $st
+                    dict set searches $key span [expr {2 * [dict get $sr span]}]
+                    continue
+                }
+                if {$best eq "" || $v > [lindex $best 0]} { set best [list $v $xa $xb $pilot] }
+                dict set searches $key best $best
             } else {
-                dict set searches $key next $v
-                dict set searches $key state $st
-                dict set searches $key span [expr {2 * [dict get $sr span]}]
+                # after a sweep: the candidates failing at xs stay
+                set xa [expr {[lindex $best 0] + $MC(bench_cons_sweep_ns)}]
+                set keep {}
+                foreach mid $cand {
+                    foreach sm [dict get $samples $mid] {
+                        if {abs([lindex $sm 0] - $xa) < 1e-12 && [lindex $sm 1] < 0} { lappend keep [list $mid [lindex $sm 1]]; break }
+                    }
+                }
+                if {![llength $keep]} {
+                    dict set out $key [lindex $best 0]
+                    dict set out [list which {*}$key] [lindex $best 3]
+                    dict set out [list trials {*}$key] [dict get $sr ntrials]
+                    dict unset searches $key
+                    continue
+                }
+                # the next pilot: the candidate failing worst at xs
+                set pilot [lindex [lsort -real -index 1 $keep] 0 0]
+                set cand [lsearch -all -inline -not -exact [lmap k $keep {lindex $k 0}] $pilot]
+                dict set searches $key cand $cand
+                dict set searches $key pilot $pilot
+                dict set searches $key phase pilot
+                dict set searches $key who [list $pilot]
+                dict set searches $key state ""
+                set sp [expr {10 * $MC(bench_cons_eps_ns)}]
+                dict set searches $key span [expr {2 * $sp}]
+                dict set searches $key next [list [expr {$xa + $sp}] [expr {$xa + 2 * $sp}]]
+                continue
             }
+            # a pilot done: sweep the candidates at xs
+            set xa [expr {[lindex $best 0] + $MC(bench_cons_sweep_ns)}]
+            set who {}
+            foreach mid $cand {
+                set have 0
+                foreach sm [expr {[dict exists $samples $mid] ? [dict get $samples $mid] : {}}] { if {abs([lindex $sm 0] - $xa) < 1e-12} { set have 1 } }
+                if {!$have} { lappend who $mid }
+            }
+            dict set searches $key phase sweep
+            dict set searches $key who $who
+            dict set searches $key next [expr {[llength $who] ? [list $xa] : {}}]
         }
     }
     return $out
+}
+# the pilot order of bn::constraints: each data arc's delay at the spec point, per pin:
+# dict pin -> {O:s delay ...}
+proc bn::cons_hint {meas} {
+    set hint {}
+    lassign $::MC(spec_point) i j
+    dict for {k v} $meas {
+        if {[lindex $k 0] ne "tim" || [lindex $k 1] ne $i || [lindex $k 2] ne $j || [lindex $k 3] ne "CO"} continue
+        dict for {o m} [dict get $v outs] { dict lappend hint [lindex $k 4] $o:[lindex $k 5] [dict get $m delay] }
+    }
+    return $hint
 }
 # measures printed by ngspice ("name = value" lines, names starting q) -> dict name -> value
 proc bn::meas_values {log} {
@@ -595,12 +824,12 @@ proc bn::meas_values {log} {
 }
 
 # ---- pin capacitance ----------------------------------------------------------------------
-# Slew slew0, X loaded by load0.  Each condition a rise then a fall of the pin:
+# Slew slew0, every output loaded by load0.  Each condition a rise then a fall of the pin:
 #   data pin P, every vector s of the others, CLK low, or CLK high (rose with P low)
 #   CLK, every vector v held
 # The charge from the pin's own source over each edge (t50 - 2.5 slew until the next
-# edge starts / the end), divided by V.
-proc bn::cap_deck {dir name} {
+# edge starts / the end), divided by V.  One circuit, each condition its own transient.
+proc bn::cap_decks {dir name} {
     variable S
     set s0 $S(slew0); set c $S(load0)
     set E $::MC(bench_edge_slews)
@@ -608,50 +837,53 @@ proc bn::cap_deck {dir name} {
     set t1 [expr {$ta + [bn::settle $s0 $c] + $E * $s0}]
     set t2 [expr {$t1 + [bn::settle $s0 $c] + $E * $s0}]
     set tend [expr {$t2 + [bn::settle $s0 $c]}]
-    set insts {}; set meta {}
+    set conds {}
     foreach p $S(inputs) {
         foreach s [bn::vectors [lsearch -all -inline -not -exact $S(inputs) $p]] {
             foreach clk {0 1} {
                 set pins [dict create $p [list 0 [list $t1 $s0 1] [list $t2 $s0 0]] \
                     $S(clock) [expr {$clk ? [list 0 [list $ta $s0 1]] : 0}]]
                 dict for {q b} $s { dict set pins $q $b }
-                lappend insts [dict create pins $pins c $c x0 0]
-                lappend meta [list $p [join [concat [bn::vnames $s] $S(clock)=$clk] ,]]
+                lappend conds [list $pins [list $p [join [concat [bn::vnames $s] $S(clock)=$clk] ,]]]
             }
         }
     }
     foreach v [bn::vectors $S(inputs)] {
         set pins [dict create $S(clock) [list 0 [list $t1 $s0 1] [list $t2 $s0 0]]]
         dict for {q b} $v { dict set pins $q $b }
-        lappend insts [dict create pins $pins c $c x0 0]
-        lappend meta [list $S(clock) [bn::vnames $v]]
+        lappend conds [list $pins [list $S(clock) [bn::vnames $v]]]
     }
-    set saves {}
-    set k 0
-    foreach m $meta { incr k; lappend saves i(v[string tolower [lindex $m 0]]_$k) v([string tolower $S(output)]_$k) }
-    set tm [bn::tmax $s0 $c]
-    set body "tran [format %.4g $tm]n [format %.6g $tend]n 0 [format %.4g $tm]n\nwrdata $name.txt $saves"
-    return [list [bn::deck $dir/$name.cir $insts $body] [dict create file $dir/$name.txt meta $meta t1 $t1 t2 $t2 tend $tend]]
+    set saves [lmap o $S(outputs) {string cat v( [string tolower $o] _1)}]
+    foreach p [concat $S(inputs) $S(clock)] { lappend saves i(v[string tolower $p]_1) }
+    lassign [bn::loop_deck $dir $name [lmap cd $conds {list [lindex $cd 0] $tend}] $c $saves $::MC(bench_options)] dk files
+    set meta [lmap cd $conds f $files {list {*}[lindex $cd 1] $f}]
+    return [list [list $dk [dict create meta $meta t1 $t1 t2 $t2 tend $tend]]]
 }
 # dict {pin cond} -> {rise C fall C} (pF)
 proc bn::cap_meas {info} {
     variable S
-    set w [bn::read_wr [dict get $info file]]
-    set ts [dict get $w time]
     set V $S(V)
     set s0 $S(slew0)
     set E $::MC(bench_edge_slews)
     dict with info {}
     set out {}
-    set k 0
+    set k 1
     foreach m $meta {
-        incr k
-        lassign $m p cond
+        lassign $m p cond file
+        set w [bn::read_wr $file]
+        set ts [dict get $w time]
         set i [dict get $w i(v[string tolower $p]_$k)]
-        set vx [dict get $w v([string tolower $S(output)]_$k)]
-        foreach t [list [expr {$t1 - $E * $s0}] [expr {$t2 - $E * $s0}] $tend] {
-            set x [bn::at $ts $vx $t]
-            if {abs($x) > 0.01 * $V && abs($x - $V) > 0.01 * $V} { error "pin capacitance $p $cond: X not settled at $t ns ($x V)" }
+        # the pin's charge must be complete at the end of each window: the charge of its
+        # last bench_settle_ns/2 under 5 % of the window's (the current itself rings
+        # step to step, trapezoidal integration of a source driving gates: about 1 % of
+        # the charge at the window's ends).  The outputs are not checked here: with the pin's edges an output of a
+        # keeperless cell may rise part way and drift while a floating dynamic node shares
+        # its charge and leaks (GG of me_g1new_x1 reaches 0.245 V at ss when A1 pulses
+        # with A0, B2, B3 high, CLK high)
+        foreach {wa wb} [list [expr {$t1 - 2.5 * $s0}] [expr {$t2 - $E * $s0}] [expr {$t2 - 2.5 * $s0}] $tend] {
+            set qw [bn::integ $ts $i $wa $wb]
+            set qt [bn::integ $ts $i [expr {$wb - 0.5 * $::MC(bench_settle_ns)}] $wb]
+            if {abs($qt) > 0.05 * abs($qw)} { error "pin capacitance $p $cond: the pin's charge not complete at $wb ns ($qt of $qw nC in the last [expr {0.5 * $::MC(bench_settle_ns)}] ns)" }
         }
         # charge in A ns = nC; pF = 1e3 * nC / V
         set qr [expr {-[bn::integ $ts $i [expr {$t1 - 2.5 * $s0}] [expr {$t2 - $E * $s0}]]}]
@@ -662,61 +894,104 @@ proc bn::cap_meas {info} {
 }
 
 # ---- leakage --------------------------------------------------------------------------------
-# A DC operating point for every state: CLK=0 and every vector (X=0), CLK=1 and every vector
-# (X = F(v)), each started from its X.  Power = -sum(V x I) over the instance's sources (pW).
-proc bn::leak_deck {dir name} {
+# A DC operating point for every DC state: CLK=0 and every vector (outputs 0), CLK=1 and
+# every vector that leaves no dynamic node floating (bn::floating; outputs F(v)).  One
+# instance; the states with the same output values share a deck (their .nodeset), each
+# state an op with the sources altered.  Power = -sum(V x I) over the instance's sources (pW).
+proc bn::leak_decks {dir name} {
     variable S
-    set insts {}; set meta {}
+    set groups {}
     foreach clk {0 1} {
         foreach v [bn::vectors $S(inputs)] {
-            set x [expr {$clk ? [bn::F $v] : 0}]
-            set pins [dict create $S(clock) $clk]
-            dict for {q b} $v { dict set pins $q $b }
-            lappend insts [dict create pins $pins c $S(load0) x0 $x]
-            lappend meta [list $v $clk $x]
+            if {$clk && [llength [bn::floating $v]]} continue
+            set x0 {}
+            foreach o $S(outputs) { dict set x0 $o [expr {$clk ? [bn::F $o $v] : 0}] }
+            dict lappend groups $x0 [list $v $clk]
         }
     }
-    set body "op\n"
-    set k 0
-    foreach m $meta {
-        incr k
-        append body "print i(vvdd_$k)"
-        foreach p [concat $S(inputs) $S(clock)] { append body " i(v[string tolower $p]_$k)" }
-        append body " v([string tolower $S(output)]_$k)\n"
+    set out {}
+    set g 0
+    dict for {x0 states} $groups {
+        incr g
+        set pins [dict create $S(clock) 0]
+        foreach p $S(inputs) { dict set pins $p 0 }
+        set body ""
+        set meta {}
+        foreach st $states {
+            lassign $st v clk
+            set lv [dict merge $v [dict create $S(clock) $clk]]
+            dict for {q b} $lv { append body "alter @v[string tolower $q]_1\[dc\] = [expr {$b * $S(V)}]\n" }
+            append body "op\necho LEAKSTATE [llength $meta]\nprint i(vvdd_1)"
+            foreach p [concat $S(inputs) $S(clock)] { append body " i(v[string tolower $p]_1)" }
+            foreach o $S(outputs) { append body " v([string tolower $o]_1)" }
+            append body "\n"
+            lappend meta [list $v $clk $x0]
+        }
+        lappend out [list [bn::deck $dir/${name}_$g.cir [list [dict create pins $pins c $S(load0) x0 $x0]] $body] [dict create meta $meta]]
     }
-    return [list [bn::deck $dir/$name.cir $insts $body] [dict create meta $meta]]
+    return $out
 }
-# dict {when} -> {power pW x X}; when names every input and X, as the Liberty writes it
-proc bn::leak_meas {log info} {
+# dict {when} -> {power pW x {OUT 0|1 ...}}; when names every input, the clock and every
+# output, as the Liberty writes it
+proc bn::leak_meas {log infos} {
     variable S
-    set vals {}
-    foreach {- n v} [regexp -all -inline -line {^(\S+)\s+=\s+([-+0-9.eE]+)\s*$} $log] { dict set vals $n $v }
+    # the log's LEAKSTATE blocks, in deck order
+    set blocks {}; set cur {}; set inblk 0
+    foreach l [split $log \n] {
+        if {[regexp {^LEAKSTATE} $l]} { if {$inblk} { lappend blocks $cur }; set cur {}; set inblk 1; continue }
+        if {$inblk && [regexp {^(\S+)\s+=\s+([-+0-9.eE]+)\s*$} $l - n v]} { dict set cur $n $v }
+    }
+    if {$inblk} { lappend blocks $cur }
     set out {}
     set k 0
-    foreach m [dict get $info meta] {
-        incr k
-        lassign $m v clk x
-        set lv [dict merge $v [dict create $S(clock) $clk]]
-        set p [expr {-$S(V) * [dict get $vals i(vvdd_$k)]}]
-        dict for {q b} $lv { set p [expr {$p - $b * $S(V) * [dict get $vals i(v[string tolower $q]_$k)]}] }
-        set vx [dict get $vals v([string tolower $S(output)]_$k)]
-        if {abs($vx - $x * $S(V)) > 0.1 * $S(V)} { error "leakage state [bn::vlabel $v] $S(clock)=$clk: X at $vx V, expected $x" }
-        set when {}
-        foreach q [concat $S(inputs) $S(clock)] { lappend when [expr {[dict get $lv $q] ? $q : "!$q"}] }
-        lappend when [expr {$x ? $S(output) : "!$S(output)"}]
-        dict set out [join $when &] [dict create power [expr {$p * 1e12}] x $x]
+    foreach info $infos {
+        foreach m [dict get $info meta] {
+            lassign $m v clk x0
+            set vals [lindex $blocks $k]
+            incr k
+            set lv [dict merge $v [dict create $S(clock) $clk]]
+            if {![dict exists $vals i(vvdd_1)]} { error "leakage state [bn::vlabel $v] $S(clock)=$clk: no operating point" }
+            set p [expr {-$S(V) * [dict get $vals i(vvdd_1)]}]
+            dict for {q b} $lv { set p [expr {$p - $b * $S(V) * [dict get $vals i(v[string tolower $q]_1)]}] }
+            set when {}
+            foreach q [concat $S(inputs) $S(clock)] { lappend when [expr {[dict get $lv $q] ? $q : "!$q"}] }
+            dict for {o x} $x0 {
+                set vx [dict get $vals v([string tolower $o]_1)]
+                if {abs($vx - $x * $S(V)) > 0.1 * $S(V)} { error "leakage state [bn::vlabel $v] $S(clock)=$clk: $o at $vx V, expected $x" }
+                lappend when [expr {$x ? $o : "!$o"}]
+            }
+            dict set out [join $when &] [dict create power [expr {$p * 1e12}] x $x0]
+        }
     }
+    if {$k != [llength $blocks]} { error "leakage: [llength $blocks] operating points printed, $k states" }
     return $out
 }
 
 # ---- one corner -----------------------------------------------------------------------------
 # the table points the bench simulates: the four corners and the middle of a grid of n,
-# and the point of the specify delays and the report's figures (MC(spec_point))
-proc bn::points {n} {
+# and the point of the specify delays and the report's figures (MC(spec_point)); for the
+# timing grid (report 1) also the report's loads (MC(report_loads)) at the spec point's
+# slew: a grid load as its index, another as @LOAD (the table interpolated there)
+proc bn::points {n {report 0}} {
     set l [expr {$n - 1}]; set m [expr {$n / 2}]
     set pts [list [list 0 0] [list 0 $l] [list $l 0] [list $l $l] [list $m $m]]
     if {$::MC(spec_point) ni $pts} { lappend pts $::MC(spec_point) }
+    if {$report} {
+        set i [lindex $::MC(spec_point) 0]
+        foreach c $::MC(report_loads) {
+            set j @[format %g $c]
+            set k 0
+            foreach g $bn::S(idx2) { if {abs($g - $c) < 1e-9} { set j $k }; incr k }
+            if {[list $i $j] ni $pts} { lappend pts [list $i $j] }
+        }
+    }
     return $pts
+}
+# a timing point's slew and load
+proc bn::point_sc {pt} {
+    variable S
+    lassign $pt i j
+    list [lindex $S(idx1) $i] [expr {[string match @* $j] ? [string range $j 1 end] : [lindex $S(idx2) $j]}]
 }
 # What was simulated, as one string: netlist text, corner, kit grids, cell entry, the
 # bench's own code and numbers.  The cache of a corner is valid while this is unchanged.
@@ -725,31 +1000,33 @@ proc bn::cache_key {} {
     variable top
     package require md5
     set k [list [read_file $S(netlist)] $S(cell) $S(corner) $S(model) $S(V) $S(T) \
-        $S(idx1) $S(idx2) $S(cidx1) $S(cidx2) [cell_info $S(cell)] $S(step) \
-        [read_file $top/bench/sim.tcl] [lsort -stride 2 [array get ::MC bench_*]] $::MC(spec_point)]
+        $S(idx1) $S(idx2) $S(cidx1) $S(cidx2) [cell_info $S(cell)] [expr {double($S(step))}] \
+        [read_file $top/bench/sim.tcl] [lsort -stride 2 [array get ::MC bench_*]] $::MC(spec_point) $::MC(report_loads)]
     return [md5::md5 -hex $k]
 }
 # everything but max_capacitance: dict of measurements (see bench/README.md)
 proc bn::simulate {dir} {
     variable S
     file mkdir $dir
-    set decks {}; set infos {}
-    foreach pt [bn::points [llength $S(idx1)]] {
-        lassign $pt i j
-        lassign [bn::timing_deck $dir tim_$i$j [lindex $S(idx1) $i] [lindex $S(idx2) $j]] dk info
-        lappend decks $dk; lappend infos [list $i $j $info]
+    set decks {}; set tinfos {}; set cinfos {}; set linfos {}
+    foreach pt [bn::points [llength $S(idx1)] 1] {
+        lassign [bn::point_sc $pt] slew c
+        foreach di [bn::timing_decks $dir tim_[join $pt _] $slew $c] {
+            lassign $di dk info
+            lappend decks $dk; lappend tinfos [list $pt $info]
+        }
     }
-    lassign [bn::cap_deck $dir cap] dk capinfo; lappend decks $dk
-    lassign [bn::leak_deck $dir leak] dk leakinfo; lappend decks $dk
+    foreach di [bn::cap_decks $dir cap] { lassign $di dk info; lappend decks $dk; lappend cinfos $info }
+    foreach di [bn::leak_decks $dir leak] { lassign $di dk info; lappend decks $dk; lappend linfos $info }
     set log [bn::session $dir main $decks]
     set out [dict create]
-    foreach t $infos {
-        lassign $t i j info
-        dict for {k v} [bn::timing_meas $info] { dict set out [list tim $i $j {*}$k] $v }
+    foreach t $tinfos {
+        lassign $t pt info
+        dict for {k v} [bn::timing_meas $info] { dict set out [list tim {*}$pt {*}$k] $v }
     }
-    dict for {k v} [bn::cap_meas $capinfo] { dict set out [list cap {*}$k] $v }
-    dict for {k v} [bn::leak_meas $log $leakinfo] { dict set out [list leak $k] $v }
-    dict for {k v} [bn::constraints $dir [bn::points [llength $S(cidx1)]]] { dict set out [list cons {*}$k] $v }
+    foreach info $cinfos { dict for {k v} [bn::cap_meas $info] { dict set out [list cap {*}$k] $v } }
+    dict for {k v} [bn::leak_meas $log $linfos] { dict set out [list leak $k] $v }
+    dict for {k v} [bn::constraints $dir [bn::points [llength $S(cidx1)]] [bn::cons_hint $out]] { dict set out [list cons {*}$k] $v }
     return $out
 }
 # the transitions at the largest input slew and load L (max_capacitance check)
@@ -757,10 +1034,11 @@ proc bn::simulate_maxcap {dir load} {
     variable S
     file mkdir $dir
     set name maxcap_[format %g $load]
-    lassign [bn::timing_deck $dir $name [lindex $S(idx1) end] $load] dk info
-    bn::session $dir run_$name [list $dk]
+    set decks {}; set infos {}
+    foreach di [bn::timing_decks $dir $name [lindex $S(idx1) end] $load] { lassign $di dk info; lappend decks $dk; lappend infos $info }
+    bn::session $dir run_$name $decks
     set out {}
-    dict for {k v} [bn::timing_meas $info] { dict set out $k $v }
+    foreach info $infos { dict for {k v} [bn::timing_meas $info] { dict set out $k $v } }
     return $out
 }
 proc bn::cache_file {dir what} { return $dir/[string map {. p} $what].tcl }

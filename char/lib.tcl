@@ -170,3 +170,212 @@ proc ch::parse_log {file} {
     }
     return $r
 }
+
+# ---- devices and dynamic nodes ------------------------------------------------------
+# The MOS devices of .subckt CELL in a netlist prepared by prep_netlist (X-calls of the
+# kit's sg13_* models): list of {name drain gate source bulk model}.
+proc ch::devices {file cell} {
+    set fh [open $file]; set txt [read $fh]; close $fh
+    set in 0; set devs {}
+    foreach l [split $txt \n] {
+        set w [string trim $l]
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\M" $w]} { set in 1; continue }
+        if {[regexp -nocase {^\.ends} $w]} { set in 0; continue }
+        if {!$in || ![regexp -nocase {^x} $w]} continue
+        set toks {}
+        foreach t $w { if {[string first = $t] < 0} { lappend toks $t } }
+        set model [lindex $toks end]
+        if {![string match -nocase sg13_*mos* $model] || [llength $toks] < 6} continue
+        lappend devs [list [lindex $toks 0] {*}[lrange $toks 1 4] [string tolower $model]]
+    }
+    return $devs
+}
+# Dynamic nodes: the drain of a PMOS whose gate is the clock and whose other side is the
+# supply.  Returns a dict node -> 1 when a keeper (another PMOS from the supply, gate not
+# the clock) holds it, 0 when nothing does.
+proc ch::dynamic_nodes {devs clk vdd} {
+    set dn {}
+    foreach d $devs {
+        lassign $d - dr g s - m
+        if {![string match *pmos* $m] || ![string equal -nocase $g $clk]} continue
+        foreach {a b} [list $dr $s $s $dr] {
+            if {[string equal -nocase $b $vdd] && ![string equal -nocase $a $vdd]} { dict set dn $a 0 }
+        }
+    }
+    foreach d $devs {
+        lassign $d - dr g s - m
+        if {![string match *pmos* $m] || [string equal -nocase $g $clk]} continue
+        foreach {a b} [list $dr $s $s $dr] {
+            if {[string equal -nocase $b $vdd] && [dict exists $dn $a]} { dict set dn $a 1 }
+        }
+    }
+    return $dn
+}
+# Does an NMOS path connect node to the ground with the gates at vals (dict pin -> 0/1,
+# the clock included)?  Gates that are not pins count as off.
+proc ch::pulls_down {devs node vals vss} {
+    set on {}
+    dict for {p v} $vals { dict set on [string toupper $p] $v }
+    set seen [list [string toupper $node]]; set todo [list [string toupper $node]]
+    while {[llength $todo]} {
+        set n [lindex $todo 0]; set todo [lrange $todo 1 end]
+        if {$n eq [string toupper $vss]} { return 1 }
+        foreach d $devs {
+            lassign $d - dr g s - m
+            if {![string match *nmos* $m]} continue
+            set g [string toupper $g]
+            if {![dict exists $on $g] || ![dict get $on $g]} continue
+            foreach {a b} [list [string toupper $dr] [string toupper $s] [string toupper $s] [string toupper $dr]] {
+                if {$a eq $n && $b ni $seen} { lappend seen $b; lappend todo $b }
+            }
+        }
+    }
+    return 0
+}
+
+# ---- the ngspice session (pipe mode) --------------------------------------------------
+# One ngspice a corner, started in the corner's run folder, fed commands on its standard
+# input; every command batch ends with an echo that marks its end.  The whole transcript
+# goes to ngspice.log.  ch::sp_cmd returns the "name = value" lines as a dict.
+namespace eval ch { variable sp ""; variable nsync 0; variable log ""; variable cur; array set cur {} }
+proc ch::sp_open {logfile} {
+    variable sp; variable log
+    set sp [open "|ngspice -p 2>@1" r+]
+    fconfigure $sp -buffering line
+    set log [open $logfile w]
+}
+proc ch::sp_cmd {text} {
+    variable sp; variable nsync; variable log
+    incr nsync
+    puts $sp $text
+    puts $sp "echo SYNC_$nsync"
+    set r {}
+    while {1} {
+        if {[gets $sp l] < 0} { error "ngspice ended unexpectedly (see ngspice.log)" }
+        if {$l eq "SYNC_$nsync"} break
+        puts $log $l
+        if {[regexp {^(\S+)\s+=\s+([-+0-9.eE]+)} $l -> k v]} { dict set r $k $v }
+    }
+    return $r
+}
+# ends the session; returns ngspice's CPU seconds (user + system, from /proc)
+proc ch::sp_close {} {
+    variable sp; variable log
+    ch::sp_cmd "echo end"
+    set cpu 0
+    catch {
+        set fh [open /proc/[lindex [pid $sp] 0]/stat]; set st [read $fh]; close $fh
+        set st [string range $st [expr {[string last ")" $st] + 2}] end]
+        set cpu [expr {([lindex $st 11] + [lindex $st 12]) / double([exec getconf CLK_TCK])}]
+    }
+    puts $sp quit
+    catch {close $sp}
+    close $log
+    return $cpu
+}
+
+# ---- the one-instance circuit and its events ------------------------------------------
+# Every input pin p is a B-source: its base level plus three tanh edges whose amplitude,
+# 50 % time and tau (ns) sit on DC nodes p_<p>_{b,a1,t1,u1,..,a3,t3,u3}, so one circuit
+# serves every event through alter.  A PWL source drives a dummy resistor; its corners,
+# altered per event, put breakpoints across every input edge (time steps tied to the
+# edges), and ngspice's own step control (MC(char_options)) takes the rest.
+namespace eval ch { variable nbp 96 }
+proc ch::circuit {file title corner cell ports ins clk outs vddpin vsspin} {
+    global MC
+    variable nbp
+    lassign $MC(corner,$corner) lib vdd temp
+    set t "* $title\n.lib cornerMOSlv.lib $lib\n.include cell.spice\n.temp $temp\n.option nomod\n"
+    append t "Vdd vdd 0 $vdd\n"
+    set bp {}
+    for {set k 0} {$k < $nbp} {incr k} { lappend bp [expr {$k * 1e-9}] 0 }
+    append t "Vbp bp 0 PWL([join $bp])\nRbp bp 0 1k\n"
+    set map [dict create $vsspin 0 $vddpin vdd]
+    foreach p [concat $ins [list $clk]] {
+        set l [string tolower $p]
+        foreach q {b a1 t1 u1 a2 t2 u2 a3 t3 u3} v {0 0 1000 1 0 1000 1 0 1000 1} { append t "Vp_${l}_$q p_${l}_$q 0 $v\n" }
+        append t "Bi_$l i_$l 0 V=v(p_${l}_b)+v(p_${l}_a1)*(1+tanh((time*1e9-v(p_${l}_t1))/v(p_${l}_u1)))+v(p_${l}_a2)*(1+tanh((time*1e9-v(p_${l}_t2))/v(p_${l}_u2)))+v(p_${l}_a3)*(1+tanh((time*1e9-v(p_${l}_t3))/v(p_${l}_u3)))\n"
+        dict set map $p i_$l
+    }
+    foreach o $outs { dict set map $o o_[string tolower $o] }
+    append t "[ch::inst 1 $cell $ports $map]\n"
+    foreach o $outs { append t "Co_[string tolower $o] o_[string tolower $o] 0 0.001p\n" }
+    append t ".end\n"
+    set fh [open $file w]; puts -nonewline $fh $t; close $fh
+}
+# alter one DC parameter source unless it already has the value
+proc ch::setp {name v} {
+    variable cur
+    set v [format %.9g $v]
+    if {[info exists cur($name)] && $cur($name) eq $v} { return "" }
+    set cur($name) $v
+    return "alter $name dc = $v\n"
+}
+# One event: levels (dict pin -> 0/1 at the start, every input and the clock), edges
+# (list of {pin t50_ns slew_ns dir}, at most three a pin), the load of every output (pF),
+# the end time and TMAX (ns), and meas commands (list of {name text}).  Returns the
+# dict of measured values (a failed measurement is absent).
+proc ch::event {vdd pins outs levels edges load tend tmax meas} {
+    variable nbp
+    variable cur
+    set c ""
+    foreach p $pins {
+        set l [string tolower $p]
+        set es [lsearch -all -inline -index 0 $edges $p]
+        if {[llength $es] > 3} { error "more than three edges on $p" }
+        append c [ch::setp vp_${l}_b [expr {[dict get $levels $p] * $vdd}]]
+        foreach k {1 2 3} {
+            set e [lindex $es [expr {$k - 1}]]
+            if {$e eq ""} {
+                append c [ch::setp vp_${l}_a$k 0]
+            } else {
+                lassign $e - t s dir
+                append c [ch::setp vp_${l}_a$k [expr {$dir * $vdd / 2.0}]]
+                append c [ch::setp vp_${l}_t$k $t]
+                append c [ch::setp vp_${l}_u$k [ch::tau $s]]
+            }
+        }
+    }
+    set lv [format %.6g $load]
+    foreach o $outs {
+        set n co_[string tolower $o]
+        if {![info exists cur($n)] || $cur($n) ne $lv} { append c "alter $n = ${lv}p\n"; set cur($n) $lv }
+    }
+    # breakpoints: at every input edge, its 50 % point plus these multiples of tau
+    set bt {}
+    foreach e $edges {
+        lassign $e - t s
+        set u [ch::tau $s]
+        foreach k $::MC(char_bp_tau) {
+            set x [expr {$t + $k * $u}]
+            if {$x > 0 && $x < $tend} { lappend bt $x }
+        }
+    }
+    set bt [lsort -real -unique $bt]
+    set pts {0 0}; set last 0
+    foreach x $bt { if {$x - $last > 1e-5} { lappend pts [format %.6e [expr {$x * 1e-9}]] [expr {[llength $pts] / 2 % 2}]; set last $x } }
+    if {[llength $pts] / 2 > $nbp} { error "event needs [expr {[llength $pts] / 2}] breakpoints, more than $nbp" }
+    set k 1
+    while {[llength $pts] / 2 < $nbp} { lappend pts [format %.6e [expr {($tend + $k) * 1e-9}]] 0; incr k }
+    append c "alter @vbp\[pwl\] = \[ [join $pts] \]\n"
+    append c "tran [format %.4g [expr {min($tmax, 0.005)}]]n [format %.6g [expr {$tend + 0.02}]]n 0 [format %.4g $tmax]n\n"
+    foreach m $meas { append c "meas tran [lindex $m 0] [lindex $m 1]\n" }
+    append c "destroy all"
+    return [ch::sp_cmd $c]
+}
+# DC operating point with the pins at levels; prints the supply and pin currents and the
+# output voltages: dict i(vdd), i(bi_<pin>), v(o_<out>)
+proc ch::dcop {vdd pins outs levels} {
+    set c ""
+    set pr {i(vdd)}
+    foreach p $pins {
+        set l [string tolower $p]
+        append c [ch::setp vp_${l}_b [expr {[dict get $levels $p] * $vdd}]] [ch::setp vp_${l}_a1 0] [ch::setp vp_${l}_a2 0] [ch::setp vp_${l}_a3 0]
+        lappend pr i(bi_$l)
+    }
+    foreach o $outs { lappend pr v(o_[string tolower $o]) }
+    append c "op\n"
+    foreach x $pr { append c "print $x\n" }
+    append c "destroy all"
+    return [ch::sp_cmd $c]
+}

@@ -1,8 +1,11 @@
 #!/usr/bin/env tclsh
-# char/run.tcl: characterise a domino cell of merit-carry with ngspice.
+# char/run.tcl: characterise a domino cell of merit-carry (one or several outputs) with ngspice.
 #   tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR? ?-only func? ?-model FILE.v?
 # Writes OUT/CELL_<corner>.lib, OUT/CELL.v and OUT/<corner>/ (run folders);
 # OUT defaults to run/CELL/char.  See char/README.md.
+# Each corner is one child process (this script with -worker CORNER) that drives one
+# ngspice session in pipe mode: one small circuit, loaded once, and one transient (or
+# operating point) per event, its sources altered in between.
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -16,6 +19,7 @@ set opt(out) ""
 set opt(reuse) 0
 set opt(only) ""
 set opt(model) ""
+set opt(worker) ""
 foreach {k v} [lrange $argv 1 end] {
     switch -- $k {
         -corners { set opt(corners) $v }
@@ -24,6 +28,7 @@ foreach {k v} [lrange $argv 1 end] {
         -reuse   { set opt(reuse) $v }
         -only    { if {$v ne "func"} usage; set opt(only) $v }
         -model   { set opt(model) $v }
+        -worker  { set opt(worker) $v }
         default  { usage }
     }
     if {$v eq ""} usage
@@ -33,17 +38,14 @@ ch::load_params
 set kit [ch::check_kit]
 set cfg [ch::cell_cfg $cell]
 set root $ch::root
-# the functional reference: cells/CELL.v unless -model names another (a test case)
 set model [file normalize [expr {$opt(model) eq "" ? [file join $root cells $cell.v] : $opt(model)}]]
 if {![file readable $model]} { ch::die "cannot read the Verilog model $model" }
 set corners [expr {$opt(corners) eq "" ? $MC(corners) : [split $opt(corners) ,]}]
 foreach c $corners {
     if {![info exists MC(corner,$c)]} { ch::die "unknown corner '$c' (known: $MC(corners_known); default and released: $MC(corners))" }
 }
-# the core cap (env MC_JOBS, scripts/common.tcl): at most this many corners at once
 set jobs [mc_jobs]
-# without -netlist: the extracted netlist of make cell, built first when missing or stale
-if {$opt(netlist) eq ""} {
+if {$opt(netlist) eq "" && $opt(worker) eq ""} {
     if {[catch {exec tclsh [file join $root scripts cell.tcl] $cell -ifstale 2>@1} o]} {
         puts stderr [string trim $o]; exit 1
     }
@@ -53,7 +55,6 @@ set netlist [expr {$opt(netlist) eq "" ? [file join $root run $cell $cell.$MC(ch
 set netlist [file normalize $netlist]
 if {![file readable $netlist]} { ch::die "missing netlist $netlist (extract it, or pass -netlist FILE)" }
 set out [file normalize [expr {$opt(out) eq "" ? [file join $root run $cell char] : $opt(out)}]]
-# never write into committed sources
 foreach d {cells char tech tests lib lef verilog scripts blocks} {
     set p [file normalize [file join $root $d]]
     if {$out eq $p || [string match $p/* $out]} { ch::die "-out $out is inside committed folder $d/" }
@@ -65,40 +66,53 @@ set SLEW [dict get $grids delay1]
 set LOAD [dict get $grids delay2]
 set CSLEW [dict get $grids cons1]
 set CK [dict get $cfg clock]
-set XO [dict get $cfg output]
+set OUTS [dict get $cfg output]
 set INS [dict get $cfg inputs]
-set FUNC [dict get $cfg function]
+set FN [dict get $cfg function]
+set VDDP [dict get $cfg power]
+set VSSP [dict get $cfg ground]
+if {[llength $OUTS] < 1 || [catch {dict size $FN}] || [lsort [dict keys $FN]] ne [lsort $OUTS]} {
+    ch::die "$cell: the registry's function must give one evaluate function for each output ($OUTS)"
+}
+set PINS [concat $INS [list $CK]]
 
 # characterisation choices (documented in char/README.md)
 set P(func_slew)   0.0966   ;# input edges of the functional check (ns)
 set P(func_load)   0.0234   ;# load of the functional check (pF)
 set P(func_step)   4.0      ;# ns per vector
-set P(aux_slew)    0.0966   ;# CLK edges that only set up a state (ns)
-set P(cons_load)   0.0234   ;# X load while measuring setup/hold (pF)
-set P(cons_iter)   14       ;# bisection steps per constraint (at most 0.5 ps)
+set P(aux_slew)    0.0966   ;# edges that only set up a state (ns)
+set P(cons_load)   0.0234   ;# every output's load while measuring setup/hold (pF)
 set P(cap_i)       1        ;# capacitance taken at slew index 1 (0.0966 ns) ...
 set P(cap_j)       1        ;# ... and load index 1 (0.0234 pF)
-set P(settle_k)    80.0     ;# ns per pF allowed for the output to settle
+set P(settle_k)    80.0     ;# ns per pF allowed for an output to settle
 lassign $MC(spec_point) P(spec_i) P(spec_j)  ;# specify delays: slew and load index
 
 proc fmt {x} { return [format %.6g $x] }
 proc lc {s} { return [string tolower $s] }
 
+# ---------------------------------------------------------------- vector sets
 # vectors: integers over INS, first input the most significant bit
 set NV [expr {1 << [llength $INS]}]
+set ONES [expr {$NV - 1}]
 proc vec {v} {
     global INS
     set n [llength $INS]; set d {}; set i 0
     foreach p $INS { dict set d $p [expr {($v >> ($n - 1 - $i)) & 1}]; incr i }
     return $d
 }
-proc vec_name {d} { set w {}; dict for {p b} $d { lappend w $p=$b }; return [join $w { }] }
-# the contract's vector sets (char/README.md): evaluate = every firing vector;
-# precharge = every vector; data pin P = every sensitising vector of the other inputs
-set EVALV {}
-for {set v 0} {$v < $NV} {incr v} { if {[ch::feval $FUNC [vec $v]]} { lappend EVALV $v } }
-set ONES [expr {$NV - 1}]
-if {$ONES ni $EVALV} { ch::die "$cell: the all-ones vector does not fire X" }
+proc fo {o vals} { ch::feval [dict get $::FN $o] $vals }
+# evaluate (CLK->O rising_edge): every vector that fires O; FIRE(v) the outputs v fires
+set EVALSET {}
+foreach o $OUTS { set EVAL($o) {} }
+for {set v 0} {$v < $NV} {incr v} {
+    set FIRE($v) {}
+    foreach o $OUTS { if {[fo $o [vec $v]]} { lappend EVAL($o) $v; lappend FIRE($v) $o } }
+    if {[llength $FIRE($v)]} { lappend EVALSET $v }
+}
+foreach o $OUTS { if {$ONES ni $EVAL($o)} { ch::die "$cell: the all-ones vector does not fire $o" } }
+# data arcs: SIDES(P) the side vectors (dicts of the other inputs) that sensitise P for
+# at least one output, RISES(P,k) the outputs side k makes P raise, ARC(P,O) whether P can
+# raise O, PRE1(P,k) the outputs that fire from CLK already with P low
 proc side_vectors {p} {
     global INS
     set others [lsearch -all -inline -not -exact $INS $p]
@@ -112,459 +126,830 @@ proc side_vectors {p} {
 }
 foreach p $INS {
     set SIDES($p) {}
+    foreach o $OUTS { set ARC($p,$o) 0 }
     foreach d [side_vectors $p] {
-        if {![ch::feval $FUNC [dict merge $d [dict create $p 0]]] && [ch::feval $FUNC [dict merge $d [dict create $p 1]]]} {
+        set r {}; set pre {}
+        foreach o $OUTS {
+            set f0 [fo $o [dict merge $d [dict create $p 0]]]
+            set f1 [fo $o [dict merge $d [dict create $p 1]]]
+            if {!$f0 && $f1} { lappend r $o; set ARC($p,$o) 1 }
+            if {$f0} { lappend pre $o }
+        }
+        if {$r ne ""} {
+            set k [llength $SIDES($p)]
             lappend SIDES($p) $d
+            set RISES($p,$k) $r
+            set PRE1($p,$k) $pre
         }
     }
-    if {$SIDES($p) eq ""} { ch::die "$cell: input $p does not control $XO" }
+    if {$SIDES($p) eq ""} { ch::die "$cell: input $p does not control any of $OUTS" }
+}
+proc when_of {vals c outv} {
+    global INS CK OUTS
+    set w {}
+    foreach p $INS { lappend w [expr {[dict get $vals $p] ? $p : "!$p"}] }
+    lappend w [expr {$c ? $CK : "!$CK"}]
+    foreach o $OUTS { lappend w [expr {[dict get $outv $o] ? $o : "!$o"}] }
+    return [join $w &]
 }
 
-# ---------------------------------------------------------------- deck pieces
-proc header {corner title} {
+# ---------------------------------------------------------------- events (worker side)
+# Each returns {levels edges load tend tmax meas post}; post turns the measured dict into
+# the event's results.  Times in ns.  W: settling time after an edge of an output.
+proc settle_w {s L} { expr {2 * [ch::edge_span $s] + 0.5 + $::SETTLE_X * $::P(settle_k) * $L} }
+set SETTLE_X 1
+proc tmax_of {L s} {
     global MC
-    lassign $MC(corner,$corner) lib vdd temp
-    return "* $title\n.lib cornerMOSlv.lib $lib\n.include cell.spice\n.temp $temp\n.option nomod\n"
+    set x [expr {($MC(char_xedge_ns) + $MC(char_xedge_ns_per_pf) * $L) / $MC(char_tmax_div)}]
+    return [expr {min($MC(char_tmax_hi), max($MC(char_tmax_lo), $x))}]
 }
+proc levels_of {vals clk} { dict merge $vals [dict create $::CK $clk] }
 
-# one instance with its own supply and input sources.
-#   srcs: dict pin -> {v0 edges} (edges as for ch::bexpr); pins not given are 0.
-proc instance {k srcs load vdd} {
-    global cell PORTS CK XO INS
-    set t ""
-    set map [dict create VSS 0 VDD vdd_$k $XO x_$k]
-    append t "Vdd_$k vdd_$k 0 $vdd\n"
-    foreach p [concat $INS [list $CK]] {
-        set n [lc $p]_$k
-        dict set map $p $n
-        set v0 0; set ed {}
-        if {[dict exists $srcs $p]} { lassign [dict get $srcs $p] v0 ed }
-        if {$ed eq ""} {
-            append t "V[lc $p]_$k $n 0 [fmt $v0]\n"
-        } else {
-            append t "B[lc $p]_$k $n 0 V=[ch::bexpr $v0 $vdd $ed]\n"
-        }
-    }
-    append t "[ch::inst $k $cell $PORTS $map]\n"
-    append t "C$k x_$k 0 [fmt $load]p\n"
-    return $t
-}
-
-
-# ---- timing/power deck for input slew index i and load index j.  Instances (tags):
-#   p<v>  all inputs high, CLK rises (evaluate of the all-ones vector), the inputs that are
-#         0 in v fall, CLK falls: the precharge arc with v held
-#   e<v>  v held (a firing vector other than all-ones), CLK rises: the evaluate arc
-#   <pin><m>  CLK high, side vector m of SIDES(pin), the pin rises: the data arc
-# Measurements are named <what>_<i>_<j>_<tag>; collect takes the worst over the tags.
-proc deck_timing {corner i j} {
-    global MC SLEW LOAD P CK XO INS SIDES NV ONES EVALV
-    lassign $MC(corner,$corner) - vdd
-    set s [lindex $SLEW $i]
-    set L [lindex $LOAD $j]
+# evaluate: vector v held, CLK rises (slew s); the outputs v fires rise
+proc ev_eval {v s L} {
+    global VDD CK FIRE
     set e [ch::edge_span $s]
+    set t1 [expr {$e + 0.3}]
+    set te [expr {$t1 + [settle_w $s $L]}]
+    set vh [expr {$VDD / 2.0}]; set v2 [expr {0.2 * $VDD}]; set v8 [expr {0.8 * $VDD}]
+    set m {}
+    foreach o $FIRE($v) {
+        set n [lc $o]
+        lappend m [list d_$n "TRIG v(i_[lc $CK]) VAL=$vh RISE=1 TARG v(o_$n) VAL=$vh RISE=1"]
+        lappend m [list t_$n "TRIG v(o_$n) VAL=$v2 RISE=1 TARG v(o_$n) VAL=$v8 RISE=1"]
+        lappend m [list s_$n "FIND v(o_$n) AT=[fmt $te]n"]
+    }
+    lappend m [list e "INTEG i(vdd) FROM=[fmt [expr {$t1 - $e}]]n TO=[fmt $te]n"]
+    return [list [levels_of [vec $v] 0] [list [list $CK $t1 $s 1]] $L $te [tmax_of $L $s] $m]
+}
+# precharge: all inputs high, CLK rises (aux) and every output fires; the inputs that are 0
+# in v fall (aux); CLK falls (slew s).  With func, CLK rises once more (aux): v evaluated
+# after the all-ones vector, for the functional check.
+proc ev_pre {v s L {func 0}} {
+    global VDD CK OUTS INS P
     set ea [ch::edge_span $P(aux_slew)]
-    set vh [expr {$vdd / 2.0}]; set v2 [expr {0.2 * $vdd}]; set v8 [expr {0.8 * $vdd}]
-    set t [header $corner "timing, slew $s ns, load $L pF"]
-    set m ""
-    set tend 0
-    set sfx ${i}_$j
-    # settling time after an edge of X, and after an edge that does not move X
-    set W [expr {2 * $e + 0.5 + $P(settle_k) * $L}]
-    set Wa [expr {2 * $ea + 0.5}]
-    set c [lc $CK]
-    # -- precharge (and the all-ones evaluate)
-    for {set v 0} {$v < $NV} {incr v} {
-        set k p${v}_$sfx
-        set t1 [expr {$e + 0.3}]
-        # the inputs' fall starts (ta - ea) once the evaluate has settled (t1 + W)
-        set ta [expr {$t1 + $W + $ea}]
-        set t2 [expr {$ta + $Wa}]
-        set te [expr {$t2 + $W}]
-        set srcs [dict create $CK [list 0 [list [list $t1 $s 1] [list $t2 $s -1]]]]
-        dict for {p b} [vec $v] {
-            dict set srcs $p [list $vdd [expr {$b ? {} : [list [list $ta $P(aux_slew) -1]]}]]
-        }
-        append t [instance $k $srcs $L $vdd]
-        if {$v == $ONES} {
-            append m ".meas tran cr_d_${sfx}_p$v TRIG v(${c}_$k) VAL=$vh RISE=1 TARG v(x_$k) VAL=$vh RISE=1\n"
-            append m ".meas tran cr_t_${sfx}_p$v TRIG v(x_$k) VAL=$v2 RISE=1 TARG v(x_$k) VAL=$v8 RISE=1\n"
-            append m ".meas tran cr_e_${sfx}_p$v INTEG i(vdd_$k) FROM=[fmt [expr {$t1-$e}]]n TO=[fmt [expr {$ta-$ea}]]n\n"
-        }
-        append m ".meas tran cr_s_${sfx}_p$v FIND v(x_$k) AT=[fmt [expr {$t2-$e}]]n\n"
-        append m ".meas tran cf_d_${sfx}_p$v TRIG v(${c}_$k) VAL=$vh FALL=1 TARG v(x_$k) VAL=$vh FALL=1\n"
-        append m ".meas tran cf_t_${sfx}_p$v TRIG v(x_$k) VAL=$v8 FALL=1 TARG v(x_$k) VAL=$v2 FALL=1\n"
-        append m ".meas tran cf_e_${sfx}_p$v INTEG i(vdd_$k) FROM=[fmt [expr {$t2-$e}]]n TO=[fmt $te]n\n"
-        append m ".meas tran cf_s_${sfx}_p$v FIND v(x_$k) AT=[fmt $te]n\n"
-        set tend [expr {max($tend, $te)}]
-    }
-    # -- evaluate with the other firing vectors held
-    foreach v $EVALV {
-        if {$v == $ONES} continue
-        set k e${v}_$sfx
-        set t1 [expr {$e + 0.3}]
-        set te [expr {$t1 + $W}]
-        set srcs [dict create $CK [list 0 [list [list $t1 $s 1]]]]
-        dict for {p b} [vec $v] { dict set srcs $p [list [expr {$b * $vdd}] {}] }
-        append t [instance $k $srcs $L $vdd]
-        append m ".meas tran cr_d_${sfx}_e$v TRIG v(${c}_$k) VAL=$vh RISE=1 TARG v(x_$k) VAL=$vh RISE=1\n"
-        append m ".meas tran cr_t_${sfx}_e$v TRIG v(x_$k) VAL=$v2 RISE=1 TARG v(x_$k) VAL=$v8 RISE=1\n"
-        append m ".meas tran cr_e_${sfx}_e$v INTEG i(vdd_$k) FROM=[fmt [expr {$t1-$e}]]n TO=[fmt $te]n\n"
-        append m ".meas tran cr_s_${sfx}_e$v FIND v(x_$k) AT=[fmt $te]n\n"
-        set tend [expr {max($tend, $te)}]
-    }
-    # -- data arcs: CLK high, a sensitising side vector, the input rises (X rises)
-    foreach p $INS {
-        set lp [lc $p]
-        set n 0
-        foreach side $SIDES($p) {
-            set k ${lp}${n}_$sfx
-            set tc [expr {$ea + 0.2}]
-            set ta [expr {$tc + $ea + 0.3 + $e}]
-            set te [expr {$ta + $W}]
-            set srcs [dict create $CK [list 0 [list [list $tc $P(aux_slew) 1]]]]
-            dict for {q b} $side { dict set srcs $q [list [expr {$b * $vdd}] {}] }
-            dict set srcs $p [list 0 [list [list $ta $s 1]]]
-            append t [instance $k $srcs $L $vdd]
-            append m ".meas tran ${lp}_d_${sfx}_$n TRIG v(${lp}_$k) VAL=$vh RISE=1 TARG v(x_$k) VAL=$vh RISE=1\n"
-            append m ".meas tran ${lp}_t_${sfx}_$n TRIG v(x_$k) VAL=$v2 RISE=1 TARG v(x_$k) VAL=$v8 RISE=1\n"
-            append m ".meas tran ${lp}_e_${sfx}_$n INTEG i(vdd_$k) FROM=[fmt [expr {$ta-$e}]]n TO=[fmt $te]n\n"
-            append m ".meas tran ${lp}_s_${sfx}_$n FIND v(x_$k) AT=[fmt $te]n\n"
-            set tend [expr {max($tend, $te)}]
-            incr n
-        }
-    }
-    append t $m ".end\n"
-    # time step: a tenth of the faster of the input edge and the expected output edge
-    set tm [expr {min(0.1, max(0.002, min($s, 0.04 + 12.0 * $L) / 10.0))}]
-    return [list $t $tend $tm]
-}
-
-# ---- pin capacitance deck (slew index cap_i, load index cap_j).  Conditions (tags):
-#   q<pin>_<m>_<c>  the other data inputs at vector m of side_vectors, CLK at c (1: CLK
-#                   rose first with the pin low); the pin rises, then falls
-#   qc<v>           data inputs at vector v; CLK rises, then falls
-proc deck_cap {corner} {
-    global MC SLEW LOAD P CK INS NV
-    lassign $MC(corner,$corner) - vdd
-    set s [lindex $SLEW $P(cap_i)]
-    set L [lindex $LOAD $P(cap_j)]
     set e [ch::edge_span $s]
-    set W [expr {2 * $e + 0.5 + $P(settle_k) * $L}]
-    set t [header $corner "pin capacitance, slew $s ns, load $L pF"]
-    set m ""
-    set tend 0
-    foreach p $INS {
-        set lp [lc $p]
-        set n 0
-        foreach side [side_vectors $p] {
-            foreach c {0 1} {
-                set k q${lp}_${n}_$c
-                set tc [expr {$e + 0.2}]
-                set ta [expr {$tc + $W}]
-                set taf [expr {$ta + $W}]
-                set te [expr {$taf + $W}]
-                set srcs {}
-                if {$c} { dict set srcs $CK [list 0 [list [list $tc $s 1]]] }
-                dict for {q b} $side { dict set srcs $q [list [expr {$b * $vdd}] {}] }
-                dict set srcs $p [list 0 [list [list $ta $s 1] [list $taf $s -1]]]
-                append t [instance $k $srcs $L $vdd]
-                append m ".meas tran qr_$k INTEG i(b${lp}_$k) FROM=[fmt [expr {$ta-$e}]]n TO=[fmt [expr {$taf-$e}]]n\n"
-                append m ".meas tran qf_$k INTEG i(b${lp}_$k) FROM=[fmt [expr {$taf-$e}]]n TO=[fmt $te]n\n"
-                set tend [expr {max($tend, $te)}]
-            }
-            incr n
+    set t1 [expr {$ea + 0.3}]
+    set ta [expr {$t1 + [settle_w $P(aux_slew) $L] + $ea}]
+    set t2 [expr {$ta + $ea + 0.5 + $e}]
+    set te [expr {$t2 + [settle_w $s $L]}]
+    set vh [expr {$VDD / 2.0}]; set v2 [expr {0.2 * $VDD}]; set v8 [expr {0.8 * $VDD}]
+    set lv {}; set ed [list [list $CK $t1 $P(aux_slew) 1] [list $CK $t2 $s -1]]
+    dict for {p b} [vec $v] {
+        dict set lv $p 1
+        if {!$b} { lappend ed [list $p $ta $P(aux_slew) -1] }
+    }
+    dict set lv $CK 0
+    set m {}
+    foreach o $OUTS {
+        set n [lc $o]
+        lappend m [list d_$n "TRIG v(i_[lc $CK]) VAL=$vh FALL=1 TARG v(o_$n) VAL=$vh FALL=1"]
+        lappend m [list t_$n "TRIG v(o_$n) VAL=$v8 FALL=1 TARG v(o_$n) VAL=$v2 FALL=1"]
+        lappend m [list h_$n "FIND v(o_$n) AT=[fmt [expr {$t2 - $e}]]n"]
+        lappend m [list s_$n "FIND v(o_$n) AT=[fmt $te]n"]
+    }
+    lappend m [list e "INTEG i(vdd) FROM=[fmt [expr {$t2 - $e}]]n TO=[fmt $te]n"]
+    set tend $te
+    if {$func} {
+        set t3 [expr {$te + $ea}]
+        lappend ed [list $CK $t3 $P(aux_slew) 1]
+        set tend [expr {$t3 + [settle_w $P(aux_slew) $L]}]
+        foreach o $OUTS {
+            set n [lc $o]
+            lappend m [list f1_$n "FIND v(o_$n) AT=[fmt [expr {$ta - $ea}]]n"]
+            lappend m [list f4_$n "FIND v(o_$n) AT=[fmt $tend]n"]
         }
     }
-    set c [lc $CK]
-    for {set v 0} {$v < $NV} {incr v} {
-        set k qc$v
-        set t1 [expr {$e + 0.2}]
-        set t2 [expr {$t1 + $W}]
-        set te [expr {$t2 + $W}]
-        set srcs [dict create $CK [list 0 [list [list $t1 $s 1] [list $t2 $s -1]]]]
-        dict for {q b} [vec $v] { dict set srcs $q [list [expr {$b * $vdd}] {}] }
-        append t [instance $k $srcs $L $vdd]
-        append m ".meas tran qr_$k INTEG i(b${c}_$k) FROM=[fmt [expr {$t1-$e}]]n TO=[fmt [expr {$t2-$e}]]n\n"
-        append m ".meas tran qf_$k INTEG i(b${c}_$k) FROM=[fmt [expr {$t2-$e}]]n TO=[fmt $te]n\n"
-        set tend [expr {max($tend, $te)}]
-    }
-    append t $m ".end\n"
-    set tm [expr {max(0.002, $s / 10.0)}]
-    return [list $t $tend $tm]
+    return [list $lv $ed $L $tend [tmax_of $L $s] $m]
 }
-
-# ---- setup/hold deck for constrained slew index ia and clock slew index ic.
-# Four kinds of instance per data input, each with a DC source o_<key> that shifts the
-# data edge (in ns); the .control code bisects all keys in lockstep.
-proc deck_cons {corner ia ic} {
-    global MC CSLEW P CK INS SIDES
-    lassign $MC(corner,$corner) - vdd
-    set sP [lindex $CSLEW $ia]; set sC [lindex $CSLEW $ic]
+# data arc: side vector k of pin p held, CLK rises (aux) with p low, then p rises (slew s)
+proc ev_data {p k s L} {
+    global VDD CK SIDES RISES PRE1 P
+    set ea [ch::edge_span $P(aux_slew)]
+    set e [ch::edge_span $s]
+    set tc [expr {$ea + 0.2}]
+    # outputs that fire from CLK already must settle before p moves
+    set wc [expr {[llength $PRE1($p,$k)] ? [settle_w $P(aux_slew) $L] - $ea : 0.3}]
+    set ta [expr {$tc + $ea + $wc + $e}]
+    set te [expr {$ta + [settle_w $s $L]}]
+    set vh [expr {$VDD / 2.0}]; set v2 [expr {0.2 * $VDD}]; set v8 [expr {0.8 * $VDD}]
+    set lv [dict merge [lindex $SIDES($p) $k] [dict create $p 0 $CK 0]]
+    set m {}
+    foreach o $RISES($p,$k) {
+        set n [lc $o]
+        lappend m [list d_$n "TRIG v(i_[lc $p]) VAL=$vh RISE=1 TARG v(o_$n) VAL=$vh RISE=1"]
+        lappend m [list t_$n "TRIG v(o_$n) VAL=$v2 RISE=1 TARG v(o_$n) VAL=$v8 RISE=1"]
+        lappend m [list s_$n "FIND v(o_$n) AT=[fmt $te]n"]
+        lappend m [list p9_$n "TRIG v(i_[lc $p]) VAL=$vh RISE=1 TARG v(o_$n) VAL=[expr {0.9 * $VDD}] RISE=1"]
+        lappend m [list p1_$n "TRIG v(i_[lc $p]) VAL=$vh RISE=1 TARG v(o_$n) VAL=[expr {0.1 * $VDD}] RISE=1"]
+    }
+    lappend m [list e "INTEG i(vdd) FROM=[fmt [expr {$ta - $e}]]n TO=[fmt $te]n"]
+    return [list $lv [list [list $CK $tc $P(aux_slew) 1] [list $p $ta $s 1]] $L $te [tmax_of $L $s] $m]
+}
+# pin capacitance of data pin p: side vector (dict) held, CLK low or (c=1) risen first
+proc ev_capd {p side c} {
+    global CK SLEW LOAD P
+    set s [lindex $SLEW $P(cap_i)]; set L [lindex $LOAD $P(cap_j)]
+    set e [ch::edge_span $s]; set W [settle_w $s $L]
+    set tc [expr {$e + 0.2}]
+    set ta [expr {$tc + $W}]; set taf [expr {$ta + $W}]; set te [expr {$taf + $W}]
+    set ed [list [list $p $ta $s 1] [list $p $taf $s -1]]
+    if {$c} { lappend ed [list $CK $tc $s 1] }
+    set lp [lc $p]
+    set m [list [list qr "INTEG i(bi_$lp) FROM=[fmt [expr {$ta - $e}]]n TO=[fmt [expr {$taf - $e}]]n"] \
+               [list qf "INTEG i(bi_$lp) FROM=[fmt [expr {$taf - $e}]]n TO=[fmt $te]n"]]
+    return [list [dict merge $side [dict create $p 0 $CK 0]] $ed $L $te [tmax_of $L $s] $m]
+}
+proc ev_capc {v} {
+    global CK SLEW LOAD P
+    set s [lindex $SLEW $P(cap_i)]; set L [lindex $LOAD $P(cap_j)]
+    set e [ch::edge_span $s]; set W [settle_w $s $L]
+    set t1 [expr {$e + 0.2}]; set t2 [expr {$t1 + $W}]; set te [expr {$t2 + $W}]
+    set lc [lc $CK]
+    set m [list [list qr "INTEG i(bi_$lc) FROM=[fmt [expr {$t1 - $e}]]n TO=[fmt [expr {$t2 - $e}]]n"] \
+               [list qf "INTEG i(bi_$lc) FROM=[fmt [expr {$t2 - $e}]]n TO=[fmt $te]n"]]
+    return [list [levels_of [vec $v] 0] [list [list $CK $t1 $s 1] [list $CK $t2 $s -1]] $L $te [tmax_of $L $s] $m]
+}
+# setup (kind su) and hold (kind ho) trials of pin p with side k at offset x (ns), data
+# slew sP, clock slew sC: setup passes when every output p raises is above 90 % VDD at the
+# CLK falling 50 % point tf, hold when each stays below 10 % VDD
+proc cons_frame {sP sC} {
     set eP [ch::edge_span $sP]; set eC [ch::edge_span $sC]
-    set t [header $corner "setup/hold, data slew $sP ns, clock slew $sC ns"]
-    set keys {}
-    set tend 0
-    foreach p $INS {
-        set lp [lc $p]
-        set n 0
-        foreach side $SIDES($p) {
-            # setup: data rises o ns before the CLK falling 50 % point; pass when X is
-            # above 90 % VDD at that point.  Search o in [lo, hi].
-            set k su_${lp}$n
-            set lo -0.2
-            set hi [expr {2.0 + 1.5 * $sP + 1.0 * $sC}]
-            set t1 [expr {$eC + 0.3}]
-            set t2 [expr {$t1 + $eC + $eP + $hi + 0.3}]
-            set srcs [dict create $CK [list 0 [list [list $t1 $sC 1] [list $t2 $sC -1]]]]
-            dict for {q v} $side { dict set srcs $q [list [expr {$v * $vdd}] {}] }
-            dict set srcs $p [list 0 [list [list $t2 $sP 1 "-v(o_$k)"]]]
-            append t [instance $k $srcs $P(cons_load) $vdd]
-            append t "Vo_$k o_$k 0 [fmt $lo]\n"
-            lappend keys [list $k $lo $hi "meas tran m_$k FIND v(x_$k) AT=[fmt $t2]n" "m_$k ge [fmt [expr {0.9 * $vdd}]]"]
-            set tend [expr {max($tend, $t2 + 0.05)}]
-            # hold: data rises h ns after the CLK falling 50 % point; pass when X stays
-            # below 10 % VDD.  Search h in [lo, hi].
-            set k ho_${lp}$n
-            set lo [expr {-(0.5 + 1.5 * $sP + 1.0 * $sC)}]
-            set hi [expr {0.5 + 1.5 * $sC + 0.6 * $sP}]
-            set t1 [expr {$eC + 0.3}]
-            set t2 [expr {$t1 + $eC + $eP - $lo + 0.3}]
-            set te [expr {$t2 + $hi + $eP + 0.5}]
-            set srcs [dict create $CK [list 0 [list [list $t1 $sC 1] [list $t2 $sC -1]]]]
-            dict for {q v} $side { dict set srcs $q [list [expr {$v * $vdd}] {}] }
-            dict set srcs $p [list 0 [list [list $t2 $sP 1 "+v(o_$k)"]]]
-            append t [instance $k $srcs $P(cons_load) $vdd]
-            append t "Vo_$k o_$k 0 [fmt $lo]\n"
-            lappend keys [list $k $lo $hi "meas tran m_$k MAX v(x_$k) FROM=[fmt $t1]n TO=[fmt $te]n" "m_$k lt [fmt [expr {0.1 * $vdd}]]"]
-            set tend [expr {max($tend, $te)}]
-            incr n
-        }
+    set t1 [expr {$eC + 0.3}]
+    set shi [expr {2.0 + 1.5 * $sP + 1.0 * $sC}]
+    set hlo [expr {-(0.5 + 1.5 * $sP + 1.0 * $sC)}]
+    set hhi [expr {0.5 + 1.5 * $sC + 0.6 * $sP}]
+    return [list $t1 $eP $eC $shi $hlo $hhi]
+}
+proc ev_cons {kind p k sP sC x} {
+    global CK SIDES RISES P VDD
+    lassign [cons_frame $sP $sC] t1 eP eC shi hlo hhi
+    set lv [dict merge [lindex $SIDES($p) $k] [dict create $p 0 $CK 0]]
+    set m {}
+    if {$kind eq "su"} {
+        set tf [expr {$t1 + $eC + $eP + $shi + 0.3}]
+        set te [expr {$tf + 0.05}]
+        set ed [list [list $CK $t1 $sC 1] [list $CK $tf $sC -1] [list $p [expr {$tf - $x}] $sP 1]]
+        foreach o $RISES($p,$k) { lappend m [list m_[lc $o] "FIND v(o_[lc $o]) AT=[fmt $tf]n"] }
+    } else {
+        set tf [expr {$t1 + $eC + $eP - $hlo + 0.3}]
+        set te [expr {$tf + $hhi + $eP + 0.5}]
+        set ed [list [list $CK $t1 $sC 1] [list $CK $tf $sC -1] [list $p [expr {$tf + $x}] $sP 1]]
+        foreach o $RISES($p,$k) { lappend m [list m_[lc $o] "MAX v(o_[lc $o]) FROM=[fmt $t1]n TO=[fmt $te]n"] }
     }
-    append t ".end\n"
-    # time step: X's crossing at the CLK edge (setup) and its glitch peak (hold) are read
-    # between time points, so a fifth of the faster edge, within 10-20 ps (within 0.6 ps
-    # of 2 ps steps; 20-50 ps were off by up to 3.2 ps)
-    set tm [expr {min(0.02, max(0.01, min($sP, $sC) / 5.0))}]
-    # control code
-    set tr "tran [fmt $tm]n [fmt [expr {$tend + 0.1}]]n 0 [fmt $tm]n"
-    set c ""
-    foreach kk $keys {
-        lassign $kk k lo hi
-        append c "set lo_$k = [fmt $lo]\nset hi_$k = [fmt $hi]\n"
-    }
-    # bracket: all at lo (must fail), all at hi (must pass)
-    foreach end {lo hi} {
-        foreach kk $keys { lassign $kk k; append c "alter vo_$k dc = \$${end}_$k\n" }
-        append c "$tr\n"
-        set ech "echo \"RES br${end}_${ia}_$ic"
-        foreach kk $keys {
-            lassign $kk k - - mc cond
-            append c "$mc\n"
-            append c "let ok_$k = $cond\n"
-            append ech " \$&ok_$k"
-        }
-        append c "$ech\"\ndestroy all\n"
-    }
-    append c "repeat $P(cons_iter)\n"
-    foreach kk $keys {
-        lassign $kk k
-        append c "  let mid_$k = (\$lo_$k + \$hi_$k) / 2\n  set mv_$k = \"\$&mid_$k\"\n  alter vo_$k dc = \$mv_$k\n"
-    }
-    append c "  $tr\n"
-    foreach kk $keys {
-        lassign $kk k - - mc cond
-        append c "  $mc\n  if $cond\n    set hi_$k = \"\$mv_$k\"\n  else\n    set lo_$k = \"\$mv_$k\"\n  end\n"
-    }
-    append c "  destroy all\nend\n"
-    foreach kk $keys {
-        lassign $kk k
-        append c "echo \"RES ${k}_${ia}_$ic \$lo_$k \$hi_$k\"\n"
-    }
-    return [list $t $c]
+    set tm [expr {min([tmax_of $P(cons_load) $sC], $::MC(char_cons_tmax))}]
+    return [list $lv $ed $P(cons_load) $te $tm $m]
 }
 
-# ---- leakage: one instance per input state, DC operating point (the states reached by
-# precharge then evaluate; the dynamic "fired, inputs fell" state is not a DC state).
-proc leak_states {} {
-    global INS FUNC
-    set n [llength $INS]
-    set st {}
-    for {set c 0} {$c < 2} {incr c} {
-        for {set v 0} {$v < (1 << $n)} {incr v} {
-            set vals {}; set i 0
-            foreach p $INS { dict set vals $p [expr {($v >> ($n - 1 - $i)) & 1}]; incr i }
-            lappend st [list $vals $c [expr {$c && [ch::feval $FUNC $vals]}]]
-        }
+# run one event; missing measurements are an error naming the event
+proc run_ev {what spec} {
+    lassign $spec lv ed L te tm m
+    set r [ch::event $::VDD $::PINS $::OUTS $lv $ed $L $te $tm $m]
+    incr ::NEV
+    foreach x $m {
+        if {![dict exists $r [lindex $x 0]]} { error "$what: measurement [lindex $x 0] missing (an output did not switch as expected? see ngspice.log)" }
     }
-    return $st
+    return $r
 }
 
-proc deck_leak {corner} {
-    global MC CK XO INS cell PORTS
-    lassign $MC(corner,$corner) - vdd
-    set t [header $corner "leakage"]
-    set pr {}
-    set n 0
-    foreach st [leak_states] {
-        lassign $st vals c x
-        set k lk$n
-        set map [dict create VSS 0 VDD vdd_$k $XO x_$k]
-        append t "Vdd_$k vdd_$k 0 $vdd\n"
-        dict set vals $CK $c
-        foreach p [concat $INS [list $CK]] {
-            append t "V[lc $p]_$k [lc $p]_$k 0 [fmt [expr {[dict get $vals $p] * $vdd}]]\n"
-            dict set map $p [lc $p]_$k
-            lappend pr "i(v[lc $p]_$k)"
-        }
-        append t "[ch::inst $k $cell $PORTS $map]\n"
-        lappend pr "i(vdd_$k)" "v(x_$k)"
-        incr n
+# ---------------------------------------------------------------- the worker: one corner
+# Results: dict RES with
+#   tab  -> key -> i -> j -> value  (keys O,cr_d O,cr_t O,cr_e O,cf_d O,cf_t O,cf_e
+#           P,O,d P,O,t P,O,e P,su P,ho)
+#   cap  -> pin -> {capacitance rise fall};  leak -> list {when pW}
+#   func -> list of {n output volts};  warn -> list;  stats -> text
+proc worst_into {key i j val} {
+    global TAB
+    if {![info exists TAB($key,$i,$j)] || $val > $TAB($key,$i,$j)} { set TAB($key,$i,$j) $val }
+}
+proc cpu_now {} {
+    set cpu 0
+    catch {
+        set fh [open /proc/[lindex [pid $ch::sp] 0]/stat]; set st [read $fh]; close $fh
+        set st [string range $st [expr {[string last ")" $st] + 2}] end]
+        set cpu [expr {([lindex $st 11] + [lindex $st 12]) / double([exec getconf CLK_TCK])}]
     }
-    append t ".end\n"
-    set c "op\n"
-    foreach {a b c2 d} $pr { append c "print $a $b $c2 $d\n" }
-    return [list $t $c]
+    return $cpu
+}
+proc phase {name} {
+    global STATS PH0 NEV
+    set c [cpu_now]
+    if {[info exists PH0]} { lappend STATS [list [lindex $PH0 0] [format %.1f [expr {$c - [lindex $PH0 1]}]] [expr {$NEV - [lindex $PH0 2]}]] }
+    set PH0 [list $name $c $NEV]
 }
 
-# ---- functional vectors: list of {vals clk label}
-proc func_vectors {} {
-    global INS FUNC
-    set n [llength $INS]
-    set all {}
-    for {set v 0} {$v < (1 << $n)} {incr v} { lappend all $v }
-    proc ::vals_of {v} {
-        global INS; set n [llength $INS]; set d {}; set i 0
-        foreach p $INS { dict set d $p [expr {($v >> ($n - 1 - $i)) & 1}]; incr i }
-        return $d
+# one member of a vector set at table point (i,j): its results as a dict q -> value
+#   kind eval: v;  pre: v;  data: {p k}
+proc member_run {kind mem i j {func 0}} {
+    # an event whose outputs have not settled (to 1 %) where the contract needs them
+    # settled is run again with twice the settling allowance, up to
+    # MC(char_settle_retries) times; a warning only when it still has not
+    set ::SETTLE_X 1
+    for {set n 0} {1} {incr n} {
+        set ::UNSETTLED {}
+        set r [member_run1 $kind $mem $i $j $func]
+        if {$::UNSETTLED eq "" || $n >= $::MC(char_settle_retries)} break
+        set ::SETTLE_X [expr {2 * $::SETTLE_X}]
     }
-    set seq {}
-    # every input vector set up in precharge, then evaluated
-    foreach v $all {
-        lappend seq [list [vals_of $v] 0 "precharge"] [list [vals_of $v] 1 "evaluate, inputs set up"]
+    set ::SETTLE_X 1
+    lappend ::WARN {*}$::UNSETTLED
+    return $r
+}
+proc member_run1 {kind mem i j {func 0}} {
+    global SLEW LOAD VDD FIRE OUTS RISES
+    upvar #0 UNSETTLED WARN
+    set s [lindex $SLEW $i]; set L [lindex $LOAD $j]
+    set cv2 [expr {$L * 1e-12 * $VDD * $VDD}]
+    set r {}
+    switch $kind {
+        eval {
+            set x [run_ev "evaluate [vec_name $mem] ($i,$j)" [ev_eval $mem $s $L]]
+            set sw $FIRE($mem)
+            foreach o $sw {
+                set n [lc $o]
+                if {[dict get $x s_$n] < 0.99 * $VDD} { lappend WARN "evaluate $o ($i,$j) [vec_name $mem]: not settled" }
+                dict set r $o,d [expr {[dict get $x d_$n] * 1e9}]
+                dict set r $o,t [expr {[dict get $x t_$n] * 1e9}]
+            }
+            set en [expr {(-$VDD * [dict get $x e] - [llength $sw] * $cv2) * 1e12 / [llength $sw]}]
+            foreach o $sw { dict set r $o,e $en }
+        }
+        pre {
+            set x [run_ev "precharge [vec_name $mem] ($i,$j)" [ev_pre $mem $s $L $func]]
+            foreach o $OUTS {
+                set n [lc $o]
+                if {[dict get $x h_$n] < 0.99 * $VDD} { lappend WARN "precharge $o ($i,$j) [vec_name $mem]: did not hold high" }
+                if {[dict get $x s_$n] > 0.01 * $VDD} { lappend WARN "precharge $o ($i,$j) [vec_name $mem]: not settled low" }
+                dict set r $o,d [expr {[dict get $x d_$n] * 1e9}]
+                dict set r $o,t [expr {[dict get $x t_$n] * 1e9}]
+                if {$func} {
+                    foreach f {f1 h s f4} { dict set r $o,$f [dict get $x ${f}_$n] }
+                }
+            }
+            set en [expr {-$VDD * [dict get $x e] * 1e12 / [llength $OUTS]}]
+            foreach o $OUTS { dict set r $o,e $en }
+        }
+        data {
+            lassign $mem p k
+            set x [run_ev "$p side [vec_name [lindex $::SIDES($p) $k]] ($i,$j)" [ev_data $p $k $s $L]]
+            set sw $RISES($p,$k)
+            foreach o $sw {
+                set n [lc $o]
+                if {[dict get $x s_$n] < 0.99 * $VDD} { lappend WARN "$p->$o ($i,$j) side $k: not settled" }
+                foreach q {d t p9 p1} { dict set r $o,$q [expr {[dict get $x ${q}_$n] * 1e9}] }
+            }
+            set en [expr {(-$VDD * [dict get $x e] - [llength $sw] * $cv2) * 1e12 / [llength $sw]}]
+            foreach o $sw { dict set r $o,e $en }
+        }
     }
-    # inputs rising during evaluate (every monotonic rise v0 -> v1)
-    foreach v0 $all {
-        foreach v1 $all {
-            if {$v0 != $v1 && ($v0 & $v1) == $v0} {
-                lappend seq [list [vals_of $v0] 0 "precharge"] [list [vals_of $v0] 1 "evaluate"] \
-                    [list [vals_of $v1] 1 "evaluate, inputs rose"]
+    return $r
+}
+proc vec_name {v} {
+    if {[string is integer -strict $v]} { set v [vec $v] }
+    set w {}; dict for {p b} $v { lappend w $p=$b }; return [join $w { }]
+}
+
+# the members of each set and the table keys they feed
+proc set_members {kind {p ""}} {
+    global EVALSET NV SIDES
+    switch $kind {
+        eval { return $EVALSET }
+        pre  { set l {}; for {set v 0} {$v < $NV} {incr v} { lappend l $v }; return $l }
+        data { set l {}; for {set k 0} {$k < [llength $SIDES($p)]} {incr k} { lappend l [list $p $k] }; return $l }
+    }
+}
+proc table_key {kind mem o q} {
+    switch $kind {
+        eval { return $o,cr_$q }
+        pre  { return $o,cf_$q }
+        data { return [lindex $mem 0],$o,$q }
+    }
+}
+
+# candidates: every quantity (delay, transition, energy of every output) at every
+# screening point (keys q@i,j) must have a candidate within MC(char_screen_tie_pct) % of
+# its worst there; the
+# members that do so for the most quantities are taken first (near-ties are many: a
+# vector differing in an input whose transistor is off, or parallel to one that is on)
+proc candidates {res mems} {
+    global MC
+    set q {}
+    foreach m $mems {
+        dict for {k v} [dict get $res $m] {
+            if {[lindex [split [lindex [split $k @] 0] ,] end] in {d t e}} { dict lappend q $k [list $m $v] }
+        }
+    }
+    # near(k): the members within the tie margin of quantity k's worst
+    set need {}
+    dict for {k l} $q {
+        set w [lindex [lsort -real -decreasing -index 1 $l] 0 1]
+        set near($k) {}
+        foreach x $l { if {[lindex $x 1] >= $w - $MC(char_screen_tie_pct) / 100.0 * abs($w)} { lappend near($k) [lindex $x 0] } }
+        lappend need $k
+    }
+    set c {}
+    while {[llength $need]} {
+        # the member (in set order) near the worst of the most quantities still uncovered
+        set best ""; set bn 0
+        foreach m $mems {
+            set n 0
+            foreach k $need { if {$m in $near($k)} { incr n } }
+            if {$n > $bn} { set best $m; set bn $n }
+        }
+        lappend c $best
+        set rest {}
+        foreach k $need { if {$best ni $near($k)} { lappend rest $k } }
+        set need $rest
+    }
+    return $c
+}
+
+proc worker {corner} {
+    global MC out cell VDD PINS OUTS INS CK NV SLEW LOAD CSLEW P SIDES RISES FIRE EVALSET
+    global TAB WARN NEV STATS opt netlist
+    lassign $MC(corner,$corner) - VDD
+    set ::VDD $VDD
+    set d [file join $out $corner]
+    cd $d
+    set NEV 0; set WARN {}; set STATS {}; set ::INFO {}
+    array unset TAB
+    set PORTS [ch::prep_netlist $netlist [file join $d cell.spice] $cell]
+    set devs [ch::devices [file join $d cell.spice] $cell]
+    ch::circuit cell.cir "$cell $corner: one instance" $corner $cell $PORTS $INS $CK $OUTS $::VDDP $::VSSP
+    ch::sp_open ngspice.log
+    ch::sp_cmd "set num_threads=1\nset noinit"
+    set RES [dict create func {} warn {} stats {}]
+    set small [expr {[llength $INS] <= $MC(char_func_full_inputs)}]
+    phase func
+    # functional check: cells with few inputs in one long transient (every vector, every
+    # monotonic rise in evaluate, every fall after firing); larger cells through the
+    # precharge events at the specify point below
+    if {$small} {
+        lassign [deck_func $corner $PORTS] txt tf nm
+        write_file func.cir $txt
+        set r [ch::sp_cmd "source func.cir\ntran 10p [fmt [expr {$tf + 0.1}]]n 0 20p\n$nm\ndestroy all\nremcirc"]
+        set fl {}
+        dict for {k v} $r { if {[regexp {^f_(\d+)_(\w+)$} $k -> n o]} { lappend fl [list $n $o $v] } }
+        dict set RES func $fl
+    }
+    ch::sp_cmd "source cell.cir\noption $MC(char_options)"
+    if {$opt(only) eq "func" && !$small} {
+        set fl {}
+        set i $P(spec_i); set j $P(spec_j)
+        foreach v [set_members pre] {
+            set r [member_run pre $v $i $j 1]
+            foreach o $OUTS { set n 0; foreach f {f1 h s f4} { lappend fl [list [expr {4 * $v + $n}] $o [dict get $r $o,$f]]; incr n } }
+        }
+        dict set RES func $fl
+    }
+    if {$opt(only) eq "func"} {
+        phase end
+        dict set RES stats [list cpu [ch::sp_close] phases $STATS events $NEV]
+        write_file results.tcl [list set RES $RES]
+        return
+    }
+    # ---- leakage: DC operating points
+    phase leakage
+    set lk {}
+    foreach c {0 1} {
+        for {set v 0} {$v < $NV} {incr v} {
+            set vals [vec $v]
+            set lv [levels_of $vals $c]
+            set outv {}
+            foreach o $OUTS { dict set outv $o [expr {$c && $o in $FIRE($v)}] }
+            if {$c} {
+                # no entry when a dynamic node floats in evaluate (no pull-down, no keeper)
+                set float 0
+                dict for {dn keep} [ch::dynamic_nodes $devs $CK $::VDDP] {
+                    if {!$keep && ![ch::pulls_down $devs $dn $lv $::VSSP]} { set float 1 }
+                }
+                if {$float} continue
+            }
+            set r [ch::dcop $VDD $PINS $OUTS $lv]
+            set pw [expr {-$VDD * [dict get $r i(vdd)]}]
+            foreach p $PINS { set pw [expr {$pw - [dict get $lv $p] * $VDD * [dict get $r i(bi_[lc $p])]}] }
+            foreach o $OUTS {
+                set xv [dict get $r v(o_[lc $o])]
+                set x [dict get $outv $o]
+                if {($x && $xv < 0.9 * $VDD) || (!$x && $xv > 0.1 * $VDD)} {
+                    error "leakage state [when_of $vals $c $outv]: $o=[format %.3f $xv] V, expected $x"
+                }
+            }
+            lappend lk [list [when_of $vals $c $outv] [expr {$pw * 1e12}]]
+        }
+    }
+    dict set RES leak $lk
+    # ---- timing and power: screening points over the full sets, then the candidates
+    phase screen
+    set screen $MC(char_screen)
+    if {[list $P(spec_i) $P(spec_j)] ni $screen} { lappend screen [list $P(spec_i) $P(spec_j)] }
+    set sets [list [list eval ""] [list pre ""]]
+    foreach p $INS { lappend sets [list data $p] }
+    set FL {}
+    foreach st $sets {
+        lassign $st kind p
+        set mems [set_members $kind $p]
+        set cand($kind,$p) {}
+        set full [expr {[llength $mems] <= $MC(char_full_max)}]
+        set resall {}
+        foreach pt $screen {
+            lassign $pt i j
+            set func [expr {!$small && $kind eq "pre" && $i == $P(spec_i) && $j == $P(spec_j)}]
+            set res {}
+            foreach m $mems {
+                set r [member_run $kind $m $i $j $func]
+                dict set res $m $r
+                store $kind $m $r $i $j
+                if {$func} {
+                    foreach o $OUTS { set n 0; foreach f {f1 h s f4} { lappend FL [list [expr {4 * $m + $n}] $o [dict get $r $o,$f]]; incr n } }
+                }
+            }
+            if {$kind eq "data" && $i == $P(spec_i) && $j == $P(spec_j)} { set proxy($p) $res }
+            # every member's values at the screening point, for the record
+            write_file screen_$kind[expr {$p eq "" ? "" : "_$p"}]_${i}_$j.tcl [list set SCREEN $res]
+            # every quantity of every screening point, for one choice over all of them
+            dict for {m r} $res { dict for {k v} $r { dict set resall $m $k@$i,$j $v } }
+        }
+        set cand($kind,$p) [expr {$full ? $mems : [candidates $resall $mems]}]
+        lappend ::INFO "$kind[expr {$p eq "" ? "" : " $p"}]: [llength $cand($kind,$p)] of [llength $mems]"
+    }
+    if {!$small} { dict set RES func $FL }
+    phase tables
+    for {set i 0} {$i < [llength $SLEW]} {incr i} {
+        for {set j 0} {$j < [llength $LOAD]} {incr j} {
+            if {[list $i $j] in $screen} continue
+            foreach st $sets {
+                lassign $st kind p
+                foreach m $cand($kind,$p) { store $kind $m [member_run $kind $m $i $j] $i $j }
             }
         }
     }
-    # fired, then inputs fall during evaluate (output holds), then precharge
-    set ones [expr {(1 << $n) - 1}]
-    foreach v $all {
-        if {$v == $ones} continue
-        lappend seq [list [vals_of $ones] 0 "precharge"] [list [vals_of $ones] 1 "evaluate"] \
-            [list [vals_of $v] 1 "evaluate, inputs fell after firing"] [list [vals_of $v] 0 "precharge"]
+    # ---- pin capacitance (slew index cap_i, load index cap_j), every condition
+    phase capacitance
+    set caps {}
+    foreach p $INS {
+        set r 0; set f 0
+        set conds [cap_conditions $devs $p]
+        lappend ::INFO "capacitance $p: [llength $conds] of [expr {2 * [llength [side_vectors $p]]}]"
+        foreach cond $conds {
+            lassign $cond side c
+            if 1 {
+                set x [run_ev "capacitance of $p" [ev_capd $p $side $c]]
+                set r [expr {max($r, -[dict get $x qr] / $VDD * 1e12)}]
+                set f [expr {max($f, [dict get $x qf] / $VDD * 1e12)}]
+            }
+        }
+        dict set caps $p [list [expr {max($r, $f)}] $r $f]
     }
-    return $seq
+    set r 0; set f 0
+    for {set v 0} {$v < $NV} {incr v} {
+        set x [run_ev "capacitance of $CK" [ev_capc $v]]
+        set r [expr {max($r, -[dict get $x qr] / $VDD * 1e12)}]
+        set f [expr {max($f, [dict get $x qf] / $VDD * 1e12)}]
+    }
+    dict set caps $CK [list [expr {max($r, $f)}] $r $f]
+    dict set RES cap $caps
+    # ---- setup and hold
+    phase setup_hold
+    set ::CTRACE [open cons_trials.txt w]
+    foreach p $INS { cons_pin $p $proxy($p) }
+    close $::CTRACE
+    phase end
+    set tab {}
+    foreach k [array names TAB] {
+        set ks [split $k ,]
+        dict set tab [join [lrange $ks 0 end-2] ,] [lindex $ks end-1] [lindex $ks end] $TAB($k)
+    }
+    dict set RES tab $tab
+    dict set RES warn $WARN
+    set cpu [ch::sp_close]
+    dict set RES stats [list cpu $cpu phases $STATS events $NEV info $::INFO]
+    write_file results.tcl [list set RES $RES]
+}
+# Pin-capacitance conditions of data pin p, one per group of identical circuit states:
+# the inputs that gate a device in a channel-connected component (CCC) of p's devices
+# are p's near inputs; a condition's group is the values of the near inputs, CLK, and
+# the state (discharged or not) of every dynamic node outside p's CCCs.  Far inputs with
+# the same far dynamic states leave every node p's edge can move at the same voltages
+# and only change nodes that stay still (char/README.md).  Returns {side clk} pairs.
+proc cap_conditions {devs p} {
+    global CK INS VSSP VDDP
+    set sup [list [string toupper $VDDP] [string toupper $VSSP] 0]
+    # union-find over drain/source
+    foreach d $devs {
+        lassign $d - dr g s
+        foreach n [list $dr $s] { set n [string toupper $n]; if {$n ni $sup && ![info exists par($n)]} { set par($n) $n } }
+    }
+    proc ::uf_find {arr n} { upvar #0 $arr par; while {$par($n) ne $n} { set n $par($n) }; return $n }
+    array unset ::UFP; array set ::UFP [array get par]
+    foreach d $devs {
+        lassign $d - dr g s
+        set a [string toupper $dr]; set b [string toupper $s]
+        if {$a in $sup || $b in $sup} continue
+        set ra [uf_find ::UFP $a]; set rb [uf_find ::UFP $b]
+        if {$ra ne $rb} { set ::UFP($ra) $rb }
+    }
+    proc ::ccc {n} { set n [string toupper $n]; if {![info exists ::UFP($n)]} { return "" }; uf_find ::UFP $n }
+    # p's components, the inputs near p, the dynamic nodes far from p
+    set mine {}
+    foreach d $devs {
+        lassign $d - dr g s
+        if {[string equal -nocase $g $p]} { foreach n [list $dr $s] { set c [ccc $n]; if {$c ne "" && $c ni $mine} { lappend mine $c } } }
+    }
+    set near {}
+    foreach d $devs {
+        lassign $d - dr g s
+        set inmine 0
+        foreach n [list $dr $s] { if {[ccc $n] in $mine} { set inmine 1 } }
+        if {$inmine} { foreach q $INS { if {[string equal -nocase $g $q] && $q ni $near && $q ne $p} { lappend near $q } } }
+    }
+    set far {}
+    dict for {dn keep} [ch::dynamic_nodes $devs $CK $VDDP] { if {[ccc $dn] ni $mine} { lappend far $dn } }
+    set out {}
+    foreach side [side_vectors $p] {
+        foreach c {0 1} {
+            set key [list $c]
+            foreach q $near { lappend key [dict get $side $q] }
+            set lv [dict merge $side [dict create $p 0 $CK $c]]
+            foreach dn $far { lappend key [expr {$c && [ch::pulls_down $devs $dn $lv $VSSP]}] }
+            if {[info exists seen($key)]} continue
+            set seen($key) 1
+            lappend out [list $side $c]
+        }
+    }
+    return $out
+}
+proc store {kind m r i j} {
+    dict for {q v} $r {
+        lassign [split $q ,] o qq
+        if {$qq ni {d t e}} continue
+        worst_into [table_key $kind $m $o $qq] $i $j $v
+    }
 }
 
-proc deck_func {corner seq} {
-    global MC P CK XO INS
-    lassign $MC(corner,$corner) - vdd
-    set t [header $corner "functional"]
+# ---- setup and hold of pin p: the worst over its sensitising sides, searched on the
+# candidates the data arcs' screening names (the MC(char_cons_top) sides whose output
+# reaches 90 % VDD latest, for setup, and 10 % VDD soonest, for hold)
+proc cons_metric {kind p k sP sC x} {
+    global VDD
+    set r [run_ev "$kind $p side $k" [ev_cons $kind $p $k $sP $sC $x]]
+    set m ""
+    dict for {n v} $r {
+        if {![string match m_* $n]} continue
+        # logit of the output level against the threshold's (near linear in the offset
+        # where the output's edge is a tanh-like S curve; saturated ends stay finite)
+        set u [expr {min(1 - 1e-6, max(1e-6, $v / $VDD))}]
+        set lu [expr {log($u / (1 - $u))}]
+        set y [expr {$kind eq "su" ? $lu - log(0.9 / 0.1) : log(0.1 / 0.9) - $lu}]
+        if {$m eq "" || $y < $m} { set m $y }
+    }
+    puts $::CTRACE "$kind $p $k $sP $sC [format %.6f $x] [format %.5f $m]"
+    return $m
+}
+# least passing offset (within MC(char_cons_eps)): bracket from x0 by doubling steps,
+# then regula falsi (Illinois), leaning to the passing side so that a good estimate
+# closes the bracket in two trials; fx0 is the metric at x0 when already known
+proc cons_search {kind p k sP sC x0 lo hi {m0 ""}} {
+    global MC SLOPE
+    set eps $MC(char_cons_eps); set d $MC(char_cons_step)
+    if {$m0 eq ""} { set m0 [cons_metric $kind $p $k $sP $sC $x0] }
+    # the first step: from the metric's slope at the last root of this kind and pin when
+    # known (a Newton step, leaning to the passing side), else MC(char_cons_step)
+    if {[info exists SLOPE($kind,$p)] && $SLOPE($kind,$p) > 0} {
+        set d [expr {max($eps, abs($m0) / $SLOPE($kind,$p) + ($m0 >= 0 ? -0.4 : 0.4) * $eps)}]
+    }
+    if {$m0 >= 0} {
+        set xp $x0; set mp $m0; set x [expr {$x0 - $d}]
+        while 1 {
+            if {$xp <= $lo} { error "$kind $p side $k ($sP/$sC): passes down to the search limit $lo ns" }
+            set x [expr {max($x, $lo)}]
+            set m [cons_metric $kind $p $k $sP $sC $x]
+            if {$m < 0} { set xf $x; set mf $m; break }
+            set xp $x; set mp $m; set d [expr {2 * $d}]; set x [expr {$x - $d}]
+        }
+    } else {
+        set xf $x0; set mf $m0; set x [expr {$x0 + $d}]
+        while 1 {
+            if {$xf >= $hi} { error "$kind $p side $k ($sP/$sC): fails up to the search limit $hi ns" }
+            set x [expr {min($x, $hi)}]
+            set m [cons_metric $kind $p $k $sP $sC $x]
+            if {$m >= 0} { set xp $x; set mp $m; break }
+            set xf $x; set mf $m; set d [expr {2 * $d}]; set x [expr {$x + $d}]
+        }
+    }
+    set side ""; set wf $mf; set wp $mp; set n 0
+    while {$xp - $xf > $eps} {
+        set w [expr {$xp - $xf}]
+        if {$w <= 2 * $eps || $wp - $wf <= 0} {
+            set x [expr {($xf + $xp) / 2.0}]
+        } else {
+            set x [expr {$xf - $wf * $w / ($wp - $wf) + 0.4 * $eps}]
+            set x [expr {min($xp - 0.5 * $eps, max($xf + 0.5 * $eps, $x))}]
+        }
+        set m [cons_metric $kind $p $k $sP $sC $x]
+        if {$m >= 0} {
+            set xp $x; set mp $m; set wp $m
+            if {$side eq "p"} { set wf [expr {$wf / 2.0}] }
+            set side p
+        } else {
+            set xf $x; set mf $m; set wf $m
+            if {$side eq "f"} { set wp [expr {$wp / 2.0}] }
+            set side f
+        }
+        if {[incr n] > $MC(char_cons_trials)} { error "$kind $p side $k: no convergence in $n trials" }
+    }
+    if {$mp - $mf > 0 && $xp > $xf} { set SLOPE($kind,$p) [expr {($mp - $mf) / ($xp - $xf)}] }
+    return $xp
+}
+proc tab {T i j} { return $::TAB([lindex $T 0],[lindex $T 1],$i,$j) }
+# the value at the third of three grid points, linear from the first two
+proc extrap {grid y0 y1} {
+    lassign $grid x0 x1 x2
+    return [expr {$y1 + ($y1 - $y0) * ($x2 - $x1) / ($x1 - $x0)}]
+}
+proc cons_pin {p proxy} {
+    global MC CSLEW SIDES RISES TAB
+    set mems {}
+    for {set k 0} {$k < [llength $SIDES($p)]} {incr k} { lappend mems $k }
+    # proxies: latest 90 % (setup), soonest 10 % (hold) of the outputs the side makes p raise
+    foreach k $mems {
+        set r [dict get $proxy [list $p $k]]
+        set a ""; set b ""
+        foreach o $RISES($p,$k) {
+            set x9 [dict get $r $o,p9]; set x1 [dict get $r $o,p1]
+            if {$a eq "" || $x9 > $a} { set a $x9 }
+            if {$b eq "" || $x1 < $b} { set b $x1 }
+        }
+        set p9($k) $a; set p1($k) $b
+    }
+    array set ::P9 [array get p9]; array set ::P1 [array get p1]
+    set su [lsort -command [list apply {{a b} { expr {$::P9($a) > $::P9($b) ? -1 : ($::P9($a) < $::P9($b))} }}] [array names p9]]
+    set ho [lsort -command [list apply {{a b} { expr {$::P1($a) < $::P1($b) ? -1 : ($::P1($a) > $::P1($b))} }}] [array names p1]]
+    set full [expr {[llength $mems] <= $MC(char_full_max)}]
+    set n [expr {$full ? [llength $mems] : $MC(char_cons_top)}]
+    set csu [lrange $su 0 [expr {$n - 1}]]
+    set cho [lrange $ho 0 [expr {$n - 1}]]
+    lappend ::INFO "setup $p: [llength $csu] of [llength $mems], hold $p: [llength $cho] of [llength $mems]"
+    set nc [llength $CSLEW]
+    foreach kind {su ho} cands [list $csu $cho] {
+        for {set ia 0} {$ia < $nc} {incr ia} {
+            for {set ic 0} {$ic < $nc} {incr ic} {
+                set sP [lindex $CSLEW $ia]; set sC [lindex $CSLEW $ic]
+                lassign [cons_frame $sP $sC] t1 eP eC shi hlo hhi
+                set lo [expr {$kind eq "su" ? -$shi : $hlo}]
+                set hi [expr {$kind eq "su" ? $shi : $hhi}]
+                # a first guess from the neighbour already done, else from the proxy
+                # (the row before's step between the same columns; in the first row and
+                # column, linear in the slew from the two before)
+                set T [list $p $kind]
+                if {$ic > 0 && $ia > 0} {
+                    set g [expr {[tab $T $ia [expr {$ic - 1}]] + [tab $T [expr {$ia - 1}] $ic] - [tab $T [expr {$ia - 1}] [expr {$ic - 1}]]}]
+                } elseif {$ic > 1} {
+                    set g [extrap [lrange $CSLEW [expr {$ic - 2}] $ic] [tab $T $ia [expr {$ic - 2}]] [tab $T $ia [expr {$ic - 1}]]]
+                } elseif {$ic == 1} {
+                    set g [tab $T $ia 0]
+                } elseif {$ia > 1} {
+                    set g [extrap [lrange $CSLEW [expr {$ia - 2}] $ia] [tab $T [expr {$ia - 2}] 0] [tab $T [expr {$ia - 1}] 0]]
+                } elseif {$ia == 1} {
+                    set g $TAB($p,$kind,0,0)
+                } else {
+                    set g [expr {$kind eq "su" ? $p9([lindex $cands 0]) : -$p1([lindex $cands 0])}]
+                }
+                set g [expr {min($hi, max($lo, $g))}]
+                set best ""
+                foreach k $cands {
+                    if {$best eq ""} {
+                        set best [cons_search $kind $p $k $sP $sC $g $lo $hi]
+                    } else {
+                        # a later candidate only matters when it fails at the worst so far
+                        set m [cons_metric $kind $p $k $sP $sC $best]
+                        if {$m < 0} { set best [cons_search $kind $p $k $sP $sC $best $lo $hi $m] }
+                    }
+                }
+                set TAB($p,$kind,$ia,$ic) $best
+            }
+        }
+    }
+}
+
+# ---- functional deck of a cell with few inputs: one instance, every step of seq
+proc deck_func {corner ports} {
+    global MC P CK OUTS INS cell VDDP VSSP
+    lassign $MC(corner,$corner) lib vdd temp
+    set t "* functional\n.lib cornerMOSlv.lib $lib\n.include cell.spice\n.temp $temp\n.option nomod\n"
+    append t "Vdd_f vdd_f 0 $vdd\n"
+    set map [dict create $VSSP 0 $VDDP vdd_f]
     set pins [concat $INS [list $CK]]
     set prev {}
     foreach p $pins { set ed($p) {}; set v0($p) 0 }
-    set n 0
-    set m ""
-    foreach step $seq {
+    set n 0; set m ""
+    foreach step $::SEQ {
         lassign $step vals c
         set cur [dict merge $vals [dict create $CK $c]]
         set T [expr {$n * $P(func_step)}]
         foreach p $pins {
             set v [dict get $cur $p]
-            if {$n == 0} {
-                set v0($p) [expr {$v * $vdd}]
-            } elseif {$v != [dict get $prev $p]} {
+            if {$n == 0} { set v0($p) [expr {$v * $vdd}] } elseif {$v != [dict get $prev $p]} {
                 lappend ed($p) [list $T $P(func_slew) [expr {$v ? 1 : -1}]]
             }
         }
-        append m ".meas tran f_$n FIND v(x_f) AT=[fmt [expr {$T + $P(func_step) - 0.1}]]n\n"
+        foreach o $OUTS { append m "meas tran f_${n}_[lc $o] FIND v(x_[lc $o]) AT=[fmt [expr {$T + $P(func_step) - 0.1}]]n\n" }
         set prev $cur
         incr n
     }
-    set srcs {}
-    foreach p $pins { dict set srcs $p [list $v0($p) $ed($p)] }
-    append t [instance f $srcs $P(func_load) $vdd] $m ".end\n"
-    return [list $t [expr {$n * $P(func_step)}]]
+    foreach p $pins {
+        dict set map $p [lc $p]_f
+        if {$ed($p) eq ""} { append t "V[lc $p]_f [lc $p]_f 0 [fmt $v0($p)]\n" } else {
+            append t "B[lc $p]_f [lc $p]_f 0 V=[ch::bexpr $v0($p) $vdd $ed($p)]\n"
+        }
+    }
+    foreach o $OUTS { dict set map $o x_[lc $o]; append t "C[lc $o]_f x_[lc $o] 0 [fmt $P(func_load)]p\n" }
+    append t "[ch::inst f $cell $ports $map]\n.end\n"
+    return [list $t [expr {$n * $P(func_step)}] [string trimright $m \n]]
 }
 
+# ---- functional vectors: list of {vals clk label sample}
+proc func_vectors {} {
+    global INS NV ONES MC
+    set seq {}
+    if {[llength $INS] <= $MC(char_func_full_inputs)} {
+        # every vector set up in precharge, then evaluated
+        for {set v 0} {$v < $NV} {incr v} {
+            lappend seq [list [vec $v] 0 "precharge"] [list [vec $v] 1 "evaluate, inputs set up"]
+        }
+        # inputs rising during evaluate (every monotonic rise v0 -> v1)
+        for {set v0 0} {$v0 < $NV} {incr v0} {
+            for {set v1 0} {$v1 < $NV} {incr v1} {
+                if {$v0 != $v1 && ($v0 & $v1) == $v0} {
+                    lappend seq [list [vec $v0] 0 "precharge"] [list [vec $v0] 1 "evaluate"] \
+                        [list [vec $v1] 1 "evaluate, inputs rose"]
+                }
+            }
+        }
+        # fired, then inputs fall during evaluate (outputs hold), then precharge
+        for {set v 0} {$v < $NV} {incr v} {
+            if {$v == $ONES} continue
+            lappend seq [list [vec $ONES] 0 "precharge"] [list [vec $ONES] 1 "evaluate"] \
+                [list [vec $v] 1 "evaluate, inputs fell after firing"] [list [vec $v] 0 "precharge"]
+        }
+        set k 0
+        set out {}
+        foreach s $seq { lappend out [concat $s $k]; incr k }
+        return $out
+    }
+    # many inputs: every vector precharged, then evaluated, each after the all-ones
+    # vector fired (the precharge events at the specify point): samples 4v .. 4v+3
+    for {set v 0} {$v < $NV} {incr v} {
+        lappend seq [list [vec $ONES] 0 "precharge" ""] \
+            [list [vec $ONES] 1 "all-ones evaluated" [expr {4 * $v}]] \
+            [list [vec $v] 1 "inputs fell after firing" [expr {4 * $v + 1}]] \
+            [list [vec $v] 0 "precharge" [expr {4 * $v + 2}]] \
+            [list [vec $v] 1 "evaluated after the all-ones vector" [expr {4 * $v + 3}]]
+    }
+    return $seq
+}
+set SEQ [func_vectors]
 
-# ---------------------------------------------------------------- build decks
+if {$opt(worker) ne ""} {
+    if {[catch {worker $opt(worker)} msg]} {
+        puts stderr "error: $opt(worker): $msg"
+        catch {ch::sp_close}
+        exit 1
+    }
+    exit 0
+}
+
+# ---------------------------------------------------------------- run the corners
 file mkdir $out
-set seq [func_vectors]
 foreach corner $corners {
     set d [file join $out $corner]
     if {$opt(reuse)} continue
     file delete -force $d
     file mkdir $d
     file copy -force [ch::kit_spiceinit] [file join $d .spiceinit]
-    set PORTS [ch::prep_netlist $netlist [file join $d cell.spice] $cell]
-    set ctl "* $cell $corner: every sweep of the corner in one ngspice session\n.control\nset num_threads=1\n"
-    # functional
-    lassign [deck_func $corner $seq] txt tf
-    write_file [file join $d func.cir] $txt
-    append ctl "source func.cir\ntran 10p [fmt [expr {$tf + 0.1}]]n 0 20p\necho \"RES done_func 1\"\ndestroy all\nremcirc\n"
-    if {$opt(only) eq "func"} {
-        append ctl "echo \"RES done_all 1\"\nquit\n.endc\n.end\n"
-        write_file [file join $d master.cir] $ctl
-        continue
-    }
-    # leakage
-    lassign [deck_leak $corner] txt c
-    write_file [file join $d leak.cir] $txt
-    append ctl "source leak.cir\n$c" "destroy all\nremcirc\n"
-    # pin capacitance
-    lassign [deck_cap $corner] txt te tm
-    write_file [file join $d cap.cir] $txt
-    append ctl "source cap.cir\ntran [fmt $tm]n [fmt [expr {$te + 0.1}]]n 0 [fmt $tm]n\ndestroy all\nremcirc\n"
-    # timing
-    for {set i 0} {$i < [llength $SLEW]} {incr i} {
-        for {set j 0} {$j < [llength $LOAD]} {incr j} {
-            lassign [deck_timing $corner $i $j] txt te tm
-            write_file [file join $d timing_${i}_$j.cir] $txt
-            append ctl "source timing_${i}_$j.cir\ntran [fmt $tm]n [fmt [expr {$te + 0.1}]]n 0 [fmt $tm]n\ndestroy all\nremcirc\n"
-        }
-    }
-    # setup / hold
-    for {set ia 0} {$ia < [llength $CSLEW]} {incr ia} {
-        for {set ic 0} {$ic < [llength $CSLEW]} {incr ic} {
-            lassign [deck_cons $corner $ia $ic] txt c
-            write_file [file join $d cons_${ia}_$ic.cir] $txt
-            append ctl "source cons_${ia}_$ic.cir\n$c" "remcirc\n"
-        }
-    }
-    append ctl "echo \"RES done_all 1\"\nquit\n.endc\n.end\n"
-    write_file [file join $d master.cir] $ctl
 }
-
-# ---------------------------------------------------------------- run corners in parallel
-# at most $jobs corners at once (one ngspice each), the next one starting as one finishes;
-# one progress line as each starts and as each finishes
+# at most $jobs corners at once (one worker and its ngspice each); one progress line as
+# each starts and as each finishes
 set running 0
 set queue $corners
 proc on_read {corner fh} {
-    global running tstop cell tstart
-    read $fh
+    global running cell tstart
+    append ::wout($corner) [read $fh]
     if {[eof $fh]} {
         fconfigure $fh -blocking 1
         set ::rc($corner) [expr {[catch {close $fh}] ? 1 : 0}]
-        set tstop($corner) [clock milliseconds]
         progress "char: $cell $corner" $tstart($corner)
         incr running -1
     }
 }
 proc start_corner {corner} {
-    global out opt tstart tstop running cell t0
-    set d [file join $out $corner]
+    global out opt tstart running cell t0 netlist
     set tstart($corner) [clock milliseconds]
-    if {$opt(reuse)} { set tstop($corner) $tstart($corner); return }
-    file delete [file join $d ngspice.end]
-    set fh [open "|sh -c {cd '$d' && ngspice -b master.cir > ngspice.log 2>&1; date +%s.%N > ngspice.end}" r]
+    if {$opt(reuse)} { set ::rc($corner) 0; return }
+    set cmd [list tclsh [info script] $cell -worker $corner -corners $corner -netlist $netlist -out $out]
+    if {$opt(only) ne ""} { lappend cmd -only $opt(only) }
+    set ::wout($corner) ""
+    set fh [open "|$cmd 2>@1" r]
     fconfigure $fh -blocking 0
     fileevent $fh readable [list on_read $corner $fh]
     incr running
@@ -584,31 +969,27 @@ while {[llength $queue] || $running > 0} {
 
 # ---------------------------------------------------------------- results
 set fail 0
-set RT {}
 proc lerr {msg} { global fail; puts stderr "error: $msg"; set fail 1 }
 
-proc get {R k} {
-    if {![dict exists $R $k]} { error "measurement $k missing (the output did not switch as expected? see ngspice.log)" }
-    return [dict get $R $k]
-}
-
-proc func_check {corner R seq} {
-    global MC out cell INS CK root model
+proc func_check {corner fl} {
+    global MC out cell INS CK OUTS model SEQ P
     lassign $MC(corner,$corner) - vdd
     set d [file join $out $corner]
-    # Verilog reference: simulate cells/CELL.v on the same vectors
-    set tb "`timescale 1ns/1ps\nmodule tb;\n  reg [join [concat $INS [list $CK]] ,];\n  wire X;\n"
+    foreach e $fl { lassign $e n o v; set sim($n,[lc $o]) $v }
+    set tb "`timescale 1ns/1ps\nmodule tb;\n  reg [join [concat $INS [list $CK]] ,];\n"
     set conn {}
     foreach p [concat $INS [list $CK]] { lappend conn ".$p\($p\)" }
-    lappend conn ".[dict get $::cfg output](X)"
+    foreach o $OUTS { append tb "  wire Y_$o;\n"; lappend conn ".$o\(Y_$o\)" }
     append tb "  $cell dut ([join $conn {, }]);\n  initial begin\n"
-    set n 0
-    foreach step $seq {
-        lassign $step vals c
+    set fmtc [string repeat " %b" [llength $OUTS]]
+    set ys {}; foreach o $OUTS { lappend ys Y_$o }
+    foreach step $SEQ {
+        lassign $step vals c label n
         foreach p $INS { append tb "    $p = 1'b[dict get $vals $p];" }
         append tb " $CK = 1'b$c;\n"
-        append tb "    #[expr {$::P(func_step) - 0.1}] \$display(\"S $n %b\", X);\n    #0.1;\n"
-        incr n
+        if {$n ne ""} {
+            append tb "    #[expr {$P(func_step) - 0.1}] \$display(\"S $n$fmtc\", [join $ys {, }]);\n    #0.1;\n"
+        } else { append tb "    #$P(func_step);\n" }
     }
     append tb "    \$finish;\n  end\nendmodule\n"
     write_file [file join $d tb_func.v] $tb
@@ -617,141 +998,25 @@ proc func_check {corner R seq} {
     }
     set vo [exec vvp -n [file join $d tb_func.vvp]]
     write_file [file join $d tb_func.out] $vo
-    foreach l [split $vo \n] { if {[regexp {^S (\d+) (\S+)} $l -> k v]} { set ref($k) $v } }
-    set n 0
-    foreach step $seq {
-        lassign $step vals c label
-        set v [dict get $R f_$n]
-        set sim [expr {$v < 0.1 * $vdd ? 0 : ($v > 0.9 * $vdd ? 1 : "x")}]
-        set exp [expr {[info exists ref($n)] ? $ref($n) : "?"}]
-        if {$sim ne $exp} {
-            set vs {}
-            dict for {p b} $vals { lappend vs $p=$b }
-            return "vector $n ([join $vs { }] $CK=$c, $label): spice X=[format %.3f $v] V ($sim), Verilog X=$exp"
+    foreach l [split $vo \n] { if {[regexp {^S (\d+) (.*)$} $l -> k v]} { set ref($k) $v } }
+    set cnt 0
+    foreach step $SEQ {
+        lassign $step vals c label n
+        if {$n eq ""} continue
+        incr cnt
+        foreach o $OUTS exp [expr {[info exists ref($n)] ? $ref($n) : [lrepeat [llength $OUTS] ?]}] {
+            if {![info exists sim($n,[lc $o])]} { return "vector $n: no simulated sample of $o" }
+            set v $sim($n,[lc $o])
+            set s [expr {$v < 0.1 * $vdd ? 0 : ($v > 0.9 * $vdd ? 1 : "x")}]
+            if {$s ne $exp} {
+                set vs {}
+                dict for {p b} $vals { lappend vs $p=$b }
+                return "vector $n ([join $vs { }] $CK=$c, $label): spice $o=[format %.3f $v] V ($s), Verilog $o=$exp"
+            }
         }
-        incr n
     }
     return ""
 }
-
-# -- collect everything of one corner into a dict
-proc collect {corner R} {
-    global MC SLEW LOAD CSLEW INS P FUNC
-    lassign $MC(corner,$corner) - vdd
-    set D {}
-    set ni [llength $SLEW]; set nj [llength $LOAD]
-    set warn {}
-    # the worst (largest) over the tags of one measurement
-    # (each value times scale first: -VDD turns INTEG i(vdd) into supply energy)
-    proc worst {R what tags {scale 1}} {
-        set w ""
-        foreach tag $tags {
-            set x [expr {$scale * [get $R ${what}_$tag]}]
-            if {$w eq "" || $x > $w} { set w $x }
-        }
-        return $w
-    }
-    set etags {}
-    foreach v $::EVALV { lappend etags [expr {$v == $::ONES ? "p$v" : "e$v"}] }
-    set ptags {}
-    for {set v 0} {$v < $::NV} {incr v} { lappend ptags p$v }
-    for {set i 0} {$i < $ni} {incr i} {
-        for {set j 0} {$j < $nj} {incr j} {
-            set L [expr {[lindex $LOAD $j] * 1e-12}]
-            set sfx ${i}_$j
-            set et {}; set pt {}
-            foreach tag $etags { lappend et ${sfx}_$tag }
-            foreach tag $ptags { lappend pt ${sfx}_$tag }
-            foreach tag $pt {
-                if {[get $R cr_s_$tag] < 0.99 * $vdd} { lappend warn "precharge arc ($tag): X did not hold high" }
-                if {[get $R cf_s_$tag] > 0.01 * $vdd} { lappend warn "precharge arc ($tag): X not settled low" }
-            }
-            dict set D cr_d $i $j [expr {[worst $R cr_d $et] * 1e9}]
-            dict set D cr_t $i $j [expr {[worst $R cr_t $et] * 1e9}]
-            dict set D cf_d $i $j [expr {[worst $R cf_d $pt] * 1e9}]
-            dict set D cf_t $i $j [expr {[worst $R cf_t $pt] * 1e9}]
-            # energies (pJ): supply energy, the rising output's load energy C V^2 removed
-            dict set D cr_e $i $j [expr {([worst $R cr_e $et -$vdd] - $L * $vdd * $vdd) * 1e12}]
-            dict set D cf_e $i $j [expr {[worst $R cf_e $pt -$vdd] * 1e12}]
-            foreach p $INS {
-                set lp [string tolower $p]
-                set dt {}
-                for {set n 0} {$n < [llength $::SIDES($p)]} {incr n} {
-                    lappend dt ${sfx}_$n
-                    if {[get $R ${lp}_s_${sfx}_$n] < 0.99 * $vdd} { lappend warn "$p arc ($sfx, side $n) output not settled" }
-                }
-                dict set D ${lp}_d $i $j [expr {[worst $R ${lp}_d $dt] * 1e9}]
-                dict set D ${lp}_t $i $j [expr {[worst $R ${lp}_t $dt] * 1e9}]
-                dict set D ${lp}_e $i $j [expr {([worst $R ${lp}_e $dt -$vdd] - $L * $vdd * $vdd) * 1e12}]
-            }
-        }
-    }
-    # capacitances (pF): the worst rise and the worst fall charge of the pin's source over
-    # the conditions of deck_cap; capacitance is the larger of the two
-    foreach p $INS {
-        set lp [string tolower $p]
-        set r 0; set f 0
-        for {set n 0} {$n < (1 << ([llength $INS] - 1))} {incr n} {
-            foreach c {0 1} {
-                set r [expr {max($r, -[get $R qr_q${lp}_${n}_$c] / $vdd * 1e12)}]
-                set f [expr {max($f, [get $R qf_q${lp}_${n}_$c] / $vdd * 1e12)}]
-            }
-        }
-        dict set D cap $p [list [expr {max($r, $f)}] $r $f]
-    }
-    set r 0; set f 0
-    for {set v 0} {$v < $::NV} {incr v} {
-        set r [expr {max($r, -[get $R qr_qc$v] / $vdd * 1e12)}]
-        set f [expr {max($f, [get $R qf_qc$v] / $vdd * 1e12)}]
-    }
-    dict set D cap $::CK [list [expr {max($r, $f)}] $r $f]
-    # setup / hold (ns): the passing end of each bisection interval, worst over the sides
-    set nc [llength $CSLEW]
-    for {set ia 0} {$ia < $nc} {incr ia} {
-        for {set ic 0} {$ic < $nc} {incr ic} {
-            set blo [get $R brlo_${ia}_$ic]; set bhi [get $R brhi_${ia}_$ic]
-            if {[lsearch $blo 1] >= 0 || [lsearch $bhi 0] >= 0} {
-                error "setup/hold search not bracketed at slews ($ia,$ic): lo $blo hi $bhi"
-            }
-            foreach p $INS {
-                set lp [string tolower $p]
-                set su ""; set ho ""
-                for {set n 0} {$n < [llength $::SIDES($p)]} {incr n} {
-                    set x [lindex [get $R su_${lp}${n}_${ia}_$ic] 1]
-                    if {$su eq "" || $x > $su} { set su $x }
-                    set x [lindex [get $R ho_${lp}${n}_${ia}_$ic] 1]
-                    if {$ho eq "" || $x > $ho} { set ho $x }
-                }
-                dict set D su_$lp $ia $ic $su
-                dict set D ho_$lp $ia $ic $ho
-            }
-        }
-    }
-    # leakage (pW): power delivered by every source, inputs included (gate leakage)
-    set n 0
-    set lk {}
-    foreach st [leak_states] {
-        lassign $st vals c x
-        dict set vals $::CK $c
-        set pw [expr {-$vdd * [get $R i(vdd_lk$n)]}]
-        dict for {p b} $vals {
-            set pw [expr {$pw - $b * $vdd * [get $R i(v[string tolower $p]_lk$n)]}]
-        }
-        set xv [get $R v(x_lk$n)]
-        if {($x && $xv < 0.9 * $vdd) || (!$x && $xv > 0.1 * $vdd)} {
-            error "leakage state $n: X=[format %.3f $xv] V, expected $x"
-        }
-        set w {}
-        dict for {p b} $vals { lappend w [expr {$b ? $p : "!$p"}] }
-        lappend w [expr {$x ? $::XO : "!$::XO"}]
-        lappend lk [list [join $w &] [expr {$pw * 1e12}]]
-        incr n
-    }
-    dict set D leak $lk
-    dict set D warn $warn
-    return $D
-}
-
 # ---- Liberty writer
 proc tbl {tmpl i1 i2 data key {indent "        "}} {
     set s "$indent[lindex $key 0] ($tmpl) \{\n"
@@ -813,7 +1078,7 @@ proc netlist_desc {} {
 }
 
 proc write_lib {corner D file} {
-    global MC cell SLEW LOAD CSLEW INS CK XO P netlist
+    global MC cell SLEW LOAD CSLEW INS CK OUTS P netlist ARC
     lassign $MC(corner,$corner) mos vdd temp
     set lib ${cell}_$corner
     lassign [area_of $cell] area asrc
@@ -826,20 +1091,24 @@ proc write_lib {corner D file} {
    Delays 50 %-50 %, transitions 20-80 % (slew_derate 1).
    Every table is the worst (largest) value over its vector set, point by point
    (char/README.md, section What is measured):
-   CLK rising_edge arc = evaluate (X rises), over every firing vector held;
-   CLK falling_edge arc = precharge (X falls), after firing, over every vector held;
-   data inputs -> X combinational, positive_unate, rise only (CLK high), over every
-   sensitising vector of the other inputs.
-   setup_falling / hold_falling (rise_constraint, related CLK, measured by bisection
-   with X loaded by $P(cons_load) pF; data and clock slews as indexed):
+   Outputs [join $OUTS {, }], each loaded by the table load in every event.
+   CLK rising_edge arc = evaluate (the output rises), over every vector firing it;
+   CLK falling_edge arc = precharge (the output falls), after the all-ones vector
+   fired every output, over every vector held;
+   data inputs -> output combinational, positive_unate, rise only (CLK high), over
+   every sensitising vector of the other inputs.
+   setup_falling / hold_falling (rise_constraint, related CLK, searched to
+   $MC(char_cons_eps) ns with every output loaded by $P(cons_load) pF; data and clock
+   slews as indexed), the worst over every output the pin raises and every side:
      setup = least time from the data rising 50 % point to the CLK falling 50 % point
-             for which X is above 90 % VDD at the CLK falling 50 % point;
+             for which the output is above 90 % VDD at the CLK falling 50 % point;
      hold  = least time from the CLK falling 50 % point to the data rising 50 % point
-             (data low through evaluate) for which X stays below 10 % VDD.
+             (data low through evaluate) for which the output stays below 10 % VDD.
    Pin capacitance: charge of the pin's source over its edge / VDD at slew
    [lindex $SLEW $P(cap_i)] ns, load [lindex $LOAD $P(cap_j)] pF, the worst over every state of the other pins.
    max_capacitance: where a transition table's row at the largest slew reaches it.
-   Internal energy (pJ): supply energy over the event, less C_load*VDD^2 for a rising X.
+   Internal energy (pJ): supply energy over the event, less C_load*VDD^2 for every
+   rising output, divided by the number of outputs that switch in the event.
    Leakage (pW): power from all sources (supply and inputs, so gate leakage counts). */
 library ($lib) \{
   comment : \"merit-carry $cell $corner; char/run.tcl on [netlist_rel]\";
@@ -855,7 +1124,7 @@ library ($lib) \{
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
   default_leakage_power_density : 0;
-  default_max_capacitance : [format %.6g [max_cap $D]];
+  default_max_capacitance : [format %.6g [max_cap_all $D]];
   default_max_fanout : 8;
   default_max_transition : [lindex $SLEW end];
   default_output_pin_cap : 0;
@@ -913,30 +1182,32 @@ library ($lib) \{
     set pw [dict get $::cfg power]; set gn [dict get $::cfg ground]
     append t "    pg_pin ($pw) \{\n      voltage_name : $pw;\n      pg_type : primary_power;\n    \}\n"
     append t "    pg_pin ($gn) \{\n      voltage_name : $gn;\n      pg_type : primary_ground;\n    \}\n"
-    # output
-    append t "    pin ($XO) \{\n      direction : output;\n"
-    append t "      function : \"[lib_function]\";\n"
-    append t "      related_power_pin : $pw;\n      related_ground_pin : $gn;\n"
-    append t "      max_capacitance : [format %.6g [max_cap $D]];\n"
     set T TIMING_DELAY_7x7ds1
-    append t "      timing () \{\n        related_pin : \"$CK\";\n        timing_type : rising_edge;\n"
-    append t [tbl $T $SLEW $LOAD $D {cell_rise cr_d}] [tbl $T $SLEW $LOAD $D {rise_transition cr_t}] "      \}\n"
-    append t "      timing () \{\n        related_pin : \"$CK\";\n        timing_type : falling_edge;\n"
-    append t [tbl $T $SLEW $LOAD $D {cell_fall cf_d}] [tbl $T $SLEW $LOAD $D {fall_transition cf_t}] "      \}\n"
-    foreach p $INS {
-        set lp [string tolower $p]
+    set W POWER_7x7ds1
+    set tb [dict get $D tab]
+    foreach o $OUTS {
+      append t "    pin ($o) \{\n      direction : output;\n"
+      append t "      function : \"[lib_function $o]\";\n"
+      append t "      related_power_pin : $pw;\n      related_ground_pin : $gn;\n"
+      append t "      max_capacitance : [format %.6g [max_cap $D $o]];\n"
+      append t "      timing () \{\n        related_pin : \"$CK\";\n        timing_type : rising_edge;\n"
+      append t [tbl $T $SLEW $LOAD $tb [list cell_rise $o,cr_d]] [tbl $T $SLEW $LOAD $tb [list rise_transition $o,cr_t]] "      \}\n"
+      append t "      timing () \{\n        related_pin : \"$CK\";\n        timing_type : falling_edge;\n"
+      append t [tbl $T $SLEW $LOAD $tb [list cell_fall $o,cf_d]] [tbl $T $SLEW $LOAD $tb [list fall_transition $o,cf_t]] "      \}\n"
+      foreach p $INS {
+        if {!$ARC($p,$o)} continue
         append t "      timing () \{\n        related_pin : \"$p\";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n"
-        append t [tbl $T $SLEW $LOAD $D [list cell_rise ${lp}_d]] [tbl $T $SLEW $LOAD $D [list rise_transition ${lp}_t]] "      \}\n"
-    }
-    set T POWER_7x7ds1
-    append t "      internal_power () \{\n        related_pin : \"$CK\";\n"
-    append t [tbl $T $SLEW $LOAD $D {rise_power cr_e}] [tbl $T $SLEW $LOAD $D {fall_power cf_e}] "      \}\n"
-    foreach p $INS {
-        set lp [string tolower $p]
+        append t [tbl $T $SLEW $LOAD $tb [list cell_rise $p,$o,d]] [tbl $T $SLEW $LOAD $tb [list rise_transition $p,$o,t]] "      \}\n"
+      }
+      append t "      internal_power () \{\n        related_pin : \"$CK\";\n"
+      append t [tbl $W $SLEW $LOAD $tb [list rise_power $o,cr_e]] [tbl $W $SLEW $LOAD $tb [list fall_power $o,cf_e]] "      \}\n"
+      foreach p $INS {
+        if {!$ARC($p,$o)} continue
         append t "      internal_power () \{\n        related_pin : \"$p\";\n"
-        append t [tbl $T $SLEW $LOAD $D [list rise_power ${lp}_e]] "      \}\n"
+        append t [tbl $W $SLEW $LOAD $tb [list rise_power $p,$o,e]] "      \}\n"
+      }
+      append t "    \}\n"
     }
-    append t "    \}\n"
     # inputs
     set caps [dict get $D cap]
     foreach p [concat $INS [list $CK]] {
@@ -950,7 +1221,7 @@ library ($lib) \{
             set lp [string tolower $p]
             foreach {tt key} {setup_falling su hold_falling ho} {
                 append t "      timing () \{\n        related_pin : \"$CK\";\n        timing_type : $tt;\n"
-                append t [tbl CONSTRAINT_4x4 $CSLEW $CSLEW $D [list rise_constraint ${key}_$lp]] "      \}\n"
+                append t [tbl CONSTRAINT_4x4 $CSLEW $CSLEW $tb [list rise_constraint $p,$key]] "      \}\n"
             }
         }
         append t "    \}\n"
@@ -989,56 +1260,98 @@ proc max_cap {D} {
     return $best
 }
 
+
+# the output function for the tools that read one (char/README.md, "the output function"):
+# the evaluate function gated by the clock, O = CLK & F_O, what O settles to with its
+# inputs held
+proc lib_function {o} { return "($::CK&[dict get $::FN $o])" }
+
+# max_capacitance of output o: the least load at which one of its transition tables'
+# rows at the largest input slew reaches the largest slew (max_transition), linear
+# between table loads
+proc max_cap {D o} {
+    global SLEW LOAD INS ARC
+    set tb [dict get $D tab]
+    set lim [lindex $SLEW end]
+    set last [expr {[llength $SLEW] - 1}]
+    set best [lindex $LOAD end]
+    set keys [list $o,cr_t $o,cf_t]
+    foreach p $INS { if {$ARC($p,$o)} { lappend keys $p,$o,t } }
+    foreach k $keys {
+        for {set j 0} {$j < [llength $LOAD]} {incr j} {
+            set y [dict get $tb $k $last $j]
+            if {$y < $lim} continue
+            if {$j == 0} { set L [lindex $LOAD 0] } else {
+                set y0 [dict get $tb $k $last [expr {$j - 1}]]
+                set x0 [lindex $LOAD [expr {$j - 1}]]; set x1 [lindex $LOAD $j]
+                set L [expr {$x0 + ($lim - $y0) * ($x1 - $x0) / ($y - $y0)}]
+            }
+            set best [expr {min($best, $L)}]
+            break
+        }
+    }
+    return $best
+}
+proc max_cap_all {D} {
+    set m ""
+    foreach o $::OUTS { set x [max_cap $D $o]; if {$m eq "" || $x < $m} { set m $x } }
+    return $m
+}
+
 set libs {}
+set RT {}
 foreach corner $corners {
     set d [file join $out $corner]
-    set secs 0
-    catch {
-        set fh [open [file join $d ngspice.end]]
-        if {!$opt(reuse)} { set secs [expr {[string trim [read $fh]] - $tstart($corner) / 1000.0}] }
-        close $fh
-    }
-    dict set RT $corner $secs
-    set R [ch::parse_log [file join $d ngspice.log]]
-    if {![dict exists $R done_all]} {
-        lerr "$corner: ngspice did not finish (see [file join $d ngspice.log])"
+    if {$::rc($corner) || ![file readable [file join $d results.tcl]]} {
+        set msg [lsearch -inline -regexp [split [string trim $::wout($corner)] \n] {^error}]
+        if {$msg eq ""} { set msg "error: $corner: the run did not finish (see [file join $d ngspice.log])" }
+        puts stderr $msg
+        set fail 1
         continue
     }
-    set msg [func_check $corner $R $seq]
+    source [file join $d results.tcl]
+    set st [dict get $RES stats]
+    dict set RT $corner [dict get $st cpu]
+    set msg [func_check $corner [dict get $RES func]]
+    set ns [llength [lsearch -all -index 3 -not -exact $SEQ ""]]
     if {$msg eq ""} {
-        puts "FUNC PASS $cell $corner ([llength $seq] vectors)"
+        puts "FUNC PASS $cell $corner ($ns samples)"
     } else {
         puts "FUNC FAIL $cell $corner: $msg"
         set fail 1
     }
     if {$opt(only) eq "func"} continue
-    if {[catch {collect $corner $R} D]} {
-        lerr "$corner: $D"
-        continue
-    }
-    foreach w [dict get $D warn] { puts stderr "warning: $corner: $w" }
+    foreach w [lsort -unique [dict get $RES warn]] { puts stderr "warning: $corner: $w" }
     set lf [file join $out ${cell}_$corner.lib]
-    write_lib $corner $D $lf
+    write_lib $corner $RES $lf
     lappend libs $corner $lf
-    set ::DATA($corner) $D
-    puts "char: $corner: ngspice [format %.1f $secs] s, wrote $lf"
+    set ::DATA($corner) $RES
+    set ph {}
+    foreach x [dict get $st phases] { lappend ph "[lindex $x 0] [lindex $x 1] s/[lindex $x 2] events" }
+    puts "char: $corner: ngspice [format %.1f [dict get $st cpu]] CPU-s, [dict get $st events] events ([join $ph {, }])"
+    if {[dict exists $st info]} { puts "char: $corner: simulated members of each set (full sets at the screening points): [join [dict get $st info] {; }]" }
+    puts "char: $corner: wrote $lf"
 }
 
 # ---------------------------------------------------------------- Verilog with specify
 proc write_verilog {} {
-    global out cell root libs DATA P SLEW LOAD INS CK XO
+    global out cell root libs DATA P SLEW LOAD INS CK OUTS ARC
     set vc [expr {[dict exists $libs $::MC(spec_corner)] ? $::MC(spec_corner) : [lindex $libs 0]}]
     if {$vc eq ""} return
-    set D $DATA($vc)
+    set tb [dict get $DATA($vc) tab]
     set i $P(spec_i); set j $P(spec_j)
-    set r [format %.4f [dict get $D cr_d $i $j]]
-    set f [format %.4f [dict get $D cf_d $i $j]]
     set fh [open [file join $root cells $cell.v]]; set src [read $fh]; close $fh
     set sp "  // Delays (ns) from ${cell}_$vc.lib at input slew [lindex $SLEW $i] ns, load [lindex $LOAD $j] pF\n"
-    append sp "  // (char/run.tcl).  X rises from CLK (evaluate) or a data input, falls from CLK.\n"
-    append sp "  specify\n    ($CK => $XO) = ($r, $f);\n"
-    foreach p $INS {
-        append sp "    ($p => $XO) = ([format %.4f [dict get $D [string tolower $p]_d $i $j]], $f);\n"
+    append sp "  // (char/run.tcl).  An output rises from CLK (evaluate) or a data input, falls from CLK.\n"
+    append sp "  specify\n"
+    foreach o $OUTS {
+        set r [format %.4f [dict get $tb $o,cr_d $i $j]]
+        set f [format %.4f [dict get $tb $o,cf_d $i $j]]
+        append sp "    ($CK => $o) = ($r, $f);\n"
+        foreach p $INS {
+            if {!$ARC($p,$o)} continue
+            append sp "    ($p => $o) = ([format %.4f [dict get $tb $p,$o,d $i $j]], $f);\n"
+        }
     }
     append sp "  endspecify\n"
     set idx [string last endmodule $src]
@@ -1056,26 +1369,43 @@ if {$opt(only) eq "func"} { exit $fail }
 write_verilog
 
 # ---------------------------------------------------------------- OpenSTA check
+# two chained cells: u1 fires from inputs launched on the falling clock edge, u2
+# evaluates u1's first output on its first data input (a domino chain); every other
+# data input of u2 comes from a port, every output of both goes to a port
 proc sta_check {corner lf} {
-    global out cell INS CK XO
+    global out cell INS CK OUTS
     if {[auto_execok sta] eq ""} { puts stderr "warning: sta not on PATH, Liberty not checked"; return }
     set d [file join $out $corner sta]
     file mkdir $d
-    set p1 [lindex $INS 0]; set p2 [lindex $INS 1]
-    # two levels: u1 fires from launched data, u2 evaluates u1's output (domino chain)
-    set v "module char_top (clk, a, b, c, x);\n  input clk, a, b, c;\n  output x;\n  wire n1;\n"
-    append v "  $cell u1 (.$p1\(a), .$p2\(b), .$CK\(clk), .$XO\(n1));\n"
-    append v "  $cell u2 (.$p1\(n1), .$p2\(c), .$CK\(clk), .$XO\(x));\nendmodule\n"
+    set ports {clk}; set ins {}; set outs {}
+    set c1 {}; set c2 {}
+    foreach p $INS {
+        lappend ins a_[lc $p]; lappend c1 ".$p\(a_[lc $p])"
+        if {$p eq [lindex $INS 0]} { lappend c2 ".$p\(n1_[lc [lindex $OUTS 0]])" } else {
+            lappend ins b_[lc $p]; lappend c2 ".$p\(b_[lc $p])"
+        }
+    }
+    foreach o $OUTS {
+        lappend c1 ".$o\(n1_[lc $o])"; lappend c2 ".$o\(x_[lc $o])"
+        lappend outs x_[lc $o]
+        if {$o ne [lindex $OUTS 0]} { lappend outs y_[lc $o] }
+    }
+    lappend c1 ".$CK\(clk)"; lappend c2 ".$CK\(clk)"
+    set v "module char_top (clk, [join [concat $ins $outs] {, }]);\n  input clk, [join $ins {, }];\n  output [join $outs {, }];\n"
+    append v "  wire [join [lmap o $OUTS {set x n1_[lc $o]}] {, }];\n"
+    append v "  $cell u1 ([join $c1 {, }]);\n  $cell u2 ([join $c2 {, }]);\n"
+    foreach o [lrange $OUTS 1 end] { append v "  assign y_[lc $o] = n1_[lc $o];\n" }
+    append v "endmodule\n"
     write_file [file join $d top.v] $v
     set s "read_liberty $lf\nread_verilog [file join $d top.v]\nlink_design char_top\n"
     append s "create_clock -name clk -period 4 \[get_ports clk\]\n"
     append s "set_input_transition 0.0966 \[all_inputs\]\n"
-    append s "set_input_delay 0.2 -clock clk -clock_fall \[get_ports {a b c}\]\n"
-    append s "set_output_delay 0.2 -clock clk -clock_fall \[get_ports x\]\n"
-    append s "set_load 0.0234 \[get_ports x\]\n"
+    append s "set_input_delay 0.2 -clock clk -clock_fall \[get_ports {$ins}\]\n"
+    append s "set_output_delay 0.2 -clock clk -clock_fall \[get_ports {$outs}\]\n"
+    append s "set_load 0.0234 \[get_ports {$outs}\]\n"
     append s "report_checks -path_delay max -group_path_count 4 -format full\n"
     append s "report_checks -path_delay min -group_path_count 4 -format full\n"
-    append s "report_checks -to u2/$p1 -path_delay min_max\n"
+    append s "report_checks -to u2/[lindex $INS 0] -path_delay min_max\n"
     append s "report_check_types -violators\n"
     write_file [file join $d check.tcl] $s
     catch {exec sta -no_splash -exit [file join $d check.tcl] 2>@1} res
@@ -1090,6 +1420,7 @@ proc sta_check {corner lf} {
         puts "char: $corner: OpenSTA loads [file tail $lf] cleanly (report in $d/sta.log)"
     }
 }
+
 # ---------------------------------------------------------------- Yosys check
 # Yosys reads the Liberty as a cell model (the output function) and as a black box,
 # with no warning.
@@ -1111,5 +1442,5 @@ proc yosys_check {corner lf} {
 
 foreach {corner lf} $libs { sta_check $corner $lf; yosys_check $corner $lf }
 
-dict for {c s} $RT { puts "char: runtime $c [format %.1f $s] s" }
+dict for {c s} $RT { puts "char: runtime $c: ngspice [format %.1f $s] CPU-s" }
 exit $fail

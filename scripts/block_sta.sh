@@ -3,7 +3,7 @@
 # (blocks/TREE/spec.tcl, SPEC(corners)), one OpenSTA session per corner
 # (scripts/block_sta.tcl); summary in RUN_DIR/sta.rpt; one PASS/FAIL line.
 # A corner fails on: any error, any warning about our Liberty (read or use), a domino
-# output without a constrained max/min path, a negative max or min slack, a max slew or
+# output (every output pin of the cell in cells/LIST) without a constrained max/min path, a negative max or min slack, a max slew or
 # capacitance violation, or any check_setup finding (unclocked registers, unconstrained
 # endpoints, missing I/O delays, loops).
 set -uo pipefail
@@ -36,6 +36,8 @@ for c in $corners; do
   [ "$n" != 0 ] && why="${why:+$why; }$n unconstrained domino paths"
   nd=$(awk '/^STA_DOMINO_COUNT /{print $2}' "$log")
   [ "${nd:-0}" -gt 0 ] || why="${why:+$why; }no domino cell found"
+  no=$(awk '/^STA_DOMINO_OUTPUTS /{print $2}' "$log")
+  [ "${no:-0}" -ge "${nd:-0}" ] || why="${why:+$why; }fewer domino outputs ($no) than cells ($nd)"
   wmax=$(awk '/^STA_WNS_MAX /{print $2}' "$log"); wmin=$(awk '/^STA_WNS_MIN /{print $2}' "$log")
   race=$(awk '/^STA_RACE /{print $2}' "$log"); pmin=$(awk '/^STA_MIN_PERIOD /{$1="";print substr($0,2)}' "$log")
   awk -v a="${wmax:-0}" -v b="${wmin:-0}" 'BEGIN{exit !(a<0||b<0)}' && why="${why:+$why; }negative slack (setup $wmax ns, hold $wmin ns; shortest passing period $pmin ns)"
@@ -49,9 +51,9 @@ for c in $corners; do
   line="${line:+$line; }$c ${v%%:*} setup $wmax hold $wmin race $race ns (min period $pmin)${why:+ [$why]}"
 done
 dt=$(( $(date +%s) - t0 ))
-echo "race = the precharge race: domino CLK fall -> X fall -> falling-edge capture on that same edge (worst hold slack)" >> "$sum"
+echo "race = the precharge race: domino CLK fall -> output fall -> falling-edge capture on that same edge (worst hold slack)" >> "$sum"
 if [ $fail = 0 ]; then
-  echo "PASS block_sta $tree: $nd domino gates, all paths constrained; $line (${dt}s, $sum)"
+  echo "PASS block_sta $tree: $nd domino gates ($no outputs), all paths constrained; $line (${dt}s, $sum)"
 else
   echo "FAIL block_sta $tree: $line (${dt}s, $sum)"; exit 1
 fi

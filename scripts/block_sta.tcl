@@ -4,7 +4,8 @@
 # (blocks/<tree>/spec.tcl): the kit's $PDK_ROOT/.../lib/<SPEC(c,kit_lib)>.lib and ours,
 # views/<cell>_<SPEC(c,our_lib)>.lib; the final netlist, the SDC the flow wrote and its
 # SPEF (the platform's one RC set).  Writes into BLOCK_RUN:
-#   sta_<c>.rpt       max and min paths through every domino (me_*) output, the
+#   sta_<c>.rpt       max and min paths through every output of every domino (me_*)
+#                     cell (its output pins from the registry, cells/LIST), the
 #                     precharge race, the falling-edge captures, check_setup, summary
 #   sta_<c>.sdc       the session's constraints (write_sdc), for block_spec.tcl
 #   sta_<c>.readback  what the session used, one `key value` a line, for block_spec.tcl
@@ -14,6 +15,8 @@ set tree $::env(BLOCK_TREE)
 set c    $::env(BLOCK_CORNER)
 set root $::env(BLOCK_ROOT)
 source $root/tech/params.tcl
+# the registry (cells/LIST): each domino cell's clock and output pins
+source $root/scripts/common.tcl
 source $root/blocks/$tree/spec.tcl
 set fh [open $root/blocks/$tree/cells.txt]; set cells [read $fh]; close $fh
 
@@ -76,28 +79,34 @@ rb max_transition_checked  [sta::max_slew_check_limit]
 rb max_capacitance_checked [sta::max_capacitance_check_limit]
 close $rb
 
-# ---- every domino output: a constrained max and min path through it ----
+# ---- every output of every domino cell (its output pins in the registry, cells/LIST):
+#      a constrained max and min path through it ----
 set dom [get_cells -filter "ref_name =~ me_*" *]
 set bad 0
+set dclk {}
+set dx {}
 foreach cl $dom {
   set name [get_full_name $cl]
-  set xp [get_pins $name/X]
-  foreach kind {max min} {
-    set pe [find_timing_paths -through $xp -path_delay $kind -group_path_count 1]
-    set s [expr {[llength $pe] ? [get_property [lindex $pe 0] slack] : "INF"}]
-    if {$s eq "" || [string match -nocase *inf* $s]} {
-      puts "STA_DOMINO_UNCONSTRAINED $name/X $kind"; incr bad; continue
+  set ci [cell_info [get_property $cl ref_name]]
+  lappend dclk [get_pins $name/[dict get $ci clock]]
+  foreach o [dict get $ci output] {
+    set xp [get_pins $name/$o]
+    lappend dx $xp
+    foreach kind {max min} {
+      set pe [find_timing_paths -through $xp -path_delay $kind -group_path_count 1]
+      set s [expr {[llength $pe] ? [get_property [lindex $pe 0] slack] : "INF"}]
+      if {$s eq "" || [string match -nocase *inf* $s]} {
+        puts "STA_DOMINO_UNCONSTRAINED $name/$o $kind"; incr bad; continue
+      }
+      puts "STA_DOMINO $name/$o $kind slack $s ns"
+      say "\n### $kind path through $name/$o"
+      r -through $xp -path_delay $kind
     }
-    puts "STA_DOMINO $name/X $kind slack $s ns"
-    say "\n### $kind path through $name/X"
-    r -through $xp -path_delay $kind
   }
 }
 
 # ---- the precharge race: a domino output falls at the CLK falling edge (precharge)
 #      while a falling-edge capture samples it on that same edge (hold-type margin) ----
-set dclk [get_pins -of_objects $dom -filter "name == CLK"]
-set dx   [get_pins -of_objects $dom -filter "name == X"]
 set race [find_timing_paths -from $dclk -fall_through $dx -path_delay min -group_path_count 1000 -endpoint_path_count 1]
 set wrace INF
 foreach p $race {
@@ -105,7 +114,7 @@ foreach p $race {
   puts "STA_RACE_PATH [get_full_name [get_property $p startpoint]] -> [get_full_name [get_property $p endpoint]] slack $s ns"
   if {$wrace eq "INF" || $s < $wrace} { set wrace $s }
 }
-say "\n### precharge race: domino CLK fall -> X fall -> falling-edge capture (worst)"
+say "\n### precharge race: domino CLK fall -> output fall -> falling-edge capture (worst)"
 if {[llength $race]} { r -from $dclk -fall_through $dx -path_delay min } else { say "no such path" }
 puts "STA_RACE [expr {$wrace eq "INF" ? "none" : [format %.3f $wrace]}] ([llength $race] paths)"
 
@@ -120,6 +129,7 @@ check_setup -verbose -no_clock -unconstrained_endpoints -no_input_delay -no_outp
 set wmax [ns [sta::worst_slack_cmd max]]
 set wmin [ns [sta::worst_slack_cmd min]]
 puts "STA_DOMINO_COUNT [llength $dom]"
+puts "STA_DOMINO_OUTPUTS [llength $dx]"
 puts "STA_WNS_MAX $wmax"
 puts "STA_WNS_MIN $wmin"
 puts "STA_UNCONSTRAINED $bad"

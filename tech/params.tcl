@@ -69,6 +69,21 @@ set MC(corner,ff)      {mos_ff 1.32 -40}
 set MC(corner,sf)      {mos_sf 1.20 25}
 set MC(corner,fs)      {mos_fs 1.20 25}
 
+# ---- dynamic-node hold without a keeper (schematics/sizing/me_g1new_x1_hold.tcl) ----------
+# the longest evaluate phase (CLK high) the library allows: 200 ns, i.e. a clock of 2.5 MHz
+# or faster at 50 % duty (scan capture included); a keeperless dynamic node must hold through
+# it (at 500 ns the schematic's worst node, ng32 with both level-3 devices off, reached
+# 0.805 VDD at tt 125 C: too close to the limit below)
+set MC(hold_eval_ns)   200
+# the conditions of the hold bench: {name model VDD temperature}; leakage is worst hot:
+# the ss corner (1.08 V, 125 C) and the typical models at 125 C (issue 7)
+set MC(hold_conditions) {{ss mos_ss 1.08 125} {tt125 mos_tt 1.20 125}}
+# pass: every node the vector does not discharge stays >= this x VDD (above the static
+# gates' trip points, about 0.5 VDD, with margin) and every output that must be 0 stays
+# <= this x VDD (the logic-0 level of the functional checks)
+set MC(hold_node_min)  0.8
+set MC(hold_out_max)   0.1
+
 # ---- characterisation (kit conventions) ---------------------------------------------
 set MC(delay_th)       0.5
 set MC(slew_lo)        0.2
@@ -83,6 +98,41 @@ set MC(char_view)      cap
 set MC(spec_point)     {1 1}
 # the corner whose Liberty gives the specify delays of the released Verilog
 set MC(spec_corner)    tt
+# char/run.tcl's simulation (char/README.md, "Simulation set-up"): ngspice's step control
+# for every transient, with breakpoints across every input edge
+set MC(char_options)   "reltol=1e-5 trtol=1"
+# breakpoints at every input edge: its 50 % point plus these multiples of its tau
+set MC(char_bp_tau)    {-3 -1.5 0 1.5 3}
+# TMAX of an event: the expected output edge (this + per pF of load) divided, within lo..hi (ns)
+set MC(char_xedge_ns)        0.04
+set MC(char_xedge_ns_per_pf) 12
+set MC(char_tmax_div)        5
+set MC(char_tmax_lo)         0.02
+set MC(char_tmax_hi)         0.4
+# an event whose outputs have not settled to 1 % by the end of its window (2 x 2.5 slews +
+# 0.5 ns + 80 ns/pF x load after an edge) is run again with twice the allowance, at most
+# this many times
+set MC(char_settle_retries)  3
+# setup/hold trials: TMAX at most this (ns); searched to this width (ns), the first
+# step of the bracketing (ns), at most this many trials after bracketing
+set MC(char_cons_tmax)       0.05
+set MC(char_cons_eps)        0.0005
+set MC(char_cons_step)       0.02
+set MC(char_cons_trials)     30
+# vector sets of at most this many members are simulated whole at every table point;
+# larger ones whole at the screening points {i j} (and the specify point), and elsewhere
+# only candidates: at each screening point, for every quantity (delay, transition,
+# energy of any output) a member within this many percent of its worst (char/README.md)
+set MC(char_full_max)        16
+set MC(char_screen)          {{1 1} {0 6}}
+set MC(char_screen_tie_pct)  0.2
+# setup/hold candidates: this many sides whose data arc at the specify point reaches
+# 90 % VDD latest (setup) or 10 % VDD soonest (hold)
+set MC(char_cons_top)        2
+# cells with at most this many inputs get the full functional check (every vector, every
+# monotonic rise in evaluate, every fall after firing) in one transient; larger cells
+# every vector precharged then evaluated after the all-ones vector
+set MC(char_func_full_inputs) 4
 
 # ---- flow ------------------------------------------------------------------------
 set MC(or_seed)        42
@@ -114,24 +164,26 @@ set MC(bench_tol_cons_ns)      0.002
 set MC(bench_tol_power_pct)    5
 set MC(bench_tol_cap_pct)      5
 set MC(bench_tol_leak_pct)     5
-# decks: tanh edges faster than bench_bsrc_slew (ns) sampled as PWL every ln2/N tau over
-# +-3 slews (N below); slower ones exact tanh B-sources; ngspice options
-set MC(bench_pwl_n)            6
-set MC(bench_bsrc_slew)        0.5
-set MC(bench_options)          "reltol=1e-4"
+# decks: every input edge an exact tanh B-source term; one instance a deck, each event its
+# own transient; ngspice options (its step control, tightened, places the time points)
+set MC(bench_options)          "reltol=1e-5 trtol=1"
+# the loads (pF) the report gives CLK->output delays at (scripts/report.tcl reads them too);
+# the bench simulates each at the slew of MC(spec_point) and compares it with the Liberty
+# table there (interpolated in load when it is not a table load)
+set MC(report_loads)           {0.001 0.005}
 # timeline: first edge after this; an edge spans +-this many slews (tanh within 0.1 %);
 # each event gets its edge + this + per pF of load to settle
 set MC(bench_t0_ns)            0.3
 set MC(bench_edge_slews)       2.5
 set MC(bench_settle_ns)        1.0
-set MC(bench_settle_ns_per_pf) 80
-# TMAX: the faster of the expected X edge (this + per pF) and the fastest B-source edge,
-# divided, kept within lo..hi (ns)
+set MC(bench_settle_ns_per_pf) 120
+# TMAX: the expected output edge (this + per pF of load), divided, kept within lo..hi (ns);
+# ngspice's own step control follows the input edges
 set MC(bench_xedge_ns)         0.05
 set MC(bench_xedge_ns_per_pf)  12
-set MC(bench_tmax_div)         10
+set MC(bench_tmax_div)         2
 set MC(bench_tmax_lo)          0.0005
-set MC(bench_tmax_hi)          0.1
+set MC(bench_tmax_hi)          0.4
 # setup/hold: a first round of k1 trials over a guessed range (0 .. G + both slews for
 # setup, -(G + both slews) .. G for hold; widened when it does not bracket), then two
 # trials a round around the estimate until the bracket is narrower than eps (ns); at
@@ -140,10 +192,13 @@ set MC(bench_tmax_hi)          0.1
 set MC(bench_cons_k1)          4
 set MC(bench_cons_guess_ns)    1.0
 set MC(bench_cons_eps_ns)      0.001
-set MC(bench_cons_rounds)      12
+# the worst over a set of side vectors (and outputs): after a pilot member's search, every
+# other member is simulated at its answer + this; those passing there drop out
+set MC(bench_cons_sweep_ns)    0.0002
+set MC(bench_cons_rounds)      40
 set MC(bench_cons_after_ns)    0.5
-set MC(bench_cons_tmax_x)      6
-set MC(bench_cons_options)     "reltol=1e-6 trtol=1"
+set MC(bench_cons_tmax_x)      1
+set MC(bench_cons_options)     "reltol=1e-5 trtol=1"
 
 # ---- kit rules and check thresholds the boundary tests sit on ---------------------------
 # the kit's manufacturing grid ("grid" in libs.tech/klayout/tech/drc/rule_decks/
@@ -172,3 +227,75 @@ set MC(libdrc_show)     10
 # nor2b_1 NWell -0.27) or whose NWell starts lowest (dlhq_1, 1.595).  Each kit cell adds
 # about 0.8 s to the library DRC run.
 set MC(libdrc_kit_cells) {sg13g2_tiehi sg13g2_decap_4 sg13g2_fill_1 sg13g2_antennanp sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2b_1 sg13g2_ebufn_2 sg13g2_dfrbp_1 sg13g2_dlhq_1}
+
+# ---- equation check of extracted modules (func/run.tcl; reasons in func/README.md) -----
+# stimulus: edges of the kit's slew (20-80 %, index_1[1] of its Liberty) as linear PWL
+# ramps (0-100 % in slew / 0.6); each output loaded by index_2[0], the kit's lightest
+# table load: outputs settle soonest (so the settled current is the cell's own) and a
+# glitch is highest unloaded
+set MC(func_slew_ns)    0.0966
+set MC(func_load_pf)    0.001
+# a cycle: precharge (CLK low) then evaluate (CLK high), these long from 50 % to 50 % of
+# the clock (every output of both cells settles within 0.6 ns at ss); the inputs ramp as
+# soon as CLK's falling ramp has ended (as flops launched on the falling edge drive them,
+# at the earliest)
+set MC(func_pre_ns)     1.5
+set MC(func_eval_ns)    1.5
+# outputs are sampled this long before the ramp of the clock edge that ends the phase
+set MC(func_sample_ns)  0.05
+# supply current: the mean over this last part of each phase (before that ramp)
+set MC(func_iwin_ns)    0.2
+# read as 0 below lo x VDD, 1 above hi x VDD; a 0 output of an evaluate phase glitches
+# when it rises above glitch x VDD at any time of that phase
+set MC(func_lo)         0.1
+set MC(func_hi)         0.9
+set MC(func_glitch)     0.3
+# the largest time step (ns); ngspice's own step control and the ramps' breakpoints do the
+# rest (against a 10 ps step: levels within 1 mV, glitches 7 mV, currents 0.11 uA)
+set MC(func_tmax_ns)    0.2
+# supply-current limits (uA) on the mean over the settled window, per corner: twice the
+# largest a good cell showed there (me_dand2_x1 extracted; me_g1new_x1 hand netlist and
+# two extractions of its layout as it was drawn), rounded up to 0.1 uA.  Measured worst: precharge
+# tt 1.04, ss 1.24 (the tail of the stack nodes' recharge through the new vector, about
+# 1.1 ns after the inputs moved, not leakage); evaluate tt 0.49 (GG still settling from a
+# coupled overshoot), ss 0.24.  A missing foot draws 33-64 uA in precharge
+# (func/README.md).  Only corners with both limits can be checked.
+set MC(func_ipre_ua,tt)   2.1
+set MC(func_ieval_ua,tt)  1.0
+set MC(func_ipre_ua,ss)   2.5
+set MC(func_ieval_ua,ss)  0.5
+
+# ---- the cell report (scripts/report.tcl), its static reference (ref/) and their
+#      independent check (tests/t12_report.tcl) -----------------------------------------
+# energy per cycle: cycles of this period (ns), the first half precharge (CLK low), the
+# second evaluate; CLK and data are tanh edges of slew index_1[MC(spec_point) 0] (the
+# report's delay slew), each with its 50 % point this many slews after its half-cycle (or
+# quarter-cycle) starts: CLK falls at the start of precharge, the data change in its
+# middle (as falling-edge flops drive them), CLK rises at the start of evaluate; every
+# output loaded by the last of MC(report_loads)
+# the report's loads (pF): CLK->output delays at each; the bench re-simulates the
+# Liberty there too
+set MC(report_loads)          {0.001 0.005}
+set MC(report_period_ns)      4.0
+set MC(report_edge_slews)     3
+# the vectors as one cyclic sequence s_k = (report_vector_mul * k) mod 2^n (n data
+# inputs; odd, so every vector once); each measured cycle follows report_history others
+set MC(report_vector_mul)     157
+set MC(report_history)        2
+# time steps (TMAX, ns): the long transient of report.tcl, the per-vector decks of t12
+set MC(report_tmax_ns)        0.01
+set MC(report_check_tmax_ns)  0.02
+# t12's decks hold this many vectors each (one instance a vector)
+set MC(report_check_batch)    32
+# every output within this fraction of VDD of its rail at the end of each half-cycle
+set MC(report_settle)         0.01
+# the two energy simulations agree within this many percent on every reported energy
+set MC(report_energy_tol_pct) 5
+# the static reference: ABC's delay target (ps), below any reachable delay, so ABC maps
+# for the least delay; the kit Liberty of each corner (libs.ref/sg13g2_stdcell/lib)
+set MC(ref_abc_delay_ps)      1
+set MC(ref_kit_lib,tt)        sg13g2_stdcell_typ_1p20V_25C
+set MC(ref_kit_lib,ss)        sg13g2_stdcell_slow_1p08V_125C
+# t12: OpenSTA's delay of the static reference within this many percent of the same
+# path delay computed from the kit Liberty tables by the test itself
+set MC(ref_sta_tol_pct)       0.1

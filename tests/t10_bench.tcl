@@ -2,17 +2,18 @@
 #   - every cell's committed Liberty at tt and ss passes the bench (each entry kind
 #     re-simulated at the corners and the middle of its tables);
 #   - every planted fault of tests/cases/libfaults/ (applied by bench/libfault.tcl to a
-#     copy of lib/me_dand2_x1_<corner>.lib in run/t10/) fails the bench, on its entry;
-#   - the tolerance boundary cases there (b_*) fail just outside and pass just inside.
+#     copy of lib/CELL_<corner>.lib in run/t10/; CELL is the case's `cell`, me_dand2_x1
+#     when it names none) fails the bench, on its entry;
+#   - the tolerance boundary cases there (b_*, g1_b_*) fail just outside and pass just
+#     inside.
 # The faults reuse the simulations of the first part (the bench's cache, kept in
-# run/t10/bench/), except max_capacitance x2 / x0.5, which the bench simulates at the new
-# load.
+# run/t10/bench/), except me_dand2_x1's max_capacitance x2 / x0.5, which the bench
+# simulates at the new load.
 source [file join [file dirname [info script]] lib.tcl]
 cd $top
 set base $top/run/t10
 file delete -force $base
 file mkdir $base
-set fcell me_dand2_x1
 
 # the bench on every committed Liberty
 foreach c $CELLS {
@@ -30,13 +31,14 @@ foreach c $CELLS {
 }
 
 # planted faults and boundary cases on copies of the committed Liberty
-if {![file exists $base/$fcell.bench.txt]} { bad "no bench run of $fcell"; finish "t10 bench" }
 set cases [lsort [glob -directory tests/cases/libfaults *.case]]
 if {[llength $cases] == 0} { bad "no cases in tests/cases/libfaults" }
 foreach case $cases {
     set name [file rootname [file tail $case]]
     set c [read_file $case]
     regsub -all -line {^\s*#.*$} $c {} c
+    set fcell [expr {[dict exists $c cell] ? [dict get $c cell] : "me_dand2_x1"}]
+    if {![file exists $base/$fcell.bench.txt]} { bad "$name: no bench run of $fcell"; continue }
     set corner [dict get $c corner]
     set expect [dict get $c expect]
     set lib $base/${fcell}_${name}_$corner.lib

@@ -1,4 +1,5 @@
-# Test 1: every cell rebuilt from its .mag and schematic; then the library run
+# Test 1: every cell rebuilt from its .mag and schematic (and a cell's placement script,
+# cells/draw/CELL.tcl where there is one, gives its .mag again); then the library run
 # (scripts/check.tcl -lib, what make libcheck runs): ONE kit DRC run over every cell alone
 # and in its abutment arrays and the kit-only control region, 0 errors; netgen LVS match
 # with no property error and the kit's KLayout LVS deck (strict top-level ports) per cell.
@@ -13,6 +14,22 @@ foreach c $CELLS {
     lassign [run make -s cell C=$c] rc out
     if {$rc} { bad "make cell C=$c: [lastline $out]"; continue }
     ok [lastline $out]
+}
+# a cell drawn by a placement script (cells/draw/CELL.tcl): the script, run again, gives the
+# committed .mag (all but Magic's timestamp line), so the two never drift apart
+set rc_magic $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+foreach c $CELLS {
+    if {![file exists $top/cells/draw/$c.tcl]} continue
+    set d $top/run/tests/t1_draw/$c
+    file delete -force $d
+    file mkdir $d
+    lassign [run env TOP=$top OUT=$d magic -dnull -noconsole -rcfile $rc_magic $top/cells/draw/$c.tcl] rc out
+    set strip {{f} { regsub -all -line {^timestamp .*$} [read_file $f] {} }}
+    if {![file exists $d/$c.mag]} {
+        bad "cells/draw/$c.tcl saved no $c.mag: [lastline $out]"
+    } elseif {[apply $strip $d/$c.mag] ne [apply $strip $top/cells/$c.mag]} {
+        bad "cells/draw/$c.tcl does not give the committed cells/$c.mag (diff $d/$c.mag cells/$c.mag)"
+    } else { ok "cells/draw/$c.tcl gives the committed cells/$c.mag" }
 }
 
 # the case groups, beside the library in the same GDS

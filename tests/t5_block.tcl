@@ -1,9 +1,12 @@
-# Test 5: the routed block.  The spine block (two levels of me_dand2_x1 between
+# Test 5: the routed block.  The spine block uses every cell of the library (its
+# cells.txt equals cells/LIST and spine.v instantiates each: two levels of me_dand2_x1,
+# and me_g1new_x1 whose GG and GP are captured and feed a me_dand2_x1, between
 # falling-edge kit flops) through OpenROAD-flow-scripts with our site; then placement and
 # power, sign-off STA at every corner of the block's spec (blocks/spine/spec.tcl: tt =
 # kit typ + our tt Liberty, ss = kit slow + our ss, both with the platform's one RC set;
-# no error, every domino output timed, no negative slack), what the flow and the STA
-# really used equals the spec, kit DRC 0 on the merged GDS and kit KLayout LVS match.
+# no error, every output of every domino cell (cells/LIST) timed, no negative slack), what
+# the flow and the STA really used equals the spec, kit DRC 0 on the merged GDS and kit
+# KLayout LVS match.
 # Then the spec comparison's planted faults (tests/cases/blockspec/: a period 1 % and one
 # digit off, a derate missing and one extra, the corner-RC pairs swapped, no SPEF at
 # ss), each applied to a copy of what was read back from this run, must fail on their
@@ -12,6 +15,11 @@ source [file join [file dirname [info script]] lib.tcl]
 cd $top
 # the run folder of blocks/block.mk (BLOCK_RUN moves it)
 set run [expr {[info exists env(BLOCK_RUN)] ? $env(BLOCK_RUN) : "$top/run/block/spine"}]
+# the block uses every cell of the library
+set used [lsort [regexp -all -inline {\S+} [read_file $top/blocks/spine/cells.txt]]]
+if {$used ne [lsort $CELLS]} { bad "blocks/spine/cells.txt lists {$used}, the library is {[lsort $CELLS]}" } else { ok "spine lists every cell: $used" }
+set sv [read_file $top/blocks/spine/spine.v]
+foreach c $CELLS { if {![regexp "\\m$c\\s+\\w+\\s*\\(" $sv]} { bad "blocks/spine/spine.v has no instance of $c" } }
 lassign [run make -s block TREE=spine] rc out
 if {$rc} { bad "make block TREE=spine: [lastline $out]" } else {
     ok [lastline $out]

@@ -12,6 +12,9 @@ set stages [list \
     "make check"     [list make -s check C=$c] \
     "make PDK=nokit" [list make -s cell C=$c PDK=nokit] \
     "char/run.tcl"   [list tclsh char/run.tcl $c -corners tt,ss] \
+    "func/run.tcl"   [list tclsh func/run.tcl $c -corners tt,ss] \
+    "make func"      [list make -s func C=$c] \
+    "hold bench"     [list tclsh schematics/sizing/me_g1new_x1_hold.tcl] \
     "make block"     [list make -s block TREE=spine] \
     "drc.tcl"        [list tclsh scripts/drc.tcl run/$c/$c.gds $c run/tests/nokit_drc] \
     "lvs.sh"         [list sh scripts/lvs.sh run/$c/$c.lvs.spice run/$c/$c.cdl $c run/tests/nokit_lvs] \

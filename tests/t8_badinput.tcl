@@ -65,6 +65,9 @@ foreach {what cmd want} [list \
     "char corner"   [list tclsh char/run.tcl $c -corners nokit] {*unknown corner*} \
     "bench corner"  [list tclsh bench/run.tcl $c -corners nokit] {*unknown corner*} \
     "bench unknown" {tclsh bench/run.tcl me_nosuch_x1 -corners tt} {*unknown cell*} \
+    "func unknown"  {tclsh func/run.tcl me_nosuch_x1 -corners tt} {*unknown cell*} \
+    "func corner"   [list tclsh func/run.tcl $c -corners nokit] {*unknown corner*} \
+    "func no equation" {tclsh func/run.tcl me_nomag_x1 -corners tt} {no equation proc for me_nomag_x1*} \
     "make die"      {make -s die} {*not built yet (UNMET.md row 7)} \
     "make corners"  {make -s corners} {*not built yet (UNMET.md row 8)} \
     "block bk32"    {make -s block TREE=bk32} {*not built yet (UNMET.md row 6)} \

@@ -15,10 +15,10 @@ module me_dand2_x1 (A, B, CLK, X);
       X = 1'b1;
   end
   // Delays (ns) from me_dand2_x1_tt.lib at input slew 0.0966 ns, load 0.0234 pF
-  // (char/run.tcl).  X rises from CLK (evaluate) or a data input, falls from CLK.
+  // (char/run.tcl).  An output rises from CLK (evaluate) or a data input, falls from CLK.
   specify
     (CLK => X) = (0.4486, 0.2832);
-    (A => X) = (0.4413, 0.2832);
+    (A => X) = (0.4414, 0.2832);
     (B => X) = (0.4456, 0.2832);
   endspecify
 endmodule

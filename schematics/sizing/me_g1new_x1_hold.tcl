@@ -3,6 +3,7 @@
 #   tclsh schematics/sizing/me_g1new_x1_hold.tcl ?-netlist FILE?
 # Default netlist: the schematic (xschem, simulation form); -netlist takes another one with
 # .subckt me_g1new_x1 (e.g. the C-only extraction run/me_g1new_x1/me_g1new_x1.cap.spice).
+# The dynamic nodes are found in the netlist (the drain of a PMOS gated by CLK from VDD).
 # For every one of the 256 input vectors, at each condition of MC(hold_conditions): the cell
 # precharges, CLK rises and the inputs stay put for MC(hold_eval_ns) of evaluate (the longest
 # evaluate phase the library allows).  Every dynamic node that the vector does not
@@ -36,9 +37,45 @@ if {$net eq ""} {
     }
 } elseif {![file readable $net]} { fail "cannot read netlist $net" }
 set ports [subckt_pins $net $cell]
-# the dynamic nodes and which of the paper's signals each one is the complement of
-set dyn {np32 P32 ng32 G32 np10 P10 ng10 G10}
 set ins {A0 A1 A2 A3 B0 B1 B2 B3}
+
+# The dynamic nodes, from the netlist itself: the drain of a PMOS whose gate is CLK and
+# whose other terminal is VDD.  In evaluate a node is discharged when an NMOS path whose
+# gates are all high inputs or CLK joins it to VSS (switch level); otherwise it must hold.
+set devs {}
+regsub -all {\n\+} [read_file $net] { } txt
+set on 0
+foreach l [split $txt \n] {
+    set w [regexp -all -inline {\S+} $l]
+    if {[string equal -nocase [lindex $w 0] .subckt]} { set on [string equal [lindex $w 1] $cell]; continue }
+    if {!$on || [string index [string tolower [lindex $w 0]] 0] ni {x m}} continue
+    if {[regexp {sg13_lv_(n|p)mos} [lindex $w 5] - t]} { lappend devs [list $t {*}[lrange $w 1 3]] }
+}
+set dyn {}
+foreach d $devs {
+    lassign $d t dr g s
+    if {$t eq "p" && $g eq "CLK"} {
+        if {$s eq "VDD" && $dr ne "VDD"} { lappend dyn $dr } elseif {$dr eq "VDD" && $s ne "VDD"} { lappend dyn $s }
+    }
+}
+set dyn [lsort -unique $dyn]
+if {[llength $dyn] == 0} { fail "no dynamic node (PMOS with gate CLK from VDD) in $net" }
+proc discharged {node high} {
+    global devs
+    set seen [list $node]; set todo [list $node]
+    while {[llength $todo]} {
+        set n [lindex $todo 0]; set todo [lrange $todo 1 end]
+        if {$n eq "VSS"} { return 1 }
+        foreach d $devs {
+            lassign $d t dr g s
+            if {$t ne "n" || ($g ne "CLK" && $g ni $high)} continue
+            foreach {a b} [list $dr $s $s $dr] {
+                if {$a eq $n && $b ni $seen} { lappend seen $b; lappend todo $b }
+            }
+        }
+    }
+    return 0
+}
 
 # equations (1)-(2) of the paper, per vector (bit i of v: A_i for i<4, B_{i-4} otherwise)
 proc sig {v} {
@@ -46,13 +83,15 @@ proc sig {v} {
         set a [expr {($v >> $i) & 1}]; set b [expr {($v >> ($i + 4)) & 1}]
         set p($i) [expr {$a | $b}]; set g($i) [expr {$a & $b}]
     }
-    dict set s P32 [expr {$p(3) & $p(2)}]
-    dict set s G32 [expr {$g(3) | ($p(3) & $g(2))}]
-    dict set s P10 [expr {$p(1) & $p(0)}]
-    dict set s G10 [expr {$g(1) | ($p(1) & $g(0))}]
     dict set s GP  [expr {$p(3) & $p(2) & $p(1) & $p(0)}]
     dict set s GG  [expr {$g(3) | ($p(3) & $g(2)) | ($p(3) & $p(2) & $g(1)) | ($p(3) & $p(2) & $p(1) & $g(0))}]
     return $s
+}
+proc high {v} {
+    global ins
+    set h {}; set i 0
+    foreach p $ins { if {($v >> $i) & 1} { lappend h $p }; incr i }
+    return $h
 }
 
 set fail 0
@@ -73,9 +112,11 @@ foreach cond $MC(hold_conditions) {
         set i 0
         foreach p $ins { append t "alter v[string tolower $p] dc = [expr {(($v >> $i) & 1) * $vdd}]\n"; incr i }
         append t "tran 0.1n [expr {$tev + 1.1}]n 0 5n\n"
-        foreach {n -} $dyn { append t "meas tran m_$n MIN v(x1.$n) FROM=2n TO=[expr {$tev + 1.1}]n\n" }
-        foreach o {gg gp} { append t "meas tran m_$o MAX v($o) FROM=2n TO=[expr {$tev + 1.1}]n\n" }
-        append t "echo \"RES $v \$&m_np32 \$&m_ng32 \$&m_np10 \$&m_ng10 \$&m_gg \$&m_gp\"\ndestroy all\n"
+        set ech "echo \"RES $v"
+        set k 0
+        foreach n $dyn { append t "meas tran m_$k MIN v(x1.[string tolower $n]) FROM=2n TO=[expr {$tev + 1.1}]n\n"; append ech " \$&m_$k"; incr k }
+        foreach o {gg gp} { append t "meas tran m_$o MAX v($o) FROM=2n TO=[expr {$tev + 1.1}]n\n"; append ech " \$&m_$o" }
+        append t "$ech\"\ndestroy all\n"
     }
     append t "quit\n.endc\n.end\n"
     write_file $d/hold.cir $t
@@ -83,11 +124,14 @@ foreach cond $MC(hold_conditions) {
     catch {exec sh -c "cd '$d' && ngspice -b hold.cir > ngspice.log 2>&1"}
     set n 0; set worstn 1e9; set worsto -1e9; set wn ""; set wo ""; set bad {}
     foreach l [split [read_file $d/ngspice.log] \n] {
-        if {![regexp {^RES (\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $l - v a b c e gg gp]} continue
+        set w [regexp -all -inline {\S+} $l]
+        if {[lindex $w 0] ne "RES" || [llength $w] != [llength $dyn] + 4} continue
+        set v [lindex $w 1]
+        lassign [lrange $w end-1 end] gg gp
         incr n
         set s [sig $v]
-        foreach {node key} $dyn val [list $a $b $c $e] {
-            if {[dict get $s $key]} continue
+        foreach node $dyn val [lrange $w 2 end-2] {
+            if {[discharged $node [high $v]]} continue
             if {$val < $worstn} { set worstn $val; set wn "$node v=$v" }
             if {$val < $MC(hold_node_min) * $vdd} { lappend bad "v=$v $node [format %.3f $val] V" }
         }

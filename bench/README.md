@@ -1,16 +1,19 @@
 # bench/: the independent Liberty bench
 
 The bench re-simulates a cell's Liberty, entry by entry, and checks each value against
-its own simulation. It implements the contract in char/README.md ("What is measured").
-It shares no code with the characteriser (`char/`). It uses only `tech/params.tcl`, the
-registry and file helpers of `scripts/common.tcl`, and the Liberty reader
-`scripts/liberty.tcl`. Its decks, stimulus, time steps, measurements and search are its
-own.
+its own simulation. It implements the contract in char/README.md ("What is measured"),
+for cells with one output (me_dand2_x1) and with several (me_g1new_x1: GG and GP, eight
+data inputs). It shares no code with the characteriser (`char/`). It uses only
+`tech/params.tcl`, the registry and file helpers of `scripts/common.tcl`, and the
+Liberty reader `scripts/liberty.tcl`. Its decks, stimulus, time steps, measurements and
+searches are its own.
 
     tclsh bench/run.tcl CELL ?-corners tt,ss? ?-lib FILE_OR_DIR? ?-netlist FILE? ?-out DIR? ?-step F?
 
 * `-netlist`: defaults to `run/CELL/CELL.cap.spice`, the C-only Magic extraction. That
   file is built first with `scripts/cell.tcl CELL -ifstale` when it is missing or stale.
+  `-netlist tests/cases/char/me_g1new_x1.sch.spice` runs me_g1new_x1 on its schematic
+  netlist until its layout exists.
 * `-lib`: a folder holding `CELL_<corner>.lib` (the default is `lib/`, the committed
   Liberty), or one file when only one corner is given.
 * `-out`: the cache folder (the default is `run/CELL/bench`). Each corner's measurements
@@ -18,18 +21,22 @@ own.
   `OUT/<corner>/maxcap_<load>.tcl`. Every file stores the key of what was simulated: an
   md5 of the netlist text, the corner's model, voltage and temperature, the kit's index
   grids, the registry line, the bench's own code (`bench/sim.tcl`), its `MC(bench_*)`
-  numbers and `-step`. A second Liberty checked against the same netlist and corner
-  runs no simulation (about 0.3 s). Change any of those inputs and that corner is
-  simulated again.
-* `-step F`: scales every time step by F. It exists for the step-halving check below.
-* Corners that need simulating run as child processes (`bench/sim.tcl`), at most `MC_JOBS` at a time (default: nproc),
-  with one ngspice each. The bench prints `bench: CELL corner simulated in T s, C CPU-s`.
+  numbers, `MC(spec_point)`, `MC(report_loads)` and `-step`. A second Liberty checked
+  against the same netlist and corner runs no simulation. Change any of those inputs and
+  that corner is simulated again.
+* `-step F`: scales every time step (TMAX) by F. It exists for the step-halving check
+  below.
+* Corners that need simulating run as child processes (`bench/sim.tcl`), at most
+  `MC_JOBS` at a time (default: nproc), with one ngspice each. The bench prints
+  `bench: CELL corner simulated in T s, C CPU-s`.
 * Output: one line per comparison:
 
       ok   me_dand2_x1 tt X/CLK/rising_edge/cell_rise (3,3) lib 0.893396 bench 0.893151 diff 0.000245 tol 0.0268
 
   The fields are: verdict, cell, corner, entry, table point (or the worst condition, or
   `-`), the Liberty's value, the bench's value, the difference and the tolerance.
+  Entries are named OUTPUT/RELATED/TIMING_TYPE/TABLE, OUTPUT/RELATED/internal_power/TABLE,
+  PIN/ATTRIBUTE, leakage_power(WHEN). A table point off the grid is written `(i,@LOAD)`.
   Structural checks print the expected text in the bench field (for example `(missing)`
   or `(not an entry of the contract)`). Each corner ends with
   `BENCH PASS CELL corner (N entries)`, or with
@@ -39,35 +46,72 @@ own.
 
 ## What it checks
 
+The registry gives the outputs O (`output`, a list) and each one's evaluate function
+F_O (`function`, a dict). Every rule below holds for every output; "the worst" is the
+largest value over the FULL vector set the contract names, at every point the bench
+checks. The bench never screens or groups vectors: a characteriser that misses the worst
+vector fails it.
+
 * **Header**: `nom_voltage`, `nom_temperature`, `voltage_map` and
   `operating_conditions` must be the corner's `MC(corner,...)`. Units must be ns, pF,
   pW and V. The thresholds must be 50/20/80 and `slew_derate_from_library` 1.
-* **Tables**: every table's `index_1`/`index_2` must be the kit's grid. The bench reads
-  `TIMING_DELAY_7x7ds1` and `CONSTRAINT_4x4` from the kit's
+* **Table points**: every table's `index_1`/`index_2` must be the kit's grid. The bench
+  reads `TIMING_DELAY_7x7ds1` and `CONSTRAINT_4x4` from the kit's
   `sg13g2_stdcell_typ_1p20V_25C.lib` itself. Values are compared at the four corners and
   the middle of each table: (0,0) (0,6) (6,0) (6,6) (3,3), or (0,0) (0,3) (3,0) (3,3)
   (2,2) for 4x4, and at `MC(spec_point)` (1,1): the point of the specify delays and of
-  the figures in `reports/`, so every reported figure is checked too.
-* **Arcs**: each arc's `timing_type` and `related_pin` come from what the simulation
-  shows:
-  * X rises when CLK rises: `rising_edge`, with `cell_rise` and `rise_transition`.
-  * X falls when CLK falls: `falling_edge`, with `cell_fall` and `fall_transition`.
-  * X rises when P rises: `combinational`, with `timing_sense` `positive_unate`.
-
-  Each table is checked against the worst (largest) value over the contract's vector
-  set, taken point by point. This applies to `cell_*` and `*_transition`, and to the
-  `rise_power`/`fall_power` of `internal_power` (grouped by related pin).
-* **setup_falling / hold_falling** on each data pin: `rise_constraint` against the
-  bench's own search, the worst over the sensitising side vectors. A `fall_constraint`
-  is a FAIL, because the contract defines none.
+  the figures in `reports/`. The 7x7 tables (timing and internal power) are also
+  compared at the report's loads `MC(report_loads)` (0.001 and 0.005 pF) at the slew
+  of the spec point (index_1[1], 0.0966 ns): 0.001 pF is the grid point (1,0); 0.005 pF
+  lies between the first two loads, so the bench simulates at 5 fF and compares with
+  the Liberty table interpolated linearly in load there, `(1,@0.005)`, with the same
+  tolerance.
+* **Arcs of each output O**: each arc's `timing_type` and `related_pin` come from what
+  the simulation shows, and the simulation must agree with the functions (an event in
+  which the outputs that switch are not the ones F says stops the run with an error):
+  * O rises when CLK rises (vector set: every v with F_O(v)=1, held from the start,
+    every output loaded by the table load): `rising_edge`, `cell_rise`,
+    `rise_transition`.
+  * O falls when CLK falls (vector set: every v; all inputs high, CLK rises and every
+    output fires, the inputs 0 in v fall, then CLK falls): `falling_edge`, `cell_fall`,
+    `fall_transition`. The all-ones vector must fire every output (else: error).
+  * O rises when data pin P rises (vector set: every side vector s with F_O(s,P=0)=0
+    and F_O(s,P=1)=1): `combinational`, `positive_unate`, rise only. The arc exists
+    exactly when that set is not empty: an arc the contract implies that the Liberty
+    lacks is a FAIL (`(missing: the simulation shows this arc)`), and so is one the
+    Liberty has that the contract does not imply (`no such arc in the simulation`), or
+    an arc given twice (an arc of one output also written under the other).
+  Each table is checked against the worst over O's vector set, point by point.
+* **Internal power** inside pin O, grouped by related pin (CLK `rise_power` evaluate,
+  `fall_power` precharge; data pin `rise_power`): per event, the supply energy from the
+  start of the event's edge until settled, less C_load x VDD^2 for every output that
+  rises in it, divided by the number of outputs that switch in it (the share); the
+  table of O is the worst share over O's vector set. A Liberty that counts an event
+  whole on each output that switches (twice the share when both switch, as in every
+  precharge of me_g1new_x1) fails.
+* **setup_falling / hold_falling** on each data pin P (`rise_constraint`, every output
+  loaded by 0.0234 pF): the worst (largest) over every output O that P can raise and
+  every sensitising side vector s of (P, O); setup passes when O is above 90 % VDD at
+  the CLK falling 50 % point, hold when O stays below 10 % VDD. A `fall_constraint` is a
+  FAIL, because the contract defines none; so is a missing setup or hold on a pin that
+  can raise an output.
 * **Pin capacitance**: `rise_capacitance`, `fall_capacitance` and `capacitance` are
-  each the largest over the contract's conditions. The condition is printed in the
-  point field.
-* **Leakage**: one `leakage_power` per state, with its `when` matched to a state the
-  bench simulated. `cell_leakage_power` is the mean of the states.
-* **max_capacitance** of X: the bench simulates every arc and vector at that load and
-  at the largest slew. The worst transition must equal `max_transition` (index_1 last,
-  2.5074 ns) within the transition tolerance.
+  each the largest over the contract's conditions (data pin P: every vector of the other
+  data inputs, CLK low and CLK high; CLK: every vector), every output loaded by
+  index_2[1]. The worst condition is printed in the point field.
+* **Leakage**: one `leakage_power` per DC state, with its `when` (every input, CLK and
+  every output) matched to a state the bench simulated: CLK=0 with every vector, and
+  CLK=1 with every vector whose evaluate leaves no dynamic node floating. The bench finds
+  the dynamic nodes in the netlist itself: the drain of a PMOS whose gate is the clock
+  and whose source is the supply, pulled down by NMOS; a node has a keeper when another
+  PMOS from the supply drives it. A keeperless node floats at CLK=1 when no path of
+  conducting NMOS (gate a pin at 1) leads from it to ground. me_dand2_x1 (keeper): 8
+  states; me_g1new_x1 (no keepers): 256 + 25 states. A `leakage_power` for any other
+  state (for example a floating one) is a FAIL (`no such state`).
+  `cell_leakage_power` is the mean of the states.
+* **max_capacitance** of each output O: the bench simulates every event at that load
+  and at the largest slew. The worst transition of O over its arcs and vectors must
+  equal `max_transition` (index_1 last, 2.5074 ns) within the transition tolerance.
 * **Other entries**:
   * `area` must equal the LEF `SIZE`.
   * `dont_touch` and `dont_use` must be `true`.
@@ -75,76 +119,101 @@ own.
   * Pin `direction` and `related_power_pin`/`related_ground_pin` must be correct.
   * `clock : true` must be set on the clock pin only.
   * Input `max_transition` must be index_1 last.
-  * X's `min_capacitance` must be index_2 first.
-  * X's `function` must equal X in every DC state the bench simulated, precharge and
-    evaluate. That means `CLK & F`, for example `(CLK&(A&B))`.
+  * Each output's `min_capacitance` must be index_2 first.
+  * Each output's `function` must equal that output in every DC state the bench
+    simulated, precharge and evaluate: `CLK & F_O`, for example `(CLK&(A&B))`.
 * **Structure**: any entry, group or arc of the cell that the bench does not know is a
   FAIL. So is any entry the contract requires that is missing, or any entry given twice.
 
 ## How it simulates
 
-* **Stimulus**: each edge is the contract's tanh edge. Edges faster than
-  `MC(bench_bsrc_slew)` (0.5 ns) are PWL samples every ln2/6 tau over +-3 slews. The
-  20 %, 50 % and 80 % points are exact samples, and the largest deviation is 0.064 % of
-  VDD: at most 0.5 ps of edge timing at 0.33 ns slew, 0.03 ps at 0.0186 ns. Slower
-  edges are exact tanh terms of a B-source in series with the PWL source. Their step,
-  50 % time and tau sit on DC nodes, so one deck serves every trial through `alter`.
-  At a 2.5 ns slew, the PWL samples would shift a constraint by up to 10 ps (n=3; about
-  3 ps at n=6), which is why slow edges are exact.
-* **Decks**: one ngspice session (one thread) runs in turn:
-  * one timing deck per table point;
-  * one pin-capacitance deck;
-  * one leakage deck (DC operating points, each started from its X with `.nodeset`).
+* **Stimulus**: every input edge is the contract's tanh edge, an exact term of a
+  B-source in series with the pin's DC source (its current is the pin's). Each term's
+  step, 50 % time and tau sit on DC nodes, so one circuit serves every event through
+  `alter`.
+* **One small circuit, many events.** Every deck holds ONE instance of the cell, every
+  output loaded by the point's load, its own supply source (for energy) and a source
+  per pin (for charge). A `.control` loop `alter`s the sources for each event, runs its
+  transient (which starts from the DC operating point: "held from the start") and
+  writes that event's waveforms with `wrdata`. No multi-instance netlist is built. One
+  ngspice session (one thread) a corner runs, in turn:
+  * per timing point, one deck per kind of event (RE evaluate, FE precharge, CO data
+    arc): me_g1new_x1 has 136 RE vectors (120 fire GG, 81 fire GP), 256 FE vectors and
+    390 (P, s) CO events (456 (P, O, s) triples: one event measures every output it
+    raises), 782 transients a point, 8 points;
+  * one pin-capacitance deck (me_g1new_x1: 2048 + 256 conditions);
+  * leakage decks, one per pattern of output values (for its `.nodeset`), each DC state
+    an `op` (me_g1new_x1: 281 states).
 
-  Each deck holds one instance per arc and vector. Every instance has its own supply
-  and input sources (for energy and charge), and all instances share the time of the
-  measured edge. `wrdata` writes X and the source currents. Tcl takes the 50 % and
-  20-80 % crossings (linear between time points) and the trapezoid integrals of supply
-  current (energy, pJ, less C V^2 when X rises) and pin current (charge/V, pF).
+  Tcl takes the 50 % and 20-80 % crossings (linear between time points) of every
+  output that switches, the trapezoid integrals of supply current (energy) and pin
+  current (charge/V, pF). Every event is checked for settling, or the run stops with an
+  error: before each edge and at the end of each window every output that switches is
+  within 1 % of VDD of a rail (or, off the rail, moved under 0.1 % of VDD in the last
+  `MC(bench_settle_ns)`/2); it crosses 50 % once; an output that does not switch stays
+  within 10 % of VDD of its rail through the window (a keeperless cell's output rests a
+  little off the rail, and drifts, while a floating dynamic node that shared its charge
+  leaks: GG of me_g1new_x1 reaches 24 mV in a data event at ss). Windows are an edge
+  (+-2.5 slews) plus `MC(bench_settle_ns)` plus `MC(bench_settle_ns_per_pf)` x load (the
+  inputs falling in FE, while the outputs hold, get the edge plus `MC(bench_settle_ns)`).
+  A pin-capacitance window must hold its whole charge: the charge of its last
+  `MC(bench_settle_ns)`/2 is under 5 % of the window's (the pin current rings step to
+  step, trapezoidal integration of a source driving gates, about 1 % of the charge at a
+  window's ends). The outputs are not checked there: with the pin's edges, an output of
+  a keeperless cell may rise part way and drift (GG of me_g1new_x1 reaches 0.245 V,
+  23 % of VDD, at ss on the schematic netlist when A1 pulses with A0, B2 and B3 high and
+  CLK high: ng10 shares its charge with its stack, and GG = AOI21 reads it).
+  120 ns/pF: GP of me_g1new_x1 (two series PMOS) rises at ss into 0.3 pF in 11 ns
+  (20-80 %) and reaches 99 % only after 26 ns; 80 ns/pF ended its window at 98.6 %, where
+  the supply still owed about 5 fJ of its charge.
+* **Time steps**: ngspice's own step control, tightened (`reltol=1e-5 trtol=1`,
+  `MC(bench_options)`), places the time points; TMAX is half the expected output edge
+  (0.05 ns + 12 ns/pF x load), kept within 0.5-400 ps. Against references with 20x finer
+  TMAX and `reltol=1e-6`: me_g1new_x1 (schematic, tt; RE and FE events at slew/load
+  0.0186/0.001, 0.0966/0.0234, 2.5074/0.3 and 2.5074/0.001) within 0.8 ps on delay and
+  transition and 0.1 % on energy; me_dand2_x1's data arcs at (0,6) (C-only netlist, tt)
+  within 1.4 ps (0.05 %) on delay, 5.4 ps (0.16 %) on transition, 0.15 % on energy.
+  The former settings (PWL-sampled fast edges, `reltol=1e-4`, TMAX a tenth of the edge,
+  at most 100 ps) were 35 ps (1.2 %) off on that B->X cell_rise, and cost twice the
+  time points.
+* **Setup/hold**: each trial is a transient of the one-instance deck with its sources
+  altered, with a continuous metric per output: V(O,tf)/V - 0.9 for setup, and
+  0.1 - peak(O)/V for hold. A single search brackets the offset where the metric crosses
+  zero: a first round of `MC(bench_cons_k1)` trials over a guessed range (widened when it
+  does not bracket), then two trials per round around a parabola/regula-falsi estimate on
+  ln(0.1/(0.1 - m)), until the bracket is under `MC(bench_cons_eps_ns)` (1 ps), then
+  interpolated inside it. The worst over the set (every (O, s) of the pin) is found by
+  elimination, per (kind, pin, point):
+  1. a pilot member is searched alone (the first pilot: the member whose data arc is
+     slowest at the spec point for setup, fastest for hold; only an order);
+  2. sweep: every remaining member is simulated at xs = the best pilot's answer +
+     `MC(bench_cons_sweep_ns)` (0.2 ps); a member that passes there has its answer at or
+     below xs and drops out;
+  3. none left: the answer is the best pilot's (under the true worst by at most 0.2 ps).
+     Otherwise the member failing worst at xs becomes the next pilot.
 
-  Every event is checked for settling: X must be within 1 % of a rail before each edge
-  and at the end of each window. Otherwise the run stops with an error. Windows are an
-  edge (+-2.5 slews) plus `MC(bench_settle_ns)` plus `MC(bench_settle_ns_per_pf)` x
-  load.
-* **Setup/hold**: the bench does not bisect. Each trial gives a continuous metric:
-  V(X,tf)/V - 0.9 for setup, and 0.1 - peak(X)/V for hold. A bracketing search finds
-  the offset where the metric crosses zero:
-  * a first round of `MC(bench_cons_k1)` trials over a guessed range (widened when it
-    does not bracket);
-  * then two trials per round, around a parabola/regula-falsi estimate on
-    ln(0.1/(0.1 - m)), which is near linear where X approaches a rail exponentially;
-  * the search stops when the bracket is under `MC(bench_cons_eps_ns)` (1 ps) and
-    interpolates inside it.
+  Every member is simulated at every constraint point at least once. Trials use TMAX
+  `MC(bench_cons_tmax_x)` x the deck's TMAX, with `MC(bench_cons_options)`.
 
-  One session per round runs a one-instance deck per table point, with each trial a
-  transient with its sources altered. This takes about 12 trials per search, about 250
-  per corner.
-* **Time steps**: TMAX is 1/10 of the faster of the expected X edge (0.05 ns +
-  12 ns/pF x load) and the fastest B-source edge, kept within 0.5-100 ps. PWL edges are
-  breakpoints, so ngspice steps through them. Setup/hold trials use 6 x that TMAX,
-  with ngspice's own step control tightened (`reltol=1e-6 trtol=1`).
-
-### Own error: the step halved (`-step 0.5`, me_dand2_x1, against the step of record)
+### Own error: the step halved (`-step 0.5`, me_dand2_x1, C-only netlist, against the step of record)
 
 | quantity | tt | ss |
 | --- | --- | --- |
-| delay | <= 1.5 ps, <= 0.08 % | <= 1.3 ps, <= 0.04 % |
-| transition | <= 1.3 ps, <= 0.25 % | <= 1.1 ps, <= 0.11 % |
-| energy | <= 0.07 % | <= 0.04 % |
-| pin capacitance | <= 0.0002 % | <= 0.0003 % |
+| delay | <= 0.93 ps, <= 0.09 % | <= 0.65 ps, <= 0.06 % |
+| transition | <= 0.92 ps, <= 0.86 % | <= 0.94 ps, <= 0.75 % |
+| energy | <= 0.36 % | <= 0.35 % |
+| pin capacitance | <= 0.36 % | <= 0.26 % |
 | leakage | 0 | 0 |
-| setup/hold | <= 0.05 ps | <= 0.05 ps |
+| setup/hold | <= 0.07 ps | <= 0.07 ps |
 
-Against a reference with a 4x finer TMAX (8 ps) at reltol 1e-4, twelve setup/hold
-values at (0,0), (2,2) and (3,3) agree within 0.09 ps. Every error is a small fraction
-of its tolerance.
+Setup/hold against a reference (`reltol=1e-6`, half the TMAX), me_dand2_x1 tt, all 24
+values: within 0.52 ps. Every error is a small fraction of its tolerance.
 
 ## Tolerances (`tech/params.tcl`: `MC(bench_tol_*)`)
 
 * **Delay and transition: max(3 %, 2 ps)** (`bench_tol_time_pct`, `bench_tol_time_ns`).
-  * The two tools sample the same ideal edge differently (PWL vs tanh, up to 0.5 ps).
-    Each tool's time step costs up to 0.3 %. Crossings are interpolated on different
-    time grids.
+  * The two tools sample the same ideal edge on different time grids, and each tool's
+    time step costs up to about 0.3 %. Crossings are interpolated on different grids.
   * 3 % covers these with margin, yet real errors are far outside it. The wrong
     precharge vector was 17 % off on the old Liberty (fall_transition at (6,0)), and a
     wrong window or load is larger still.
@@ -153,18 +222,16 @@ of its tolerance.
     a large share of 3 %.
 * **Setup/hold: 2 ps** (`bench_tol_cons_ns`).
   * The characteriser writes the passing end of its final bisection interval, which is
-    conservative by up to 0.5 ps. Its own step error is up to 0.6 ps (char/README.md).
-  * The bench's root is within 0.1 ps of a finer reference.
-  * 2 ps is the sum with margin. The measured difference is at most 1.09 ps.
+    conservative by up to its step. Its own step error is up to 0.6 ps (char/README.md).
+  * The bench's answer is within 0.52 ps of a finer reference, and under the worst of
+    its set by at most 0.2 ps.
 * **Internal power, pin capacitance and leakage: 5 %** (`bench_tol_power_pct`,
   `bench_tol_cap_pct`, `bench_tol_leak_pct`).
   * These are integrals of currents (or DC currents). They depend on where a window
     starts and ends, and on how current spikes are integrated. The smallest table
     entries (0.001 pF load) carry a large share of residual.
-  * The measured agreement on everything else is within 0.72 % (power), 0.45 %
-    (capacitance) and 0.001 % (leakage).
   * A real error is larger: the old `capacitance` (mean of rise and fall instead of the
-    larger) was 14 % off.
+    larger) was 14 % off; an event counted whole on both outputs is 100 % off.
 
 ## Findings on the Liberty checked (me_dand2_x1)
 
@@ -176,55 +243,47 @@ of its tolerance.
   * A/B `capacitance` (0.000935 against 0.001086).
   * Three setup/hold points 2.0-3.5 ps off (steps of 20-50 ps).
   * No function or dont_use.
-* **New characteriser** (a908d26; its Liberty is the committed `lib/` of d29e9ce):
-  * tt passes every one of its 172 entries.
-  * At ss, one entry fails: CLK `rise_power` at (0,0) (slew 0.0186 ns, load 0.001 pF).
-    The Liberty has 0.0043795 pJ, the bench 0.0046650 pJ (-6.1 %, tolerance 5 %).
-    * The bench's supply energy reaches the Liberty's value 0.43 ns after the CLK edge,
-      while X is at about 91 %.
-    * X is within 1 % of VDD only at 0.50 ns, when the energy is 0.004618 pJ. The
-      bench measures 0.004665 pJ once X has settled.
-    * A deck written by hand (not by the bench) gives the same charge, 5.39 fC, which
-      is 0.00466 pJ less C V^2.
-    * So the characteriser's window for this point seems to end before X settles. The
-      contract asks "until settled". Every other ss power point agrees within 0.41 %.
+* **The committed Liberty** (lib/ of 22f1410) passes all 216 entries at tt and at ss,
+  including the report loads (1,0) and (1,@0.005).
 
 ## Runtime
 
-On this machine, with other work running, me_dand2_x1 takes:
+On this machine (8 cores, other helpers' runs sharing it), one core a corner:
 
-| corner | CPU time | wall |
-| --- | --- | --- |
-| tt | 29-41 CPU-s | 30-41 s |
-| ss | 27-39 CPU-s | 30-41 s |
+| cell | corner | CPU time | what |
+| --- | --- | --- | --- |
+| me_dand2_x1 | tt | 19-22 CPU-s | timing, capacitance, leakage about 5 s; setup/hold the rest |
+| me_dand2_x1 | ss | 17-20 CPU-s | |
+| me_g1new_x1 | tt | RUNTIME_G1 | |
 
-The spread is between runs at different machine load. The two corners run in parallel.
-About 8 s of each corner goes to the timing, pin-capacitance and leakage decks, and the
-rest to setup/hold (about 250 trials). A cached check takes 0.3 s. A max_capacitance
-load not yet simulated adds one deck (about 2 s). `tests/t10_bench.tcl` as a whole
-takes 85-107 CPU-s (60-68 s wall).
+A cached check takes about 0.3 s for me_dand2_x1 and CHECK_G1 s for me_g1new_x1 (the
+measurements of a corner are a large dict). A max_capacitance load not yet simulated
+adds one timing point at that load (me_dand2_x1: about 1 s; me_g1new_x1: 782 events).
+`tests/t10_bench.tcl` for me_dand2_x1 (both corners and its 66 cases): 59 CPU-s.
 
 ## Faults and boundary cases (tests/t10_bench.tcl)
 
-`tests/cases/libfaults/*.case` each describe one planted fault. `bench/libfault.tcl`
-applies a case to a copy of `lib/me_dand2_x1_<corner>.lib` in `run/t10/`. The edits it
-knows are scale, swap, set, transpose, leastleak, capmin, fromcorner, and bench (set to
-the bench's value x (1+a) or + a). The bench then runs on the copy against the cached
-simulations and must FAIL on the case's `expect` entry, or pass when `expect pass`.
+`tests/cases/libfaults/*.case` each describe one planted fault: a Tcl dict with `cell`
+(me_dand2_x1 when absent), `corner`, `edits`, `expect` (the entry that must FAIL, or
+`pass`) and, for timing boundary cases, `premise`. `bench/libfault.tcl` applies a case to
+a copy of `lib/CELL_<corner>.lib` in `run/t10/`. The edits it knows are scale, swap,
+set, transpose, leastleak, capmin, fromcorner, bench (set to the bench's value x (1+a)
+or + a), delete (an arc group), move (an arc group into another output pin) and addleak
+(a leakage_power group). The bench then runs on the copy against the cached simulations
+and must FAIL on the case's `expect` entry, or pass when `expect pass`.
+
+me_dand2_x1 (38 faults, 28 boundary cases):
 
 * **Scaled x2 and x0.5**: cell_rise, cell_fall, rise_transition, fall_transition, setup
   and hold rise_constraint, rise_capacitance, fall_capacitance, capacitance, one
-  leakage_power, cell_leakage_power, rise_power, fall_power, max_capacitance.
+  leakage_power, cell_leakage_power, rise_power, fall_power, max_capacitance (the only
+  cases that simulate: the bench simulates at the new load).
 * **Exchanged**: rise and fall tables; CLK rise_power and fall_power; rise_capacitance
   and fall_capacitance.
 * **Swapped timing types**: the rising_edge and falling_edge arcs; setup and hold.
-* **Other faults**:
-  * timing_sense flipped;
-  * a table transposed;
-  * the least-leaky state written as cell_leakage_power;
-  * a pin capacitance at its smallest condition (taken from the bench's per-condition
-    data);
-  * a tt table in the ss Liberty.
+* **Other faults**: timing_sense flipped; a table transposed; the least-leaky state
+  written as cell_leakage_power; a pin capacitance at its smallest condition (taken
+  from the bench's per-condition data); a tt table in the ss Liberty.
 * **Boundary cases** (`b_*`), against the bench's own value:
   * a delay where 3 % rules: x (1 +- 0.031) fails, x (1 +- 0.029) passes;
   * a transition where the 2 ps floor rules: +-2.1 ps fails, +-1.9 ps passes;
@@ -233,3 +292,18 @@ simulations and must FAIL on the case's `expect` entry, or pass when `expect pas
     x (1 +- 0.048) passes.
 
   The test also checks that each time case sits where its rule applies.
+
+me_g1new_x1 (`g1_*`, 12 faults, 28 boundary cases; they need `lib/me_g1new_x1_tt.lib`):
+
+* a GG table and a GP table x2 and x0.5 (CLK->GG and CLK->GP cell_rise; a cell_fall
+  of each);
+* the GG and GP evaluate arcs exchanged (each output's tables given to the other);
+* a data arc under the wrong output (A0->GP moved into GG: GG/A0/combinational given
+  twice, GP's missing);
+* a combinational arc missing (A3->GP);
+* setup and hold of A0 exchanged;
+* the share rule broken (the precharge energy counted whole on both outputs);
+* a leakage entry for a floating state (CLK high, only A0 high);
+* boundary cases as for me_dand2_x1, on GG's cell_rise (3,3), GP's fall_transition
+  (0,0), A0's setup (3,3), B0's hold (0,0), GP's CLK rise_power (3,3), A0's
+  rise_capacitance and cell_leakage_power.

@@ -5,10 +5,13 @@ and goes through OpenROAD-flow-scripts (platform ihp-sg13g2) and the kit's sign-
 The rules live in `blocks/block.mk` (included by the top Makefile).
 
 ## spine
-`blocks/spine/spine.v`: 8 inputs launched by kit flops (sg13g2_dfrbpq_1, falling edge),
-4 x `me_dand2_x1` (level 1) on their outputs, 2 x `me_dand2_x1` (level 2), 2 outputs
-captured by kit flops on the falling edge. All domino CLK pins are on `clk` (evaluate
-while high). Constraints from the block's spec (below; clock 5 ns), die 100 x 96 um (the
+`blocks/spine/spine.v` uses every cell of the library (`blocks/spine/cells.txt`; t5 checks
+that it lists every cell of `cells/LIST`): 16 inputs launched by kit flops (falling edge);
+8 of them into 4 x `me_dand2_x1` (level 1), then 2 x `me_dand2_x1` (level 2), 2 outputs;
+the other 8 into `me_g1new_x1` (A0..A3 = d[11:8], B0..B3 = d[15:12]), whose GG and GP are
+captured and also drive a `me_dand2_x1` (`u_gg`: a CDL output into a domino input), a
+fifth output.  Every output is captured by a kit flop on the falling edge.  All domino
+CLK pins are on `clk` (evaluate while high). Constraints from the block's spec (below; clock 5 ns), die 100 x 96 um (the
 platform PDN's TopMetal ring and straps need > 53.6 um of core), OR_SEED = MC(or_seed) = 42.
 
 ## The spec: one source of the timing numbers
@@ -25,8 +28,8 @@ platform's defaults, buf_4 and 6 fF).
 Corner-RC pairs of spine (values as in the spec):
 | corner | MOS (tech/params.tcl) | kit Liberty ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib) | our Liberty | RC |
 | --- | --- | --- | --- | --- |
-| tt | mos_tt 1.20 V 25 C | sg13g2_stdcell_typ_1p20V_25C.lib | lib/me_dand2_x1_tt.lib | nom |
-| ss | mos_ss 1.08 V 125 C | sg13g2_stdcell_slow_1p08V_125C.lib | lib/me_dand2_x1_ss.lib | nom |
+| tt | mos_tt 1.20 V 25 C | sg13g2_stdcell_typ_1p20V_25C.lib | lib/<cell>_tt.lib, each cell of cells.txt | nom |
+| ss | mos_ss 1.08 V 125 C | sg13g2_stdcell_slow_1p08V_125C.lib | lib/<cell>_ss.lib, each cell of cells.txt | nom |
 
 The ihp-sg13g2 platform ships one RC set: the OpenRCX rules
 `$FLOW_HOME/platforms/ihp-sg13g2/rcx_patterns.rules` (RCX_RULES, one model, index 0),
@@ -83,7 +86,9 @@ our cells break M1.b).
   (the frame is symmetric: VSS-VDD-VSS), and detailed placement uses both.
 * **block_sta** (`scripts/block_sta.{sh,tcl}`, one OpenSTA session per corner of the spec:
   the corner's kit Liberty and our Liberty, final netlist, the flow's 6_final.sdc and
-  SPEF): the max and min path through every domino output, the precharge race (below),
+  SPEF): the max and min path through every output of every domino cell (its output
+  pins from the registry `cells/LIST`, read with `scripts/common.tcl`'s `cell_info`:
+  X of me_dand2_x1, GG and GP of me_g1new_x1), the precharge race (below),
   the worst max/min path into every register data pin (the falling-edge captures:
   OpenSTA names the inverted clock `clk'` rise), max slew/cap violators,
   `check_setup -verbose`, and the shortest period that passes setup and hold (bisection
@@ -95,7 +100,7 @@ our cells break M1.b).
   also writes what it used (`sta_<c>.sdc` by write_sdc, `sta_<c>.readback`).
   The precharge race: a domino output falls at the CLK falling edge (precharge) while the
   capturing flop samples it on that same edge; its margin is the worst hold slack of the
-  paths domino CLK fall -> X fall -> capture.  It does not depend on the period.
+  paths domino CLK fall -> output fall -> capture.  It does not depend on the period.
 * **block_spec** (`scripts/block_spec.tcl`, tclsh): reads back what was really used and
   compares every value with the spec (numbers within MC(block_spec_tol) = 1e-6 relative;
   names exactly; anything read back that the spec does not name fails too): ABC's

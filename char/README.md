@@ -25,10 +25,12 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
 * Output (OUT defaults to `run/CELL/char`):
   * `OUT/CELL_<corner>.lib`
   * `OUT/CELL.v`
-  * `OUT/<corner>/`, the run folder: decks, `.spiceinit` copied from the kit,
-    `master.cir`, `ngspice.log`, the iverilog testbench, `sta/` (the OpenSTA check) and
-    `yosys.log` (the Yosys check).
-* `-only func` runs the functional check alone (seconds); `-model FILE.v` takes another
+  * `OUT/<corner>/`, the run folder: `cell.cir` (the one-instance circuit), `cell.spice`
+    (the netlist copy), `.spiceinit` copied from the kit, `ngspice.log` (the whole
+    session's transcript), `results.tcl` (what the corner's worker measured), the
+    iverilog testbench, `sta/` (the OpenSTA check) and `yosys.log` (the Yosys check).
+* `-only func` runs the functional check alone (seconds for a cell with few inputs, about
+  90 CPU-s for the 256 precharge events of an 8-input one); `-model FILE.v` takes another
   Verilog reference than `cells/CELL.v` (the test cases of the check use both).
 * Exit status:
   * 0 when every check passes.
@@ -38,7 +40,9 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
   cell, a missing netlist and an unknown corner. A missing `$PDK_ROOT/ihp-sg13g2`
   gives `error: nokit: ...`.
 * `-reuse 1` (for development) skips the simulations and post-processes the existing
-  `ngspice.log` files.
+  `results.tcl` files.
+* `CELL` may have several outputs (registry `output` a list, `function` a dict output ->
+  evaluate function); every entry below holds per output (the multi-output contract).
 
 Example with the hand netlist (2 corners in parallel, one core each):
 
@@ -46,33 +50,55 @@ Example with the hand netlist (2 corners in parallel, one core each):
 
 ## Simulation set-up
 
-* **One ngspice session per corner**, run as `ngspice -b master.cir` in
-  `OUT/<corner>/` with `set num_threads=1`. The corners run in parallel as separate
-  processes. `master.cir` is a `.control` script. It `source`s each small deck in
-  turn (functional, leakage, 49 timing decks, 16 setup/hold decks), runs it, and
-  `remcirc`s it. The results are `.meas` lines and `RES` echo lines in `ngspice.log`.
-* **Stimulus:** ideal voltage sources with tanh-shaped edges,
-  `v = V/2 (1 + tanh((t - t50)/tau))` with `tau = slew / (2 atanh 0.6)`, so that
-  the 20-80 % time equals the table's input slew. These are B-sources; setup/hold
-  shift them through a DC "offset" node. A tanh edge matches the kit's inv_1 Liberty
-  within -3..-6 %; a linear ramp is off by up to 21 %.
-* **Thresholds** (tech/params.tcl, matching the kit):
-  * delay: 50 % to 50 %
-  * transition: 20-80 %, `slew_derate_from_library 1`
-  * tables are 7x7
-  * `index_1` (input slew, ns) and `index_2` (load, pF) are read from the kit's
-    `sg13g2_stdcell_typ_1p20V_25C.lib` (`TIMING_DELAY_7x7ds1`), and so is the 4x4
-    constraint grid (`CONSTRAINT_4x4`).
-* **Time step:** each timing deck has its own TMAX: a tenth of the faster of the input
-  slew and the expected output edge (0.04 ns + 12 ns/pF x load), kept within 2-100 ps.
-  Against a 1 ps reference this is within 0.3 % on delay and transition (checked at
-  slew/load (0,0), (6,0) and (3,3)).  The setup/hold decks read X's crossing at the CLK
-  edge (setup) and its glitch peak (hold) between time points, so they take a fifth of
-  the faster edge, kept within 10-20 ps: against 2 ps steps the constraints agree within
-  0.6 ps (the earlier 20-50 ps were off by up to 3.2 ps, on the hold at the smallest
-  slews); 14 bisection steps leave at most 0.5 ps.  After an edge of X, the deck waits
-  2 x 2.5 slews + 0.5 ns + 80 ns/pF x load before the next edge.  A warning is printed
-  when X has not settled to within 1 % by then.
+* **One ngspice session per corner**, in pipe mode (`ngspice -p`, `set num_threads=1`),
+  driven by a child process of `char/run.tcl` (the same script with `-worker CORNER`);
+  the corners run in parallel, at most `MC_JOBS` at a time.  The session loads ONE small
+  circuit once (`cell.cir`: one instance of the cell, one capacitor per output, one
+  source per input) and then runs one transient (or operating point) per *event*, with
+  the sources, the loads and the breakpoints changed by `alter` in between.  Tcl decides
+  each next event from the results of the last (screening, searches), so nothing is
+  simulated that is not used.  A cell with at most `MC(char_func_full_inputs)` inputs
+  runs its functional deck (`func.cir`, one long transient) first.
+* **Stimulus:** every input is a B-source, its base level plus three tanh edges
+  `v = V/2 (1 + tanh((t - t50)/tau))`, `tau = slew / (2 atanh 0.6)` (20-80 % time = the
+  table slew), whose amplitude, 50 % time and tau sit on DC nodes: altering those moves
+  the edges exactly (no sampling).  A tanh edge matches the kit's inv_1 Liberty within
+  -3..-6 %; a linear ramp is off by up to 21 %.
+* **Thresholds** (tech/params.tcl, matching the kit): delay 50 % to 50 %, transition
+  20-80 %, `slew_derate_from_library 1`, tables 7x7; `index_1` (input slew, ns) and
+  `index_2` (load, pF) from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`
+  (`TIMING_DELAY_7x7ds1`), and the 4x4 constraint grid (`CONSTRAINT_4x4`).
+* **Time steps tied to the edges:** a PWL source on a dummy resistor has its corners at
+  every input edge of the event, at -3, -1.5, 0, 1.5 and 3 tau from its 50 % point
+  (`MC(char_bp_tau)`), so ngspice lands
+  on each edge's 50 % point and steps finely through every edge; elsewhere its own step
+  control (`MC(char_options)`: `reltol=1e-5 trtol=1`) chooses the step, with TMAX the
+  expected output edge (0.04 ns + 12 ns/pF x load) / 5, kept within 20-400 ps
+  (`MC(char_tmax_*)`); setup/hold trials take TMAX at most 50 ps
+  (`MC(char_cons_tmax)`).  After an edge of an output the event waits 2 x 2.5 slews +
+  0.5 ns + 80 ns/pF x load before the next edge; a warning is printed when an output has
+  not settled to within 1 % by then.
+* **Accuracy** (these settings against 0.5 ps fixed steps at default tolerances, on
+  me_g1new_x1's schematic netlist at tt, the evaluate events of three vectors (all ones,
+  A1 A2 A3 B0 high, A0 B3 high) at slew/load (0,0), (0,6), (6,0), (6,6), (2,3), both
+  outputs): delay within 0.10 % (1.4 ps on 1.4 ns), transition
+  within 1.06 % (0.65 ps, on a 61 ps transition; within 0.5 % above 130 ps), energy within
+  0.19 %; 15 events in 2.7 CPU-s.  Breakpoints every tau/2 over +-4 tau cost 15 % more
+  time points for 0.084 % / 0.80 % / 0.04 %; none at all (only the 50 % point) gave
+  0.43 % on energy; `reltol=1e-4` with the same TMAX gave up to 3.4 % (2.1 ps) on
+  transitions, `reltol=2e-5` 1.7 % (1.3 ps); a global TMAX of a tenth of the faster edge
+  (the earlier characteriser's) is as accurate but costs 3-10x the time points at slow
+  slews (a 5 ps TMAX over a 13 ns window).  The sub-ps transition error stays far inside
+  the bench's max(3 %, 2 ps).
+* **me_dand2_x1 against the earlier characteriser** (a deck per table point, a tenth of
+  the faster edge as TMAX; the Liberty committed before this change), both on the
+  extraction: delays within 0.35 % (2.7 ps on 0.78 ns), transitions within 1.05 %
+  (0.8 ps), pin capacitance within 0.42 %, leakage equal, setup/hold within 0.9 ps,
+  internal power within 1.8 % (CLK `rise_power` at the lightest load, where the bench had
+  found the earlier window ending before X settled).  Beyond libcmp's 1 %, so
+  me_dand2_x1's Liberty and Verilog were released again from this characteriser; the
+  bench passes both corners (216 entries each; the earlier ss Liberty failed one, that
+  `rise_power`).
 
 ## What is measured (the contract)
 
@@ -96,7 +122,10 @@ for it**, taken point by point (delay, transition and energy each on their own).
   fall of the inputs after firing (X must hold), followed by precharge.  4 ns a vector,
   0.0966 ns edges, 0.0234 pF load.  X is sampled 0.1 ns before the end of each vector and
   read as 0 below 10 % VDD, 1 above 90 % VDD and X otherwise; the reference is
-  `cells/CELL.v` simulated with iverilog on the same vectors.
+  `cells/CELL.v` simulated with iverilog on the same vectors.  For a cell with more than
+  `MC(char_func_full_inputs)` (4) inputs it is reduced to every vector precharged and
+  then evaluated, each after the all-ones vector (below); the full equation check with
+  glitch and supply-current limits is func/'s.
 * **CLK->X `rising_edge`** (evaluate): `cell_rise`, `rise_transition`, and the
   `rise_power` of CLK.  Vector set: every vector v with F(v)=1, held from the start;
   CLK low (precharged), then CLK rises (table slew).
@@ -136,14 +165,110 @@ for it**, taken point by point (delay, transition and energy each on their own).
   * hold: P stays low through evaluate and rises at tf + h.  It passes when X stays below
     10 % VDD from CLK's rise until everything has settled.  The hold time is the least
     passing h (negative when the foot turns off first).
-  The characteriser finds o and h by bisection and writes the passing end of its final
-  interval (conservative by at most one step, under 1 ps).
+  The characteriser finds o and h by a bracketing search and writes the passing end of
+  its final interval (conservative by at most `MC(char_cons_eps)`, 0.5 ps).
 * **max_capacitance** of X: for every transition table of X (rise_transition of the
   rising_edge and combinational arcs, fall_transition of the falling_edge arc), the load
   at which its row at the largest input slew (index_1 last) reaches `max_transition`
   (the largest index_1 value, 2.5074 ns), by linear interpolation between the two table
   loads around it (the last load when the row stays below it); the least of these.
+* **Several outputs (the multi-output contract).**  A cell has outputs O (registry
+  `output`, a list), each with its evaluate function F_O (registry `function`, a dict).
+  Everything above for X holds per output O, with these rules where it was silent:
+  * CLK->O `rising_edge` (evaluate): vector set = every vector v with F_O(v)=1, held
+    from the start; CLK low (precharged), then CLK rises (table slew).  The other
+    outputs load: every output always carries the same table load (one capacitor per
+    output, the table's load).
+  * CLK->O `falling_edge` (precharge): vector set = every vector v: all data inputs
+    high, CLK rises (0.0966 ns) and every output fires (the all-ones vector must fire
+    every output, else error); the inputs that are 0 in v fall (0.0966 ns) while CLK
+    stays high (outputs hold); then CLK falls (table slew).
+  * data pin P -> O `combinational`, `positive_unate`, rise only: vector set = every
+    vector s of the other data inputs that sensitises P for O (F_O(s,P=0)=0 and
+    F_O(s,P=1)=1), held from the start; CLK rises (0.0966 ns) with P low, then P rises
+    (table slew).  An arc exists exactly when that set is not empty.
+  * Internal power, inside pin O, grouped by related pin (CLK: rise_power = evaluate,
+    fall_power = precharge; data pin: rise_power): the supply energy of the event (from
+    the start of the event's edge until settled) less C_load x VDD^2 for EVERY output
+    that rises in that event, DIVIDED BY THE NUMBER OF OUTPUTS THAT SWITCH IN THAT EVENT
+    (so a tool that adds the internal power of every output that toggles counts the
+    event once); the table of O is the worst over O's vector set.
+  * setup_falling / hold_falling on data pin P (rise_constraint, CONSTRAINT_4x4, every
+    output loaded by 0.0234 pF): for every output O that P can raise and every
+    sensitising side vector s of (P,O), setup and hold as above with O in the place of
+    X (setup passes when O is above 90 % VDD at the CLK falling 50 % point; hold passes
+    when O stays below 10 % VDD); the table is the worst (largest) over all those (O, s).
+  * Pin capacitance: as above (data pin P: every vector of the other data inputs, CLK
+    low and CLK high; CLK: every vector), every output loaded by index_2[1]; worst over
+    the conditions.
+  * Leakage: a DC operating point for CLK=0 with every vector, and for CLK=1 with every
+    vector whose evaluate leaves no dynamic node floating (a dynamic node: the drain of a
+    PMOS whose gate is CLK and source VDD, pulled down by NMOS; it floats in evaluate
+    when its pull-down network does not conduct and no keeper holds it, e.g. every
+    non-firing node of the keeperless me_g1new_x1; such a state is not a DC state and
+    gets no entry, as "fired, then inputs fell" already has none).  `when` names every
+    input and every output; cell_leakage_power is the mean of the states.
+  * max_capacitance of each output O from O's own transition tables (as for X).
+  * The output function of O is `CLK & F_O`, e.g. `(CLK&(...))`.
+  * "The worst over a vector set" is the definition; how the characteriser finds it is
+    its own business (it may screen vectors at some table points, group vectors that
+    give identical circuit states, etc., and must say how, below), but the bench
+    (bench/) computes the worst over the FULL set at every point it checks, so a
+    characteriser that misses the worst vector fails the bench.
 * **Area:** LEF `SIZE` from `run/CELL/CELL.lef` (or `lef/CELL.lef`).
+
+## How char/run.tcl finds the worst of each vector set
+
+The sets, per corner: evaluate = every vector firing some output (each event measures
+every output it fires), precharge = every vector, data pin P = every side vector that
+sensitises P for some output (each event measures every output P raises with it).
+
+* **Sets of at most `MC(char_full_max)` (16) members are simulated whole at every table
+  point** (me_dand2_x1: every set, so its tables are the worst over the full sets
+  everywhere).
+* **Larger sets: screened.**  At the screening points `MC(char_screen)` ((1,1), the
+  specify point, moderate slew and load, where the dynamic nodes rank the vectors; (0,6),
+  the fastest slew and the heaviest load, where the output stages do) every member is
+  simulated, so those points are exact over the full set.  The other 47 points simulate
+  candidates only: a few members such that every quantity (delay, transition, energy of
+  every output) at every screening point has a candidate within
+  `MC(char_screen_tie_pct)` (0.2 %) of its worst there, chosen greedily (the member near
+  the worst of the most quantities first).  The sets are full of near-ties (vectors that
+  differ in an input whose transistor is off or parallel to one that is on: all 27 sides
+  of A0->GP lie within 1 % of each other in delay and transition), so a few members cover
+  everything: me_g1new_x1's extraction at tt, 39 candidates for its 10 sets (782
+  members), against 78 for "the largest member of each quantity".  Why both points: the
+  (1,1) worst of every quantity is within 0.3 % of the (0,6) worst except the GP energy
+  of the A0 and B0 arcs, 5.4 % under it (a side vector that also raises GG halves the
+  share at heavy load).  A member more than 0.2 % behind at both ends of the load range
+  is taken not to become the worst in between or at other slews; the bench checks that.
+* **Functional check of a large cell:** the precharge events at the specify point are
+  extended by one more CLK rise: every vector fires from all ones, its zero inputs fall
+  (outputs must hold), CLK falls (outputs must fall), CLK rises (the vector evaluated
+  after the all-ones vector, internal nodes left discharged); the four samples of each
+  are compared with `cells/CELL.v` on the same sequence.
+* **Pin capacitance: groups of identical circuit states.**  The inputs that gate a
+  device in one of the channel-connected components (CCC) of P's devices are P's near
+  inputs.  Two conditions with the same near inputs, the same CLK and the same state
+  (discharged or not) of every dynamic node outside P's CCCs leave every node P's edges
+  can move at the same voltage, and differ only on nodes that stay still during the
+  edge (whose coupling to P's nodes carries the same charge whatever their voltage); one
+  condition of each group is simulated.  me_g1new_x1: 40 of the 256 conditions of each
+  data pin; CLK (in every CCC) and me_dand2_x1 (one CCC) keep every condition.
+* **setup/hold:** the candidates of pin P are the `MC(char_cons_top)` (2) sides whose
+  data arc at the specify point (slew 0.0966 ns, the 0.0234 pF constraint load) reaches
+  90 % VDD latest (setup), or 10 % VDD soonest (hold).  At each of the 16 points the
+  first candidate is searched; every further candidate is tried once at the value found
+  and searched only when it fails there (then the value grows).  A search works on a
+  continuous metric, the logit of the output level against the threshold's (setup:
+  logit(V(O)/VDD at the CLK falling 50 % point) - logit(0.9); hold: logit(0.1) -
+  logit(peak V(O)/VDD)), nearly linear in the offset where the output edge is an S
+  curve; it starts from a guess made from the points already done (the previous row's
+  step between the same columns; in the first row and column, linear in the slew), takes
+  a Newton step with the slope found at the last root, brackets, and narrows by regula
+  falsi (Illinois), leaning each estimate 0.4 eps to the passing side, to
+  `MC(char_cons_eps)` (0.5 ps); it writes the passing end (conservative by at most
+  0.5 ps).  me_dand2_x1: 5.9 trials a search (the bisection it replaced took 16).
 
 ## Liberty, OpenSTA and the output function
 
@@ -165,8 +290,10 @@ for it**, taken point by point (delay, transition and energy each on their own).
   0.217 pF at tt and 0.136 pF at ss for me_dand2_x1, where the table's last load, 0.3 pF,
   would let X rise in 3.45 ns (tt) and 5.41 ns (ss), past the 2.5074 ns max_transition.
 * The check in `OUT/<corner>/sta/` builds two chained cells: u1 is fed from inputs
-  launched on the falling clock edge, and u2 evaluates u1's X. With a 4 ns clock it
-  runs `report_checks` (max and min, and to u2/A) and `report_check_types`. Any line
+  launched on the falling clock edge, and u2 evaluates u1's first output on its first
+  data input (its other data inputs from ports; every output goes to a port). With a
+  4 ns clock it runs `report_checks` (max and min, and to u2's first input) and
+  `report_check_types`. Any line
   containing "warning" or "error" fails the run. OpenSTA times the rising_edge arcs as
   "edge-triggered" starts, and setup/hold on A and B against CLK's falling edge.
 
@@ -179,7 +306,9 @@ delays come from the **tt** Liberty (or from the first corner run, if tt is not 
     (CLK => X) = (CLK->X cell_rise, CLK->X cell_fall);
     (A => X)   = (A->X cell_rise,   CLK->X cell_fall);   same for B
 
-X only ever falls because of CLK, so a fall "from" A or B uses the precharge delay. The
+and for every output O of a cell with several, `(CLK => O)` and `(P => O)` for every
+data arc P->O.  An output only ever falls because of CLK, so a fall "from" a data pin
+uses the precharge delay. The
 file is compiled with `iverilog -gspecify`.
 
 ## Independent check
@@ -190,9 +319,30 @@ replaced the one-point re-simulation (`char/resim.tcl`) that was here.
 
 ## Runtime
 
-One core per corner; both corners run at the same time.  me_dand2_x1 on the C-only
-netlist, 8-core machine otherwise idle: tt 209 s, ss 215 s (7.0 CPU-minutes for both).
-Of a corner, the 49 timing decks (6 instances each: 4 precharge vectors, the data arcs)
-take about 75 s, the 16 setup/hold decks (14 bisection steps at 10-20 ps) about 130 s,
-functional, leakage and capacitance decks 2-3 s.  Before the worst-case vector sets and
-the finer setup/hold steps it was about 76 s a corner.
+One core per corner; both corners run at the same time; the figures are ngspice's own
+CPU time (user + system, from /proc at the end of the session), printed per corner with
+its phases (`char: tt: ngspice ... CPU-s, N events (...)`).
+
+* me_dand2_x1 on the C-only extraction (`taskset -c 2`, one corner after the other): tt
+  36-38 CPU-s, ss 33 CPU-s, 660-690 events (timing tables 15-17 s, setup/hold 16-19 s,
+  everything else 2-3 s).  The earlier deck-per-point characteriser took 209 s (tt) and
+  215 s (ss).
+* me_g1new_x1 on the C-only extraction (one core a corner): tt 1321 CPU-s, ss 1478 CPU-s
+  (5432 and 6322 events: screening 370 / 503 s for 1564 events (782 members at each of
+  the two screening points: 136 evaluate, 256 precharge, 390 data) plus, at ss, the
+  heavy-load events run again with a longer settling window (GP, a NOR with two series
+  PMOS, needs more than 80 ns/pF at ss); tables 417 / 462 s for 1833 / 2165 events (39-43
+  candidates at 47 points); pin capacitance 118 / 108 s for 576 events (8 x 40 groups,
+  256 CLK vectors); setup/hold 413 / 399 s for about 1460 trials (256 table points,
+  5.7 trials a point: the first candidate's search and the second one's check); 281
+  leakage operating points 3-6 s).
+  **The goal of issue 7, 60 CPU-s a corner, is not met, by a factor of 22-25.**  An event
+  costs 0.1-0.3 CPU-s (38 PSP devices, 100-500 time points at `reltol=1e-5`; a looser
+  step control is cheaper but misses the 0.5 %/1 % accuracy on transitions and energy),
+  and the contract's sets are large: even one event per arc and table point (20 arcs x
+  49 points) is about 1000 events.  What would cut it further: screening at one point
+  only (saves 180 s, but the (0,6) screen is what catches the GP energy worst of A0/B0,
+  5.4 % above the (1,1) worst's value there); grouping the data-arc sides by identical
+  near-input values and far dynamic-node states as for the pin capacitance (about 4x
+  fewer screening events, with a measured spread to document); fewer, shared settling
+  windows (an event's 80 ns/pF x load settle is most of its time points at heavy load).

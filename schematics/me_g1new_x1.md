@@ -64,7 +64,8 @@ The static gates are not inverters of their nodes, so a classic keeper would nee
 inverter per node (three devices each, twelve in all) and would fight the four-high stacks.
 Instead the nodes hold by their own charge, and that is measured:
 `tclsh schematics/sizing/me_g1new_x1_hold.tcl` (default the schematic's netlist; `-netlist` takes
-the extraction) precharges, raises CLK and holds every one of the 256 vectors for
+the extraction; it finds the dynamic nodes in the netlist and which of them a vector
+discharges by a switch-level walk of their pull-downs) precharges, raises CLK and holds every one of the 256 vectors for
 `MC(hold_eval_ns)` = 200 ns of evaluate (the longest evaluate phase the library allows: a clock
 of 2.5 MHz or faster at 50 % duty), at ss (1.08 V, 125 C) and at tt models at 125 C.  Pass: every
 node the vector does not discharge stays >= 0.8 VDD (`MC(hold_node_min)`), every output that must
@@ -75,6 +76,8 @@ be 0 stays <= 0.1 VDD (`MC(hold_out_max)`).
 | ss, 200 ns | 0.945 VDD | np32, v=53 | 0.0032 VDD |
 | tt 125 C, 200 ns | 0.923 VDD | np32, v=39 | 0.0022 VDD |
 | tt 125 C, 500 ns (not the limit) | 0.805 VDD | ng32, v=47 (A3 A2 on, both 0.675 level-3 devices off) | 0.0022 VDD |
+| ss, 200 ns, C-only extraction | 0.891 VDD | v=119 | 0.0016 VDD |
+| tt 125 C, 200 ns, C-only extraction | 0.879 VDD | v=117 | 0.0015 VDD |
 
 (v: bit i is A_i for i < 4 and B_(i-4) otherwise.)  The typical models leak more than the slow
 ones even at the same temperature; the wide tapered level-3 devices are the main leak of ng32.
