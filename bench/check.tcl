@@ -29,6 +29,7 @@ proc bc::line {ok entry point lib bench diff tol} {
         $R(cell) $R(corner) $entry $point $lib $bench $diff $tol]
 }
 proc bc::num {entry point lib bench kind} {
+    if {![string is double -strict $bench]} { bc::line 0 $entry $point $lib "(not simulated)" - -; return }
     if {![string is double -strict $lib]} { bc::line 0 $entry $point "'$lib'" [bc::g $bench] - -; return }
     set t [bc::tol $kind $bench]
     set d [expr {$lib - $bench}]

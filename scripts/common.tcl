@@ -35,6 +35,25 @@ proc cell_info {cell} {
     if {![dict exists $r $cell]} { fail "unknown cell '$cell' (not in cells/LIST: [dict keys $r])" }
     return [dict get $r $cell]
 }
+# A cell whose Liberty is released (no `liberty {unmet N}` in its registry entry); a pending
+# one names the UNMET.md row that says why, and that row must exist and name the cell.
+proc lib_released {cell} { expr {![dict exists [cell_info $cell] liberty]} }
+proc released_cells {} { lmap c [lib_cells] { if {[lib_released $c]} { set c } else continue } }
+proc pending_row {cell} {
+    set l [dict get [cell_info $cell] liberty]
+    if {[lindex $l 0] ne "unmet" || ![string is integer -strict [lindex $l 1]]} {
+        fail "cells/LIST: $cell has liberty {$l}, not {unmet N}"
+    }
+    set n [lindex $l 1]
+    set f [file join [file dirname $::mc_registry] .. UNMET.md]
+    foreach r [split [read_file $f] \n] {
+        if {[regexp {^\|\s*(\d+)\s*\|} $r - k] && $k == $n} {
+            if {[string first $cell $r] < 0} { fail "UNMET.md row $n does not name $cell (cells/LIST says its Liberty waits for it)" }
+            return $n
+        }
+    }
+    fail "UNMET.md has no row $n (cells/LIST says the Liberty of $cell waits for it)"
+}
 proc check_cell_name {cell} {
     if {$cell eq ""} { fail "no cell given (C=<cell>); the cells are: [lib_cells]" }
     if {$cell ni [lib_cells]} { fail "unknown cell '$cell' (not in cells/LIST: [lib_cells])" }

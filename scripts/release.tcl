@@ -11,6 +11,14 @@ source $top/scripts/common.tcl
 set cell [lindex $argv 0]
 check_cell_name $cell
 set r $top/run/$cell
+# a cell whose Liberty is pending (cells/LIST `liberty {unmet N}`): its LEF only
+if {![lib_released $cell]} {
+    set n [pending_row $cell]
+    if {![file exists $r/$cell.lef]} { fail "nothing to release: $cell.lef is missing (make cell first)" }
+    file copy -force $r/$cell.lef $top/lef/$cell.lef
+    puts "released lef/$cell.lef (the Liberty and Verilog of $cell wait for UNMET.md row $n)"
+    exit 0
+}
 set pairs [list $r/$cell.lef $top/lef/$cell.lef $r/char/$cell.v $top/verilog/$cell.v]
 foreach c $MC(corners) { lappend pairs $r/char/${cell}_$c.lib $top/lib/${cell}_$c.lib }
 foreach {src dst} $pairs {

@@ -273,9 +273,6 @@ set MC(func_ieval_ua,ss)  0.5
 # quarter-cycle) starts: CLK falls at the start of precharge, the data change in its
 # middle (as falling-edge flops drive them), CLK rises at the start of evaluate; every
 # output loaded by the last of MC(report_loads)
-# the report's loads (pF): CLK->output delays at each; the bench re-simulates the
-# Liberty there too
-set MC(report_loads)          {0.001 0.005}
 set MC(report_period_ns)      4.0
 set MC(report_edge_slews)     3
 # the vectors as one cyclic sequence s_k = (report_vector_mul * k) mod 2^n (n data

@@ -21,6 +21,10 @@ proc run {args} {
 }
 proc lastline {s} { lindex [split [string trim $s] \n] end }
 set CELLS [lib_cells]
+# the cells whose Liberty is released; the others are pending, each on an UNMET.md row that
+# names it (scripts/common.tcl pending_row), and a test that leaves one out says so
+set RELEASED [released_cells]
+proc pending {c what} { puts "pending $c: $what (its Liberty waits for UNMET.md row [pending_row $c])" }
 # a case file of tests/cases/: "# comment" lines, then a Tcl dict (one key and value a line)
 proc read_case {f} {
     set s {}

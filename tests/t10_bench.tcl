@@ -17,6 +17,7 @@ file mkdir $base
 
 # the bench on every committed Liberty
 foreach c $CELLS {
+    if {$c ni $RELEASED} { pending $c "no committed Liberty for the bench"; continue }
     lassign [run tclsh bench/run.tcl $c -corners tt,ss -out $base/bench/$c] rc out
     write_file $base/$c.bench.txt $out
     foreach l [lsearch -all -inline -regexp [split $out \n] {^bench: }] { puts $l }
@@ -38,6 +39,7 @@ foreach case $cases {
     set c [read_file $case]
     regsub -all -line {^\s*#.*$} $c {} c
     set fcell [expr {[dict exists $c cell] ? [dict get $c cell] : "me_dand2_x1"}]
+    if {$fcell ni $RELEASED} { pending $fcell "case $name not planted"; continue }
     if {![file exists $base/$fcell.bench.txt]} { bad "$name: no bench run of $fcell"; continue }
     set corner [dict get $c corner]
     set expect [dict get $c expect]

@@ -301,6 +301,8 @@ set full [lsort [lmap f [glob -nocomplain $top/ref/*.v] {
     set c [file rootname [file tail $f]]; if {$c in $CELLS} { set c } else continue
 }]]
 if {![llength $full]} { bad "no cell of cells/LIST has a static reference (ref/CELL.v)" }
+foreach c $full { if {$c ni $RELEASED} { pending $c "no report (its delays and leakage come from the Liberty)" } }
+set full [lmap c $full { if {$c in $RELEASED} { set c } else continue }]
 foreach cell $full {
     set info [cell_info $cell]
     set outs [dict get $info output]; set clk [dict get $info clock]

@@ -11,7 +11,10 @@ source [file join [file dirname [info script]] lib.tcl]
 cd $top
 # the worst settled currents (uA) of each good cell: cur(cell,corner,pre|eval)
 foreach c $CELLS {
-    lassign [run tclsh char/run.tcl $c -corners tt,ss] rc out
+    # a cell whose Liberty is pending: char's function check only (no Liberty to compare)
+    set only [expr {$c in $RELEASED ? {} : {-only func}}]
+    if {$only ne ""} { pending $c "char/run.tcl -only func (no Liberty written)" }
+    lassign [run tclsh char/run.tcl $c -corners tt,ss {*}$only] rc out
     foreach corner {tt ss} {
         set l [lsearch -inline -regexp [split $out \n] "^FUNC (PASS|FAIL) $c $corner"]
         if {[string match "FUNC PASS*" $l]} { ok $l } else { bad "$c $corner: [expr {$l eq {} ? [lastline $out] : $l}]" }

@@ -18,6 +18,13 @@ foreach c $CELLS {
     lassign [run [python_exe] scripts/pincheck.py lef/$c.lef run/$c/$c.gds $c] rc out
     if {$rc} { bad [lastline $out] } else { ok [lastline $out] }
     # Liberty
+    if {$c ni $RELEASED} {
+        pending $c "no committed Liberty or Verilog with specify to compare"
+        foreach f [concat [lmap k $MC(corners) {set k lib/${c}_$k.lib}] verilog/$c.v] {
+            if {[file exists $f]} { bad "$f is committed, but cells/LIST says the Liberty of $c is not released" }
+        }
+        continue
+    }
     foreach corner $MC(corners) {
         set a lib/${c}_$corner.lib; set b run/$c/char/${c}_$corner.lib
         if {![file exists $a]} { bad "no committed $a"; continue }

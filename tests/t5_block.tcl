@@ -17,9 +17,10 @@ cd $top
 set run [expr {[info exists env(BLOCK_RUN)] ? $env(BLOCK_RUN) : "$top/run/block/spine"}]
 # the block uses every cell of the library
 set used [lsort [regexp -all -inline {\S+} [read_file $top/blocks/spine/cells.txt]]]
-if {$used ne [lsort $CELLS]} { bad "blocks/spine/cells.txt lists {$used}, the library is {[lsort $CELLS]}" } else { ok "spine lists every cell: $used" }
+foreach c $CELLS { if {$c ni $RELEASED} { pending $c "not in the block (no Liberty)" } }
+if {$used ne [lsort $RELEASED]} { bad "blocks/spine/cells.txt lists {$used}, the released cells are {[lsort $RELEASED]}" } else { ok "spine lists every released cell: $used" }
 set sv [read_file $top/blocks/spine/spine.v]
-foreach c $CELLS { if {![regexp "\\m$c\\s+\\w+\\s*\\(" $sv]} { bad "blocks/spine/spine.v has no instance of $c" } }
+foreach c $RELEASED { if {![regexp "\\m$c\\s+\\w+\\s*\\(" $sv]} { bad "blocks/spine/spine.v has no instance of $c" } }
 lassign [run make -s block TREE=spine] rc out
 if {$rc} { bad "make block TREE=spine: [lastline $out]" } else {
     ok [lastline $out]

@@ -3,8 +3,14 @@
 A small cell library for IHP SG13G2 (the open kit, `sg13_lv` devices) and, later, a test
 die that puts the compound-domino (CDL) radix-4 prefix modules of Perri and Corsonello
 beside their conventional domino versions (`../shared/refs/`).  Today the library holds
-one cell, `me_dand2_x1` (footed domino AND2 with keeper), taken through every sign-off
-step; the figures not met yet are listed in [UNMET.md](UNMET.md).
+two cells: `me_dand2_x1` (footed domino AND2 with keeper), taken through every sign-off
+step, and `me_g1new_x1`, the paper's Group1_new (CDL: four footed dynamic nodes read by a
+static NOR2 and AOI21; GG and GP of equations (1)-(2); no keepers, so the modules need a
+clock of 2.5 MHz or faster: `schematics/me_g1new_x1.md`), drawn, DRC and LVS clean, checked
+against the paper's equations, its faults caught, characterised by `char/run.tcl`, but its
+Liberty not yet released (it does not pass the independent bench: UNMET.md row 14; the
+registry marks it `liberty {unmet 14}`, and the tests that need a released Liberty name
+it as pending).  The figures not met yet are listed in [UNMET.md](UNMET.md).
 
 ## Quick start (fresh machine)
 
@@ -31,17 +37,21 @@ is missing (`nokit` for the kit).
 | `make libcheck` | the same for the whole library in one DRC start-up: every cell beside every other cell in every orientation (a configuration and its mirror image once: 4N^2+2N side-by-side and 8N^2+2N stacked abutments), then both LVS per cell; 17 s for today's library, about 6-8 minutes on one core for 30 cells | `run/libcheck/` |
 | `tclsh char/run.tcl C -corners tt,ss` | one ngspice session per corner on the C-only extracted netlist (`run/C/C.cap.spice`): every input vector against `cells/C.v`, then Liberty per corner (every table the worst over its vector set) and Verilog with specify; OpenSTA and Yosys read the Liberty without warning (`char/README.md`, which is also the contract of what each entry means); builds the cell's views first when missing or stale | `run/C/char/` |
 | `tclsh bench/run.tcl C -corners tt,ss` | the independent bench: its own decks and measurements re-simulate every Liberty entry kind at the corners and middle of every table and compare with `lib/C_<corner>.lib` (`bench/README.md`) | `run/C/bench/` |
+| `make func C=me_g1new_x1` | `tclsh func/run.tcl C -corners tt,ss`: the extraction on every input vector (each also after the all-ones vector), inputs changing in precharge as flops drive them, against the paper's equations computed by the check itself (`func/equations.tcl`), with a glitch limit (0.3 VDD) and supply-current limits in every precharge and evaluate phase (`func/README.md`) | `run/C/func/` |
+| `tclsh schematics/sizing/me_g1new_x1_hold.tcl ?-netlist F?` | the hold bench behind the keeperless decision: every vector held for `MC(hold_eval_ns)` of evaluate at ss and at tt 125 C, every held dynamic node >= 0.8 VDD, every low output <= 0.1 VDD | `run/sizing/` |
 | `make release C=me_dand2_x1` | copies the regenerated LEF, Liberty (the corners of `MC(corners)`, each only if its header names its corner) and Verilog (only with specify delays from `MC(spec_corner)`, tt) into `lef/`, `lib/`, `verilog/` (the committed views); refuses with one line otherwise | |
-| `make report C=me_dand2_x1` | `reports/C.md` and `.png`: size, devices, longest series stack, DRC and LVS verdicts, CLK->X delays and leakage at the specify point from the committed Liberty (needs `make check` first) | `reports/` |
+| `make report C=me_g1new_x1` | `reports/C.md` and `.png`: size, devices, longest series stack, the dynamic nodes with their stacks and feet (`scripts/stack.tcl`), DRC and LVS verdicts, CLK->output delays and leakage from the committed Liberty (at the specify point and at 1 and 5 fF), energy per cycle (mean and worst vector, its own simulation), and for a module the same function synthesised by Yosys onto sg13g2_stdcell (`ref/`: area, OpenSTA delay) (needs `make check` first) | `reports/` |
 | `make lib` | `make cell`, `make check` and `char/run.tcl` for every cell of `cells/LIST` | `run/` |
 | `make block TREE=spine` | the spine block through OpenROAD-flow-scripts (committed LEF and Liberty; GDS and CDL from `make cell`, run first when missing or stale): synthesis to the routed GDS, with the constraints of `blocks/spine/spec.tcl` | `run/block/spine/` |
 | `make block_signoff TREE=spine` | after `make block`: placement check, sign-off STA at tt and ss (worst slacks, the precharge race, the shortest passing period), the spec read back from what the flow and STA used, kit DRC of the merged GDS and kit KLayout LVS (`blocks/README.md`) | `run/block/spine/` |
 | `make test` | the test suite | `run/tests/` |
 | `make die`, `make corners`, `make block TREE=bk32` | not built yet: one line naming their row in UNMET.md | |
 
-Times on 2 cores (`taskset -c 0,1`, `MC_JOBS=2`): `make cell` 1 s; `make check` about 20 s;
-`char/run.tcl C -corners tt,ss` about 250 s (one core a corner); `bench/run.tcl` about
-45 s a corner (cached after: 0.3 s); `make block` and `make block_signoff` together about
+Times on 2 cores (`taskset -c 0,1`, `MC_JOBS=2`): `make cell` 1-2 s; `make check` about 20 s;
+`char/run.tcl C -corners tt,ss` (one core a corner) 33-38 CPU-s a corner for me_dand2_x1,
+22-25 CPU-minutes a corner for me_g1new_x1 (UNMET.md row 12); `func/run.tcl` 0.2 CPU-s a
+corner for me_dand2_x1, about 20 for me_g1new_x1; `bench/run.tcl` about 20 CPU-s a corner
+for me_dand2_x1, 43-46 CPU-minutes for me_g1new_x1 (cached after: about 1 s); `make block` and `make block_signoff` together about
 100 s; `make test` about 380 s (12.3 CPU-minutes).
 
 Cores: `MC_JOBS` (environment; default `nproc`) is the most processes one stage runs at
@@ -62,10 +72,14 @@ line) stops with one `nokit` line.
 - `tech/` the conventions, written once: `params.tcl` (numbers every script reads),
   `README.md` (what they mean), `me_site.lef` (our double-height site).
 - `cells/` hand-placed Magic layouts (`.mag`), Verilog models, `LIST` (the registry:
-  every cell with its pins and evaluate function, read by every script).
-- `schematics/` xschem schematics, sizing notes and the keeper sizing bench.
-- `char/` characterisation; `bench/` the independent Liberty bench; `scripts/` the view,
-  check and report scripts;
+  every cell with its pins, its outputs and each output's evaluate function, read by every
+  script); `cells/draw/` the small Magic drawing procs and the placement script of a cell
+  drawn with them (every device at coordinates chosen by hand; t1 checks that the script
+  gives the committed `.mag`).
+- `schematics/` xschem schematics, sizing notes, the keeper sizing bench and the hold bench.
+- `char/` characterisation; `bench/` the independent Liberty bench; `func/` the equation
+  check; `ref/` the static reference of a module (Yosys onto sg13g2_stdcell); `scripts/`
+  the view, check and report scripts;
   `blocks/` test blocks for OpenROAD-flow-scripts.
 - `lef/`, `lib/`, `verilog/` committed views; `reports/` one short report per cell.
 - `tests/` the suite; `tests/cases/` inputs the project wrote, `tests/fixtures/` inputs
@@ -76,42 +90,57 @@ line) stops with one `nokit` line.
 
 `make test` runs `tests/run.tcl`, which ends with `N passed, N failed`:
 
-1. `t1_cell` every cell rebuilt from source; `make libcheck`: one DRC run, 0 errors on
+1. `t1_cell` every cell rebuilt from source (a cell with a placement script in
+   `cells/draw/` redrawn, and the result equal to the committed `.mag`); `make libcheck`: one DRC run, 0 errors on
    every cell and its arrays, LVS match in netgen and in the kit's KLayout deck; in the
    same run three planted mapping cases (`tests/cases/drc/libmap.tcl`): a Metal1 bar that
    breaks M1.b only beside the cell's own mirror image is named against exactly that
    pair, an error in a kit-only region fails as a control failure, an error inside a
    cell is named as inside it.
-2. `t2_func` post-extraction function for all vectors at tt and ss (the same run writes
-   the Liberty); its cases (`tests/cases/func/`): one vector of the reference wrong at
-   ss and X at 0.85 VDD where a 1 needs 0.9 must fail, X at 0.92 VDD must pass.
+2. `t2_func` post-extraction function at tt and ss, twice: char's check against the
+   Verilog model (the same run writes the Liberty of a released cell; a pending cell gets
+   `char/run.tcl -only func`) and `func/run.tcl` against the paper's
+   equations (every vector, each also after the all-ones vector, glitch and supply-current
+   limits); the stack report of every extraction (`scripts/stack.tcl`: me_g1new_x1 has four
+   footed dynamic nodes, stacks 3, 3, 4, 4); their cases (`tests/cases/func/`,
+   `tests/cases/stack/`): a reference vector wrong, a device's gate moved to another
+   input, an output high level at 0.89 VDD (fails) and 0.91 VDD (passes) against 0.9, a
+   glitch just over and just under 0.3 VDD, a supply current just over and just under each
+   limit (precharge and evaluate), a missing foot (fails on the precharge current), a
+   conventional five-high node and an unfooted node in the stack report.
 3. `t3_views` committed LEF equals the regenerated one and its pins sit on the GDS
    shapes; committed Liberty within 1 % (or 0.5 ps in timing tables) of the regenerated
    one (`scripts/libcmp.tcl`); specify delays equal the Liberty's.
 4. `t4_xor` no kit cell reproduced (KLayout XOR of Activ, GatPoly, Metal1 per half-row,
    both orientations); a copy 0.99x the threshold away is caught, 1.01x passes.
-5. `t5_block` the routed spine block.  Its timing numbers come from one file,
+5. `t5_block` the routed spine block, which uses every cell whose Liberty is released
+   (today me_dand2_x1 in two levels between falling-edge kit flops).  Its timing numbers come from one file,
    `blocks/spine/spec.tcl` (clock period, setup and hold uncertainty, IO delays, driving
    cell, load, max transition and capacitance, +-5 % cell and net derates, and the
    corner-RC pairs); `constraint.sdc` sources it and `config.mk` gives its values to
    ABC.  Sign-off STA at tt (kit typ + our tt Liberty) and ss (kit slow + our ss), both
    with the platform's one RC set (OpenRCX `rcx_patterns.rules`, identical to the kit's
-   `IHP_rcx_patterns.rules`) through the flow's SPEF: tt setup 1.487, hold 0.091,
-   precharge race 0.091 ns, shortest period 2.026 ns; ss setup 0.876, hold 0.178, race
-   0.178 ns, shortest period 3.249 ns.  `block_spec` reads back what the flow and each
-   STA session really used (223 values) and compares each with the spec; its cases
+   `IHP_rcx_patterns.rules`) through the flow's SPEF, every output of every domino cell
+   (from the registry) timed: tt setup 1.487, hold 0.091, precharge race 0.091 ns,
+   shortest period 2.026 ns; ss setup 0.876, hold 0.178, race 0.178 ns, shortest period
+   3.249 ns.  `block_spec` reads back what the flow and each STA session really used (223
+   values) and compares each with the spec; its cases
    (`tests/cases/blockspec/`: a period 1 % off and one digit off, a derate missing and
    one extra, the corner-RC pairs swapped, no SPEF at ss) must each fail.  Then merged
    GDS DRC 0 and KLayout LVS match.
-6. `t6_faults` planted faults, each of which must fail its check: a Metal1 gap under
-   M1.b (and one grid step under it; exactly at the rule gives 0 errors), a contact and
-   an inner node cut (LVS and function), a LEF pin off its shape; the LVS cases of
+6. `t6_faults` planted faults on every cell (`tests/cases/faults/CELL.tcl`), each of which
+   must fail its check: a Metal1 gap under M1.b (and one grid step under it; exactly at
+   the rule gives 0 errors), a contact and an inner node cut (LVS and function), a LEF pin
+   off its shape; on me_g1new_x1 the user's fault, g_(i+3) and g_i swapped (the a3 b3
+   branch wired to A0/B0, the a0 b0 branch to A3/B3: 40 Magic edits on a copy), which
+   fails netgen LVS and the equation check; the LVS cases of
    `tests/cases/lvs/` in netgen and the kit deck (a width 1.5 % off, A/B and VDD/VSS
    swapped, a device missing).
-7. `t7_nokit` with `PDK_ROOT` at an empty folder every stage stops with one `nokit` line
+7. `t7_nokit` with `PDK_ROOT` at an empty folder every stage (func and the hold bench
+   among them) stops with one `nokit` line
    and the suite fails.
 8. `t8_badinput` an unknown cell, a missing `.mag`, a missing schematic, a wrong corner
-   (char and bench), `MC_JOBS=0`, `make die`, `make corners`, `make block TREE=bk32`, and
+   (char, bench and func), a cell without an equation proc, `MC_JOBS=0`, `make die`, `make corners`, `make block TREE=bk32`, and
    the broken layouts of `tests/cases/badinput/` (a truncated or garbled `.mag`, an
    unknown layer, a pin label or port cut): one clear error line each (Magic's own
    message for a `.mag` it cannot read), committed files untouched.
@@ -132,6 +161,13 @@ line) stops with one `nokit` line.
 11. `t11_release` `make release` refuses a Verilog with ff delays and a Liberty whose
    header names another corner, with one line and nothing copied
    (`tests/cases/release/`); the views as char writes them are released.
+12. `t12_report` (modules with a released Liberty and a static reference in `ref/`; today
+   none: me_g1new_x1 is pending) every figure of a module's report against a second, independent
+   simulation: the energy per cycle (mean and worst) by per-vector decks of its own
+   within 5 % (x1.06 / x0.94 planted on the numbers fail, x1.04 / x0.96 pass), the
+   delays and leakage equal the committed Liberty's (which t10's bench re-simulates at
+   the report's loads, 1 and 5 fF), the static reference's OpenSTA delay recomputed from
+   the kit Liberty's tables (x1.0012 / x0.9988 fail), and a wrong static function caught.
 
 The bench's tolerances (`tech/params.tcl`, `MC(bench_tol_*)`; reasons in
 `bench/README.md`): delay and transition max(3 %, 2 ps); setup and hold 2 ps; internal

@@ -207,7 +207,8 @@ vector fails it.
 | setup/hold | <= 0.07 ps | <= 0.07 ps |
 
 Setup/hold against a reference (`reltol=1e-6`, half the TMAX), me_dand2_x1 tt, all 24
-values: within 0.52 ps. Every error is a small fraction of its tolerance.
+values: within 0.52 ps. Every error is a small fraction of its tolerance. (Measured with
+`MC(bench_settle_ns_per_pf)` 80; 120 lengthens the windows only.)
 
 ## Tolerances (`tech/params.tcl`: `MC(bench_tol_*)`)
 
@@ -243,23 +244,63 @@ values: within 0.52 ps. Every error is a small fraction of its tolerance.
   * A/B `capacitance` (0.000935 against 0.001086).
   * Three setup/hold points 2.0-3.5 ps off (steps of 20-50 ps).
   * No function or dont_use.
-* **The committed Liberty** (lib/ of 22f1410) passes all 216 entries at tt and at ss,
+* **The Liberty of the new characteriser** (lib/me_dand2_x1_{tt,ss}.lib as regenerated
+  in the work tree at the time of writing) passes all 216 entries at tt and at ss,
   including the report loads (1,0) and (1,@0.005).
+
+## Findings on me_g1new_x1 (schematic netlist, tests/cases/char/me_g1new_x1.sch.spice)
+
+* **The 5 fF report load is not on the grid.** A Liberty written from the bench's own
+  values (exact at every grid point the bench checks) fails at (1,@0.005) at tt: the
+  table interpolated between 1 fF and 23.4 fF is off the simulation at 5 fF by 4 % on
+  GP's falling_edge cell_fall (0.1586 against 0.1651 ns), 8.4 ps on GP's fall_transition
+  (0.0385 against 0.0469 ns) and 5.8 % on GP's A1 rise_power. So any Liberty on the
+  kit's grid fails there, and a 5 fF figure read from the table is off by that much.
+* **Structure of the released Liberty** (lib/me_g1new_x1_tt.lib, characterised on the
+  C-only extraction): every arc (rising_edge and falling_edge of GG and GP, 16
+  combinational arcs, 8 x 2 constraints), the 281 leakage states and both functions are
+  what the bench expects (checked against the schematic netlist's measurements; its
+  numbers differ from the extraction's by the parasitics, so they are not a verdict).
+* **The released Liberty against the C-only extraction** (`run/me_g1new_x1/
+  me_g1new_x1.cap.spice` of 02:20; timing, internal power, pin capacitance and leakage
+  only: setup/hold and max_capacitance were not simulated in time): tt 11 of 1028 entries
+  off, ss 41. The characteriser's screening missed the worst vector: GG falling_edge
+  fall_transition (6,0) tt 0.0842 against 0.0974 ns (vector A0..A3 B0..B3 = 11101110;
+  the Liberty's value lies inside the set's range 0.072-0.097); GG A2->GG cell_rise (6,0)
+  tt 0.4456 against 0.5078 ns (side vector 0011010), the same on A3 and B3; GP A0/B0
+  rise_transition (6,0) 6 % low. Internal power of the data arcs at ss up to 70 % above
+  the bench's share (GG/A0 rise_power (0,6) 0.0110 against 0.0066 pJ; 30 entries). And the
+  5 fF point of GP's falling_edge (above) at both corners.
+* **Charge sharing without keepers.** At ss, with CLK high, A0, B2 and B3 high, a pulse
+  on A1 lowers ng10 by sharing its charge with its stack, and GG (AOI21 of ng32 and
+  np32 | ng10, np32 discharged) rises to 0.245 V (23 % of VDD) and keeps drifting; in
+  the A1 data event with A0, B2, B3 high (GP rises, GG must stay low) GG reaches 24 mV
+  within 1 ns and drifts on.
 
 ## Runtime
 
 On this machine (8 cores, other helpers' runs sharing it), one core a corner:
 
-| cell | corner | CPU time | what |
-| --- | --- | --- | --- |
-| me_dand2_x1 | tt | 19-22 CPU-s | timing, capacitance, leakage about 5 s; setup/hold the rest |
-| me_dand2_x1 | ss | 17-20 CPU-s | |
-| me_g1new_x1 | tt | RUNTIME_G1 | |
+| cell (netlist) | corner | timing, capacitance, leakage | setup/hold | total |
+| --- | --- | --- | --- | --- |
+| me_dand2_x1 (C-only) | tt | about 5 CPU-s | about 15 CPU-s | 19-22 CPU-s |
+| me_dand2_x1 (C-only) | ss | about 5 CPU-s | about 14 CPU-s | 17-20 CPU-s |
+| me_g1new_x1 (schematic) | tt | 1649 CPU-s (6256 timing events, 2304 capacitance conditions, 281 operating points) | 1095 CPU-s (96 searches, 6335 trials) | 46 CPU-min |
+| me_g1new_x1 (schematic) | ss | 1611 CPU-s | 989 CPU-s | 43 CPU-min |
 
-A cached check takes about 0.3 s for me_dand2_x1 and CHECK_G1 s for me_g1new_x1 (the
-measurements of a corner are a large dict). A max_capacitance load not yet simulated
-adds one timing point at that load (me_dand2_x1: about 1 s; me_g1new_x1: 782 events).
-`tests/t10_bench.tcl` for me_dand2_x1 (both corners and its 66 cases): 59 CPU-s.
+An event costs 0.1-0.3 CPU-s (about 1 ms a time point for the 38-device cell: 120-280
+points an event), a setup/hold trial about 0.17 CPU-s. A max_capacitance load not yet
+simulated adds one timing point at that load (me_dand2_x1: about 1 s; me_g1new_x1: 782
+events, about 3-4 CPU-min). A cached check takes about 0.3 s for me_dand2_x1 and 1 s for
+me_g1new_x1.
+
+`tests/t10_bench.tcl`: me_dand2_x1 (both corners and its 66 cases) takes 73 CPU-s
+(80 s wall on one core). me_g1new_x1 adds both corners (about 90 CPU-min, 45 minutes
+on 2 cores) plus its max_capacitance loads and its 40 cases (about 1 s each): far over
+the 10 CPU-minute goal. The full sets are the cost: per timing point 782 transients,
+and every member of every setup/hold set simulated at every constraint point; the bench
+neither screens nor groups (that is what it checks the characteriser's screening
+against).
 
 ## Faults and boundary cases (tests/t10_bench.tcl)
 

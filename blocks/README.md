@@ -5,13 +5,12 @@ and goes through OpenROAD-flow-scripts (platform ihp-sg13g2) and the kit's sign-
 The rules live in `blocks/block.mk` (included by the top Makefile).
 
 ## spine
-`blocks/spine/spine.v` uses every cell of the library (`blocks/spine/cells.txt`; t5 checks
-that it lists every cell of `cells/LIST`): 16 inputs launched by kit flops (falling edge);
-8 of them into 4 x `me_dand2_x1` (level 1), then 2 x `me_dand2_x1` (level 2), 2 outputs;
-the other 8 into `me_g1new_x1` (A0..A3 = d[11:8], B0..B3 = d[15:12]), whose GG and GP are
-captured and also drive a `me_dand2_x1` (`u_gg`: a CDL output into a domino input), a
-fifth output.  Every output is captured by a kit flop on the falling edge.  All domino
-CLK pins are on `clk` (evaluate while high). Constraints from the block's spec (below; clock 5 ns), die 100 x 96 um (the
+`blocks/spine/spine.v`: 8 inputs launched by kit flops (sg13g2_dfrbpq_1, falling edge),
+4 x `me_dand2_x1` (level 1) on their outputs, 2 x `me_dand2_x1` (level 2), 2 outputs
+captured by kit flops on the falling edge. All domino CLK pins are on `clk` (evaluate
+while high).  `blocks/spine/cells.txt` lists the cells it uses; t5 checks that these are
+every cell of `cells/LIST` whose Liberty is released (me_g1new_x1 joins when its Liberty
+does: UNMET.md row 14). Constraints from the block's spec (below; clock 5 ns), die 100 x 96 um (the
 platform PDN's TopMetal ring and straps need > 53.6 um of core), OR_SEED = MC(or_seed) = 42.
 
 ## The spec: one source of the timing numbers
@@ -87,8 +86,8 @@ our cells break M1.b).
 * **block_sta** (`scripts/block_sta.{sh,tcl}`, one OpenSTA session per corner of the spec:
   the corner's kit Liberty and our Liberty, final netlist, the flow's 6_final.sdc and
   SPEF): the max and min path through every output of every domino cell (its output
-  pins from the registry `cells/LIST`, read with `scripts/common.tcl`'s `cell_info`:
-  X of me_dand2_x1, GG and GP of me_g1new_x1), the precharge race (below),
+  pins from the registry `cells/LIST`, read with `scripts/common.tcl`'s `cell_info`), the
+  precharge race (below),
   the worst max/min path into every register data pin (the falling-edge captures:
   OpenSTA names the inverted clock `clk'` rise), max slew/cap violators,
   `check_setup -verbose`, and the shortest period that passes setup and hold (bisection
