@@ -70,4 +70,4 @@ foreach case $cases {
     } elseif {$hit eq ""} { bad "$name failed, but not on $expect ($planted): $last"
     } else { ok "$name caught on [lindex [regexp -all -inline {\S+} $hit] 3] ([llength $fails] off): $planted" }
 }
-finish "t10 bench: $CELLS at tt and ss, [llength $cases] fault and boundary cases"
+finish "t10 bench: $RELEASED at tt and ss, [llength $cases] fault and boundary cases"

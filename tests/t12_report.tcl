@@ -418,4 +418,4 @@ foreach cell $full {
         puts "     this test's worst vector at $c: ([join $ones +]) [format %.3f $worst] fJ; the report's: [lindex $row 4]"
     }
 }
-finish "t12 reports: energy by an independent simulation, delays and leakage = Liberty, static reference re-derived"
+finish [expr {[llength $full] ? "t12 reports of [join $full {, }]: energy by an independent simulation, delays and leakage = Liberty, static reference re-derived" : "t12 no released module with a static reference yet (pending lines above)"}]

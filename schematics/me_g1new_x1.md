@@ -54,7 +54,7 @@ deeper than a two-input gate, 4/3 (`MC(inv_ratio)`) for the pull-ups of gates on
 | MGGP2 MGGP3 | GG AOI21 series pull-up (np32, ng10) | 0.60 | a three-input gate: 0.40 x 1.5 on its two-high branch |
 | MGGN1 MGGN2 MGGN3 | GG AOI21 pull-down (ng32 over np32 \|\| ng10) | 0.45 | two high: 0.30 x 1.5 |
 
-38 devices (30 NMOS, 8 PMOS).  The paper also keeps the input capacitance of its modules about
+38 devices (29 NMOS, 9 PMOS).  The paper also keeps the input capacitance of its modules about
 equal to the conventional ones: A3 and B3 each drive a 0.30 + 0.30 + 0.45 (A3) or 0.675 (B3) um
 of gate here; me_g1conv_x1 (issue 11) will be sized by the same rules for the comparison.
 
