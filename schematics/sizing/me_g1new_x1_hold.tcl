@@ -3,7 +3,7 @@
 #   tclsh schematics/sizing/me_g1new_x1_hold.tcl ?-netlist FILE?
 # Default netlist: the schematic (xschem, simulation form); -netlist takes another one with
 # .subckt me_g1new_x1 (e.g. the C-only extraction run/me_g1new_x1/me_g1new_x1.cap.spice).
-# The dynamic nodes are found in the netlist (the drain of a PMOS gated by CLK from VDD).
+# The dynamic nodes are scripts/stack.tcl's, the expected outputs func/equations.tcl's.
 # For every one of the 256 input vectors, at each condition of MC(hold_conditions): the cell
 # precharges, CLK rises and the inputs stay put for MC(hold_eval_ns) of evaluate (the longest
 # evaluate phase the library allows).  Every dynamic node that the vector does not
@@ -16,6 +16,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root tech params.tcl]
 source [file join $root scripts common.tcl]
+source [file join $root func equations.tcl]
 set cell me_g1new_x1
 set net ""
 foreach {k v} $argv {
@@ -37,11 +38,15 @@ if {$net eq ""} {
     }
 } elseif {![file readable $net]} { fail "cannot read netlist $net" }
 set ports [subckt_pins $net $cell]
-set ins {A0 A1 A2 A3 B0 B1 B2 B3}
+set ins [dict get [cell_info $cell] inputs]
 
-# The dynamic nodes, from the netlist itself: the drain of a PMOS whose gate is CLK and
-# whose other terminal is VDD.  In evaluate a node is discharged when an NMOS path whose
-# gates are all high inputs or CLK joins it to VSS (switch level); otherwise it must hold.
+# The dynamic nodes: scripts/stack.tcl's (its DYN lines).  In evaluate a node is
+# discharged when an NMOS path whose gates are all high inputs or CLK joins it to VSS
+# (switch level); otherwise it must hold.
+set dyn [lmap l [split [exec tclsh [file join $root scripts stack.tcl] $net] \n] {
+    if {[lindex $l 0] eq "DYN"} { lindex $l 1 } else continue
+}]
+if {[llength $dyn] == 0} { fail "scripts/stack.tcl finds no dynamic node in $net" }
 set devs {}
 regsub -all {\n\+} [read_file $net] { } txt
 set on 0
@@ -51,15 +56,6 @@ foreach l [split $txt \n] {
     if {!$on || [string index [string tolower [lindex $w 0]] 0] ni {x m}} continue
     if {[regexp {sg13_lv_(n|p)mos} [lindex $w 5] - t]} { lappend devs [list $t {*}[lrange $w 1 3]] }
 }
-set dyn {}
-foreach d $devs {
-    lassign $d t dr g s
-    if {$t eq "p" && $g eq "CLK"} {
-        if {$s eq "VDD" && $dr ne "VDD"} { lappend dyn $dr } elseif {$dr eq "VDD" && $s ne "VDD"} { lappend dyn $s }
-    }
-}
-set dyn [lsort -unique $dyn]
-if {[llength $dyn] == 0} { fail "no dynamic node (PMOS with gate CLK from VDD) in $net" }
 proc discharged {node high} {
     global devs
     set seen [list $node]; set todo [list $node]
@@ -77,15 +73,13 @@ proc discharged {node high} {
     return 0
 }
 
-# equations (1)-(2) of the paper, per vector (bit i of v: A_i for i<4, B_{i-4} otherwise)
+# the paper's equations (1)-(2), func/equations.tcl, per vector (bit i of v: input i of
+# the registry's order, A0..A3 B0..B3)
 proc sig {v} {
-    for {set i 0} {$i < 4} {incr i} {
-        set a [expr {($v >> $i) & 1}]; set b [expr {($v >> ($i + 4)) & 1}]
-        set p($i) [expr {$a | $b}]; set g($i) [expr {$a & $b}]
-    }
-    dict set s GP  [expr {$p(3) & $p(2) & $p(1) & $p(0)}]
-    dict set s GG  [expr {$g(3) | ($p(3) & $g(2)) | ($p(3) & $p(2) & $g(1)) | ($p(3) & $p(2) & $p(1) & $g(0))}]
-    return $s
+    global ins cell
+    set d {}; set i 0
+    foreach p $ins { dict set d $p [expr {($v >> $i) & 1}]; incr i }
+    return [[dict get $eq::CELLS $cell] $d]
 }
 proc high {v} {
     global ins

@@ -9,7 +9,7 @@ is cut while it holds a row.
 | 2 | 20 to 30 cells in all (conventional Group2/Group3, domino OR2, keeper variants, CDL AOI/OAI stages, clock buffers x2 x4 x8, tap, fill, decap) | 2 cells | - |
 | 3 | Corners ff, sf, fs characterised (Liberty) | tt and ss only; sf/fs/ff used by the keeper sizing bench only | - |
 | 4 | Extracted modules compute equations (1)-(4) of the paper for all vectors | me_g1new_x1: equations (1)-(2) on all 256 vectors at tt and ss (func/, t2); (3) and (4) wait for Group2_new, Group3_new and Group4 | 8-10 |
-| 5 | Cell and tree areas against a Yosys-synthesised static tree on sg13g2_stdcell | me_g1new_x1 beside its static equivalent (reports/me_g1new_x1.md); no tree yet | - |
+| 5 | Cell and tree areas against a Yosys-synthesised static tree on sg13g2_stdcell | me_g1new_x1 (94.35 um2) beside its Yosys-mapped static equivalent (ref/: 88.83 um2, row 13); its report waits for row 14; no tree yet | - |
 | 6 | BK_new and BK_conv 32-bit radix-4 blocks (`make block TREE=bk32`) | only the spine block exists | - |
 | 7 | Phase 1 die (`make die`): scan chains, ring oscillators with on-chip dividers, 64-cell leakage arrays, sg13g2_io pads, seal ring, DRC clean, density | not started | - |
 | 8 | `make corners` | not started (needs row 3) | - |
