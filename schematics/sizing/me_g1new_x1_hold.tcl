@@ -17,6 +17,7 @@ set root [file dirname [file dirname $here]]
 source [file join $root tech params.tcl]
 source [file join $root scripts common.tcl]
 source [file join $root func equations.tcl]
+source [file join $root char lib.tcl]
 set cell me_g1new_x1
 set net ""
 foreach {k v} $argv {
@@ -37,56 +38,27 @@ if {$net eq ""} {
         fail "xschem netlisting of schematics/$cell.sch failed: $msg"
     }
 } elseif {![file readable $net]} { fail "cannot read netlist $net" }
-set ports [subckt_pins $net $cell]
+# the netlist as char/ reads it (M-lines as X-calls), and its devices
+set ports [ch::prep_netlist $net [file join $out cell.spice] $cell]
+set devs [ch::devices [file join $out cell.spice] $cell]
 set ins [dict get [cell_info $cell] inputs]
 
 # The dynamic nodes: scripts/stack.tcl's (its DYN lines).  In evaluate a node is
 # discharged when an NMOS path whose gates are all high inputs or CLK joins it to VSS
-# (switch level); otherwise it must hold.
+# (switch level, char/lib.tcl ch::pulls_down); otherwise it must hold.
 set dyn [lmap l [split [exec tclsh [file join $root scripts stack.tcl] $net] \n] {
     if {[lindex $l 0] eq "DYN"} { lindex $l 1 } else continue
 }]
 if {[llength $dyn] == 0} { fail "scripts/stack.tcl finds no dynamic node in $net" }
-set devs {}
-regsub -all {\n\+} [read_file $net] { } txt
-set on 0
-foreach l [split $txt \n] {
-    set w [regexp -all -inline {\S+} $l]
-    if {[string equal -nocase [lindex $w 0] .subckt]} { set on [string equal [lindex $w 1] $cell]; continue }
-    if {!$on || [string index [string tolower [lindex $w 0]] 0] ni {x m}} continue
-    if {[regexp {sg13_lv_(n|p)mos} [lindex $w 5] - t]} { lappend devs [list $t {*}[lrange $w 1 3]] }
-}
-proc discharged {node high} {
-    global devs
-    set seen [list $node]; set todo [list $node]
-    while {[llength $todo]} {
-        set n [lindex $todo 0]; set todo [lrange $todo 1 end]
-        if {$n eq "VSS"} { return 1 }
-        foreach d $devs {
-            lassign $d t dr g s
-            if {$t ne "n" || ($g ne "CLK" && $g ni $high)} continue
-            foreach {a b} [list $dr $s $s $dr] {
-                if {$a eq $n && $b ni $seen} { lappend seen $b; lappend todo $b }
-            }
-        }
-    }
-    return 0
-}
-
-# the paper's equations (1)-(2), func/equations.tcl, per vector (bit i of v: input i of
-# the registry's order, A0..A3 B0..B3)
-proc sig {v} {
-    global ins cell
+# vector v as input levels (bit i: input i of the registry's order, A0..A3 B0..B3); its
+# outputs by the paper's equations (1)-(2) (func/equations.tcl)
+proc vals {v} {
+    global ins
     set d {}; set i 0
     foreach p $ins { dict set d $p [expr {($v >> $i) & 1}]; incr i }
-    return [[dict get $eq::CELLS $cell] $d]
+    return $d
 }
-proc high {v} {
-    global ins
-    set h {}; set i 0
-    foreach p $ins { if {($v >> $i) & 1} { lappend h $p }; incr i }
-    return $h
-}
+proc sig {v} { [dict get $::eq::CELLS $::cell] [vals $v] }
 
 set fail 0
 foreach cond $MC(hold_conditions) {
@@ -125,7 +97,7 @@ foreach cond $MC(hold_conditions) {
         incr n
         set s [sig $v]
         foreach node $dyn val [lrange $w 2 end-2] {
-            if {[discharged $node [high $v]]} continue
+            if {[ch::pulls_down $devs $node [dict merge [vals $v] {CLK 1}] VSS]} continue
             if {$val < $worstn} { set worstn $val; set wn "$node v=$v" }
             if {$val < $MC(hold_node_min) * $vdd} { lappend bad "v=$v $node [format %.3f $val] V" }
         }
