@@ -14,7 +14,8 @@ it as pending).  The figures not met yet are listed in [UNMET.md](UNMET.md).
 
 ## Quick start (fresh machine)
 
-Set up and run the main job (build, check and characterise every cell):
+Set up and run the main job (build, check and characterise every cell; about 27 minutes
+on 2 cores, 3056 CPU-s, nearly all of it me_g1new_x1's characterisation: UNMET.md row 12):
 
     make setup lib
 
@@ -52,7 +53,7 @@ Times on 2 cores (`taskset -c 0,1`, `MC_JOBS=2`): `make cell` 1-2 s; `make check
 22-25 CPU-minutes a corner for me_g1new_x1 (UNMET.md row 12); `func/run.tcl` 0.2 CPU-s a
 corner for me_dand2_x1, about 20 for me_g1new_x1; `bench/run.tcl` about 20 CPU-s a corner
 for me_dand2_x1, 43-46 CPU-minutes for me_g1new_x1 (cached after: about 1 s); `make block` and `make block_signoff` together about
-100 s; `make test` about 460 s (744 CPU-s, 12.4 CPU-minutes; a fresh clone, CI=true, empty HOME).
+100 s; `make test` about 470 s (750-759 CPU-s, 12.6 CPU-minutes; a fresh clone, CI=true, empty HOME).
 
 Cores: `MC_JOBS` (environment; default `nproc`) is the most processes one stage runs at
 once: `char/run.tcl` and `bench/run.tcl` simulate at most MC_JOBS corners at a time,
