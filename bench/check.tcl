@@ -1,7 +1,10 @@
 # bench/check.tcl: a Liberty file checked against the bench's own measurements of one
 # corner (bench/sim.tcl), entry by entry.  Sourced by bench/run.tcl.
-#   bc::check LIBFILE MEAS MAXCAP  -> prints one line a comparison; returns {nok nfail first}
-# MEAS: the corner's measurements; MAXCAP: dict load -> transitions at that load.
+#   bc::check CELL CORNER LIBFILE MEAS MAXCAP ?MODE?  -> prints one line a comparison;
+#   returns {n nfail first}
+# MEAS: the corner's measurements; MAXCAP: dict load -> transitions at that load; MODE
+# (all|spec, bench/run.tcl -points): the table points compared, every simulated point
+# (bn::points).
 namespace eval bc {}
 
 # ---- tolerances (tech/params.tcl) -------------------------------------------------------
@@ -130,25 +133,8 @@ proc bc::worst_cons {meas kind pin i j} {
     set k [list cons $kind $pin $i $j]
     expr {[dict exists $meas $k] ? [dict get $meas $k] : ""}
 }
-# a table's value at a bench point: (i, j) on the grid, or (i, @LOAD) interpolated in load
-# between the two index_2 loads around it
-proc bc::tval {vals i j} {
-    variable S
-    set n2 [llength $S(idx2)]
-    if {![string match @* $j]} { return [bc::at $vals $n2 $i $j] }
-    set c [string range $j 1 end]
-    for {set k 0} {$k < $n2 - 1} {incr k} {
-        set a [lindex $S(idx2) $k]; set b [lindex $S(idx2) [expr {$k + 1}]]
-        if {$c >= $a && $c <= $b} {
-            set ya [bc::at $vals $n2 $i $k]; set yb [bc::at $vals $n2 $i [expr {$k + 1}]]
-            return [expr {$ya + ($yb - $ya) * ($c - $a) / ($b - $a)}]
-        }
-    }
-    error "load $c outside the table"
-}
-
 # ---- the check ------------------------------------------------------------------------------
-proc bc::check {cell corner libfile meas maxcap} {
+proc bc::check {cell corner libfile meas maxcap {mode all}} {
     variable R
     variable S
     global MC
@@ -157,6 +143,8 @@ proc bc::check {cell corner libfile meas maxcap} {
     variable W
     array unset W
     set R(n) 0; set R(nfail) 0; set R(first) ""; set R(cell) $cell; set R(corner) $corner
+    set R(tpts) [bn::points [llength $S(idx1)] 1 $mode]
+    set R(cpts) [bn::points [llength $S(cidx1)] 0 $mode]
     set tree [lib_parse [read_file $libfile]]
     set lib [lsearch -inline -index 1 $tree library]
     if {$lib eq ""} { bc::bad library - "no library group"; return [list $R(n) $R(nfail) $R(first)] }
@@ -365,7 +353,7 @@ proc bc::constraint {p kids meas} {
         set have 1
         set vals [bc::table $e/$name $k4 [list $S(cidx1) $S(cidx2)] $R(templates) [bc::unq $v]]
         if {$vals eq ""} continue
-        foreach pt [bn::points [llength $S(cidx1)]] {
+        foreach pt $R(cpts) {
             lassign $pt i j
             bc::num $e/$name ($i,$j) [bc::at $vals [llength $S(cidx2)] $i $j] [bc::worst_cons $meas $kind $p $i $j] cons
         }
@@ -428,9 +416,9 @@ proc bc::outpin {p kids meas maxcap} {
                 lassign [dict get $arc tables $yn] kind cause q
                 set vals [bc::table $e/$yn $yk $grid $R(templates) [bc::unq $yv]]
                 if {$vals eq ""} continue
-                foreach pt [bn::points [llength $S(idx1)] 1] {
+                foreach pt $R(tpts) {
                     lassign $pt i j
-                    bc::num $e/$yn ($i,$j) [bc::tval $vals $i $j] [bc::worst $meas $i $j $kind $cause $q $p] time
+                    bc::num $e/$yn ($i,$j) [bc::at $vals $n2 $i $j] [bc::worst $meas $i $j $kind $cause $q $p] time
                 }
             }
             if {[dict get $arc sense] ne "" && ![dict exists $ga timing_sense]} { bc::bad $e/timing_sense (none) missing }
@@ -451,9 +439,9 @@ proc bc::outpin {p kids meas maxcap} {
                 lassign [dict get $arc $yn] kind cause q
                 set vals [bc::table $e/$yn $yk $grid $R(templates) [bc::unq $yv]]
                 if {$vals eq ""} continue
-                foreach pt [bn::points [llength $S(idx1)] 1] {
+                foreach pt $R(tpts) {
                     lassign $pt i j
-                    bc::num $e/$yn ($i,$j) [bc::tval $vals $i $j] [bc::worst $meas $i $j $kind $cause $q $p] power
+                    bc::num $e/$yn ($i,$j) [bc::at $vals $n2 $i $j] [bc::worst $meas $i $j $kind $cause $q $p] power
                 }
             }
             foreach t [dict keys $arc] { if {![dict exists $tables $t]} { bc::bad $e/$t (none) missing } }

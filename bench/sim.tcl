@@ -371,11 +371,11 @@ proc bn::integ {ts vs t0 t1} {
     }
     return $sum
 }
-# the time each event takes to settle: its edge (bench_edge_slews), then the outputs
+# the time each event takes to settle: its edge (ev_edge_slews), then the outputs
 # (rule and margin in tech/params.tcl; every window is checked for settling)
 proc bn::settle {slew c} {
     global MC
-    expr {$MC(bench_edge_slews) * $slew + $MC(bench_settle_ns) + $MC(bench_settle_ns_per_pf) * $c}
+    expr {$MC(ev_edge_slews) * $slew + $MC(ev_settle_ns) + $MC(ev_settle_ns_per_pf) * $c}
 }
 # TMAX of a deck: a fraction of the expected output edge at load c (ngspice's own step
 # control follows the input edges, exact tanh terms)
@@ -387,11 +387,11 @@ proc bn::tmax {c} {
 proc bn::near_rail {x V} { expr {abs($x) <= 0.01 * $V || abs($x - $V) <= 0.01 * $V} }
 # settled at t: within 1 % of VDD of a rail, or (an output of a keeperless cell may rest
 # off the rail: a floating dynamic node that shared its charge) moved less than 0.1 % of
-# VDD in the bench_settle_ns/2 before t
+# VDD in the ev_settle_ns/2 before t
 proc bn::settled {ts vs t V} {
     set x [bn::at $ts $vs $t]
     if {[bn::near_rail $x $V]} { return 1 }
-    expr {abs($x - [bn::at $ts $vs [expr {$t - 0.5 * $::MC(bench_settle_ns)}]]) <= 0.001 * $V}
+    expr {abs($x - [bn::at $ts $vs [expr {$t - 0.5 * $::MC(ev_settle_ns)}]]) <= 0.001 * $V}
 }
 
 # ---- timing: the arcs of every output ---------------------------------------------------
@@ -405,8 +405,8 @@ proc bn::settled {ts vs t V} {
 proc bn::timing_events {slew c} {
     variable S
     set s0 $S(slew0)
-    set E $::MC(bench_edge_slews)
-    set t0 $::MC(bench_t0_ns)
+    set E $::MC(ev_edge_slews)
+    set t0 $::MC(ev_t0_ns)
     set out {}
     # RE
     set t1 [expr {$t0 + $E * $slew}]
@@ -498,7 +498,7 @@ proc bn::timing_decks {dir name slew c} {
 proc bn::timing_meas {info} {
     variable S
     set V $S(V)
-    set E $::MC(bench_edge_slews)
+    set E $::MC(ev_edge_slews)
     dict with info {}
     set tw [expr {$t1 - $E * $slew}]
     set out {}
@@ -549,21 +549,21 @@ proc bn::timing_meas {info} {
 # load0.  For each output O of the trial:
 #   setup, x = o: P rises at tf - o; metric V(O, tf)/V - 0.9                (pass >= 0)
 #   hold,  x = h: P rises at tf + h; metric 0.1 - max V(O)/V from CLK's rise until both
-#              edges are over and O has had bench_settle_ns to settle       (pass >= 0)
+#              edges are over and O has had ev_settle_ns to settle       (pass >= 0)
 # (a setup trial stops bench_cons_after_ns after tf: only V(O, tf) counts)
 proc bn::cons_times {sd sc kind x} {
     variable S
     global MC
-    set E $MC(bench_edge_slews)
-    set tr [expr {$MC(bench_t0_ns) + $E * $sc}]
-    set tq [expr {$tr + $E * $sc + $MC(bench_settle_ns)}]
+    set E $MC(ev_edge_slews)
+    set tr [expr {$MC(ev_t0_ns) + $E * $sc}]
+    set tq [expr {$tr + $E * $sc + $MC(ev_settle_ns)}]
     set d [expr {$kind eq "setup" ? $x : -$x}]
     set tf [expr {$tq + $E * $sd + max(0.0, $d)}]
     set t50 [expr {$kind eq "setup" ? $tf - $x : $tf + $x}]
     if {$kind eq "setup"} {
         set tend [expr {$tf + $MC(bench_cons_after_ns)}]
     } else {
-        set tend [expr {$tf + max(0.0, -$d) + $E * max($sd, $sc) + $MC(bench_settle_ns)}]
+        set tend [expr {$tf + max(0.0, -$d) + $E * max($sd, $sc) + $MC(ev_settle_ns)}]
     }
     return [list $tr $tf $t50 $tend]
 }
@@ -596,7 +596,7 @@ proc bn::cons_round {dir name trials} {
                 if {$kind eq "setup"} {
                     append body "meas tran q${id}_$x find v(${x}_1) at=[format %.6g $tf]n\n"
                 } else {
-                    append body "meas tran q${id}_$x max v(${x}_1) from=[format %.6g [expr {$tr - $::MC(bench_edge_slews) * $sc}]]n to=[format %.6g $tend]n\n"
+                    append body "meas tran q${id}_$x max v(${x}_1) from=[format %.6g [expr {$tr - $::MC(ev_edge_slews) * $sc}]]n to=[format %.6g $tend]n\n"
                 }
             }
             append body "destroy all\n"
@@ -689,6 +689,8 @@ proc bn::cons_next {kind samples span wprev} {
 # So every member is simulated at least once at every point.  A trial simulates one side vector and
 # measures every output of it that is a candidate.  dict {kind pin i j} -> value (ns);
 # {trials kind pin i j} -> trials; {which kind pin i j} -> the worst member O:s.
+# Each search's trials depend on its own samples only, so the points may be searched in
+# separate parts (bench/run.tcl) with the same results.
 proc bn::constraints {dir points {hint {}}} {
     variable S
     global MC
@@ -738,7 +740,8 @@ proc bn::constraints {dir points {hint {}}} {
                 }
             }
         }
-        set res [bn::cons_round $dir cons$round $trials]
+        # (a round may have no trials: every search of it only decides, after a sweep)
+        set res [expr {[llength $trials] ? [bn::cons_round $dir cons$round $trials] : {}}]
         dict for {id r} $res {
             lassign [dict get $owner $id] key x sl
             dict with searches $key {
@@ -829,29 +832,32 @@ proc bn::meas_values {log} {
 #   CLK, every vector v held
 # The charge from the pin's own source over each edge (t50 - 2.5 slew until the next
 # edge starts / the end), divided by V.  One circuit, each condition its own transient.
-proc bn::cap_decks {dir name} {
+# PINS: the pins whose conditions the deck holds (default every input and the clock).
+proc bn::cap_decks {dir name {pins ""}} {
     variable S
+    if {$pins eq ""} { set pins [concat $S(inputs) $S(clock)] }
     set s0 $S(slew0); set c $S(load0)
-    set E $::MC(bench_edge_slews)
-    set ta [expr {$::MC(bench_t0_ns) + $E * $s0}]
+    set E $::MC(ev_edge_slews)
+    set ta [expr {$::MC(ev_t0_ns) + $E * $s0}]
     set t1 [expr {$ta + [bn::settle $s0 $c] + $E * $s0}]
     set t2 [expr {$t1 + [bn::settle $s0 $c] + $E * $s0}]
     set tend [expr {$t2 + [bn::settle $s0 $c]}]
     set conds {}
     foreach p $S(inputs) {
+        if {$p ni $pins} continue
         foreach s [bn::vectors [lsearch -all -inline -not -exact $S(inputs) $p]] {
             foreach clk {0 1} {
-                set pins [dict create $p [list 0 [list $t1 $s0 1] [list $t2 $s0 0]] \
+                set w [dict create $p [list 0 [list $t1 $s0 1] [list $t2 $s0 0]] \
                     $S(clock) [expr {$clk ? [list 0 [list $ta $s0 1]] : 0}]]
-                dict for {q b} $s { dict set pins $q $b }
-                lappend conds [list $pins [list $p [join [concat [bn::vnames $s] $S(clock)=$clk] ,]]]
+                dict for {q b} $s { dict set w $q $b }
+                lappend conds [list $w [list $p [join [concat [bn::vnames $s] $S(clock)=$clk] ,]]]
             }
         }
     }
-    foreach v [bn::vectors $S(inputs)] {
-        set pins [dict create $S(clock) [list 0 [list $t1 $s0 1] [list $t2 $s0 0]]]
-        dict for {q b} $v { dict set pins $q $b }
-        lappend conds [list $pins [list $S(clock) [bn::vnames $v]]]
+    foreach v [expr {$S(clock) in $pins ? [bn::vectors $S(inputs)] : {}}] {
+        set w [dict create $S(clock) [list 0 [list $t1 $s0 1] [list $t2 $s0 0]]]
+        dict for {q b} $v { dict set w $q $b }
+        lappend conds [list $w [list $S(clock) [bn::vnames $v]]]
     }
     set saves [lmap o $S(outputs) {string cat v( [string tolower $o] _1)}]
     foreach p [concat $S(inputs) $S(clock)] { lappend saves i(v[string tolower $p]_1) }
@@ -864,7 +870,7 @@ proc bn::cap_meas {info} {
     variable S
     set V $S(V)
     set s0 $S(slew0)
-    set E $::MC(bench_edge_slews)
+    set E $::MC(ev_edge_slews)
     dict with info {}
     set out {}
     set k 1
@@ -874,7 +880,7 @@ proc bn::cap_meas {info} {
         set ts [dict get $w time]
         set i [dict get $w i(v[string tolower $p]_$k)]
         # the pin's charge must be complete at the end of each window: the charge of its
-        # last bench_settle_ns/2 under 5 % of the window's (the current itself rings
+        # last ev_settle_ns/2 under 5 % of the window's (the current itself rings
         # step to step, trapezoidal integration of a source driving gates: about 1 % of
         # the charge at the window's ends).  The outputs are not checked here: with the pin's edges an output of a
         # keeperless cell may rise part way and drift while a floating dynamic node shares
@@ -882,8 +888,8 @@ proc bn::cap_meas {info} {
         # with A0, B2, B3 high, CLK high)
         foreach {wa wb} [list [expr {$t1 - 2.5 * $s0}] [expr {$t2 - $E * $s0}] [expr {$t2 - 2.5 * $s0}] $tend] {
             set qw [bn::integ $ts $i $wa $wb]
-            set qt [bn::integ $ts $i [expr {$wb - 0.5 * $::MC(bench_settle_ns)}] $wb]
-            if {abs($qt) > 0.05 * abs($qw)} { error "pin capacitance $p $cond: the pin's charge not complete at $wb ns ($qt of $qw nC in the last [expr {0.5 * $::MC(bench_settle_ns)}] ns)" }
+            set qt [bn::integ $ts $i [expr {$wb - 0.5 * $::MC(ev_settle_ns)}] $wb]
+            if {abs($qt) > 0.05 * abs($qw)} { error "pin capacitance $p $cond: the pin's charge not complete at $wb ns ($qt of $qw nC in the last [expr {0.5 * $::MC(ev_settle_ns)}] ns)" }
         }
         # charge in A ns = nC; pF = 1e3 * nC / V
         set qr [expr {-[bn::integ $ts $i [expr {$t1 - 2.5 * $s0}] [expr {$t2 - $E * $s0}]]}]
@@ -968,21 +974,30 @@ proc bn::leak_meas {log infos} {
 }
 
 # ---- one corner -----------------------------------------------------------------------------
-# the table points the bench simulates: the four corners and the middle of a grid of n,
-# and the point of the specify delays and the report's figures (MC(spec_point)); for the
-# timing grid (report 1) also the report's loads (MC(report_loads)) at the spec point's
-# slew: a grid load as its index, another as @LOAD (the table interpolated there)
-proc bn::points {n {report 0}} {
-    set l [expr {$n - 1}]; set m [expr {$n / 2}]
-    set pts [list [list 0 0] [list 0 $l] [list $l 0] [list $l $l] [list $m $m]]
-    if {$::MC(spec_point) ni $pts} { lappend pts $::MC(spec_point) }
+# The table points the bench simulates and compares.  MODE all: the four corners and the
+# middle of a grid of n, and the grid's spec point; MODE spec: the spec point alone.  The
+# spec point of the timing grid (report 1) is MC(spec_point), the point of the specify
+# delays and of the report's figures; that of the constraint grid MC(spec_cons_point).
+# The timing grid also gets the report's loads (MC(report_loads)) that are grid loads, at
+# the spec point's slew (a load off the grid is no Liberty entry: the report simulates
+# it, and tests/t12_report.tcl checks it with its own simulation)
+proc bn::points {n {report 0} {mode all}} {
+    if {$mode ni {all spec}} { error "points '$mode': spec or all" }
+    set sp [expr {$report ? $::MC(spec_point) : $::MC(spec_cons_point)}]
+    set pts {}
+    if {$mode eq "all"} {
+        set l [expr {$n - 1}]; set m [expr {$n / 2}]
+        set pts [list [list 0 0] [list 0 $l] [list $l 0] [list $l $l] [list $m $m]]
+    }
+    if {$sp ni $pts} { lappend pts $sp }
     if {$report} {
         set i [lindex $::MC(spec_point) 0]
         foreach c $::MC(report_loads) {
-            set j @[format %g $c]
             set k 0
-            foreach g $bn::S(idx2) { if {abs($g - $c) < 1e-9} { set j $k }; incr k }
-            if {[list $i $j] ni $pts} { lappend pts [list $i $j] }
+            foreach g $bn::S(idx2) {
+                if {abs($g - $c) < 1e-9 && [list $i $k] ni $pts} { lappend pts [list $i $k] }
+                incr k
+            }
         }
     }
     return $pts
@@ -991,42 +1006,103 @@ proc bn::points {n {report 0}} {
 proc bn::point_sc {pt} {
     variable S
     lassign $pt i j
-    list [lindex $S(idx1) $i] [expr {[string match @* $j] ? [string range $j 1 end] : [lindex $S(idx2) $j]}]
+    list [lindex $S(idx1) $i] [lindex $S(idx2) $j]
 }
 # What was simulated, as one string: netlist text, corner, kit grids, cell entry, the
-# bench's own code and numbers.  The cache of a corner is valid while this is unchanged.
+# bench's own code and numbers.  The cache of a corner is valid while this is unchanged;
+# each part's cache file has bn::part_key, the merged measurements bn::meas_key.
 proc bn::cache_key {} {
     variable S
     variable top
     package require md5
     set k [list [read_file $S(netlist)] $S(cell) $S(corner) $S(model) $S(V) $S(T) \
         $S(idx1) $S(idx2) $S(cidx1) $S(cidx2) [cell_info $S(cell)] [expr {double($S(step))}] \
-        [read_file $top/bench/sim.tcl] [lsort -stride 2 [array get ::MC bench_*]] $::MC(spec_point) $::MC(report_loads)]
+        [read_file $top/bench/sim.tcl] [lsort -stride 2 [array get ::MC bench_*]] [lsort -stride 2 [array get ::MC ev_*]] $::MC(spec_point)]
     return [md5::md5 -hex $k]
 }
-# everything but max_capacitance: dict of measurements (see bench/README.md)
-proc bn::simulate {dir} {
+proc bn::part_key {key part} { package require md5; md5::md5 -hex [list $key $part] }
+# the merged measurements of MODE: the corner's key and the points simulated
+proc bn::meas_key {key mode} {
     variable S
-    file mkdir $dir
-    set decks {}; set tinfos {}; set cinfos {}; set linfos {}
-    foreach pt [bn::points [llength $S(idx1)] 1] {
-        lassign [bn::point_sc $pt] slew c
-        foreach di [bn::timing_decks $dir tim_[join $pt _] $slew $c] {
-            lassign $di dk info
-            lappend decks $dk; lappend tinfos [list $pt $info]
-        }
-    }
-    foreach di [bn::cap_decks $dir cap] { lassign $di dk info; lappend decks $dk; lappend cinfos $info }
-    foreach di [bn::leak_decks $dir leak] { lassign $di dk info; lappend decks $dk; lappend linfos $info }
-    set log [bn::session $dir main $decks]
+    package require md5
+    md5::md5 -hex [list $key [bn::points [llength $S(idx1)] 1 $mode] [bn::points [llength $S(cidx1)] 0 $mode]]
+}
+# The parts of one corner's simulation (MODE all|spec), each run as its own child process
+# (tclsh bench/sim.tcl ... PART) with its own ngspice session, in the order bench/run.tcl
+# merges their results into meas.tcl:
+#   tim I J       timing point (I, J): every event of every kind (RE, FE, CO)
+#   cap PIN       the pin-capacitance conditions of PIN
+#   leak          every DC state
+#   cons I J      setup and hold of every data pin at constraint point (I, J) (its
+#                 searches take their pilot order from part tim at MC(spec_point):
+#                 bn::part_needs)
+# plus, outside meas.tcl, one `maxcap LOAD` a max_capacitance load (maxcap_LOAD.tcl).
+proc bn::parts {mode} {
+    variable S
+    set out {}
+    foreach pt [bn::points [llength $S(idx1)] 1 $mode] { lappend out [list tim {*}$pt] }
+    foreach p [concat $S(inputs) $S(clock)] { lappend out [list cap $p] }
+    lappend out leak
+    foreach pt [bn::points [llength $S(cidx1)] 0 $mode] { lappend out [list cons {*}$pt] }
+    return $out
+}
+proc bn::part_needs {part} { expr {[lindex $part 0] eq "cons" ? [list [list tim {*}$::MC(spec_point)]] : {}} }
+proc bn::part_name {part} { join $part _ }
+# a part's cache file (in the corner's folder) and its working folder
+proc bn::part_cache {part} { expr {[lindex $part 0] eq "maxcap" ? "maxcap_[lindex $part 1]" : "part_[bn::part_name $part]"} }
+proc bn::part_dir {dir part} { return $dir/[string map {. p} [bn::part_name $part]] }
+# the cached result of a part, "" when there is none for KEY (the corner's key)
+proc bn::part_read {dir part key} {
+    set k [expr {[lindex $part 0] eq "maxcap" ? $key : [bn::part_key $key $part]}]
+    bn::cache_read $dir [bn::part_cache $part] $k
+}
+# simulate one part in its folder; writes its cache file
+proc bn::run_part {dir part} {
+    variable S
+    set key [bn::cache_key]
+    set pd [bn::part_dir $dir $part]
+    file mkdir $pd
+    set args [lassign $part what]
     set out [dict create]
-    foreach t $tinfos {
-        lassign $t pt info
-        dict for {k v} [bn::timing_meas $info] { dict set out [list tim {*}$pt {*}$k] $v }
+    switch -- $what {
+        tim {
+            if {[llength $args] != 2} { error "part '$part': tim I J" }
+            lassign [bn::point_sc $args] slew c
+            if {$slew eq "" || $c eq ""} { error "part '$part': no such timing point" }
+            set decks {}; set infos {}
+            foreach di [bn::timing_decks $pd tim_[join $args _] $slew $c] { lassign $di dk info; lappend decks $dk; lappend infos $info }
+            bn::session $pd main $decks
+            foreach info $infos { dict for {k v} [bn::timing_meas $info] { dict set out [list tim {*}$args {*}$k] $v } }
+        }
+        cap {
+            if {[llength $args] != 1 || $args ni [concat $S(inputs) $S(clock)]} { error "part '$part': cap PIN" }
+            set decks {}; set infos {}
+            foreach di [bn::cap_decks $pd cap $args] { lassign $di dk info; lappend decks $dk; lappend infos $info }
+            bn::session $pd main $decks
+            foreach info $infos { dict for {k v} [bn::cap_meas $info] { dict set out [list cap {*}$k] $v } }
+        }
+        leak {
+            set decks {}; set infos {}
+            foreach di [bn::leak_decks $pd leak] { lassign $di dk info; lappend decks $dk; lappend infos $info }
+            dict for {k v} [bn::leak_meas [bn::session $pd main $decks] $infos] { dict set out [list leak $k] $v }
+        }
+        cons {
+            lassign $args i j
+            if {[llength $args] != 2} { error "part '$part': cons I J" }
+            set need [lindex [bn::part_needs $part] 0]
+            set tm [bn::part_read $dir $need $key]
+            if {$tm eq ""} { error "part '$part' needs part '$need' first (its data arcs give the pilot order)" }
+            dict for {k v} [bn::constraints $pd [list [list $i $j]] [bn::cons_hint $tm]] { dict set out [list cons {*}$k] $v }
+        }
+        maxcap {
+            if {[llength $args] != 1 || ![string is double -strict $args]} { error "part '$part': maxcap LOAD" }
+            set out [bn::simulate_maxcap $pd $args]
+            bn::cache_write $dir [bn::part_cache $part] $key $out
+            return $out
+        }
+        default { error "unknown part '$part' (tim I J, cap PIN, leak, cons I J, maxcap LOAD)" }
     }
-    foreach info $cinfos { dict for {k v} [bn::cap_meas $info] { dict set out [list cap {*}$k] $v } }
-    dict for {k v} [bn::leak_meas $log $linfos] { dict set out [list leak $k] $v }
-    dict for {k v} [bn::constraints $dir [bn::points [llength $S(cidx1)]] [bn::cons_hint $out]] { dict set out [list cons {*}$k] $v }
+    bn::cache_write $dir [bn::part_cache $part] [bn::part_key $key $part] $out
     return $out
 }
 # the transitions at the largest input slew and load L (max_capacitance check)
@@ -1051,20 +1127,18 @@ proc bn::cache_read {dir what key} {
 }
 proc bn::cache_write {dir what key data} { write_file [bn::cache_file $dir $what] [list $key $data] }
 
-# child process: tclsh bench/sim.tcl CELL CORNER NETLIST DIR STEP ?MAXCAP_LOAD ...?
+# child process: one part of one corner, into the corner's cache folder DIR
+#   tclsh bench/sim.tcl CELL CORNER NETLIST DIR STEP PART...   (PART: bn::parts, maxcap LOAD)
 if {[info exists argv0] && [file tail $argv0] eq "sim.tcl"} {
-    if {[llength $argv] < 5} { puts "usage: tclsh bench/sim.tcl CELL CORNER NETLIST DIR STEP ?LOAD ...?"; exit 2 }
-    lassign $argv cell corner netlist dir step
+    if {[llength $argv] < 6} { puts "usage: tclsh bench/sim.tcl CELL CORNER NETLIST DIR STEP PART..."; exit 2 }
+    set part [lassign $argv cell corner netlist dir step]
     if {[catch {
         bn::setup $cell $corner $netlist
         set bn::S(step) $step
-        set key [bn::cache_key]
-        if {[bn::cache_read $dir meas $key] eq ""} { bn::cache_write $dir meas $key [bn::simulate $dir] }
-        foreach load [lrange $argv 5 end] {
-            if {[bn::cache_read $dir maxcap_$load $key] eq ""} { bn::cache_write $dir maxcap_$load $key [bn::simulate_maxcap $dir $load] }
-        }
+        file mkdir $dir
+        if {[bn::part_read $dir $part [bn::cache_key]] eq ""} { bn::run_part $dir $part }
     } e]} {
-        puts [expr {[string match nokit* $e] || [string match error:* $e] ? $e : "error: bench $corner: $e"}]
+        puts [expr {[string match nokit* $e] || [string match error:* $e] ? $e : "error: bench $corner [bn::part_name $part]: $e"}]
         exit 1
     }
     exit 0

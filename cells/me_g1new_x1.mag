@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797474028
+timestamp 1797494859
 << nwell >>
 rect -48 350 2544 1162
 << nmos >>
@@ -895,15 +895,15 @@ rect 1895 568 1905 600
 rect 1937 568 2071 600
 rect 2103 568 2114 600
 rect 718 527 792 535
-rect 723 524 792 527
-rect 755 492 792 524
-rect 723 464 792 492
-rect 863 504 990 536
-rect 831 480 990 504
-rect 1986 480 2114 568
 rect 446 352 478 424
 rect 600 398 610 430
 rect 642 398 682 430
+rect 723 524 792 527
+rect 755 492 792 524
+rect 723 392 792 492
+rect 863 504 990 536
+rect 831 480 990 504
+rect 1986 480 2114 568
 rect 1127 436 1242 472
 rect 1127 404 1137 436
 rect 1169 404 1242 436
@@ -1043,7 +1043,7 @@ flabel metal1 1384 1040 1498 1124 0 FreeSans 256 0 0 0 B2
 port 7 nsew signal input
 flabel metal1 1986 912 2114 1032 0 FreeSans 256 0 0 0 B3
 port 8 nsew signal input
-flabel metal1 723 464 792 535 0 FreeSans 256 0 0 0 CLK
+flabel metal1 723 392 792 535 0 FreeSans 256 0 0 0 CLK
 port 9 nsew clock input
 flabel metal1 344 960 410 1040 0 FreeSans 256 0 0 0 GG
 port 10 nsew signal output

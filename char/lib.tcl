@@ -154,7 +154,7 @@ proc ch::bexpr {v0 vdd edges} {
 }
 
 # time (beyond t50) after which a tanh edge is within 0.1 % of its end value
-proc ch::edge_span {s} { return [expr {2.5 * $s}] }
+proc ch::edge_span {s} { return [expr {$::MC(ev_edge_slews) * $s}] }
 
 # ---- ngspice log ---------------------------------------------------------------------
 # .meas lines "name = value ..." and "RES key v1 v2 ..." lines

@@ -10,7 +10,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 # ---------------------------------------------------------------- arguments
-proc usage {} { ch::die "usage: tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR? ?-only func? ?-model FILE.v?" }
+proc usage {} { ch::die "usage: tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR? ?-only func? ?-points all|spec? ?-model FILE.v?" }
 if {[llength $argv] < 1} usage
 set cell [lindex $argv 0]
 set opt(corners) ""
@@ -18,6 +18,7 @@ set opt(netlist) ""
 set opt(out) ""
 set opt(reuse) 0
 set opt(only) ""
+set opt(points) all
 set opt(model) ""
 set opt(worker) ""
 foreach {k v} [lrange $argv 1 end] {
@@ -25,8 +26,9 @@ foreach {k v} [lrange $argv 1 end] {
         -corners { set opt(corners) $v }
         -netlist { set opt(netlist) $v }
         -out     { set opt(out) $v }
-        -reuse   { set opt(reuse) $v }
+        -reuse   { if {$v ni {0 1 setup_hold capacitance}} usage; set opt(reuse) $v }
         -only    { if {$v ne "func"} usage; set opt(only) $v }
+        -points  { if {$v ni {all spec}} usage; set opt(points) $v }
         -model   { set opt(model) $v }
         -worker  { set opt(worker) $v }
         default  { usage }
@@ -84,7 +86,6 @@ set P(aux_slew)    0.0966   ;# edges that only set up a state (ns)
 set P(cons_load)   0.0234   ;# every output's load while measuring setup/hold (pF)
 set P(cap_i)       1        ;# capacitance taken at slew index 1 (0.0966 ns) ...
 set P(cap_j)       1        ;# ... and load index 1 (0.0234 pF)
-set P(settle_k)    80.0     ;# ns per pF allowed for an output to settle
 lassign $MC(spec_point) P(spec_i) P(spec_j)  ;# specify delays: slew and load index
 
 proc fmt {x} { return [format %.6g $x] }
@@ -155,9 +156,12 @@ proc when_of {vals c outv} {
 
 # ---------------------------------------------------------------- events (worker side)
 # Each returns {levels edges load tend tmax meas post}; post turns the measured dict into
-# the event's results.  Times in ns.  W: settling time after an edge of an output.
-proc settle_w {s L} { expr {2 * [ch::edge_span $s] + 0.5 + $::SETTLE_X * $::P(settle_k) * $L} }
-set SETTLE_X 1
+# the event's results.  Times in ns.  The contract's timeline (tech/params.tcl, MC(ev_*)):
+# the first edge's 50 % point at t0 + its span; settle_w: from an edge's 50 % point to the
+# end of its window (its span, then the outputs' settling at load L); the next edge's
+# 50 % point one span (of its own slew) after that
+proc settle_w {s L} { expr {[ch::edge_span $s] + $::MC(ev_settle_ns) + $::MC(ev_settle_ns_per_pf) * $L} }
+proc first_edge {s} { expr {$::MC(ev_t0_ns) + [ch::edge_span $s]} }
 proc tmax_of {L s} {
     global MC
     set x [expr {($MC(char_xedge_ns) + $MC(char_xedge_ns_per_pf) * $L) / $MC(char_tmax_div)}]
@@ -169,7 +173,7 @@ proc levels_of {vals clk} { dict merge $vals [dict create $::CK $clk] }
 proc ev_eval {v s L} {
     global VDD CK FIRE
     set e [ch::edge_span $s]
-    set t1 [expr {$e + 0.3}]
+    set t1 [first_edge $s]
     set te [expr {$t1 + [settle_w $s $L]}]
     set vh [expr {$VDD / 2.0}]; set v2 [expr {0.2 * $VDD}]; set v8 [expr {0.8 * $VDD}]
     set m {}
@@ -189,9 +193,10 @@ proc ev_pre {v s L {func 0}} {
     global VDD CK OUTS INS P
     set ea [ch::edge_span $P(aux_slew)]
     set e [ch::edge_span $s]
-    set t1 [expr {$ea + 0.3}]
+    set t1 [first_edge $P(aux_slew)]
     set ta [expr {$t1 + [settle_w $P(aux_slew) $L] + $ea}]
-    set t2 [expr {$ta + $ea + 0.5 + $e}]
+    # the inputs fall while the outputs hold: no load term before CLK falls
+    set t2 [expr {$ta + [settle_w $P(aux_slew) 0] + $e}]
     set te [expr {$t2 + [settle_w $s $L]}]
     set vh [expr {$VDD / 2.0}]; set v2 [expr {0.2 * $VDD}]; set v8 [expr {0.8 * $VDD}]
     set lv {}; set ed [list [list $CK $t1 $P(aux_slew) 1] [list $CK $t2 $s -1]]
@@ -227,10 +232,10 @@ proc ev_data {p k s L} {
     global VDD CK SIDES RISES PRE1 P
     set ea [ch::edge_span $P(aux_slew)]
     set e [ch::edge_span $s]
-    set tc [expr {$ea + 0.2}]
-    # outputs that fire from CLK already must settle before p moves
-    set wc [expr {[llength $PRE1($p,$k)] ? [settle_w $P(aux_slew) $L] - $ea : 0.3}]
-    set ta [expr {$tc + $ea + $wc + $e}]
+    set tc [first_edge $P(aux_slew)]
+    # CLK's window (outputs that fire from CLK settle, floating nodes drift for the same
+    # time in every tool), then p's edge
+    set ta [expr {$tc + [settle_w $P(aux_slew) $L] + $e}]
     set te [expr {$ta + [settle_w $s $L]}]
     set vh [expr {$VDD / 2.0}]; set v2 [expr {0.2 * $VDD}]; set v8 [expr {0.8 * $VDD}]
     set lv [dict merge [lindex $SIDES($p) $k] [dict create $p 0 $CK 0]]
@@ -341,17 +346,10 @@ proc phase {name} {
 # one member of a vector set at table point (i,j): its results as a dict q -> value
 #   kind eval: v;  pre: v;  data: {p k}
 proc member_run {kind mem i j {func 0}} {
-    # an event whose outputs have not settled (to 1 %) where the contract needs them
-    # settled is run again with twice the settling allowance, up to
-    # MC(char_settle_retries) times; a warning only when it still has not
-    set ::SETTLE_X 1
-    for {set n 0} {1} {incr n} {
-        set ::UNSETTLED {}
-        set r [member_run1 $kind $mem $i $j $func]
-        if {$::UNSETTLED eq "" || $n >= $::MC(char_settle_retries)} break
-        set ::SETTLE_X [expr {2 * $::SETTLE_X}]
-    }
-    set ::SETTLE_X 1
+    # an output not settled (to 1 %) at the end of its window is a warning: the windows
+    # are the contract's, fixed (tech/params.tcl MC(ev_*)), so they are never stretched
+    set ::UNSETTLED {}
+    set r [member_run1 $kind $mem $i $j $func]
     lappend ::WARN {*}$::UNSETTLED
     return $r
 }
@@ -478,142 +476,163 @@ proc worker {corner} {
     ch::circuit cell.cir "$cell $corner: one instance" $corner $cell $PORTS $INS $CK $OUTS $::VDDP $::VSSP
     ch::sp_open ngspice.log
     ch::sp_cmd "set num_threads=1\nset noinit"
-    set RES [dict create func {} warn {} stats {}]
-    set small [expr {[llength $INS] <= $MC(char_func_full_inputs)}]
-    phase func
-    # functional check: cells with few inputs in one long transient (every vector, every
-    # monotonic rise in evaluate, every fall after firing); larger cells through the
-    # precharge events at the specify point below
-    if {$small} {
-        lassign [deck_func $corner $PORTS] txt tf nm
-        write_file func.cir $txt
-        set r [ch::sp_cmd "source func.cir\ntran 10p [fmt [expr {$tf + 0.1}]]n 0 20p\n$nm\ndestroy all\nremcirc"]
-        set fl {}
-        dict for {k v} $r { if {[regexp {^f_(\d+)_(\w+)$} $k -> n o]} { lappend fl [list $n $o $v] } }
-        dict set RES func $fl
-    }
-    ch::sp_cmd "source cell.cir\noption $MC(char_options)"
-    if {$opt(only) eq "func" && !$small} {
-        set fl {}
-        set i $P(spec_i); set j $P(spec_j)
-        foreach v [set_members pre] {
-            set r [member_run pre $v $i $j 1]
-            foreach o $OUTS { set n 0; foreach f {f1 h s f4} { lappend fl [list [expr {4 * $v + $n}] $o [dict get $r $o,$f]]; incr n } }
+    set redo [expr {$opt(reuse) in {setup_hold capacitance} ? $opt(reuse) : ""}]
+    if {$redo ne ""} {
+        # -reuse setup_hold|capacitance: the last run's results, all but that phase kept;
+        # the proxies from its screening files at the specify point
+        source results.tcl
+        dict for {k ijv} [dict get $RES tab] {
+            if {$redo eq "setup_hold" && [lindex [split $k ,] end] in {su ho}} continue
+            dict for {i jv} $ijv { dict for {j v} $jv { set TAB($k,$i,$j) $v } }
         }
-        dict set RES func $fl
-    }
-    if {$opt(only) eq "func"} {
-        phase end
-        dict set RES stats [list cpu [ch::sp_close] phases $STATS events $NEV]
-        write_file results.tcl [list set RES $RES]
-        return
-    }
-    # ---- leakage: DC operating points
-    phase leakage
-    set lk {}
-    foreach c {0 1} {
-        for {set v 0} {$v < $NV} {incr v} {
-            set vals [vec $v]
-            set lv [levels_of $vals $c]
-            set outv {}
-            foreach o $OUTS { dict set outv $o [expr {$c && $o in $FIRE($v)}] }
-            if {$c} {
-                # no entry when a dynamic node floats in evaluate (no pull-down, no keeper)
-                set float 0
-                dict for {dn keep} [ch::dynamic_nodes $devs $CK $::VDDP] {
-                    if {!$keep && ![ch::pulls_down $devs $dn $lv $::VSSP]} { set float 1 }
+        foreach p $INS {
+            source screen_data_${p}_$P(spec_i)_$P(spec_j).tcl
+            set proxy($p) $SCREEN
+        }
+        ch::sp_cmd "source cell.cir\noption $MC(char_options)"
+    } else {
+        set RES [dict create func {} warn {} stats {}]
+        set small [expr {[llength $INS] <= $MC(char_func_full_inputs)}]
+        phase func
+        # functional check: cells with few inputs in one long transient (every vector, every
+        # monotonic rise in evaluate, every fall after firing); larger cells through the
+        # precharge events at the specify point below
+        if {$small} {
+            lassign [deck_func $corner $PORTS] txt tf nm
+            write_file func.cir $txt
+            set r [ch::sp_cmd "source func.cir\ntran 10p [fmt [expr {$tf + 0.1}]]n 0 20p\n$nm\ndestroy all\nremcirc"]
+            set fl {}
+            dict for {k v} $r { if {[regexp {^f_(\d+)_(\w+)$} $k -> n o]} { lappend fl [list $n $o $v] } }
+            dict set RES func $fl
+        }
+        ch::sp_cmd "source cell.cir\noption $MC(char_options)"
+        if {$opt(only) eq "func" && !$small} {
+            set fl {}
+            set i $P(spec_i); set j $P(spec_j)
+            foreach v [set_members pre] {
+                set r [member_run pre $v $i $j 1]
+                foreach o $OUTS { set n 0; foreach f {f1 h s f4} { lappend fl [list [expr {4 * $v + $n}] $o [dict get $r $o,$f]]; incr n } }
+            }
+            dict set RES func $fl
+        }
+        if {$opt(only) eq "func"} {
+            phase end
+            dict set RES stats [list cpu [ch::sp_close] phases $STATS events $NEV]
+            write_file results.tcl [list set RES $RES]
+            return
+        }
+        # ---- leakage: DC operating points
+        phase leakage
+        set lk {}
+        foreach c {0 1} {
+            for {set v 0} {$v < $NV} {incr v} {
+                set vals [vec $v]
+                set lv [levels_of $vals $c]
+                set outv {}
+                foreach o $OUTS { dict set outv $o [expr {$c && $o in $FIRE($v)}] }
+                if {$c} {
+                    # no entry when a dynamic node floats in evaluate (no pull-down, no keeper)
+                    set float 0
+                    dict for {dn keep} [ch::dynamic_nodes $devs $CK $::VDDP] {
+                        if {!$keep && ![ch::pulls_down $devs $dn $lv $::VSSP]} { set float 1 }
+                    }
+                    if {$float} continue
                 }
-                if {$float} continue
+                set r [ch::dcop $VDD $PINS $OUTS $lv]
+                set pw [expr {-$VDD * [dict get $r i(vdd)]}]
+                foreach p $PINS { set pw [expr {$pw - [dict get $lv $p] * $VDD * [dict get $r i(bi_[lc $p])]}] }
+                foreach o $OUTS {
+                    set xv [dict get $r v(o_[lc $o])]
+                    set x [dict get $outv $o]
+                    if {($x && $xv < 0.9 * $VDD) || (!$x && $xv > 0.1 * $VDD)} {
+                        error "leakage state [when_of $vals $c $outv]: $o=[format %.3f $xv] V, expected $x"
+                    }
+                }
+                lappend lk [list [when_of $vals $c $outv] [expr {$pw * 1e12}]]
             }
-            set r [ch::dcop $VDD $PINS $OUTS $lv]
-            set pw [expr {-$VDD * [dict get $r i(vdd)]}]
-            foreach p $PINS { set pw [expr {$pw - [dict get $lv $p] * $VDD * [dict get $r i(bi_[lc $p])]}] }
-            foreach o $OUTS {
-                set xv [dict get $r v(o_[lc $o])]
-                set x [dict get $outv $o]
-                if {($x && $xv < 0.9 * $VDD) || (!$x && $xv > 0.1 * $VDD)} {
-                    error "leakage state [when_of $vals $c $outv]: $o=[format %.3f $xv] V, expected $x"
+        }
+        dict set RES leak $lk
+        # ---- timing and power: screening points over the full sets, then the candidates
+        phase screen
+        # -points spec: the specify point alone (every member there), no other table point
+        set screen [expr {$opt(points) eq "spec" ? {} : $MC(char_screen)}]
+        if {[list $P(spec_i) $P(spec_j)] ni $screen} { lappend screen [list $P(spec_i) $P(spec_j)] }
+        set sets [list [list eval ""] [list pre ""]]
+        foreach p $INS { lappend sets [list data $p] }
+        set FL {}
+        foreach st $sets {
+            lassign $st kind p
+            set mems [set_members $kind $p]
+            set cand($kind,$p) {}
+            set full [expr {[llength $mems] <= $MC(char_full_max)}]
+            set resall {}
+            foreach pt $screen {
+                lassign $pt i j
+                set func [expr {!$small && $kind eq "pre" && $i == $P(spec_i) && $j == $P(spec_j)}]
+                set res {}
+                foreach m $mems {
+                    set r [member_run $kind $m $i $j $func]
+                    dict set res $m $r
+                    store $kind $m $r $i $j
+                    if {$func} {
+                        foreach o $OUTS { set n 0; foreach f {f1 h s f4} { lappend FL [list [expr {4 * $m + $n}] $o [dict get $r $o,$f]]; incr n } }
+                    }
+                }
+                if {$kind eq "data" && $i == $P(spec_i) && $j == $P(spec_j)} { set proxy($p) $res }
+                # every member's values at the screening point, for the record
+                write_file screen_$kind[expr {$p eq "" ? "" : "_$p"}]_${i}_$j.tcl [list set SCREEN $res]
+                # every quantity of every screening point, for one choice over all of them
+                dict for {m r} $res { dict for {k v} $r { dict set resall $m $k@$i,$j $v } }
+            }
+            set cand($kind,$p) [expr {$full ? $mems : [candidates $resall $mems]}]
+            lappend ::INFO "$kind[expr {$p eq "" ? "" : " $p"}]: [llength $cand($kind,$p)] of [llength $mems]"
+        }
+        if {!$small} { dict set RES func $FL }
+        phase tables
+        for {set i 0} {$i < [llength $SLEW]} {incr i} {
+            for {set j 0} {$j < [llength $LOAD]} {incr j} {
+                if {[list $i $j] in $screen || $opt(points) eq "spec"} continue
+                foreach st $sets {
+                    lassign $st kind p
+                    foreach m $cand($kind,$p) { store $kind $m [member_run $kind $m $i $j] $i $j }
                 }
             }
-            lappend lk [list [when_of $vals $c $outv] [expr {$pw * 1e12}]]
         }
     }
-    dict set RES leak $lk
-    # ---- timing and power: screening points over the full sets, then the candidates
-    phase screen
-    set screen $MC(char_screen)
-    if {[list $P(spec_i) $P(spec_j)] ni $screen} { lappend screen [list $P(spec_i) $P(spec_j)] }
-    set sets [list [list eval ""] [list pre ""]]
-    foreach p $INS { lappend sets [list data $p] }
-    set FL {}
-    foreach st $sets {
-        lassign $st kind p
-        set mems [set_members $kind $p]
-        set cand($kind,$p) {}
-        set full [expr {[llength $mems] <= $MC(char_full_max)}]
-        set resall {}
-        foreach pt $screen {
-            lassign $pt i j
-            set func [expr {!$small && $kind eq "pre" && $i == $P(spec_i) && $j == $P(spec_j)}]
-            set res {}
-            foreach m $mems {
-                set r [member_run $kind $m $i $j $func]
-                dict set res $m $r
-                store $kind $m $r $i $j
-                if {$func} {
-                    foreach o $OUTS { set n 0; foreach f {f1 h s f4} { lappend FL [list [expr {4 * $m + $n}] $o [dict get $r $o,$f]]; incr n } }
+    if {$redo in {"" capacitance}} {
+        # ---- pin capacitance (slew index cap_i, load index cap_j), every condition
+        phase capacitance
+        set caps {}
+        foreach p $INS {
+            set r 0; set f 0
+            set conds [cap_conditions $devs $p]
+            lappend ::INFO "capacitance $p: [llength $conds] of [expr {2 * [llength [side_vectors $p]]}]"
+            foreach cond $conds {
+                lassign $cond side c
+                if 1 {
+                    set x [run_ev "capacitance of $p" [ev_capd $p $side $c]]
+                    set r [expr {max($r, -[dict get $x qr] / $VDD * 1e12)}]
+                    set f [expr {max($f, [dict get $x qf] / $VDD * 1e12)}]
                 }
             }
-            if {$kind eq "data" && $i == $P(spec_i) && $j == $P(spec_j)} { set proxy($p) $res }
-            # every member's values at the screening point, for the record
-            write_file screen_$kind[expr {$p eq "" ? "" : "_$p"}]_${i}_$j.tcl [list set SCREEN $res]
-            # every quantity of every screening point, for one choice over all of them
-            dict for {m r} $res { dict for {k v} $r { dict set resall $m $k@$i,$j $v } }
+            dict set caps $p [list [expr {max($r, $f)}] $r $f]
         }
-        set cand($kind,$p) [expr {$full ? $mems : [candidates $resall $mems]}]
-        lappend ::INFO "$kind[expr {$p eq "" ? "" : " $p"}]: [llength $cand($kind,$p)] of [llength $mems]"
-    }
-    if {!$small} { dict set RES func $FL }
-    phase tables
-    for {set i 0} {$i < [llength $SLEW]} {incr i} {
-        for {set j 0} {$j < [llength $LOAD]} {incr j} {
-            if {[list $i $j] in $screen} continue
-            foreach st $sets {
-                lassign $st kind p
-                foreach m $cand($kind,$p) { store $kind $m [member_run $kind $m $i $j] $i $j }
-            }
-        }
-    }
-    # ---- pin capacitance (slew index cap_i, load index cap_j), every condition
-    phase capacitance
-    set caps {}
-    foreach p $INS {
         set r 0; set f 0
-        set conds [cap_conditions $devs $p]
-        lappend ::INFO "capacitance $p: [llength $conds] of [expr {2 * [llength [side_vectors $p]]}]"
-        foreach cond $conds {
-            lassign $cond side c
-            if 1 {
-                set x [run_ev "capacitance of $p" [ev_capd $p $side $c]]
-                set r [expr {max($r, -[dict get $x qr] / $VDD * 1e12)}]
-                set f [expr {max($f, [dict get $x qf] / $VDD * 1e12)}]
-            }
+        for {set v 0} {$v < $NV} {incr v} {
+            set x [run_ev "capacitance of $CK" [ev_capc $v]]
+            set r [expr {max($r, -[dict get $x qr] / $VDD * 1e12)}]
+            set f [expr {max($f, [dict get $x qf] / $VDD * 1e12)}]
         }
-        dict set caps $p [list [expr {max($r, $f)}] $r $f]
+        dict set caps $CK [list [expr {max($r, $f)}] $r $f]
+        dict set RES cap $caps
     }
-    set r 0; set f 0
-    for {set v 0} {$v < $NV} {incr v} {
-        set x [run_ev "capacitance of $CK" [ev_capc $v]]
-        set r [expr {max($r, -[dict get $x qr] / $VDD * 1e12)}]
-        set f [expr {max($f, [dict get $x qf] / $VDD * 1e12)}]
-    }
-    dict set caps $CK [list [expr {max($r, $f)}] $r $f]
-    dict set RES cap $caps
     # ---- setup and hold
-    phase setup_hold
-    set ::CTRACE [open cons_trials.txt w]
-    foreach p $INS { cons_pin $p $proxy($p) }
-    close $::CTRACE
+    if {$redo in {"" setup_hold}} {
+        phase setup_hold
+        set ::CTRACE [open cons_trials.txt w]
+        foreach p $INS { cons_pin $p $proxy($p) }
+        close $::CTRACE
+    }
     phase end
     set tab {}
     foreach k [array names TAB] {
@@ -621,7 +640,7 @@ proc worker {corner} {
         dict set tab [join [lrange $ks 0 end-2] ,] [lindex $ks end-1] [lindex $ks end] $TAB($k)
     }
     dict set RES tab $tab
-    dict set RES warn $WARN
+    dict set RES warn [concat [dict get $RES warn] $WARN]
     set cpu [ch::sp_close]
     dict set RES stats [list cpu $cpu phases $STATS events $NEV info $::INFO]
     write_file results.tcl [list set RES $RES]
@@ -762,6 +781,7 @@ proc cons_search {kind p k sP sC x0 lo hi {m0 ""}} {
     return $xp
 }
 proc tab {T i j} { return $::TAB([lindex $T 0],[lindex $T 1],$i,$j) }
+proc done {T i j} { info exists ::TAB([lindex $T 0],[lindex $T 1],$i,$j) }
 # the value at the third of three grid points, linear from the first two
 proc extrap {grid y0 y1} {
     lassign $grid x0 x1 x2
@@ -789,11 +809,30 @@ proc cons_pin {p proxy} {
     set n [expr {$full ? [llength $mems] : $MC(char_cons_top)}]
     set csu [lrange $su 0 [expr {$n - 1}]]
     set cho [lrange $ho 0 [expr {$n - 1}]]
-    lappend ::INFO "setup $p: [llength $csu] of [llength $mems], hold $p: [llength $cho] of [llength $mems]"
+    lappend ::INFO "setup $p: [llength $mems] at the sweep points, then [llength $csu] + the worst there, of [llength $mems]; hold $p: the same with [llength $cho]"
     set nc [llength $CSLEW]
-    foreach kind {su ho} cands [list $csu $cho] {
-        for {set ia 0} {$ia < $nc} {incr ia} {
-            for {set ic 0} {$ic < $nc} {incr ic} {
+    # The sweep points (MC(spec_cons_point), then the rest of MC(char_cons_sweep)) over
+    # EVERY member (the members found worst at the sweep points before first, then the
+    # proxy's order: the first searched, every other tried once at the worst so far and
+    # searched only when it fails there); then the table's other points in order (each
+    # guessed from those done), over the members found worst at the sweep points and the
+    # proxy's first candidates.  With -points spec the spec point alone.
+    set sp $MC(spec_cons_point)
+    set sweep [list $sp]
+    if {$::opt(points) ne "spec"} {
+        foreach pt $MC(char_cons_sweep) { if {$pt ni $sweep} { lappend sweep $pt } }
+    }
+    set pts $sweep
+    if {$::opt(points) ne "spec"} {
+        for {set ia 0} {$ia < $nc} {incr ia} { for {set ic 0} {$ic < $nc} {incr ic} { if {[list $ia $ic] ni $pts} { lappend pts [list $ia $ic] } } }
+    }
+    foreach kind {su ho} cands [list $csu $cho] order [list $su $ho] {
+        set T [list $p $kind]
+        set worst {}
+        foreach pt $pts {
+                lassign $pt ia ic
+                set mlist $worst
+                foreach k [expr {$pt in $sweep ? $order : $cands}] { if {$k ni $mlist} { lappend mlist $k } }
                 set sP [lindex $CSLEW $ia]; set sC [lindex $CSLEW $ic]
                 lassign [cons_frame $sP $sC] t1 eP eC shi hlo hhi
                 set lo [expr {$kind eq "su" ? -$shi : $hlo}]
@@ -801,33 +840,37 @@ proc cons_pin {p proxy} {
                 # a first guess from the neighbour already done, else from the proxy
                 # (the row before's step between the same columns; in the first row and
                 # column, linear in the slew from the two before)
-                set T [list $p $kind]
-                if {$ic > 0 && $ia > 0} {
-                    set g [expr {[tab $T $ia [expr {$ic - 1}]] + [tab $T [expr {$ia - 1}] $ic] - [tab $T [expr {$ia - 1}] [expr {$ic - 1}]]}]
-                } elseif {$ic > 1} {
-                    set g [extrap [lrange $CSLEW [expr {$ic - 2}] $ic] [tab $T $ia [expr {$ic - 2}]] [tab $T $ia [expr {$ic - 1}]]]
-                } elseif {$ic == 1} {
-                    set g [tab $T $ia 0]
-                } elseif {$ia > 1} {
-                    set g [extrap [lrange $CSLEW [expr {$ia - 2}] $ia] [tab $T [expr {$ia - 2}] 0] [tab $T [expr {$ia - 1}] 0]]
-                } elseif {$ia == 1} {
-                    set g $TAB($p,$kind,0,0)
+                set ia1 [expr {$ia - 1}]; set ia2 [expr {$ia - 2}]
+                set ic1 [expr {$ic - 1}]; set ic2 [expr {$ic - 2}]
+                if {[done $T $ia $ic1] && [done $T $ia1 $ic] && [done $T $ia1 $ic1]} {
+                    set g [expr {[tab $T $ia $ic1] + [tab $T $ia1 $ic] - [tab $T $ia1 $ic1]}]
+                } elseif {[done $T $ia $ic2] && [done $T $ia $ic1]} {
+                    set g [extrap [lrange $CSLEW $ic2 $ic] [tab $T $ia $ic2] [tab $T $ia $ic1]]
+                } elseif {[done $T $ia $ic1]} {
+                    set g [tab $T $ia $ic1]
+                } elseif {[done $T $ia2 $ic] && [done $T $ia1 $ic]} {
+                    set g [extrap [lrange $CSLEW $ia2 $ia] [tab $T $ia2 $ic] [tab $T $ia1 $ic]]
+                } elseif {[done $T $ia1 $ic]} {
+                    set g [tab $T $ia1 $ic]
+                } elseif {[done $T {*}$sp]} {
+                    set g [tab $T {*}$sp]
                 } else {
                     set g [expr {$kind eq "su" ? $p9([lindex $cands 0]) : -$p1([lindex $cands 0])}]
                 }
                 set g [expr {min($hi, max($lo, $g))}]
                 set best ""
-                foreach k $cands {
+                foreach k $mlist {
                     if {$best eq ""} {
                         set best [cons_search $kind $p $k $sP $sC $g $lo $hi]
+                        set wk $k
                     } else {
                         # a later candidate only matters when it fails at the worst so far
                         set m [cons_metric $kind $p $k $sP $sC $best]
-                        if {$m < 0} { set best [cons_search $kind $p $k $sP $sC $best $lo $hi $m] }
+                        if {$m < 0} { set best [cons_search $kind $p $k $sP $sC $best $lo $hi $m]; set wk $k }
                     }
                 }
                 set TAB($p,$kind,$ia,$ic) $best
-            }
+                if {$pt in $sweep && $wk ni $worst} { lappend worst $wk }
         }
     }
 }
@@ -923,7 +966,7 @@ if {$opt(worker) ne ""} {
 file mkdir $out
 foreach corner $corners {
     set d [file join $out $corner]
-    if {$opt(reuse)} continue
+    if {$opt(reuse) ne "0"} continue
     file delete -force $d
     file mkdir $d
     file copy -force [ch::kit_spiceinit] [file join $d .spiceinit]
@@ -945,9 +988,11 @@ proc on_read {corner fh} {
 proc start_corner {corner} {
     global out opt tstart running cell t0 netlist
     set tstart($corner) [clock milliseconds]
-    if {$opt(reuse)} { set ::rc($corner) 0; return }
+    if {$opt(reuse) eq "1"} { set ::rc($corner) 0; return }
     set cmd [list tclsh [info script] $cell -worker $corner -corners $corner -netlist $netlist -out $out]
     if {$opt(only) ne ""} { lappend cmd -only $opt(only) }
+    lappend cmd -points $opt(points)
+    if {$opt(reuse) in {setup_hold capacitance}} { lappend cmd -reuse $opt(reuse) }
     set ::wout($corner) ""
     set fh [open "|$cmd 2>@1" r]
     fconfigure $fh -blocking 0
@@ -1018,17 +1063,19 @@ proc func_check {corner fl} {
     return ""
 }
 # ---- Liberty writer
+# a table at the positions TP(tmpl) = {index_1 positions} {index_2 positions} of its grids
+# (every position, or with -points spec the specify point alone: a 1x1 table with its own
+# index_1/index_2, which scripts/libcmp.tcl -subset compares with the committed table there)
 proc tbl {tmpl i1 i2 data key {indent "        "}} {
+    lassign $::TP($tmpl) p1 p2
     set s "$indent[lindex $key 0] ($tmpl) \{\n"
-    append s "$indent  index_1 (\"[join $i1 {, }]\");\n"
-    append s "$indent  index_2 (\"[join $i2 {, }]\");\n"
+    append s "$indent  index_1 (\"[join [lmap i $p1 {lindex $i1 $i}] {, }]\");\n"
+    append s "$indent  index_2 (\"[join [lmap j $p2 {lindex $i2 $j}] {, }]\");\n"
     append s "$indent  values ( \\\n"
     set rows {}
-    for {set i 0} {$i < [llength $i1]} {incr i} {
+    foreach i $p1 {
         set r {}
-        for {set j 0} {$j < [llength $i2]} {incr j} {
-            lappend r [format %.6g [dict get $data [lindex $key 1] $i $j]]
-        }
+        foreach j $p2 { lappend r [format %.6g [dict get $data [lindex $key 1] $i $j]] }
         lappend rows "$indent    \"[join $r {, }]\""
     }
     append s "[join $rows ", \\\n"] \\\n$indent  );\n$indent\}\n"
@@ -1078,8 +1125,14 @@ proc netlist_desc {} {
 }
 
 proc write_lib {corner D file} {
-    global MC cell SLEW LOAD CSLEW INS CK OUTS P netlist ARC
+    global MC cell SLEW LOAD CSLEW INS CK OUTS P netlist ARC opt TP
     lassign $MC(corner,$corner) mos vdd temp
+    set spec [expr {$opt(points) eq "spec"}]
+    set all7 [lsearch -all $SLEW *]; set all4 [lsearch -all $CSLEW *]
+    set TP(TIMING_DELAY_7x7ds1) [expr {$spec ? [list $P(spec_i) $P(spec_j)] : [list $all7 $all7]}]
+    set TP(POWER_7x7ds1) $TP(TIMING_DELAY_7x7ds1)
+    set TP(CONSTRAINT_4x4) [expr {$spec ? [lmap x $MC(spec_cons_point) {list $x}] : [list $all4 $all4]}]
+    set only [expr {$spec ? "\n   -points spec: every table at the specify point alone (its own index_1/index_2),\n   no max_capacitance (scripts/libcmp.tcl -subset compares it with the full Liberty)." : ""}]
     set lib ${cell}_$corner
     lassign [area_of $cell] area asrc
     set s1 [join $SLEW {, }]; set l1 [join $LOAD {, }]; set c1 [join $CSLEW {, }]
@@ -1109,7 +1162,7 @@ proc write_lib {corner D file} {
    max_capacitance: where a transition table's row at the largest slew reaches it.
    Internal energy (pJ): supply energy over the event, less C_load*VDD^2 for every
    rising output, divided by the number of outputs that switch in the event.
-   Leakage (pW): power from all sources (supply and inputs, so gate leakage counts). */
+   Leakage (pW): power from all sources (supply and inputs, so gate leakage counts).$only */
 library ($lib) \{
   comment : \"merit-carry $cell $corner; char/run.tcl on [netlist_rel]\";
   delay_model : table_lookup;
@@ -1124,8 +1177,7 @@ library ($lib) \{
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
   default_leakage_power_density : 0;
-  default_max_capacitance : [format %.6g [max_cap_all $D]];
-  default_max_fanout : 8;
+[expr {$spec ? "" : "  default_max_capacitance : [format %.6g [max_cap_all $D]];\n"}]  default_max_fanout : 8;
   default_max_transition : [lindex $SLEW end];
   default_output_pin_cap : 0;
   in_place_swap_mode : match_footprint;
@@ -1189,7 +1241,7 @@ library ($lib) \{
       append t "    pin ($o) \{\n      direction : output;\n"
       append t "      function : \"[lib_function $o]\";\n"
       append t "      related_power_pin : $pw;\n      related_ground_pin : $gn;\n"
-      append t "      max_capacitance : [format %.6g [max_cap $D $o]];\n"
+      if {!$spec} { append t "      max_capacitance : [format %.6g [max_cap $D $o]];\n" }
       append t "      timing () \{\n        related_pin : \"$CK\";\n        timing_type : rising_edge;\n"
       append t [tbl $T $SLEW $LOAD $tb [list cell_rise $o,cr_d]] [tbl $T $SLEW $LOAD $tb [list rise_transition $o,cr_t]] "      \}\n"
       append t "      timing () \{\n        related_pin : \"$CK\";\n        timing_type : falling_edge;\n"

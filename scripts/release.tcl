@@ -4,7 +4,8 @@
 # The tests compare these committed files with a fresh regeneration.
 # It releases the corners of MC(corners) only, each Liberty only when its header names
 # its corner, and the Verilog only when its specify delays come from MC(spec_corner)'s
-# Liberty (char/run.tcl -corners ff writes a Verilog with ff delays: that is refused).
+# Liberty (char/run.tcl -corners ff writes a Verilog with ff delays: that is refused),
+# and only when the independent bench passes that Liberty at every point it checks.
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/tech/params.tcl
 source $top/scripts/common.tcl
@@ -35,6 +36,20 @@ set v [read_file $r/char/$cell.v]
 if {![regexp "from ${cell}_(\\w+)\\.lib at input slew" $v - vc] || $vc ne $MC(spec_corner)} {
     set got [expr {[info exists vc] ? "the $vc Liberty" : "no Liberty named"}]
     fail "not released: run/$cell/char/$cell.v has specify delays from $got, not $MC(spec_corner) (run char/run.tcl $cell -corners [join $MC(corners) ,])"
+}
+# the gate: the independent bench (bench/run.tcl) on the Liberty to be released, at every
+# table point it checks (the suite may check a large cell at the specify point only:
+# tech/params.tcl MC(test_full_inputs)), on the extraction char simulated; any entry off
+# refuses the release
+set nl $r/$cell.$MC(char_view).spice
+if {![file exists $nl]} { fail "not released: no extracted netlist run/$cell/[file tail $nl] for the bench (make cell first)" }
+set bout $r/release_bench
+set rc [catch {exec tclsh $top/bench/run.tcl $cell -corners [join $MC(corners) ,] -lib $r/char -netlist $nl -out $bout -points all 2>@1} blog]
+write_file $r/release_bench.log $blog
+if {$rc} {
+    set first [lsearch -inline -regexp [split $blog \n] {^(BENCH FAIL|error|nokit)}]
+    if {$first eq ""} { set first [lindex [split [string trim $blog] \n] end] }
+    fail "not released: the independent bench does not pass run/$cell/char: $first (run/$cell/release_bench.log)"
 }
 foreach {src dst} $pairs {
     file mkdir [file dirname $dst]

@@ -96,6 +96,9 @@ set MC(char_view)      cap
 # the table point {index_1 index_2} of the specify delays and of the report's figures
 # (slew 0.0966 ns, load 0.0234 pF); the bench simulates it besides the corners and middle
 set MC(spec_point)     {1 1}
+# the point of the setup/hold tables (CONSTRAINT_4x4: data slew, clock slew) checked when
+# a run is limited to the specify point (`-points spec` of char/run.tcl and bench/run.tcl)
+set MC(spec_cons_point) {1 1}
 # the corner whose Liberty gives the specify delays of the released Verilog
 set MC(spec_corner)    tt
 # char/run.tcl's simulation (char/README.md, "Simulation set-up"): ngspice's step control
@@ -109,10 +112,6 @@ set MC(char_xedge_ns_per_pf) 12
 set MC(char_tmax_div)        5
 set MC(char_tmax_lo)         0.02
 set MC(char_tmax_hi)         0.4
-# an event whose outputs have not settled to 1 % by the end of its window (2 x 2.5 slews +
-# 0.5 ns + 80 ns/pF x load after an edge) is run again with twice the allowance, at most
-# this many times
-set MC(char_settle_retries)  3
 # setup/hold trials: TMAX at most this (ns); searched to this width (ns), the first
 # step of the bracketing (ns), at most this many trials after bracketing
 set MC(char_cons_tmax)       0.05
@@ -124,15 +123,26 @@ set MC(char_cons_trials)     30
 # only candidates: at each screening point, for every quantity (delay, transition,
 # energy of any output) a member within this many percent of its worst (char/README.md)
 set MC(char_full_max)        16
-set MC(char_screen)          {{1 1} {0 6}}
+set MC(char_screen)          {{1 1} {0 6} {6 0} {1 0} {0 0}}
 set MC(char_screen_tie_pct)  0.2
-# setup/hold candidates: this many sides whose data arc at the specify point reaches
-# 90 % VDD latest (setup) or 10 % VDD soonest (hold)
+# setup/hold: every side at the sweep points (MC(spec_cons_point) and these {data clock}
+# points of CONSTRAINT_4x4: its corners, where the worst side changes: screening at the
+# specify point alone missed it by up to 160 ps at (0,3)); at the other points the sides
+# found worst at the sweep points and this many sides whose data arc at the specify
+# point reaches 90 % VDD latest (setup) or 10 % VDD soonest (hold)
+set MC(char_cons_sweep)      {{0 0} {0 3} {3 0} {3 3}}
 set MC(char_cons_top)        2
 # cells with at most this many inputs get the full functional check (every vector, every
 # monotonic rise in evaluate, every fall after firing) in one transient; larger cells
 # every vector precharged then evaluated after the all-ones vector
 set MC(char_func_full_inputs) 4
+# the suite (t2 and t3: char/run.tcl and libcmp; t10: the bench) takes a cell through
+# every table point when it has at most this many data inputs; a larger one at the
+# specify point only (`-points spec`: every entry kind, each over its full vector set),
+# so that CI ends within 60 minutes on 2 cores (me_g1new_x1's full characterisation and
+# bench cost 20-45 CPU-minutes a corner each: UNMET.md row 12); their full runs are the
+# gate of `make release`
+set MC(test_full_inputs) 4
 
 # ---- flow ------------------------------------------------------------------------
 set MC(or_seed)        42
@@ -155,6 +165,20 @@ set MC(netcap_tol)     2
 set MC(libcmp_tol)     1
 set MC(libcmp_floor_ns) 0.0005
 
+# ---- the event timeline of the Liberty contract (char/README.md, "What is measured") --
+# Both char/run.tcl and bench/ build every timing event on it, each in its own code: the
+# first edge's 50 % point at ev_t0_ns + ev_edge_slews x its slew; an edge spans +-
+# ev_edge_slews slews (the tanh within 0.1 %); after an edge (its 50 % point + that span)
+# the outputs get ev_settle_ns + ev_settle_ns_per_pf x load before the next edge starts
+# (its 50 % point - its span) or the event ends; energy is integrated over exactly that
+# window.  Fixed, so a keeperless cell's floating nodes drift for the same time in both.
+# 120 ns/pF: GP of me_g1new_x1 (two series PMOS) reaches 99 % of VDD into 0.3 pF at ss
+# after 26 ns (bench/README.md).
+set MC(ev_t0_ns)            0.3
+set MC(ev_edge_slews)       2.5
+set MC(ev_settle_ns)        1.0
+set MC(ev_settle_ns_per_pf) 120
+
 # ---- the independent Liberty bench (bench/run.tcl; reasons in bench/README.md) --------
 # tolerances: delay and transition max(3 %, 2 ps); setup/hold 2 ps; internal power, pin
 # capacitance and leakage 5 %
@@ -167,16 +191,10 @@ set MC(bench_tol_leak_pct)     5
 # decks: every input edge an exact tanh B-source term; one instance a deck, each event its
 # own transient; ngspice options (its step control, tightened, places the time points)
 set MC(bench_options)          "reltol=1e-5 trtol=1"
-# the loads (pF) the report gives CLK->output delays at (scripts/report.tcl reads them too);
-# the bench simulates each at the slew of MC(spec_point) and compares it with the Liberty
-# table there (interpolated in load when it is not a table load)
+# the loads (pF) the report gives CLK->output delays at, at the slew of MC(spec_point): a
+# grid load from the Liberty (the bench compares the table there), another simulated by
+# scripts/report.tcl itself and checked by tests/t12_report.tcl's own simulation
 set MC(report_loads)           {0.001 0.005}
-# timeline: first edge after this; an edge spans +-this many slews (tanh within 0.1 %);
-# each event gets its edge + this + per pF of load to settle
-set MC(bench_t0_ns)            0.3
-set MC(bench_edge_slews)       2.5
-set MC(bench_settle_ns)        1.0
-set MC(bench_settle_ns_per_pf) 120
 # TMAX: the expected output edge (this + per pF of load), divided, kept within lo..hi (ns);
 # ngspice's own step control follows the input edges
 set MC(bench_xedge_ns)         0.05
@@ -282,8 +300,6 @@ set MC(report_history)        2
 # time steps (TMAX, ns): the long transient of report.tcl, the per-vector decks of t12
 set MC(report_tmax_ns)        0.01
 set MC(report_check_tmax_ns)  0.02
-# t12's decks hold this many vectors each (one instance a vector)
-set MC(report_check_batch)    32
 # every output within this fraction of VDD of its rail at the end of each half-cycle
 set MC(report_settle)         0.01
 # the two energy simulations agree within this many percent on every reported energy
@@ -296,3 +312,21 @@ set MC(ref_kit_lib,ss)        sg13g2_stdcell_slow_1p08V_125C
 # t12: OpenSTA's delay of the static reference within this many percent of the same
 # path delay computed from the kit Liberty tables by the test itself
 set MC(ref_sta_tol_pct)       0.1
+
+# ---- report delays (H2) --------------------------------------------------------------------
+# scripts/report.tcl simulates the CLK->output delays at the loads of MC(report_loads) that
+# are not index_2 points of the delay grid (char/README.md's contract, its event timeline
+# MC(ev_*)): ngspice's step control (these options) and TMAX (ns) for every event.  Against
+# reltol=1e-6 and TMAX 0.002 ns (me_g1new_x1, 10 vectors, 5 fF, tt and ss): within 0.56 ps
+# (0.21 %); reltol=1e-4 gave 1.5 ps, the default reltol (1e-3) was off by 150-520 ps
+set MC(report_delay_options)        "reltol=3e-5 trtol=1"
+set MC(report_delay_tmax_ns)        0.1
+# tests/t12_report.tcl's own simulation of those delays (its own decks: every vector its own
+# instance of the cell, at most this many a deck, one transient each): ngspice's step
+# control and TMAX (ns); the worst delays within 1.1 ps (0.4 %) of that reference
+set MC(report_check_delay_options)  "reltol=1e-4 trtol=1"
+set MC(report_check_delay_tmax_ns)  0.05
+set MC(report_check_delay_batch)    16
+# t12's energy decks: each runs this many consecutive vectors of the sequence (after the
+# MC(report_history) before them) on one instance, every cycle measured
+set MC(report_check_energy_run)     32

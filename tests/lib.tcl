@@ -24,6 +24,10 @@ set CELLS [lib_cells]
 # the cells whose Liberty is released; the others are pending, each on an UNMET.md row that
 # names it (scripts/common.tcl pending_row), and a test that leaves one out says so
 set RELEASED [released_cells]
+# the table points the suite takes cell c through: all, or spec (MC(test_full_inputs))
+proc test_points {c} {
+    expr {[llength [dict get [cell_info $c] inputs]] <= $::MC(test_full_inputs) ? "all" : "spec"}
+}
 proc pending {c what} { puts "pending $c: $what (its Liberty waits for UNMET.md row [pending_row $c])" }
 # a case file of tests/cases/: "# comment" lines, then a Tcl dict (one key and value a line)
 proc read_case {f} {

@@ -1,6 +1,7 @@
 # Test 11: make release takes only the corners of MC(corners), each Liberty only when its
 # header names its corner, and the Verilog only when its specify delays come from
-# MC(spec_corner); otherwise one error line and nothing copied (tests/cases/release/).
+# MC(spec_corner), and only when the independent bench passes it (the release runs it at
+# every point); otherwise one error line and nothing copied (tests/cases/release/).
 # Each case runs in a scratch copy of the tree whose run/CELL/ holds the committed views
 # as char/run.tcl and make cell would write them, changed as the case says.
 source [file join [file dirname [info script]] lib.tcl]
@@ -15,6 +16,8 @@ foreach f [lsort [glob tests/cases/release/*.case]] {
     scratch_tree $s
     file mkdir $s/run/$c/char
     file copy lef/$c.lef $s/run/$c/$c.lef
+    # the extraction char simulated (t1 made it), which the release's bench simulates
+    file copy run/$c/$c.$MC(char_view).spice $s/run/$c/$c.$MC(char_view).spice
     set v [read_file verilog/$c.v]
     if {[dict get $k verilog] ne ""} { set v [string map [dict get $k verilog] $v] }
     write_file $s/run/$c/char/$c.v $v
@@ -42,4 +45,4 @@ foreach f [lsort [glob tests/cases/release/*.case]] {
         bad "release $name: want '$want', got rc=$rc: [join $lines { | }]"
     } else { ok "release $name: [llength $lines] views released" }
 }
-finish "t11 make release refuses foreign corners and Verilog"
+finish "t11 make release refuses foreign corners and Verilog, and a Liberty the bench fails"

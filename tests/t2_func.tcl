@@ -1,7 +1,9 @@
 # Test 2: post-extraction function.  Every cell's extracted netlist (C only, the one the
 # Liberty is characterised from) is simulated at tt and ss:
 #   char/run.tcl  every input vector against the Verilog model (FUNC lines); the same run
-#                 writes the per-corner Liberty and the Verilog with specify that t3 compares;
+#                 writes the per-corner Liberty and the Verilog with specify that t3 compares
+#                 (at every table point, or for a cell with more than MC(test_full_inputs)
+#                 data inputs at the specify point: `-points spec`);
 #   func/run.tcl  every input vector against the paper's equations (func/equations.tcl):
 #                 levels, glitches and the settled supply current (EQ lines).
 # Then the cases of tests/cases/func/ (check char: the char gate; check func: the equation
@@ -12,9 +14,10 @@ cd $top
 # the worst settled currents (uA) of each good cell: cur(cell,corner,pre|eval)
 foreach c $CELLS {
     # a cell whose Liberty is pending: char's function check only (no Liberty to compare)
-    set only [expr {$c in $RELEASED ? {} : {-only func}}]
-    if {$only ne ""} { pending $c "char/run.tcl -only func (no Liberty written)" }
+    set only [expr {$c in $RELEASED ? [list -points [test_points $c]] : {-only func}}]
+    if {$c ni $RELEASED} { pending $c "char/run.tcl -only func (no Liberty written)" }
     lassign [run tclsh char/run.tcl $c -corners tt,ss {*}$only] rc out
+    foreach l [lsearch -all -inline -regexp [split $out \n] {^char: (tt|ss): ngspice}] { puts "     $l" }
     foreach corner {tt ss} {
         set l [lsearch -inline -regexp [split $out \n] "^FUNC (PASS|FAIL) $c $corner"]
         if {[string match "FUNC PASS*" $l]} { ok $l } else { bad "$c $corner: [expr {$l eq {} ? [lastline $out] : $l}]" }

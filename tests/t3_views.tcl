@@ -1,7 +1,9 @@
 # Test 3: view consistency.
 #   - the committed LEF equals the regenerated one (t1), and its pins sit on their GDS shapes;
 #   - each committed Liberty figure is within 1 % (or 0.5 ps in timing tables) of the
-#     regenerated one (t2), with the same structure (scripts/libcmp.tcl);
+#     regenerated one (t2), with the same structure (scripts/libcmp.tcl); a cell t2
+#     characterised at the specify point only (tests/lib.tcl test_points) at that point
+#     (libcmp -subset: every entry but the tables' other points and max_capacitance);
 #   - the committed Verilog's specify delays equal the committed Liberty's at the table
 #     point named in the file (scripts/libcmp.tcl -specify).
 # The boundary cases of each of these checks are in t9_gates; the independent
@@ -29,7 +31,8 @@ foreach c $CELLS {
         set a lib/${c}_$corner.lib; set b run/$c/char/${c}_$corner.lib
         if {![file exists $a]} { bad "no committed $a"; continue }
         if {![file exists $b]} { bad "no regenerated $b (t2)"; continue }
-        lassign [run tclsh scripts/libcmp.tcl $a $b] rc out
+        set sub [expr {[test_points $c] eq "spec" ? "-subset" : ""}]
+        lassign [run tclsh scripts/libcmp.tcl {*}$sub $a $b] rc out
         if {$rc} { bad [lastline $out] } else { ok [lastline $out] }
     }
     # Verilog specify against the committed Liberty

@@ -8,12 +8,14 @@
 #   - view cases (tests/cases/gates/): one number of a committed view changed on a copy,
 #     then the check of t3 that must catch it (or let it pass): libcmp (Liberty),
 #     lefeq (LEF text), pincheck (LEF pin on its GDS shape), specify (Verilog specify
-#     against the Liberty).  Each check first passes the unchanged file.
+#     against the Liberty), libcmp_subset (libcmp -subset: the file's -points spec form,
+#     made here by spec_subset, edited and compared with the file).  Each check first
+#     passes the unchanged file.
 # Case files: "# comment" lines, then a Tcl dict.
 #   netcap: cell, expect PASS|FAIL, ?reason REGEXP? (matched against NETCAP's last line),
 #     and scale {NET FACTOR} (every capacitor on NET times FACTOR) or toground {NET1 NET2}
 #     (their coupling capacitor replaced by one from each net to the ground pin).
-#   gates: check libcmp|lefeq|pincheck|specify, cell, file (the committed view), at {REGEXP
+#   gates: check libcmp|libcmp_subset|lefeq|pincheck|specify, cell, file (the committed view), at {REGEXP
 #     ...} (anchors found one after the other; the numbers after the last are edited),
 #     edit {OP ...} (one per number: *F, +D or -D in the file's units, +Nulp in units of
 #     the last written digit, +Ndbu in LEF database units), expect, ?reason?, ?floor 1?
@@ -23,6 +25,7 @@
 # rcx.spice} (t2 regenerates run/CELL/char/ in the same batch); writes into run/tests/t9/.
 source [file join [file dirname [info script]] lib.tcl]
 source $top/char/lib.tcl
+source $top/scripts/liberty.tcl
 cd $top
 kit_or_die
 set d run/tests/t9
@@ -133,10 +136,36 @@ proc derive {txt at edits dbu} {
     }
     return [list $txt $changes]
 }
+# a Liberty as char/run.tcl -points spec writes it, made from a full one: every table at
+# MC(spec_point) (CONSTRAINT_4x4 tables at MC(spec_cons_point)) with its own index_1 and
+# index_2, no max_capacitance (the libcmp_subset cases edit this, t3 compares it)
+proc spec_subset {nodes} {
+    set out {}
+    foreach nd $nodes {
+        lassign $nd kind name args kids
+        if {$kind eq "attr"} {
+            if {$name ni {max_capacitance default_max_capacitance}} { lappend out $nd }
+            continue
+        }
+        set a {}
+        foreach k $kids { if {[lindex $k 0] eq "attr"} { dict set a [lindex $k 1] [lib_numbers [lindex $k 2]] } }
+        if {[string match *_template $name] || ![dict exists $a values]} {
+            lappend out [list group $name $args [spec_subset $kids]]
+            continue
+        }
+        lassign [expr {$args eq "CONSTRAINT_4x4" ? $::MC(spec_cons_point) : $::MC(spec_point)}] i j
+        set n2 [llength [dict get $a index_2]]
+        set x [lindex [dict get $a index_1] $i]; set y [lindex [dict get $a index_2] $j]
+        set v [lindex [dict get $a values] [expr {$i * $n2 + $j}]]
+        lappend out [list group $name $args [list [list attr index_1 "\"$x\""] [list attr index_2 "\"$y\""] [list attr values "\"$v\""]]]
+    }
+    return $out
+}
 # the check of t3 on a file: {rc output}
 proc check {kind c file orig} {
     switch -- $kind {
         libcmp   { run tclsh scripts/libcmp.tcl $orig $file }
+        libcmp_subset { run tclsh scripts/libcmp.tcl -subset $orig $file }
         pincheck { run [python_exe] scripts/pincheck.py $file run/$c/$c.gds $c }
         specify  { run tclsh scripts/libcmp.tcl -specify $file lib $c }
         lefeq {
@@ -157,14 +186,20 @@ foreach f [lsort [glob -nocomplain tests/cases/gates/*.case]] {
     foreach k {check cell file at edit} { set $k [dict get $case $k] }
     if {![file exists $file]} { bad "$name: no committed $file"; continue }
     if {$check eq "pincheck" && ![file exists run/$cell/$cell.gds]} { bad "$name: no run/$cell/$cell.gds (t1)"; continue }
+    # libcmp_subset: the cases edit the file's -points spec form (spec_subset)
+    set txt [read_file $file]
+    if {$check eq "libcmp_subset"} {
+        set txt [lib_write [spec_subset [lib_parse $txt]]]
+        set sub $d/[file rootname [file tail $file]].spec.lib
+        write_file $sub $txt
+    } else { set sub $file }
     # the unchanged file passes first
     if {![dict exists $baseline "$check $file"]} {
-        lassign [check $check $cell $file $file] rc out
+        lassign [check $check $cell $sub $file] rc out
         dict set baseline "$check $file" $rc
         if {$rc} { bad "$check on the unchanged $file: [lastline $out]" } else { ok "$check on the unchanged $file: [lastline $out]" }
     }
     if {[dict get $baseline "$check $file"]} { bad "$name: not run, the unchanged $file fails $check"; continue }
-    set txt [read_file $file]
     set dbu ""; set unit ""
     if {[string match *dbu* $edit]} { lassign [lef_dbu $txt] dbu unit }
     if {[catch {derive $txt $at $edit $dbu} r]} { bad "$name: cannot derive from $file: $r"; continue }

@@ -21,9 +21,10 @@ set SPEC(driving_pin)        X
 set SPEC(load)               0.01
 
 # ---- design rules (on the design; below every Liberty limit of the cells used, so
-#      they are the limits the checks apply: our ss max_capacitance is 0.136) ----
+#      they are the limits the checks apply: the least ss max_capacitance of our cells
+#      is 0.0713 pF, GP of me_g1new_x1; X of me_dand2_x1 0.136) ----
 set SPEC(max_transition)     0.5
-set SPEC(max_capacitance)    0.1
+set SPEC(max_capacitance)    0.07
 
 # ---- on-chip variation: flat derates on cell and net delays, data and clock paths
 #      alike (set_timing_derate -early/-late -cell_delay/-net_delay); the timing checks

@@ -248,11 +248,14 @@ mc::pcont $xj10 2.06 via
 mc::via $xj10 2.06 v
 mc::R metal1 [expr {$xj10-0.145}] 1.90 [expr {$xj10+0.145}] 2.22
 # CLK: poly contact on the riser, the CLK pin, the jumper
-# (the via sits above the pin's grid point: a label over a via is cut back to bare Metal1)
+# (the via sits above the pin's grid point: a label over a via is cut back to bare Metal1;
+# the pin reaches down to y 1.96 (M1.b from the wire at 1.76) so that a router's Via1 fits
+# on the grid point (3.84, 2.10), clear of the CLK jumper's Metal2 from y 2.635: at
+# (3.84, 2.52) alone the detailed router found no access point)
 mc::pcont $xclk 2.54 v
 mc::via $xclk 2.78 vv
-mc::R metal1 [expr {$xclk-0.08}] 2.32 3.96 2.675
-set CLKpin [list [expr {$xclk-0.08}] 2.32 3.96 2.675]
+mc::R metal1 [expr {$xclk-0.08}] 1.96 3.96 2.675
+set CLKpin [list [expr {$xclk-0.08}] 1.96 3.96 2.675]
 
 # ---------------------------------------------------------------------------------
 # top half row: bits 3,2, AOI21 (GG)

@@ -7,15 +7,15 @@ two cells: `me_dand2_x1` (footed domino AND2 with keeper), taken through every s
 step, and `me_g1new_x1`, the paper's Group1_new (CDL: four footed dynamic nodes read by a
 static NOR2 and AOI21; GG and GP of equations (1)-(2); no keepers, so the modules need a
 clock of 2.5 MHz or faster: `schematics/me_g1new_x1.md`), drawn, DRC and LVS clean, checked
-against the paper's equations, its faults caught, characterised by `char/run.tcl`, but its
-Liberty not yet released (it does not pass the independent bench: UNMET.md row 14; the
-registry marks it `liberty {unmet 14}`, and the tests that need a released Liberty name
-it as pending).  The figures not met yet are listed in [UNMET.md](UNMET.md).
+against the paper's equations, its faults caught, characterised, its Liberty passing the
+independent bench, routed in the test block, and reported beside its static equivalent
+(`reports/me_g1new_x1.md`).  The figures not met yet are listed in [UNMET.md](UNMET.md).
 
 ## Quick start (fresh machine)
 
-Set up and run the main job (build, check and characterise every cell; about 27 minutes
-on 2 cores, 3056 CPU-s, nearly all of it me_g1new_x1's characterisation: UNMET.md row 12):
+Set up and run the main job (build, check and characterise every cell; about 70 minutes
+on 2 cores, about 7900 CPU-s, nearly all of it me_g1new_x1's full characterisation, one
+core a corner: UNMET.md row 12):
 
     make setup lib
 
@@ -37,11 +37,11 @@ is missing (`nokit` for the kit).
 | `make check C=me_dand2_x1` | ONE kit KLayout DRC run (`run_drc.py --no_density`, maximal rule set, one worker; about 2x a bare run on the cell) on one GDS (`scripts/libdrc.py`) holding the cell alone, beside itself in every orientation (R0 MX MY R180) in rows stacked at the 7.56 um pitch on shared VSS rails, on top of itself, between kit cells (tie, decap, fill, antenna, flop, latch, logic) in both kit rows it spans, and a kit-only control region; each error is named by the placements it touches; then LVS against the schematic twice: netgen with the kit setup (1 % on w and l; a property error fails like a topology error) and the kit's KLayout deck (`run_lvs.py --run_mode=deep`, strict about top-level ports, verdict read from its log and `.lvsdb`, `scripts/lvs_kit.tcl`); runs `make cell` first when run/C/ is missing or older than the sources | `run/C/check/` |
 | `make libcheck` | the same for the whole library in one DRC start-up: every cell beside every other cell in every orientation (a configuration and its mirror image once: 4N^2+2N side-by-side and 8N^2+2N stacked abutments), then both LVS per cell; 17 s for today's library, about 6-8 minutes on one core for 30 cells | `run/libcheck/` |
 | `tclsh char/run.tcl C -corners tt,ss` | one ngspice session per corner on the C-only extracted netlist (`run/C/C.cap.spice`): every input vector against `cells/C.v`, then Liberty per corner (every table the worst over its vector set) and Verilog with specify; OpenSTA and Yosys read the Liberty without warning (`char/README.md`, which is also the contract of what each entry means); builds the cell's views first when missing or stale | `run/C/char/` |
-| `tclsh bench/run.tcl C -corners tt,ss` | the independent bench: its own decks and measurements re-simulate every Liberty entry kind at the corners and middle of every table and compare with `lib/C_<corner>.lib` (`bench/README.md`) | `run/C/bench/` |
+| `tclsh bench/run.tcl C -corners tt,ss ?-points all\|spec?` | the independent bench: its own decks and measurements re-simulate every Liberty entry kind at the corners and middle of every table and the specify point (`-points spec`: the specify point and the 1 fF report load alone), each over its full vector set, and compare with `lib/C_<corner>.lib` (`bench/README.md`); a corner runs as parts (timing points, pin capacitance, leakage, setup/hold points, max_capacitance loads), MC_JOBS at a time | `run/C/bench/` |
 | `make func C=me_g1new_x1` | `tclsh func/run.tcl C -corners tt,ss`: the extraction on every input vector (each also after the all-ones vector), inputs changing in precharge as flops drive them, against the paper's equations computed by the check itself (`func/equations.tcl`), with a glitch limit (0.3 VDD) and supply-current limits in every precharge and evaluate phase (`func/README.md`) | `run/C/func/` |
 | `tclsh schematics/sizing/me_g1new_x1_hold.tcl ?-netlist F?` | the hold bench behind the keeperless decision: every vector held for `MC(hold_eval_ns)` of evaluate at ss and at tt 125 C, every held dynamic node >= 0.8 VDD, every low output <= 0.1 VDD | `run/sizing/` |
-| `make release C=me_dand2_x1` | copies the regenerated LEF, Liberty (the corners of `MC(corners)`, each only if its header names its corner) and Verilog (only with specify delays from `MC(spec_corner)`, tt) into `lef/`, `lib/`, `verilog/` (the committed views); refuses with one line otherwise | |
-| `make report C=me_g1new_x1` | `reports/C.md` and `.png`: size, devices, longest series stack, the dynamic nodes with their stacks and feet (`scripts/stack.tcl`), DRC and LVS verdicts, CLK->output delays and leakage from the committed Liberty (at the specify point and at 1 and 5 fF), energy per cycle (mean and worst vector, its own simulation), and for a module the same function synthesised by Yosys onto sg13g2_stdcell (`ref/`: area, OpenSTA delay) (needs `make check` first) | `reports/` |
+| `make release C=me_dand2_x1` | copies the regenerated LEF, Liberty (the corners of `MC(corners)`, each only if its header names its corner, and only when the independent bench passes it at every point it checks, `-points all`) and Verilog (only with specify delays from `MC(spec_corner)`, tt) into `lef/`, `lib/`, `verilog/` (the committed views); refuses with one line otherwise | |
+| `make report C=me_g1new_x1` | `reports/C.md` and `.png`: size, devices, longest series stack, the dynamic nodes with their stacks and feet (`scripts/stack.tcl`), DRC and LVS verdicts, CLK->output delays and leakage from the committed Liberty (at the specify point and the 1 fF grid load), CLK->output delays at 5 fF (off the grid: its own simulation of the contract, worst over the full vector sets), energy per cycle (mean and worst vector, its own simulation), and for a module the same function synthesised by Yosys onto sg13g2_stdcell (`ref/`: area, OpenSTA delay) (needs `make check` first) | `reports/` |
 | `make lib` | `make cell`, `make check` and `char/run.tcl` for every cell of `cells/LIST` | `run/` |
 | `make block TREE=spine` | the spine block through OpenROAD-flow-scripts (committed LEF and Liberty; GDS and CDL from `make cell`, run first when missing or stale): synthesis to the routed GDS, with the constraints of `blocks/spine/spec.tcl` | `run/block/spine/` |
 | `make block_signoff TREE=spine` | after `make block`: placement check, sign-off STA at tt and ss (worst slacks, the precharge race, the shortest passing period), the spec read back from what the flow and STA used, kit DRC of the merged GDS and kit KLayout LVS (`blocks/README.md`) | `run/block/spine/` |
@@ -49,14 +49,17 @@ is missing (`nokit` for the kit).
 | `make die`, `make corners`, `make block TREE=bk32` | not built yet: one line naming their row in UNMET.md | |
 
 Times on 2 cores (`taskset -c 0,1`, `MC_JOBS=2`): `make cell` 1-2 s; `make check` about 20 s;
-`char/run.tcl C -corners tt,ss` (one core a corner) 33-38 CPU-s a corner for me_dand2_x1,
-22-25 CPU-minutes a corner for me_g1new_x1 (UNMET.md row 12); `func/run.tcl` 0.2 CPU-s a
-corner for me_dand2_x1, about 20 for me_g1new_x1; `bench/run.tcl` about 20 CPU-s a corner
-for me_dand2_x1, 43-46 CPU-minutes for me_g1new_x1 (cached after: about 1 s); `make block` and `make block_signoff` together about
-100 s; `make test` about 470 s (750-759 CPU-s, 12.6 CPU-minutes; a fresh clone, CI=true, empty HOME).
+`char/run.tcl C -corners tt,ss` (one core a corner) 44-45 CPU-s a corner for me_dand2_x1,
+about 65 CPU-minutes a corner for me_g1new_x1 (UNMET.md row 12; `-points spec` about 10);
+`func/run.tcl` 0.2 CPU-s a corner for me_dand2_x1, about 20 for me_g1new_x1;
+`bench/run.tcl` about 25 CPU-s a corner for me_dand2_x1, 85 CPU-minutes a corner for
+me_g1new_x1 (22 minutes wall on 8 cores; `-points spec` about 18 CPU-minutes a corner;
+cached after: about 1 s); `make release` runs the full bench; `make block` and `make block_signoff` together about
+130 s; `make test` about 470 s (750-759 CPU-s, 12.6 CPU-minutes; a fresh clone, CI=true, empty HOME).
 
 Cores: `MC_JOBS` (environment; default `nproc`) is the most processes one stage runs at
-once: `char/run.tcl` and `bench/run.tcl` simulate at most MC_JOBS corners at a time,
+once: `char/run.tcl` simulates at most MC_JOBS corners at a time, `bench/run.tcl` at
+most MC_JOBS parts (of every corner together),
 `tests/run.tcl` runs at most MC_JOBS tests at a time and passes MC_JOBS on, `make block`
 gives the flow `NUM_CORES=$MC_JOBS`, and the kit DRC takes at most MC_JOBS workers.
 Anything but a positive integer stops with one `error:` line.  Long stages print one
@@ -99,7 +102,10 @@ line) stops with one `nokit` line.
    pair, an error in a kit-only region fails as a control failure, an error inside a
    cell is named as inside it.
 2. `t2_func` post-extraction function at tt and ss, twice: char's check against the
-   Verilog model (the same run writes the Liberty of a released cell; a pending cell gets
+   Verilog model (the same run writes the Liberty of a released cell, at every table
+   point, or at the specify point alone (`-points spec`) for a cell with more than
+   `MC(test_full_inputs)` (4) data inputs, me_g1new_x1: its full characterisation costs
+   about 30 CPU-minutes a corner, UNMET.md row 12; a pending cell gets
    `char/run.tcl -only func`) and `func/run.tcl` against the paper's
    equations (every vector, each also after the all-ones vector, glitch and supply-current
    limits); the stack report of every extraction (`scripts/stack.tcl`: me_g1new_x1 has four
@@ -111,20 +117,23 @@ line) stops with one `nokit` line.
    conventional five-high node and an unfooted node in the stack report.
 3. `t3_views` committed LEF equals the regenerated one and its pins sit on the GDS
    shapes; committed Liberty within 1 % (or 0.5 ps in timing tables) of the regenerated
-   one (`scripts/libcmp.tcl`); specify delays equal the Liberty's.
+   one (`scripts/libcmp.tcl`; `-subset` for a cell t2 characterised at the specify point:
+   every entry, each table at that point); specify delays equal the Liberty's.
 4. `t4_xor` no kit cell reproduced (KLayout XOR of Activ, GatPoly, Metal1 per half-row,
    both orientations); a copy 0.99x the threshold away is caught, 1.01x passes.
 5. `t5_block` the routed spine block, which uses every cell whose Liberty is released
-   (today me_dand2_x1 in two levels between falling-edge kit flops).  Its timing numbers come from one file,
+   (me_dand2_x1 in two levels, me_g1new_x1 whose GG and GP are captured and drive one more
+   me_dand2_x1, all between falling-edge kit flops).  Its timing numbers come from one file,
    `blocks/spine/spec.tcl` (clock period, setup and hold uncertainty, IO delays, driving
    cell, load, max transition and capacitance, +-5 % cell and net derates, and the
    corner-RC pairs); `constraint.sdc` sources it and `config.mk` gives its values to
    ABC.  Sign-off STA at tt (kit typ + our tt Liberty) and ss (kit slow + our ss), both
    with the platform's one RC set (OpenRCX `rcx_patterns.rules`, identical to the kit's
    `IHP_rcx_patterns.rules`) through the flow's SPEF, every output of every domino cell
-   (from the registry) timed: tt setup 1.487, hold 0.091, precharge race 0.091 ns,
-   shortest period 2.026 ns; ss setup 0.876, hold 0.178, race 0.178 ns, shortest period
-   3.249 ns.  `block_spec` reads back what the flow and each STA session really used (223
+   (from the registry) timed: tt setup 1.367, hold 0.072, precharge race 0.072 ns,
+   shortest period 2.267 ns; ss setup 0.694, hold 0.151, race 0.151 ns, shortest period
+   3.614 ns (the worst setup path: me_g1new_x1's GG into me_dand2_x1's A, a half-cycle
+   evaluate path).  `block_spec` reads back what the flow and each STA session really used (381
    values) and compares each with the spec; its cases
    (`tests/cases/blockspec/`: a period 1 % off and one digit off, a derate missing and
    one extra, the corner-RC pairs swapped, no SPEF at ss) must each fail.  Then merged
@@ -152,22 +161,31 @@ line) stops with one `nokit` line.
    is printed, not gated); Liberty x1.012 / x0.988 fail and x1.008 / x0.992 pass, under
    the 0.5 ps floor +-0.6 ps fail and +-0.4 ps pass; a LEF coordinate one database unit
    off fails; a LEF pin 5 nm off its shape fails, 5 nm inside passes; a specify delay
-   one last digit off fails.
-10. `t10_bench` the independent bench on every cell's committed Liberty at tt and ss,
+   one last digit off fails; `libcmp -subset` (a Liberty at the specify point, made from
+   the committed one): x1.012 / x0.988 fail, x1.008 / x0.992 pass, a table point 0.1 ps
+   off the committed grid fails.
+10. `t10_bench` the independent bench on every cell's committed Liberty at tt and ss (at
+   every point it checks, or `-points spec` for a cell with more than
+   `MC(test_full_inputs)` data inputs: every entry kind at the specify point and the 1 fF
+   load, each over its full vector set; the full bench is `make release`'s gate),
    then 38 planted Liberty faults (every entry kind x2 and x0.5, rise and fall tables
    exchanged, rising and falling edge exchanged, setup and hold exchanged, sense
    flipped, a table transposed, the least-leaky state as the cell's leakage, a pin
    capacitance at its smallest condition, a tt table in the ss file) that must each fail
    on their entry, and 28 tolerance boundary cases (`tests/cases/libfaults/`).
-11. `t11_release` `make release` refuses a Verilog with ff delays and a Liberty whose
-   header names another corner, with one line and nothing copied
-   (`tests/cases/release/`); the views as char writes them are released.
-12. `t12_report` (modules with a released Liberty and a static reference in `ref/`; today
-   none: me_g1new_x1 is pending) every figure of a module's report against a second, independent
-   simulation: the energy per cycle (mean and worst) by per-vector decks of its own
-   within 5 % (x1.06 / x0.94 planted on the numbers fail, x1.04 / x0.96 pass), the
-   delays and leakage equal the committed Liberty's (which t10's bench re-simulates at
-   the report's loads, 1 and 5 fF), the static reference's OpenSTA delay recomputed from
+11. `t11_release` `make release` refuses a Verilog with ff delays, a Liberty whose
+   header names another corner and a Liberty the bench fails (its area doubled), with one
+   line and nothing copied (`tests/cases/release/`); the views as char writes them are
+   released.
+12. `t12_report` (modules with a released Liberty and a static reference in `ref/`:
+   me_g1new_x1) every figure of a module's report against a second, independent
+   simulation: the energy per cycle (mean and worst) by decks of its own
+   within 5 % (x1.06 / x0.94 planted on the numbers fail, x1.04 / x0.96 pass); the
+   delays at grid loads (the specify point, 1 fF) and the leakage equal the committed
+   Liberty's (which t10's bench re-simulates); the 5 fF delays against its own simulation
+   (every vector its own instance) within max(3 %, 2 ps), x(1 +- 1.2 tol) failing and
+   x(1 +- 0.8 tol) passing, the best vector in place of the worst and evaluate and
+   precharge exchanged failing; the static reference's OpenSTA delay recomputed from
    the kit Liberty's tables (x1.0012 / x0.9988 fail), and a wrong static function caught.
 
 The bench's tolerances (`tech/params.tcl`, `MC(bench_tol_*)`; reasons in

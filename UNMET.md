@@ -9,13 +9,12 @@ is cut while it holds a row.
 | 2 | 20 to 30 cells in all (conventional Group2/Group3, domino OR2, keeper variants, CDL AOI/OAI stages, clock buffers x2 x4 x8, tap, fill, decap) | 2 cells | - |
 | 3 | Corners ff, sf, fs characterised (Liberty) | tt and ss only; sf/fs/ff used by the keeper sizing bench only | - |
 | 4 | Extracted modules compute equations (1)-(4) of the paper for all vectors | me_g1new_x1: equations (1)-(2) on all 256 vectors at tt and ss (func/, t2); (3) and (4) wait for Group2_new, Group3_new and Group4 | 8-10 |
-| 5 | Cell and tree areas against a Yosys-synthesised static tree on sg13g2_stdcell | me_g1new_x1 (94.35 um2) beside its Yosys-mapped static equivalent (ref/: 88.83 um2, row 13); its report waits for row 14; no tree yet | - |
+| 5 | Cell and tree areas against a Yosys-synthesised static tree on sg13g2_stdcell | me_g1new_x1 (94.35 um2) beside its Yosys-mapped static equivalent (ref/: 88.83 um2, row 13) in reports/me_g1new_x1.md; no tree yet | - |
 | 6 | BK_new and BK_conv 32-bit radix-4 blocks (`make block TREE=bk32`) | only the spine block exists | - |
 | 7 | Phase 1 die (`make die`): scan chains, ring oscillators with on-chip dividers, 64-cell leakage arrays, sg13g2_io pads, seal ring, DRC clean, density | not started | - |
 | 8 | `make corners` | not started (needs row 3) | - |
 | 9 | me_dand2_x1 keeper on-current 10-25 % of the pull-down stack at sf | 45 % at L = 0.65 (W = 0.30); the keeper loses the fight at every corner, but costs about +75 % CLK->X; reaching 25 % needs L >= 1.2 or a split keeper (schematics/me_dand2_x1.md) | - |
 | 10 | me_dand2_x1 area: the top half-row of the double-height frame holds no devices | 3.84 x 7.56 um; a later revision should use both halves | - |
 | 11 | LVS property boundary in the kit's KLayout deck: a width 0.5 % off passes (as in netgen, 1 %) | the deck sets no MOS tolerance (rule_decks/mos_extraction.lvs, custom_reader.lvs), so KLayout compares W and L to a relative 1e-6: 0.5 % off fails there (tests/cases/lvs/README.md); netgen passes it | - |
-| 12 | Characterisation budget: `tclsh char/run.tcl me_g1new_x1 -corners tt,ss` at most 60 CPU-s per corner | 1321 CPU-s (tt) and 1478 CPU-s (ss) on the C-only extraction, one core a corner (me_dand2_x1: 33-38 CPU-s, from 209-215); an event costs 0.1-0.3 CPU-s at reltol 1e-5 and the contract's sets are large (char/README.md, Runtime: what would cut it) | 7 |
+| 12 | Characterisation budget: `tclsh char/run.tcl me_g1new_x1 -corners tt,ss` at most 60 CPU-s per corner | about 4000 CPU-s (tt) and 3800 CPU-s (ss) on the C-only extraction, one core a corner: screening at five table points 1175 / 1154 s, the other 44 points 588 / 538 s, pin capacitance 144 / 125 s, setup/hold 2087 / 1988 s with every side swept at five of the 16 points (me_dand2_x1: 44-45 CPU-s).  Fewer screening points, or setup/hold searched for two proxy sides only, missed worst vectors by up to 3.4 % in delay and 160 ps in hold, which the bench caught; an event costs 0.1-0.3 CPU-s at reltol 1e-5 and the sets are large (char/README.md, Runtime).  So the suite takes a cell with more than 4 data inputs at the specify point only (`MC(test_full_inputs)`: t2 and t3 `char/run.tcl -points spec`, t10 `bench/run.tcl -points spec`, every entry kind over its full vector set); the full characterisation and the full bench (about 45 CPU-minutes a corner) are the gate of `make release` | 7 |
 | 13 | me_g1new_x1 area no larger than its static equivalent | 94.35 um2 (26 sites), 1.06 x the Yosys-mapped static tree on sg13g2_stdcell (88.83 um2); the 38 devices place in 20 sites (72.6 um2) but route there only with Metal2 bridges over the stacks | - |
-| 14 | me_g1new_x1's Liberty released, within the independent bench's tolerances (and with it its Verilog with specify, its report beside the static reference, and its instance in the routed block) | char/run.tcl writes it (run/me_g1new_x1/char/), but the bench (45 CPU-min a corner on the full vector sets) finds 11 (tt) and 41 (ss) of 1028 entries off: worst vectors missed by char's screening at (6,0) (GG fall_transition 0.0842 against 0.0974 ns, A2->GG cell_rise 0.446 against 0.508 ns), data-arc internal power at ss up to 70 % above the bench's (a keeperless node partly discharged during a data arc drifts, so the "until settled" windows differ), and the report's 5 fF figures, read from the kit grid by linear interpolation between 1 and 23.4 fF, 4-8 % off a simulation there; so cells/LIST holds it as `liberty {unmet 14}`: layout, DRC, LVS, equations, faults and stacks are checked on every run, the Liberty is not released | 7 |

@@ -8,7 +8,7 @@ data inputs). It shares no code with the characteriser (`char/`). It uses only
 Liberty reader `scripts/liberty.tcl`. Its decks, stimulus, time steps, measurements and
 searches are its own.
 
-    tclsh bench/run.tcl CELL ?-corners tt,ss? ?-lib FILE_OR_DIR? ?-netlist FILE? ?-out DIR? ?-step F?
+    tclsh bench/run.tcl CELL ?-corners tt,ss? ?-lib FILE_OR_DIR? ?-netlist FILE? ?-out DIR? ?-step F? ?-points spec|all?
 
 * `-netlist`: defaults to `run/CELL/CELL.cap.spice`, the C-only Magic extraction. That
   file is built first with `scripts/cell.tcl CELL -ifstale` when it is missing or stale.
@@ -16,19 +16,54 @@ searches are its own.
   netlist until its layout exists.
 * `-lib`: a folder holding `CELL_<corner>.lib` (the default is `lib/`, the committed
   Liberty), or one file when only one corner is given.
-* `-out`: the cache folder (the default is `run/CELL/bench`). Each corner's measurements
-  are kept in `OUT/<corner>/meas.tcl`, and the max_capacitance runs in
-  `OUT/<corner>/maxcap_<load>.tcl`. Every file stores the key of what was simulated: an
-  md5 of the netlist text, the corner's model, voltage and temperature, the kit's index
+* `-points`: the table points compared. `all` (the default): the corners, the middle
+  and the spec point of every table (below, "Table points"). `spec`: the 7x7 tables
+  (timing and internal power) only at `MC(spec_point)` (1,1) and at the grid report load
+  (1,0), the 4x4 setup/hold tables only at `MC(spec_cons_point)` (1,1). Pin capacitance,
+  leakage, max_capacitance, the header and the structure are checked in full either
+  way, and every entry kind is compared at each point with its FULL vector set. A cell
+  of more than `MC(char_func_full_inputs)` data inputs (me_g1new_x1) runs `-points spec`
+  in `tests/t10_bench.tcl`; its full bench is a release gate.
+* `-out`: the cache folder (the default is `run/CELL/bench`). Each part of a corner's
+  simulation (below) keeps its measurements in `OUT/<corner>/part_<part>.tcl` (its
+  decks, waveforms and logs in `OUT/<corner>/<part>/`), and the max_capacitance runs in
+  `OUT/<corner>/maxcap_<load>.tcl`. The parts of a run are merged into
+  `OUT/<corner>/meas.tcl`, one dict of every measurement (keys `{tim I J KIND CAUSE
+  VEC}`, `{cap PIN COND}`, `{leak WHEN}`, `{cons KIND PIN I J}`, ...). Every file stores the key of what was simulated: an md5
+  of the netlist text, the corner's model, voltage and temperature, the kit's index
   grids, the registry line, the bench's own code (`bench/sim.tcl`), its `MC(bench_*)`
-  numbers, `MC(spec_point)`, `MC(report_loads)` and `-step`. A second Liberty checked
-  against the same netlist and corner runs no simulation. Change any of those inputs and
+  and `MC(ev_*)` numbers, `MC(spec_point)` and `-step`; a part's key adds the part (its
+  point), meas.tcl's the points of the run. A second Liberty checked against the same
+  netlist and corner runs no simulation, and a `-points spec` run after an `all` run in
+  the same folder only merges (its parts are a subset). Change any of those inputs and
   that corner is simulated again.
 * `-step F`: scales every time step (TMAX) by F. It exists for the step-halving check
   below.
-* Corners that need simulating run as child processes (`bench/sim.tcl`), at most
-  `MC_JOBS` at a time (default: nproc), with one ngspice each. The bench prints
-  `bench: CELL corner simulated in T s, C CPU-s`.
+* **Parts.** A corner's simulation is split into independent parts, each a child
+  process (`tclsh bench/sim.tcl CELL CORNER NETLIST DIR STEP PART`) with one ngspice
+  session of one thread at a time (a setup/hold part one a search round):
+  * `tim I J`: one timing point (every RE, FE and CO event at that slew and load);
+  * `cap PIN`: the pin-capacitance conditions of one pin;
+  * `leak`: every DC state;
+  * `cons I J`: every setup and hold search at one constraint point. Its pilot order
+    comes from the data arcs at `MC(spec_point)`, so it starts after that corner's
+    `tim 1 1` part (it reads that part's cache);
+  * `maxcap LOAD`: one max_capacitance load.
+
+  At most `MC_JOBS` parts run at a time over all corners (default: nproc), the spec
+  timing point first, then setup/hold, max_capacitance, the other timing points,
+  capacitance and leakage. The decks are those of the former one-session run (the
+  pin-capacitance deck split by pin); only the sessions that run them differ, and the
+  merged measurements are the same: me_dand2_x1 (C-only
+  netlist, tt and ss, `-points all`): all 148 entries of meas.tcl and the 7 of each
+  maxcap file are equal, as strings, to those of the one-session run. (The results do not
+  depend on which other circuits share a session, and each setup/hold search's trials
+  depend on its own samples only.) The bench prints one line a part
+  `bench: CELL corner PART simulated in T s, C CPU-s`, then
+  `bench: CELL corner simulated: N parts, C CPU-s` (the sum over its parts) and
+  `bench: CELL simulated in T s wall, C CPU-s, MC_JOBS J`. A part that fails stops the
+  run: the others running finish, no new one starts, and its `error: ...` line is
+  printed (its log: `OUT/<corner>/<part>/sim.log`).
 * Output: one line per comparison:
 
       ok   me_dand2_x1 tt X/CLK/rising_edge/cell_rise (3,3) lib 0.893396 bench 0.893151 diff 0.000245 tol 0.0268
@@ -36,11 +71,15 @@ searches are its own.
   The fields are: verdict, cell, corner, entry, table point (or the worst condition, or
   `-`), the Liberty's value, the bench's value, the difference and the tolerance.
   Entries are named OUTPUT/RELATED/TIMING_TYPE/TABLE, OUTPUT/RELATED/internal_power/TABLE,
-  PIN/ATTRIBUTE, leakage_power(WHEN). A table point off the grid is written `(i,@LOAD)`.
-  Structural checks print the expected text in the bench field (for example `(missing)`
-  or `(not an entry of the contract)`). Each corner ends with
-  `BENCH PASS CELL corner (N entries)`, or with
-  `BENCH FAIL CELL corner: <first failure> (K of N off)`.
+  PIN/ATTRIBUTE, leakage_power(WHEN). Structural checks print the expected text in the
+  bench field (for example `(missing)` or `(not an entry of the contract)`). Before its
+  summary each corner names the points compared:
+
+      bench: me_g1new_x1 tt points spec: tables at (1,1) (1,0); setup/hold at (1,1)
+
+  Each corner ends with `BENCH PASS CELL corner (N entries)`, or with
+  `BENCH FAIL CELL corner: <first failure> (K of N off)` (`-points spec` adds
+  `at points spec` inside the brackets).
 * Exit status: 1 on any FAIL. Bad input prints one `error: ...` line and exits 1. With
   no kit, it prints one `nokit: ...` line.
 
@@ -59,13 +98,16 @@ vector fails it.
   reads `TIMING_DELAY_7x7ds1` and `CONSTRAINT_4x4` from the kit's
   `sg13g2_stdcell_typ_1p20V_25C.lib` itself. Values are compared at the four corners and
   the middle of each table: (0,0) (0,6) (6,0) (6,6) (3,3), or (0,0) (0,3) (3,0) (3,3)
-  (2,2) for 4x4, and at `MC(spec_point)` (1,1): the point of the specify delays and of
-  the figures in `reports/`. The 7x7 tables (timing and internal power) are also
-  compared at the report's loads `MC(report_loads)` (0.001 and 0.005 pF) at the slew
-  of the spec point (index_1[1], 0.0966 ns): 0.001 pF is the grid point (1,0); 0.005 pF
-  lies between the first two loads, so the bench simulates at 5 fF and compares with
-  the Liberty table interpolated linearly in load there, `(1,@0.005)`, with the same
-  tolerance.
+  (2,2) for 4x4, and at the spec point: `MC(spec_point)` (1,1) of the 7x7 tables, the
+  point of the specify delays and of the figures in `reports/`, and
+  `MC(spec_cons_point)` (1,1) of the 4x4 tables (`-points spec`: at the spec point
+  only). The 7x7 tables (timing and internal power) are also compared at the report's
+  grid loads `MC(report_loads)` at the slew of the spec point (index_1[1], 0.0966 ns):
+  0.001 pF is the grid point (1,0). The off-grid report load 0.005 pF is no Liberty
+  entry: the bench neither simulates nor compares it (it once compared the table
+  interpolated linearly between 1 and 23.4 fF there, 2-8 % off a simulation at 5 fF,
+  which made a correct Liberty fail); `scripts/report.tcl` simulates its 5 fF figures
+  and `tests/t12_report.tcl` checks them with a simulation of its own.
 * **Arcs of each output O**: each arc's `timing_type` and `related_pin` come from what
   the simulation shows, and the simulation must agree with the functions (an event in
   which the outputs that switch are not the ones F says stops the run with an error):
@@ -135,13 +177,13 @@ vector fails it.
   output loaded by the point's load, its own supply source (for energy) and a source
   per pin (for charge). A `.control` loop `alter`s the sources for each event, runs its
   transient (which starts from the DC operating point: "held from the start") and
-  writes that event's waveforms with `wrdata`. No multi-instance netlist is built. One
-  ngspice session (one thread) a corner runs, in turn:
+  writes that event's waveforms with `wrdata`. No multi-instance netlist is built. A
+  corner's parts (above: each runs one ngspice session of one thread at a time) run:
   * per timing point, one deck per kind of event (RE evaluate, FE precharge, CO data
     arc): me_g1new_x1 has 136 RE vectors (120 fire GG, 81 fire GP), 256 FE vectors and
     390 (P, s) CO events (456 (P, O, s) triples: one event measures every output it
-    raises), 782 transients a point, 8 points;
-  * one pin-capacitance deck (me_g1new_x1: 2048 + 256 conditions);
+    raises), 782 transients a point, 8 points (`-points spec`: 3);
+  * per pin, one pin-capacitance deck (me_g1new_x1: 8 x 256 + 256 conditions);
   * leakage decks, one per pattern of output values (for its `.nodeset`), each DC state
     an `op` (me_g1new_x1: 281 states).
 
@@ -150,14 +192,14 @@ vector fails it.
   current (charge/V, pF). Every event is checked for settling, or the run stops with an
   error: before each edge and at the end of each window every output that switches is
   within 1 % of VDD of a rail (or, off the rail, moved under 0.1 % of VDD in the last
-  `MC(bench_settle_ns)`/2); it crosses 50 % once; an output that does not switch stays
+  `MC(ev_settle_ns)`/2); it crosses 50 % once; an output that does not switch stays
   within 10 % of VDD of its rail through the window (a keeperless cell's output rests a
   little off the rail, and drifts, while a floating dynamic node that shared its charge
   leaks: GG of me_g1new_x1 reaches 24 mV in a data event at ss). Windows are an edge
-  (+-2.5 slews) plus `MC(bench_settle_ns)` plus `MC(bench_settle_ns_per_pf)` x load (the
-  inputs falling in FE, while the outputs hold, get the edge plus `MC(bench_settle_ns)`).
+  (+-2.5 slews) plus `MC(ev_settle_ns)` plus `MC(ev_settle_ns_per_pf)` x load (the
+  inputs falling in FE, while the outputs hold, get the edge plus `MC(ev_settle_ns)`).
   A pin-capacitance window must hold its whole charge: the charge of its last
-  `MC(bench_settle_ns)`/2 is under 5 % of the window's (the pin current rings step to
+  `MC(ev_settle_ns)`/2 is under 5 % of the window's (the pin current rings step to
   step, trapezoidal integration of a source driving gates, about 1 % of the charge at a
   window's ends). The outputs are not checked there: with the pin's edges, an output of
   a keeperless cell may rise part way and drift (GG of me_g1new_x1 reaches 0.245 V,
@@ -208,7 +250,7 @@ vector fails it.
 
 Setup/hold against a reference (`reltol=1e-6`, half the TMAX), me_dand2_x1 tt, all 24
 values: within 0.52 ps. Every error is a small fraction of its tolerance. (Measured with
-`MC(bench_settle_ns_per_pf)` 80; 120 lengthens the windows only.)
+`MC(ev_settle_ns_per_pf)` 80; 120 lengthens the windows only.)
 
 ## Tolerances (`tech/params.tcl`: `MC(bench_tol_*)`)
 
@@ -245,17 +287,22 @@ values: within 0.52 ps. Every error is a small fraction of its tolerance. (Measu
   * Three setup/hold points 2.0-3.5 ps off (steps of 20-50 ps).
   * No function or dont_use.
 * **The Liberty of the new characteriser** (lib/me_dand2_x1_{tt,ss}.lib as regenerated
-  in the work tree at the time of writing) passes all 216 entries at tt and at ss,
-  including the report loads (1,0) and (1,@0.005).
+  in the work tree at the time of writing) passed all 216 entries at tt and at ss,
+  including the report loads (1,0) and (1,@0.005) (when the bench still compared the
+  interpolated table there). Committed lib/me_dand2_x1_{tt,ss}.lib, 2026-12-17: all 204
+  entries pass at tt and at ss (`-points all`), 124 with `-points spec`.
 
-## Findings on me_g1new_x1 (schematic netlist, tests/cases/char/me_g1new_x1.sch.spice)
+## Findings on me_g1new_x1
 
-* **The 5 fF report load is not on the grid.** A Liberty written from the bench's own
+* **The 5 fF report load is not on the grid.** (Schematic netlist,
+  tests/cases/char/me_g1new_x1.sch.spice.) A Liberty written from the bench's own
   values (exact at every grid point the bench checks) fails at (1,@0.005) at tt: the
   table interpolated between 1 fF and 23.4 fF is off the simulation at 5 fF by 4 % on
   GP's falling_edge cell_fall (0.1586 against 0.1651 ns), 8.4 ps on GP's fall_transition
   (0.0385 against 0.0469 ns) and 5.8 % on GP's A1 rise_power. So any Liberty on the
-  kit's grid fails there, and a 5 fF figure read from the table is off by that much.
+  kit's grid failed there, and a 5 fF figure read from the table is off by that much.
+  The bench no longer simulates or compares (1,@0.005) (the report gives its 5 fF
+  figures from its own simulation, checked by t12).
 * **Structure of the released Liberty** (lib/me_g1new_x1_tt.lib, characterised on the
   C-only extraction): every arc (rising_edge and falling_edge of GG and GP, 16
   combinational arcs, 8 x 2 constraints), the 281 leakage states and both functions are
@@ -271,6 +318,18 @@ values: within 0.52 ps. Every error is a small fraction of its tolerance. (Measu
   rise_transition (6,0) 6 % low. Internal power of the data arcs at ss up to 70 % above
   the bench's share (GG/A0 rise_power (0,6) 0.0110 against 0.0066 pJ; 30 entries). And the
   5 fF point of GP's falling_edge (above) at both corners.
+* **The characteriser's Liberty of 2026-12-17 05:55** (`run/me_g1new_x1/char/`, C-only
+  extraction `run/me_g1new_x1/me_g1new_x1.cap.spice`, `-points spec`): tt 2 of 686
+  entries off, ss 3. `hold_falling` of A2 and B2 at (1,1) is 19-33 ps below the bench's
+  worst member (tt A2 -0.2725 against -0.2533 ns, worst member GG with side vector
+  A0 A1 A3 B0 B1 B2 B3 = 1000111; B2 -0.2715 against -0.2386 ns, GG:0110101; ss A2
+  -0.4006 against -0.3839, B2 -0.3992 against -0.3663 ns); and at ss GG/B3
+  `combinational` cell_rise (1,0) is 0.3219 against 0.3333 ns (3.4 %, tolerance 3 %):
+  27 of the 64 side vectors are slower than the Liberty's value (the worst: A0 A1 A2 A3
+  B0 B1 B2 = 1011100). Every other entry (pin capacitance, the 281 leakage states,
+  max_capacitance, structure, both functions) passes. With those five values set to the
+  bench's, all 40 `g1_*` cases of `tests/t10_bench.tcl` behave (faults caught on their
+  entries, boundary cases fail just outside and pass just inside).
 * **Charge sharing without keepers.** At ss, with CLK high, A0, B2 and B3 high, a pulse
   on A1 lowers ng10 by sharing its charge with its stack, and GG (AOI21 of ng32 and
   np32 | ng10, np32 discharged) rises to 0.245 V (23 % of VDD) and keeps drifting; in
@@ -279,28 +338,46 @@ values: within 0.52 ps. Every error is a small fraction of its tolerance. (Measu
 
 ## Runtime
 
-On this machine (8 cores, other helpers' runs sharing it), one core a corner:
+On this machine (8 cores, other helpers' runs sharing it). CPU-s are user + sys of each
+part's process (`/usr/bin/time`), summed.
+
+Parts, `MC_JOBS=4` (2026-12-17):
+
+| cell (netlist), run | corner | timing points | pin capacitance | leakage | setup/hold | max_capacitance | total |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| me_dand2_x1 (C-only), `-points all` | tt | 8 parts, 7.3 CPU-s | 3 parts, 1.5 | 0.5-0.6 | 6 parts, 14.1-14.9 | 1 part, 0.9-1.0 | 19 parts, 24.4-25.4 CPU-s |
+| me_dand2_x1 (C-only), `-points all` | ss | 8 parts, 7.1-7.2 | 3 parts, 1.5-1.6 | 0.5-0.6 | 6 parts, 12.9-13.2 | 1 part, 0.9 | 19 parts, 23.0-23.4 CPU-s |
+| me_g1new_x1 (C-only), `-points spec` | tt | (1,1) 140.2, (1,0) 131.8, (1,@0.005) 133.9 | 9 parts, 326.8 (33.5-43.9 each) | 4.5 | (1,1): 174.4 | 2 loads, 160.9 + 167.1 | 16 parts, 1240 CPU-s |
+| me_g1new_x1 (C-only), `-points spec` | ss | (1,1) 134.0, (1,0) 124.4, (1,@0.005) 128.3 | 9 parts, 326.6 | 5.7 | (1,1): 165.0 | 2 loads, 151.1 + 147.3 | 16 parts, 1183 CPU-s |
+
+Wall time: me_dand2_x1 both corners 12-16 s (47-49 CPU-s); me_g1new_x1 `-points spec`
+both corners 623 s (2422 CPU-s, 97 % of 4 cores busy). The one-session run of the same
+me_dand2_x1 bench (before the parts) took 18.3 + 16.7 CPU-s, 20 s wall with one process
+a corner: each part pays a tclsh start, its cache key (an md5 in Tcl, about 0.13 s) and
+an ngspice start (about 0.2 s), and each setup/hold round a session of its own, about
+7 CPU-s a corner for this small cell, under 1 % for me_g1new_x1.
+
+The former one-session full bench of me_g1new_x1 (schematic netlist), for scale:
 
 | cell (netlist) | corner | timing, capacitance, leakage | setup/hold | total |
 | --- | --- | --- | --- | --- |
-| me_dand2_x1 (C-only) | tt | about 5 CPU-s | about 15 CPU-s | 19-22 CPU-s |
-| me_dand2_x1 (C-only) | ss | about 5 CPU-s | about 14 CPU-s | 17-20 CPU-s |
 | me_g1new_x1 (schematic) | tt | 1649 CPU-s (6256 timing events, 2304 capacitance conditions, 281 operating points) | 1095 CPU-s (96 searches, 6335 trials) | 46 CPU-min |
 | me_g1new_x1 (schematic) | ss | 1611 CPU-s | 989 CPU-s | 43 CPU-min |
 
 An event costs 0.1-0.3 CPU-s (about 1 ms a time point for the 38-device cell: 120-280
-points an event), a setup/hold trial about 0.17 CPU-s. A max_capacitance load not yet
-simulated adds one timing point at that load (me_dand2_x1: about 1 s; me_g1new_x1: 782
-events, about 3-4 CPU-min). A cached check takes about 0.3 s for me_dand2_x1 and 1 s for
-me_g1new_x1.
+points an event), a setup/hold trial about 0.17 CPU-s. A timing point of me_g1new_x1 is
+782 events, 125-140 CPU-s; a max_capacitance load the same at the largest slew,
+150-170 CPU-s. A cached check takes about 0.4 s for me_dand2_x1 (both corners) and
+0.8 s for me_g1new_x1 (a corner).
 
-`tests/t10_bench.tcl`: me_dand2_x1 (both corners and its 66 cases) takes 73 CPU-s
-(80 s wall on one core). me_g1new_x1 adds both corners (about 90 CPU-min, 45 minutes
-on 2 cores) plus its max_capacitance loads and its 40 cases (about 1 s each): far over
-the 10 CPU-minute goal. The full sets are the cost: per timing point 782 transients,
-and every member of every setup/hold set simulated at every constraint point; the bench
+`tests/t10_bench.tcl`: me_dand2_x1 (both corners, `-points all`, and its 66 cases)
+takes 71 CPU-s, 35 s wall with `MC_JOBS=4`. me_g1new_x1 (`-points spec`) adds about
+2400 CPU-s for both corners (10 minutes wall on 4 cores, about 20 on 2) plus its 40
+cases (about 1 s each). The full sets are the cost: per timing point 782 transients, and
+every member of every setup/hold set simulated at every constraint point; the bench
 neither screens nor groups (that is what it checks the characteriser's screening
-against).
+against). Of the spec run, the max_capacitance loads are a quarter; the off-grid report
+load (1,@0.005), a tenth, is no longer simulated (the figures in the table above include it).
 
 ## Faults and boundary cases (tests/t10_bench.tcl)
 
@@ -310,8 +387,11 @@ against).
 a copy of `lib/CELL_<corner>.lib` in `run/t10/`. The edits it knows are scale, swap,
 set, transpose, leastleak, capmin, fromcorner, bench (set to the bench's value x (1+a)
 or + a), delete (an arc group), move (an arc group into another output pin) and addleak
-(a leakage_power group). The bench then runs on the copy against the cached simulations
-and must FAIL on the case's `expect` entry, or pass when `expect pass`.
+(a leakage_power group). The bench then runs on the copy against the cached simulations,
+at the cell's points (`-points all` for me_dand2_x1, `spec` for me_g1new_x1: tests/lib.tcl
+`test_points`), and must FAIL on the case's `expect` entry, or pass when `expect pass`.
+A case of a `-points spec` cell plants on an entry that run compares: a table at (1,1) or
+(1,0), a setup/hold table at (1,1), or an entry without points.
 
 me_dand2_x1 (38 faults, 28 boundary cases):
 
@@ -345,6 +425,8 @@ me_g1new_x1 (`g1_*`, 12 faults, 28 boundary cases; they need `lib/me_g1new_x1_tt
 * setup and hold of A0 exchanged;
 * the share rule broken (the precharge energy counted whole on both outputs);
 * a leakage entry for a floating state (CLK high, only A0 high);
-* boundary cases as for me_dand2_x1, on GG's cell_rise (3,3), GP's fall_transition
-  (0,0), A0's setup (3,3), B0's hold (0,0), GP's CLK rise_power (3,3), A0's
-  rise_capacitance and cell_leakage_power.
+* boundary cases as for me_dand2_x1, at the points the spec run compares: GG's
+  cell_rise (1,1) (0.53 ns at tt: 3 % rules), GP's fall_transition (1,0) (0.029 ns: the
+  2 ps floor rules), A0's setup (1,1), B0's hold (1,1), GP's CLK rise_power (1,1), A0's
+  rise_capacitance and cell_leakage_power. (Before `-points spec` they sat at (3,3) and
+  (0,0).)

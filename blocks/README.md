@@ -5,12 +5,13 @@ and goes through OpenROAD-flow-scripts (platform ihp-sg13g2) and the kit's sign-
 The rules live in `blocks/block.mk` (included by the top Makefile).
 
 ## spine
-`blocks/spine/spine.v`: 8 inputs launched by kit flops (sg13g2_dfrbpq_1, falling edge),
-4 x `me_dand2_x1` (level 1) on their outputs, 2 x `me_dand2_x1` (level 2), 2 outputs
-captured by kit flops on the falling edge. All domino CLK pins are on `clk` (evaluate
-while high).  `blocks/spine/cells.txt` lists the cells it uses; t5 checks that these are
-every cell of `cells/LIST` whose Liberty is released (me_g1new_x1 joins when its Liberty
-does: UNMET.md row 14). Constraints from the block's spec (below; clock 5 ns), die 100 x 96 um (the
+`blocks/spine/spine.v` uses every cell of the library (`blocks/spine/cells.txt`; t5 checks
+that it lists every cell of `cells/LIST`): 16 inputs launched by kit flops (falling edge);
+8 of them into 4 x `me_dand2_x1` (level 1), then 2 x `me_dand2_x1` (level 2), 2 outputs;
+the other 8 into `me_g1new_x1` (A0..A3 = d[11:8], B0..B3 = d[15:12]), whose GG and GP are
+captured and also drive a `me_dand2_x1` (`u_gg`: a CDL output into a domino input), a
+fifth output.  Every output is captured by a kit flop on the falling edge.  All domino
+CLK pins are on `clk` (evaluate while high). Constraints from the block's spec (below; clock 5 ns), die 100 x 96 um (the
 platform PDN's TopMetal ring and straps need > 53.6 um of core), OR_SEED = MC(or_seed) = 42.
 
 ## The spec: one source of the timing numbers
@@ -86,8 +87,8 @@ our cells break M1.b).
 * **block_sta** (`scripts/block_sta.{sh,tcl}`, one OpenSTA session per corner of the spec:
   the corner's kit Liberty and our Liberty, final netlist, the flow's 6_final.sdc and
   SPEF): the max and min path through every output of every domino cell (its output
-  pins from the registry `cells/LIST`, read with `scripts/common.tcl`'s `cell_info`), the
-  precharge race (below),
+  pins from the registry `cells/LIST`, read with `scripts/common.tcl`'s `cell_info`:
+  X of me_dand2_x1, GG and GP of me_g1new_x1), the precharge race (below),
   the worst max/min path into every register data pin (the falling-edge captures:
   OpenSTA names the inverted clock `clk'` rise), max slew/cap violators,
   `check_setup -verbose`, and the shortest period that passes setup and hold (bisection
@@ -126,21 +127,25 @@ our cells break M1.b).
   cells are compared down to transistors. `lvs/xref.txt` lists the per-circuit result
   (`scripts/block_lvsdb.py`).
 
-## Results (spine, real me_dand2_x1 views)
-Sign-off STA with the spec (period 5 ns, derates +-5 %), flow on 2 cores (taskset),
-slacks in ns:
+## Results (spine: me_dand2_x1 and me_g1new_x1, real views)
+Sign-off STA with the spec (period 5 ns, derates +-5 %, max_capacitance 0.07 pF: below
+GP's ss max_capacitance of 0.0713 pF), slacks in ns:
 
 | corner | worst setup | worst hold | precharge race | shortest passing period |
 | --- | --- | --- | --- | --- |
-| tt | 1.487 | 0.091 | 0.091 (u_l2_0/X -> q[0]) | 2.026 |
-| ss | 0.876 | 0.178 | 0.178 (u_l2_0/X -> q[0]) | 3.249 |
+| tt | 1.367 | 0.072 | 0.072 | 2.267 |
+| ss | 0.694 | 0.151 | 0.151 | 3.614 |
 
 Both corners pass at 5 ns.  The worst setup path at both corners is the half-cycle
-evaluate path (level-1 CLK rise -> X rise -> level-2 A/B, setup_falling against the
-level-2 CLK fall; our ss setup time is 1.13 ns), which sets the shortest period.  The
-race margin grows at ss: the precharge delay (0.127 -> 0.207 ns) outgrows the clock skew
-from the domino CLK pins to the capture flops (0.058 -> 0.094 ns).
-block_spec: 223 values read back, all equal the spec.
+evaluate path from me_g1new_x1 (u_g1 CLK rise -> GG rise, 0.342 ns at tt into 6 fF) into
+me_dand2_x1's A (u_gg, setup_falling against its CLK fall: 0.728 ns at tt), which sets
+the shortest period.  me_g1new_x1's CLK pin reaches down to y 1.96 so that the detailed
+router finds an access point clear of the cell's CLK Metal2 jumper (with the pin ending
+at y 2.32 it found none: DRT-0073).
+block_spec: 381 values read back, all equal the spec.
+
+Before me_g1new_x1 joined (me_dand2_x1 only): tt setup 1.487, hold 0.091, race 0.091,
+period 2.026; ss 0.876, 0.178, 0.178, 3.249; 223 values read back.
 
 Earlier (before the spec; typ only, no derates, 8-core machine):
 flow 60-100 s (100 s beside other jobs, from a fresh clone with the cell built first); block_check PASS; block_sta PASS (worst max slack 1.548 ns, worst min slack

@@ -6,7 +6,7 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
 
 ## Usage
 
-    tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR? ?-only func? ?-model FILE.v?
+    tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR? ?-only func? ?-points all|spec? ?-model FILE.v?
 
 * `CELL` needs a line in the registry `cells/LIST` (clock, output and supply pins, the
   data inputs and the evaluate function) and a model in `cells/CELL.v`.
@@ -29,6 +29,13 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
     (the netlist copy), `.spiceinit` copied from the kit, `ngspice.log` (the whole
     session's transcript), `results.tcl` (what the corner's worker measured), the
     iverilog testbench, `sta/` (the OpenSTA check) and `yosys.log` (the Yosys check).
+* `-points spec` characterises the specify point alone (`MC(spec_point)` in every 7x7
+  table, `MC(spec_cons_point)` in the setup/hold tables, each over its full vector set;
+  pin capacitance, leakage and the functional check as always) and writes every table as
+  a 1x1 table with its own `index_1`/`index_2` and no `max_capacitance`;
+  `scripts/libcmp.tcl -subset` compares such a file with a full Liberty.  The suite uses
+  it for cells with more than `MC(test_full_inputs)` data inputs (t2, t3); the full run
+  (`-points all`, the default) is what `make release` takes, after the bench passes it.
 * `-only func` runs the functional check alone (seconds for a cell with few inputs, about
   90 CPU-s for the 256 precharge events of an 8-input one); `-model FILE.v` takes another
   Verilog reference than `cells/CELL.v` (the test cases of the check use both).
@@ -39,6 +46,10 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
 * Errors print one line, `error: ...`, and nothing is written. This covers an unknown
   cell, a missing netlist and an unknown corner. A missing `$PDK_ROOT/ihp-sg13g2`
   gives `error: nokit: ...`.
+* `-reuse setup_hold` or `-reuse capacitance` (for development) runs that phase again on
+  the results of the last run in OUT (everything else, and the proxies, from its
+  `results.tcl` and screening files), as a full run would, on the netlist given now, and
+  writes the views.
 * `-reuse 1` (for development) skips the simulations and post-processes the existing
   `results.tcl` files.
 * `CELL` may have several outputs (registry `output` a list, `function` a dict output ->
@@ -75,9 +86,9 @@ Example with the hand netlist (2 corners in parallel, one core each):
   control (`MC(char_options)`: `reltol=1e-5 trtol=1`) chooses the step, with TMAX the
   expected output edge (0.04 ns + 12 ns/pF x load) / 5, kept within 20-400 ps
   (`MC(char_tmax_*)`); setup/hold trials take TMAX at most 50 ps
-  (`MC(char_cons_tmax)`).  After an edge of an output the event waits 2 x 2.5 slews +
-  0.5 ns + 80 ns/pF x load before the next edge; a warning is printed when an output has
-  not settled to within 1 % by then.
+  (`MC(char_cons_tmax)`).  Every timing event follows the contract's timeline (below,
+  "The event timeline"); a warning is printed when an output has not settled to within
+  1 % at the end of its window (the window is never stretched: it is the contract's).
 * **Accuracy** (these settings against 0.5 ps fixed steps at default tolerances, on
   me_g1new_x1's schematic netlist at tt, the evaluate events of three vectors (all ones,
   A1 A2 A3 B0 high, A0 B3 high) at slew/load (0,0), (0,6), (6,0), (6,6), (2,3), both
@@ -113,6 +124,18 @@ is the table slew; "an edge at t" means its 50 % point is at t.  Delays are 50 %
 transitions 20-80 % of X.  X is loaded by a grounded capacitor (the table load).  Before
 every event the circuit has settled (every node within 1 % of its end value), and each
 measurement window ends when it has settled again, before any other source moves.
+
+**The event timeline** (numbers `MC(ev_*)` in tech/params.tcl, read by both tools): an
+edge of slew s spans t50 +- E s (E = `MC(ev_edge_slews)`, 2.5: the tanh is within 0.1 %
+of its levels there); the first edge of an event has t50 = `MC(ev_t0_ns)` + E s; after an
+edge the outputs get W(L) = `MC(ev_settle_ns)` + `MC(ev_settle_ns_per_pf)` x L (1.0 ns +
+120 ns/pF) at load L, so that edge's window ends at t50 + E s + W(L); the next edge starts
+there (its t50 one span of its own slew later), and the event ends at the last window's
+end.  A window in which no output switches (the data inputs falling in a precharge event,
+outputs holding) gets W(0).  Every "until settled" below means the end of that window, so
+the energy of an event and the time a keeperless cell's floating nodes drift before the
+next edge are the same in every tool (me_g1new_x1's data arcs at ss differed by up to
+70 % in internal power while each tool waited for its own idea of "settled").
 
 Where a table claims a worst case it is the **largest value over the vector set named
 for it**, taken point by point (delay, transition and energy each on their own).
@@ -228,8 +251,11 @@ sensitises P for some output (each event measures every output P raises with it)
   everywhere).
 * **Larger sets: screened.**  At the screening points `MC(char_screen)` ((1,1), the
   specify point, moderate slew and load, where the dynamic nodes rank the vectors; (0,6),
-  the fastest slew and the heaviest load, where the output stages do) every member is
-  simulated, so those points are exact over the full set.  The other 47 points simulate
+  the fastest slew and the heaviest load, where the output stages do; (6,0), the slowest
+  slew at the lightest load, where the clock's and the data's own edges do: screening at
+  (1,1) and (0,6) alone missed the worst vectors there, GG fall_transition 0.0842 against
+  the bench's 0.0974 ns at tt) every member is
+  simulated, so those points are exact over the full set.  The other 46 points simulate
   candidates only: a few members such that every quantity (delay, transition, energy of
   every output) at every screening point has a candidate within
   `MC(char_screen_tie_pct)` (0.2 %) of its worst there, chosen greedily (the member near
@@ -237,11 +263,12 @@ sensitises P for some output (each event measures every output P raises with it)
   differ in an input whose transistor is off or parallel to one that is on: all 27 sides
   of A0->GP lie within 1 % of each other in delay and transition), so a few members cover
   everything: me_g1new_x1's extraction at tt, 39 candidates for its 10 sets (782
-  members), against 78 for "the largest member of each quantity".  Why both points: the
+  members), against 78 for "the largest member of each quantity".  Why more than one point: the
   (1,1) worst of every quantity is within 0.3 % of the (0,6) worst except the GP energy
   of the A0 and B0 arcs, 5.4 % under it (a side vector that also raises GG halves the
-  share at heavy load).  A member more than 0.2 % behind at both ends of the load range
-  is taken not to become the worst in between or at other slews; the bench checks that.
+  share at heavy load).  A member more than 0.2 % behind at all three points is taken
+  not to become the worst elsewhere; the bench checks that at the corners and the middle
+  of every table.
 * **Functional check of a large cell:** the precharge events at the specify point are
   extended by one more CLK rise: every vector fires from all ones, its zero inputs fall
   (outputs must hold), CLK falls (outputs must fall), CLK rises (the vector evaluated
@@ -255,11 +282,20 @@ sensitises P for some output (each event measures every output P raises with it)
   edge (whose coupling to P's nodes carries the same charge whatever their voltage); one
   condition of each group is simulated.  me_g1new_x1: 40 of the 256 conditions of each
   data pin; CLK (in every CCC) and me_dand2_x1 (one CCC) keep every condition.
-* **setup/hold:** the candidates of pin P are the `MC(char_cons_top)` (2) sides whose
-  data arc at the specify point (slew 0.0966 ns, the 0.0234 pF constraint load) reaches
-  90 % VDD latest (setup), or 10 % VDD soonest (hold).  At each of the 16 points the
-  first candidate is searched; every further candidate is tried once at the value found
-  and searched only when it fails there (then the value grows).  A search works on a
+* **setup/hold: swept at five points, candidates elsewhere.**  At the sweep points
+  (`MC(spec_cons_point)` (1,1) and `MC(char_cons_sweep)`: the four corners of the 4x4
+  table) every side of pin P is simulated: the sides found worst at the sweep points
+  before come first, then the rest in the order of a proxy (the data arc at the specify
+  point, slew 0.0966 ns, load 0.0234 pF: reaching 90 % VDD latest for setup, 10 % VDD
+  soonest for hold); the first is searched, every further side is tried once at the
+  value found and searched only when it fails there (then the value grows), so the
+  value is the worst over the full set.  At the other 11 points the candidates are the
+  sides found worst at the sweep points and the proxy's first `MC(char_cons_top)` (2).
+  Why: with the two proxy sides alone, me_g1new_x1's hold tables were up to 160 ps short
+  of the bench's at (0,3) (a slow CLK fall, where the side that discharges fastest with
+  the foot fully on is not the one that wins the race with the foot turning off) and its
+  setup tables up to 83 ps at the slowest data slew; the sweep at (1,1) alone still left
+  the corners short.  A search works on a
   continuous metric, the logit of the output level against the threshold's (setup:
   logit(V(O)/VDD at the CLK falling 50 % point) - logit(0.9); hold: logit(0.1) -
   logit(peak V(O)/VDD)), nearly linear in the offset where the output edge is an S
@@ -323,26 +359,27 @@ One core per corner; both corners run at the same time; the figures are ngspice'
 CPU time (user + system, from /proc at the end of the session), printed per corner with
 its phases (`char: tt: ngspice ... CPU-s, N events (...)`).
 
-* me_dand2_x1 on the C-only extraction (`taskset -c 2`, one corner after the other): tt
-  36-38 CPU-s, ss 33 CPU-s, 660-690 events (timing tables 15-17 s, setup/hold 16-19 s,
-  everything else 2-3 s).  The earlier deck-per-point characteriser took 209 s (tt) and
-  215 s (ss).
-* me_g1new_x1 on the C-only extraction (one core a corner): tt 1321 CPU-s, ss 1478 CPU-s
-  (5432 and 6322 events: screening 370 / 503 s for 1564 events (782 members at each of
-  the two screening points: 136 evaluate, 256 precharge, 390 data) plus, at ss, the
-  heavy-load events run again with a longer settling window (GP, a NOR with two series
-  PMOS, needs more than 80 ns/pF at ss); tables 417 / 462 s for 1833 / 2165 events (39-43
-  candidates at 47 points); pin capacitance 118 / 108 s for 576 events (8 x 40 groups,
-  256 CLK vectors); setup/hold 413 / 399 s for about 1460 trials (256 table points,
-  5.7 trials a point: the first candidate's search and the second one's check); 281
-  leakage operating points 3-6 s).
-  **The goal of issue 7, 60 CPU-s a corner, is not met, by a factor of 22-25.**  An event
-  costs 0.1-0.3 CPU-s (38 PSP devices, 100-500 time points at `reltol=1e-5`; a looser
-  step control is cheaper but misses the 0.5 %/1 % accuracy on transitions and energy),
-  and the contract's sets are large: even one event per arc and table point (20 arcs x
-  49 points) is about 1000 events.  What would cut it further: screening at one point
-  only (saves 180 s, but the (0,6) screen is what catches the GP energy worst of A0/B0,
-  5.4 % above the (1,1) worst's value there); grouping the data-arc sides by identical
-  near-input values and far dynamic-node states as for the pin capacitance (about 4x
-  fewer screening events, with a measured spread to document); fewer, shared settling
-  windows (an event's 80 ns/pF x load settle is most of its time points at heavy load).
+* me_dand2_x1 on the C-only extraction (both corners at once, one core each): tt 44 CPU-s,
+  ss 45 CPU-s (the setup/hold sweeps add about 8 s to the 36-38 / 33 CPU-s before them).
+  The earlier deck-per-point characteriser took 209 s (tt) and 215 s (ss).
+* me_g1new_x1 on the C-only extraction (one core a corner): about 4000 CPU-s (tt) and
+  3800 CPU-s (ss): leakage (281 operating points) 3-5 s; screening 1175 / 1154 s for
+  3910 events (782 members at each of the five screening points: 136 evaluate, 256
+  precharge, 390 data); tables 588 / 538 s for 2332 / 2156 events (46-54 candidates at
+  44 points); pin capacitance 144 / 125 s for 576 events (8 x 40 groups, 256 CLK
+  vectors); setup/hold 2087 / 1988 s for 5690 / 5590 trials (the five sweep points over
+  every side, 390 sides a kind, and 11 points over 3-4 candidates).  With the two
+  screening points and two setup/hold candidates of the first version it took 1321 /
+  1478 CPU-s, and the bench found its Liberty off (above).
+  **The goal of issue 7, 60 CPU-s a corner, is not met, by a factor of about 65.**  An
+  event costs 0.1-0.3 CPU-s (38 PSP devices, 100-500 time points at `reltol=1e-5`, the
+  device evaluation 90 % of it; a looser step control is cheaper but misses the
+  0.5 %/1 % accuracy on transitions and energy), and the contract's sets are large: even
+  one event per arc and table point (20 arcs x 49 points) is about 1000 events.  So the
+  suite (t2, t3) characterises such a cell at the specify point only (`-points spec`,
+  about 10 CPU-minutes a corner), and the full run is `make release`'s, with the full
+  bench.  What would cut it further: grouping the data-arc sides by identical near-input
+  values and far dynamic-node states as for the pin capacitance (about 4x fewer
+  screening events and sweep trials, with a measured spread to document); fewer,
+  shared settling windows (an event's 120 ns/pF x load settle is most of its time points
+  at heavy load).
