@@ -156,6 +156,72 @@ proc ch::bexpr {v0 vdd edges} {
 # time (beyond t50) after which a tanh edge is within 0.1 % of its end value
 proc ch::edge_span {s} { return [expr {$::MC(ev_edge_slews) * $s}] }
 
+# ---- the worst over a vector set --------------------------------------------------
+# Every worst-case entry is the LARGEST value over its set (char/README.md).  worst_into
+# keeps, in the global arrays TABV and WHOV at KEY,I,J, the largest VAL given so far and
+# the member WHO that gave it (the first of equal values); larger does the same for a
+# scalar (variables VARV and WHOVAR in the caller; a value not above the start stays out).
+proc ch::worst_into {tabv whov key i j val who} {
+    upvar #0 $tabv T $whov W
+    if {![info exists T($key,$i,$j)] || $val > $T($key,$i,$j)} {
+        set T($key,$i,$j) $val
+        set W($key,$i,$j) $who
+    }
+}
+proc ch::larger {varv whovar val who} {
+    upvar 1 $varv v $whovar w
+    if {$val > $v} { set v $val; set w $who }
+}
+# The record of worst members, OUT/CELL_<corner>.worst, beside the Liberty: for every
+# table value the member of its vector set that gave it, so that -points replay can
+# re-simulate every point on that member alone.  One Tcl list a line:
+#   netlist MD5 | points all|spec|replay | who KEY I {J MEMBER ...} | cap PIN RISE FALL
+# (MEMBER: a vector number, {P K} a data pin's side, or for setup/hold {K VALUE}; a
+# capacitance condition: {SIDE CLK} of a data pin, a vector of CLK)
+proc ch::write_worst {file cell corner points res} {
+    set t "# ${cell}_$corner.worst: the member of each vector set that gave each value of\n"
+    append t "# ${cell}_$corner.lib (char/run.tcl -points $points; char/README.md, the record of worst members)\n"
+    append t [list netlist [dict get $res netlist]] \n [list points $points] \n
+    foreach k [lsort [dict keys [dict get $res who]]] {
+        foreach i [lsort -integer [dict keys [dict get $res who $k]]] {
+            set jv [dict get $res who $k $i]
+            set l {}
+            foreach j [lsort -integer [dict keys $jv]] { lappend l $j [dict get $jv $j] }
+            append t [list who $k $i $l] \n
+        }
+    }
+    if {[dict exists $res capwho]} {
+        dict for {p rf} [dict get $res capwho] { append t [list cap $p {*}$rf] \n }
+    }
+    set fh [open $file w]; puts -nonewline $fh $t; close $fh
+}
+# the record as a dict: netlist, points, who KEY -> I -> J -> MEMBER, cap PIN -> {RISE FALL};
+# an unparsed line is an error
+proc ch::read_worst {file} {
+    if {![file readable $file]} { error "no record of worst members $file" }
+    set fh [open $file]; set txt [read $fh]; close $fh
+    set r [dict create who {} cap {}]
+    set n 0
+    foreach l [split $txt \n] {
+        incr n
+        if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+        if {[catch {llength $l}]} { error "$file:$n: not a Tcl list" }
+        switch -- [lindex $l 0] {
+            netlist - points { if {[llength $l] != 2} { error "$file:$n: [lindex $l 0] needs one value" }; dict set r {*}$l }
+            who {
+                if {[llength $l] != 4 || [llength [lindex $l 3]] % 2} { error "$file:$n: who KEY I {J MEMBER ...} expected" }
+                foreach {j m} [lindex $l 3] { dict set r who [lindex $l 1] [lindex $l 2] $j $m }
+            }
+            cap { if {[llength $l] != 4} { error "$file:$n: cap PIN RISE FALL expected" }; dict set r cap [lindex $l 1] [lrange $l 2 3] }
+            default { error "$file:$n: unknown line '[lindex $l 0]'" }
+        }
+    }
+    foreach k {netlist points} { if {![dict exists $r $k]} { error "$file: no $k line" } }
+    return $r
+}
+# md5 of a file (the netlist a result was simulated on)
+proc ch::md5 {file} { lindex [exec md5sum $file] 0 }
+
 # ---- ngspice log ---------------------------------------------------------------------
 # .meas lines "name = value ..." and "RES key v1 v2 ..." lines
 proc ch::parse_log {file} {

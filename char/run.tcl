@@ -56,6 +56,7 @@ if {$opt(netlist) eq "" && $opt(worker) eq ""} {
 set netlist [expr {$opt(netlist) eq "" ? [file join $root run $cell $cell.$MC(char_view).spice] : $opt(netlist)}]
 set netlist [file normalize $netlist]
 if {![file readable $netlist]} { ch::die "missing netlist $netlist (extract it, or pass -netlist FILE)" }
+set NETMD5 [ch::md5 $netlist]
 set out [file normalize [expr {$opt(out) eq "" ? [file join $root run $cell char] : $opt(out)}]]
 foreach d {cells char tech tests lib lef verilog scripts blocks} {
     set p [file normalize [file join $root $d]]
@@ -323,10 +324,10 @@ proc run_ev {what spec} {
 #           P,O,d P,O,t P,O,e P,su P,ho)
 #   cap  -> pin -> {capacitance rise fall};  leak -> list {when pW}
 #   func -> list of {n output volts};  warn -> list;  stats -> text
-proc worst_into {key i j val} {
-    global TAB
-    if {![info exists TAB($key,$i,$j)] || $val > $TAB($key,$i,$j)} { set TAB($key,$i,$j) $val }
-}
+#   who  -> the same keys -> i -> j -> the member that gave the value (the record that
+#           -points replay re-simulates: char/README.md); setup/hold {side value}
+#   capwho -> pin -> {rise-condition fall-condition};  netlist -> md5 of the netlist
+proc worst_into {key i j val who} { ch::worst_into ::TAB ::WHO $key $i $j $val $who }
 proc cpu_now {} {
     set cpu 0
     catch {
@@ -464,13 +465,13 @@ proc candidates {res mems} {
 
 proc worker {corner} {
     global MC out cell VDD PINS OUTS INS CK NV SLEW LOAD CSLEW P SIDES RISES FIRE EVALSET
-    global TAB WARN NEV STATS opt netlist
+    global TAB WHO WARN NEV STATS opt netlist
     lassign $MC(corner,$corner) - VDD
     set ::VDD $VDD
     set d [file join $out $corner]
     cd $d
     set NEV 0; set WARN {}; set STATS {}; set ::INFO {}
-    array unset TAB
+    array unset TAB; array unset WHO
     set PORTS [ch::prep_netlist $netlist [file join $d cell.spice] $cell]
     set devs [ch::devices [file join $d cell.spice] $cell]
     ch::circuit cell.cir "$cell $corner: one instance" $corner $cell $PORTS $INS $CK $OUTS $::VDDP $::VSSP
@@ -481,9 +482,16 @@ proc worker {corner} {
         # -reuse setup_hold|capacitance: the last run's results, all but that phase kept;
         # the proxies from its screening files at the specify point
         source results.tcl
-        dict for {k ijv} [dict get $RES tab] {
-            if {$redo eq "setup_hold" && [lindex [split $k ,] end] in {su ho}} continue
-            dict for {i jv} $ijv { dict for {j v} $jv { set TAB($k,$i,$j) $v } }
+        # only results of this very netlist: a phase run again on another extraction
+        # beside tables kept from the last would give a Liberty that no full run gives
+        if {![dict exists $RES netlist] || [dict get $RES netlist] ne $::NETMD5} {
+            error "-reuse $redo: the last run in [file dirname $d] simulated another netlist than [netlist_rel] (md5 [expr {[dict exists $RES netlist] ? [dict get $RES netlist] : "not recorded"}], now $::NETMD5): run it in full"
+        }
+        foreach {a x} {TAB tab WHO who} {
+            dict for {k ijv} [dict get $RES $x] {
+                if {$redo eq "setup_hold" && [lindex [split $k ,] end] in {su ho}} continue
+                dict for {i jv} $ijv { dict for {j v} $jv { set ${a}($k,$i,$j) $v } }
+            }
         }
         foreach p $INS {
             source screen_data_${p}_$P(spec_i)_$P(spec_j).tcl
@@ -602,29 +610,30 @@ proc worker {corner} {
     if {$redo in {"" capacitance}} {
         # ---- pin capacitance (slew index cap_i, load index cap_j), every condition
         phase capacitance
-        set caps {}
+        set caps {}; set capwho {}
         foreach p $INS {
-            set r 0; set f 0
+            set r 0; set f 0; set rw ""; set fw ""
             set conds [cap_conditions $devs $p]
             lappend ::INFO "capacitance $p: [llength $conds] of [expr {2 * [llength [side_vectors $p]]}]"
             foreach cond $conds {
                 lassign $cond side c
-                if 1 {
-                    set x [run_ev "capacitance of $p" [ev_capd $p $side $c]]
-                    set r [expr {max($r, -[dict get $x qr] / $VDD * 1e12)}]
-                    set f [expr {max($f, [dict get $x qf] / $VDD * 1e12)}]
-                }
+                set x [run_ev "capacitance of $p" [ev_capd $p $side $c]]
+                ch::larger r rw [expr {-[dict get $x qr] / $VDD * 1e12}] $cond
+                ch::larger f fw [expr {[dict get $x qf] / $VDD * 1e12}] $cond
             }
             dict set caps $p [list [expr {max($r, $f)}] $r $f]
+            dict set capwho $p [list $rw $fw]
         }
-        set r 0; set f 0
+        set r 0; set f 0; set rw ""; set fw ""
         for {set v 0} {$v < $NV} {incr v} {
             set x [run_ev "capacitance of $CK" [ev_capc $v]]
-            set r [expr {max($r, -[dict get $x qr] / $VDD * 1e12)}]
-            set f [expr {max($f, [dict get $x qf] / $VDD * 1e12)}]
+            ch::larger r rw [expr {-[dict get $x qr] / $VDD * 1e12}] $v
+            ch::larger f fw [expr {[dict get $x qf] / $VDD * 1e12}] $v
         }
         dict set caps $CK [list [expr {max($r, $f)}] $r $f]
+        dict set capwho $CK [list $rw $fw]
         dict set RES cap $caps
+        dict set RES capwho $capwho
     }
     # ---- setup and hold
     if {$redo in {"" setup_hold}} {
@@ -634,12 +643,15 @@ proc worker {corner} {
         close $::CTRACE
     }
     phase end
-    set tab {}
-    foreach k [array names TAB] {
-        set ks [split $k ,]
-        dict set tab [join [lrange $ks 0 end-2] ,] [lindex $ks end-1] [lindex $ks end] $TAB($k)
+    foreach {a d} {TAB tab WHO who} {
+        set tab {}
+        foreach k [array names $a] {
+            set ks [split $k ,]
+            dict set tab [join [lrange $ks 0 end-2] ,] [lindex $ks end-1] [lindex $ks end] [set ${a}($k)]
+        }
+        dict set RES $d $tab
     }
-    dict set RES tab $tab
+    dict set RES netlist $::NETMD5
     dict set RES warn [concat [dict get $RES warn] $WARN]
     set cpu [ch::sp_close]
     dict set RES stats [list cpu $cpu phases $STATS events $NEV info $::INFO]
@@ -702,7 +714,7 @@ proc store {kind m r i j} {
     dict for {q v} $r {
         lassign [split $q ,] o qq
         if {$qq ni {d t e}} continue
-        worst_into [table_key $kind $m $o $qq] $i $j $v
+        worst_into [table_key $kind $m $o $qq] $i $j $v $m
     }
 }
 
@@ -870,6 +882,7 @@ proc cons_pin {p proxy} {
                     }
                 }
                 set TAB($p,$kind,$ia,$ic) $best
+                set ::WHO($p,$kind,$ia,$ic) [list $wk $best]
                 if {$pt in $sweep && $wk ni $worst} { lappend worst $wk }
         }
     }
@@ -1121,7 +1134,7 @@ proc netlist_desc {} {
     if {$netlist eq [file join $root run $cell $cell.$::MC(char_view).spice]} {
         set how "Magic [tool_version magic --version {[0-9.]+}] extraction of cells/$cell.mag: ext2spice, C only\n   with coupling capacitors kept as coupling (cthresh 0), no resistance"
     }
-    return "[netlist_rel]\n   ($how)"
+    return "[netlist_rel]\n   (md5 $::NETMD5; $how)"
 }
 
 proc write_lib {corner D file} {
@@ -1376,6 +1389,7 @@ foreach corner $corners {
     foreach w [lsort -unique [dict get $RES warn]] { puts stderr "warning: $corner: $w" }
     set lf [file join $out ${cell}_$corner.lib]
     write_lib $corner $RES $lf
+    if {[dict exists $RES who]} { ch::write_worst [file join $out ${cell}_$corner.worst] $cell $corner $opt(points) $RES }
     lappend libs $corner $lf
     set ::DATA($corner) $RES
     set ph {}
