@@ -219,8 +219,33 @@ proc ch::read_worst {file} {
     foreach k {netlist points} { if {![dict exists $r $k]} { error "$file: no $k line" } }
     return $r
 }
-# md5 of a file (the netlist a result was simulated on)
-proc ch::md5 {file} { lindex [exec md5sum $file] 0 }
+# The signature of a netlist (what a result was simulated on): md5 of its statements with
+# continuation lines joined, comments dropped, each capacitor as "C node node value" with
+# its two nodes sorted and without its name, and the statements sorted.  Magic writes the
+# same extraction with its coupling capacitors in another order and numbering from run to
+# run; the signature is the same for the same circuit.
+proc ch::netsig {file} {
+    set fh [open $file]; set txt [read $fh]; close $fh
+    set st {}
+    foreach l [split $txt \n] {
+        if {[string index $l 0] eq "+"} { lset st end "[lindex $st end] [string range $l 1 end]"; continue }
+        lappend st $l
+    }
+    set out {}
+    foreach l $st {
+        set l [string trim [regsub -all {\s+} $l " "]]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        if {[regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(.*)$} $l -> a b v]} {
+            set l "C [lsort [list $a $b]] $v"
+        }
+        lappend out $l
+    }
+    set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] netsig.[pid]]
+    set fh [open $tmp w]; puts -nonewline $fh [join [lsort $out] \n]; close $fh
+    set s [lindex [exec md5sum $tmp] 0]
+    file delete $tmp
+    return $s
+}
 
 # ---- ngspice log ---------------------------------------------------------------------
 # .meas lines "name = value ..." and "RES key v1 v2 ..." lines

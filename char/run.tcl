@@ -56,7 +56,7 @@ if {$opt(netlist) eq "" && $opt(worker) eq ""} {
 set netlist [expr {$opt(netlist) eq "" ? [file join $root run $cell $cell.$MC(char_view).spice] : $opt(netlist)}]
 set netlist [file normalize $netlist]
 if {![file readable $netlist]} { ch::die "missing netlist $netlist (extract it, or pass -netlist FILE)" }
-set NETMD5 [ch::md5 $netlist]
+set NETMD5 [ch::netsig $netlist]
 set out [file normalize [expr {$opt(out) eq "" ? [file join $root run $cell char] : $opt(out)}]]
 foreach d {cells char tech tests lib lef verilog scripts blocks} {
     set p [file normalize [file join $root $d]]
@@ -326,7 +326,7 @@ proc run_ev {what spec} {
 #   func -> list of {n output volts};  warn -> list;  stats -> text
 #   who  -> the same keys -> i -> j -> the member that gave the value (the record that
 #           -points replay re-simulates: char/README.md); setup/hold {side value}
-#   capwho -> pin -> {rise-condition fall-condition};  netlist -> md5 of the netlist
+#   capwho -> pin -> {rise-condition fall-condition};  netlist -> the netlist's signature (ch::netsig)
 proc worst_into {key i j val who} { ch::worst_into ::TAB ::WHO $key $i $j $val $who }
 proc cpu_now {} {
     set cpu 0
@@ -485,7 +485,7 @@ proc worker {corner} {
         # only results of this very netlist: a phase run again on another extraction
         # beside tables kept from the last would give a Liberty that no full run gives
         if {![dict exists $RES netlist] || [dict get $RES netlist] ne $::NETMD5} {
-            error "-reuse $redo: the last run in [file dirname $d] simulated another netlist than [netlist_rel] (md5 [expr {[dict exists $RES netlist] ? [dict get $RES netlist] : "not recorded"}], now $::NETMD5): run it in full"
+            error "-reuse $redo: the last run in [file dirname $d] simulated another netlist than [netlist_rel] (signature [expr {[dict exists $RES netlist] ? [dict get $RES netlist] : "not recorded"}], now $::NETMD5): run it in full"
         }
         foreach {a x} {TAB tab WHO who} {
             dict for {k ijv} [dict get $RES $x] {
@@ -1134,7 +1134,7 @@ proc netlist_desc {} {
     if {$netlist eq [file join $root run $cell $cell.$::MC(char_view).spice]} {
         set how "Magic [tool_version magic --version {[0-9.]+}] extraction of cells/$cell.mag: ext2spice, C only\n   with coupling capacitors kept as coupling (cthresh 0), no resistance"
     }
-    return "[netlist_rel]\n   (md5 $::NETMD5; $how)"
+    return "[netlist_rel]\n   (signature $::NETMD5, char/lib.tcl ch::netsig; $how)"
 }
 
 proc write_lib {corner D file} {
