@@ -61,6 +61,7 @@ foreach line [split $ann \n] {
   if {[get_nets -quiet -of_objects [get_pins $p]] ni {"" NULL}} { incr n }
 }
 rb spef_unannotated $n
+set n_unannotated $n
 rb inputs  [lmap p [all_inputs -no_clocks] {get_full_name $p}]
 rb outputs [lmap p [all_outputs] {get_full_name $p}]
 rb period  [get_property [get_clocks $SPEC(clock)] period]
@@ -109,10 +110,14 @@ foreach cl $dom {
 #      while a falling-edge capture samples it on that same edge (hold-type margin) ----
 set race [find_timing_paths -from $dclk -fall_through $dx -path_delay min -group_path_count 1000 -endpoint_path_count 1]
 set wrace INF
+set srace INF
 foreach p $race {
   set s [get_property $p slack]
   puts "STA_RACE_PATH [get_full_name [get_property $p startpoint]] -> [get_full_name [get_property $p endpoint]] slack $s ns"
   if {$wrace eq "INF" || $s < $wrace} { set wrace $s }
+  # unrounded, for the verdict (get_property gives 6 decimals)
+  set s [expr {[$p slack] * 1e9}]
+  if {$srace eq "INF" || $s < $srace} { set srace $s }
 }
 say "\n### precharge race: domino CLK fall -> output fall -> falling-edge capture (worst)"
 if {[llength $race]} { r -from $dclk -fall_through $dx -path_delay min } else { say "no such path" }
@@ -133,6 +138,13 @@ puts "STA_DOMINO_OUTPUTS [llength $dx]"
 puts "STA_WNS_MAX $wmax"
 puts "STA_WNS_MIN $wmin"
 puts "STA_UNCONSTRAINED $bad"
+# the three slacks the verdict judges (block_sta.sh), unrounded (ns, 6 significant digits):
+# the columns above are rounded to 1 ps, and -0.0004 would show as -0.000
+puts "STA_SLACK setup [format %.6g [expr {[sta::worst_slack_cmd max] * 1e9}]]"
+puts "STA_SLACK hold [format %.6g [expr {[sta::worst_slack_cmd min] * 1e9}]]"
+puts "STA_SLACK race [expr {$srace eq "INF" ? "none" : [format %.6g $srace]}]"
+# driven nets the SPEF left without parasitics (the count block_spec also reads back)
+puts "STA_UNANNOTATED $n_unannotated"
 puts "STA_VIOLATORS [sta::max_slew_violation_count] [sta::max_capacitance_violation_count]"
 
 # ---- the shortest period that passes setup and hold here, every other constraint as in

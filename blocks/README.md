@@ -94,7 +94,13 @@ our cells break M1.b).
   `check_setup -verbose`, and the shortest period that passes setup and hold (bisection
   to MC(block_period_step), every other constraint as in the spec). A corner fails on
   any error, any warning while reading our Liberty or naming our cells, a domino output
-  without a constrained max or min path, negative slack, a slew or capacitance
+  without a constrained max or min path, a negative setup, hold or precharge race slack
+  (judged unrounded from the session's `STA_SLACK` lines, so -0.0004 ns fails though the
+  table shows -0.000; the reason names the kind: "negative setup slack ...", "negative
+  hold slack ...", "negative precharge race slack ..."; a race path is a hold path, so a
+  negative race names hold too), a slack missing, repeated or not a number in the log, no
+  race path at all, a driven net the SPEF leaves without parasitics, a report without
+  its check_setup section or summary, a slew or capacitance
   violation, or any check_setup finding (unclocked registers, unconstrained endpoints,
   missing I/O delays, loops); the line names the corner with its numbers.  Each session
   also writes what it used (`sta_<c>.sdc` by write_sdc, `sta_<c>.readback`).

@@ -79,7 +79,9 @@ be 0 stays <= 0.1 VDD (`MC(hold_out_max)`).
 | ss, 200 ns, C-only extraction | 0.891 VDD | v=119 | 0.0016 VDD |
 | tt 125 C, 200 ns, C-only extraction | 0.879 VDD | v=117 | 0.0015 VDD |
 
-(v: bit i is A_i for i < 4 and B_(i-4) otherwise.)  The typical models leak more than the slow
+(v: bit i is A_i for i < 4 and B_(i-4) otherwise.)  `tests/t13_hold.tcl` runs the bench on the
+C-only extraction and requires HOLD PASS; `-judge DIR` gives its verdict (the same proc) on
+measured levels without simulating, which t13 uses for the cases at the limits.  The typical models leak more than the slow
 ones even at the same temperature; the wide tapered level-3 devices are the main leak of ng32.
 So: **no keepers**, and a minimum clock frequency of 2.5 MHz for the modules, written in README.md.
 Charge sharing with flop-driven inputs is small (the inputs settle during precharge, so every
