@@ -6,8 +6,9 @@
 # the file) or when a pin of the schematic (.subckt of CELL.cdl) or of cells/LIST has no
 # port label in the layout; ends with "cell: CELL done in N s" and the CELL PASS line.
 # tclsh scripts/cell.tcl CELL -ifstale: the same, but only when a view is missing or older
-# than cells/CELL.mag or schematics/CELL.sch (make check, char/run.tcl and make block call
-# it this way, so each works from a fresh clone).
+# than cells/CELL.mag, schematics/CELL.sch or schematics/CELL.sym (whose pin order is the
+# CDL's port order) (make check, char/run.tcl and make block call it this way, so each
+# works from a fresh clone).
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/tech/params.tcl
 source $top/scripts/common.tcl
@@ -21,6 +22,7 @@ if {![file exists $top/schematics/$cell.sch]} { fail "no schematic for $cell: sc
 set views {gds lef lvs.spice cap.spice rcx.spice cdl}
 if {[lindex $argv 1] eq "-ifstale"} {
     set src [expr {max([file mtime $top/cells/$cell.mag], [file mtime $top/schematics/$cell.sch])}]
+    if {[file exists $top/schematics/$cell.sym]} { set src [expr {max($src, [file mtime $top/schematics/$cell.sym])}] }
     set fresh 1
     foreach v $views {
         if {![file exists $rundir/$cell.$v] || [file mtime $rundir/$cell.$v] < $src} { set fresh 0 }

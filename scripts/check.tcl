@@ -10,9 +10,11 @@
 #      touches; per cell run/CELL/check/drc_cell/drc.report (the cell alone) and
 #      drc_abut/drc.report (its arrays)
 #   2. netgen LVS of the extracted layout against the xschem schematic: unique match and
-#      no property error (w/l within the kit setup's 1 %)
+#      no property error (w/l within the kit setup's 1 %), and the port order of the .subckt
+#      line of both netlists that of cells/LIST (scripts/common.tcl cell_ports)
 #   3. the kit's KLayout LVS deck (run_lvs.py --run_mode=deep, strict about top-level ports)
-#      on the GDS against the same schematic: match (scripts/lvs_kit.tcl)
+#      on the GDS against the same schematic: match, and the CDL's port order that of
+#      cells/LIST (scripts/lvs_kit.tcl)
 # The LVS steps run cell by cell while the DRC runs.  CHECK PASS CELL when the DRC run has
 # no error naming the cell, none in the control region or beside no cell, and both LVS
 # pass; with -lib the last line is CHECK PASS|FAIL library.

@@ -68,24 +68,79 @@ proc run_or_die {cmd log what} {
         fail "$what failed: [regsub {^error: } $e {}] (log: [file tail $log])"
     }
 }
-# The pins a cell's layout must carry as ports: the registry's (inputs, clock, output,
-# power, ground), then any other pin of the .subckt CELL line of a netlist (e.g. the CDL).
-proc subckt_pins {file cell} {
-    # join SPICE continuation lines, then find ".subckt CELL pin ..."
-    regsub -all {\n\+} [read_file $file] { } txt
-    foreach l [split $txt \n] {
-        if {[string equal -nocase [lindex $l 0] .subckt] && [lindex $l 1] eq $cell} {
-            return [lsearch -all -inline -not -glob [lrange $l 2 end] *=*]
-        }
-    }
-    fail "no .subckt $cell in $file"
-}
-proc cell_pins {cell {netlist ""}} {
+# The cell's interface: its ports in the one canonical order, from the registry: the data
+# inputs in registry order, the clock, the outputs in registry order, power, ground.  The
+# .subckt line of the schematic netlist (xschem writes the pins in the order of the symbol,
+# schematics/CELL.sym) and of the layout netlist (Magic: the port indices of cells/CELL.mag)
+# list them in this order, as do the LEF's PINs and the Verilog module (cells/CELL.v, without
+# power and ground); a netlist that instantiates the cell by position relies on it.  Both LVS
+# scripts check it (port_order_problem).
+proc cell_ports {cell} {
     set i [cell_info $cell]
     set pins {}
     foreach k {inputs clock output power ground} {
         if {[dict exists $i $k]} { lappend pins {*}[dict get $i $k] }
     }
+    return $pins
+}
+# The one reader of a cell's ".subckt CELL port ... " line in a SPICE netlist: its ports in
+# order, as written.  "+" continuation lines are joined first; parameters (NAME=VALUE, and
+# the PARAMS: keyword) are not ports; the keyword and the cell name are matched without
+# case, as netgen and KLayout read SPICE.  A Tcl error (no exit) naming the file when it
+# cannot be read or holds no such line.
+proc subckt_ports {file cell} {
+    if {[catch {read_file $file} txt]} { error "cannot read $file" }
+    regsub -all {\r} $txt {} txt
+    regsub -all {\n\+} $txt { } txt
+    foreach l [split $txt \n] {
+        set t [regexp -all -inline {\S+} $l]
+        if {[string equal -nocase [lindex $t 0] .subckt] && [string equal -nocase [lindex $t 1] $cell]} {
+            return [lsearch -all -inline -not -regexp [lrange $t 2 end] {(?i)=|^params:$}]
+        }
+    }
+    error "no .subckt $cell in $file"
+}
+# the same for the scripts that stop on it (make cell, the report): one error line and exit
+proc subckt_pins {file cell} {
+    if {[catch {subckt_ports $file $cell} r]} { fail $r }
+    return $r
+}
+# The port-order check of LVS (scripts/lvs.tcl on both netlists, scripts/lvs_kit.tcl on the
+# CDL): "" when the .subckt CELL line of FILE lists exactly the ports of cell_ports, in that
+# order (names compared without case, as the tools see them); else one phrase naming the
+# cell, the file and the ports out of place, e.g. "port order of .subckt me_g1new_x1 in
+# F: A1 and A0 exchanged (A1 A0 ... against the registry's A0 A1 ...)".
+proc port_order_problem {file cell} {
+    if {![dict exists [lib_registry] $cell]} {
+        return "$cell is not in cells/LIST: no interface to check the port order of .subckt $cell in $file against"
+    }
+    if {[catch {subckt_ports $file $cell} got]} { return $got }
+    set want [cell_ports $cell]
+    set G [string toupper $got]
+    set W [string toupper $want]
+    if {$G eq $W} { return "" }
+    set what {}
+    foreach p $want { if {[string toupper $p] ni $G} { lappend what "$p missing" } }
+    foreach p $got {
+        set n [llength [lsearch -all -exact $G [string toupper $p]]]
+        if {[string toupper $p] ni $W} {
+            lappend what "$p not in the registry"
+        } elseif {$n > 1 && "$p listed $n times" ni $what} {
+            lappend what "$p listed $n times"
+        }
+    }
+    if {![llength $what]} {
+        # the same ports in another order: the ones out of place, as written
+        set off {}
+        foreach g $got w $want { if {[string toupper $g] ne [string toupper $w]} { lappend off $g } }
+        set what [list [expr {[llength $off] == 2 ? "[lindex $off 0] and [lindex $off 1] exchanged" : "[join $off {, }] out of place"}]]
+    }
+    return "port order of .subckt $cell in $file: [join $what {, }] ($got against the registry's $want)"
+}
+# The pins a cell's layout must carry as ports: the registry's (cell_ports), then any other
+# pin of the .subckt CELL line of a netlist (e.g. the CDL).
+proc cell_pins {cell {netlist ""}} {
+    set pins [cell_ports $cell]
     if {$netlist ne ""} {
         foreach p [subckt_pins $netlist $cell] { if {$p ni $pins} { lappend pins $p } }
     }

@@ -12,7 +12,11 @@
 #
 # Writes OUTDIR/lvs.report (netgen) and exits 0 only if the top cell matches uniquely
 # with no property errors, no device/net count mismatch and no pin mismatch.
+# Before netgen: the port order of the .subckt CELL line of both netlists against the
+# cell's interface in cells/LIST (scripts/common.tcl cell_ports, port_order_problem);
+# netgen matches pins by name, so without this two ports exchanged in a .subckt line pass.
 # Last line printed: "LVS PASS CELL" or "LVS FAIL CELL: <reason>".
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc lvs_result {cell ok reason} {
     if {$ok} {
@@ -39,6 +43,14 @@ foreach f [list $layout $schem] {
     if {![file readable $f]} { lvs_result $lvscell 0 "cannot read $f" }
 }
 file mkdir $outdir
+
+# the interface: the order of the .subckt line in the layout and the schematic netlist
+set order {}
+foreach f [list $layout $schem] {
+    set p [port_order_problem $f $lvscell]
+    if {$p ne ""} { lappend order $p }
+}
+if {[llength $order]} { lvs_result $lvscell 0 [join $order {; }] }
 
 # MOS models that are written as M-lines in CDL and as X-lines by Magic
 set mosmodels {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}

@@ -6,6 +6,10 @@
 # ports: --ignore_top_ports_mismatch is never given (with it an A/B swap and a VDD/VSS
 # swap pass).  run_lvs.py exits 0 whether or not the netlists match, so the verdict is
 # read from its log and from the cross-reference of OUTDIR/CELL.lvsdb; both must say match.
+# Before the deck: the port order of the CDL's .subckt CELL line against the cell's
+# interface in cells/LIST (scripts/common.tcl port_order_problem); the deck matches pins by
+# name, so without this two ports exchanged in a .subckt line pass.  (The layout side is
+# the GDS, whose labels carry names and no order.)
 # Last line: "KLVS PASS CELL" or "KLVS FAIL CELL: <reason>"; exit 0 only on PASS.
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/scripts/common.tcl
@@ -29,6 +33,8 @@ foreach f [list $gds $cdl] {
 set outdir [file normalize $outdir_arg]
 file delete -force $outdir
 file mkdir $outdir
+set p [port_order_problem $cdl $cell]
+if {$p ne ""} { verdict 0 $p }
 set cmd [list [python_exe] $deck --layout=[file normalize $gds] --netlist=[file normalize $cdl] \
     --topcell=$cell --run_dir=$outdir --run_mode=deep]
 catch {exec {*}$cmd > $outdir/run_lvs.out 2>@1}

@@ -71,16 +71,15 @@ set h [expr {$y1-$y0}]
 if {abs($h-$MC(cell_h)) > 1e-6} { die "$cell height $h is not $MC(cell_h)" }
 if {abs($w/$MC(site_w) - round($w/$MC(site_w))) > 1e-6} { die "$cell width $w is not a multiple of $MC(site_w)" }
 
-# Magic DRC first: a cell that Magic flags is not written out.  Only the planted-fault
-# tests turn this gate off (MC_FAULT_NO_MAGIC_DRC=1), to reach the check under test.
+# Magic DRC first: a cell that Magic flags is not written out.
 drc euclidean on
 drc style drc(full)
 drc check
 drc catchup
 set n [drc list count total]
-if {$n != 0 && ![info exists env(MC_FAULT_NO_MAGIC_DRC)]} {
-    puts "error: Magic DRC finds $n errors in $cell"
-    foreach {why boxes} [drc listall why] { puts "  $why: [llength $boxes]" }
+if {$n != 0} {
+    set rules [lsort -unique [lmap {rule boxes} [drc listall why] { set rule }]]
+    puts "error: Magic DRC finds $n errors in $cell: [join $rules {; }]"
     quit -noprompt
 }
 

@@ -1,6 +1,7 @@
 # Test 8: bad input (an unknown cell, a cell whose .mag does not exist, a cell with no
 # schematic, a wrong corner, and the broken layouts of tests/cases/badinput/: a .mag that
-# Magic cannot read, a pin of the schematic or of cells/LIST with no port in the layout)
+# Magic cannot read, a pin of the schematic or of cells/LIST with no port in the layout,
+# a Magic DRC error with the old switch MC_FAULT_NO_MAGIC_DRC=1 in the environment)
 # gives exactly one line, `error: ...` naming the problem, and leaves committed files
 # untouched.  Runs in a scratch copy of the committed tree so that the library's own files
 # are never edited.
@@ -34,7 +35,7 @@ set cases {}
 foreach f [lsort [glob $top/tests/cases/badinput/*.case]] {
     set name [file rootname [file tail $f]]
     # the case file is a Tcl dict, its # lines comments
-    set k [dict merge {registry {}} [join [lsearch -all -inline -not -regexp [split [read_file $f] \n] {^\s*#}] \n]]
+    set k [dict merge {registry {} env {}} [join [lsearch -all -inline -not -regexp [split [read_file $f] \n] {^\s*#}] \n]]
     set bc me_${name}_x1
     if {[catch {
         set lines [split [read_file $scratch/cells/[dict get $k cell].mag] \n]
@@ -43,7 +44,8 @@ foreach f [lsort [glob $top/tests/cases/badinput/*.case]] {
         file copy $scratch/schematics/[dict get $k cell].sch $scratch/schematics/$bc.sch
         set entry [dict merge [cell_info [dict get $k cell]] [dict get $k registry]]
         set fh [open $scratch/cells/LIST a]; puts $fh "$bc  $entry"; close $fh
-        lappend cases "case $name" [list make -s cell C=$bc] [string map [list %C $bc] [dict get $k want]]
+        set envs [lmap {n v} [dict get $k env] { string cat $n = $v }]
+        lappend cases "case $name" [list env {*}$envs make -s cell C=$bc] [string map [list %C $bc] [dict get $k want]]
     } msg]} { bad "case $name: $msg" }
 }
 proc digest {dir} {

@@ -12,4 +12,5 @@ The file is a Tcl dict (`#` lines are comments) with the keys:
   `truncate N` keep the first N lines; `sub RE TEXT` regsub on the first line matching RE;
   `delete RE N` delete the first line matching RE and the N-1 lines after it
 - `registry` (optional) a dict that replaces entries of the cell's `cells/LIST` dict
+- `env` (optional) a dict of environment variables set for the `make cell` run
 - `want` the error line after `error: `
