@@ -17,6 +17,8 @@
 #   delete ENTRY             an arc group removed (PIN/REL/TYPE, PIN/REL/internal_power)
 #   move ENTRY PIN           an arc group moved into pin PIN (another output)
 #   addleak WHEN VALUE       a leakage_power group added
+#   point ENTRY POINT x F    the one number at POINT ((i,j): index_1 i, index_2 j, from 0;
+#   point ENTRY POINT = V    - for an attribute) times F, or := V
 #   bench ENTRY POINT x A    the value at POINT ((i,j), or - for an attribute) := the
 #   bench ENTRY POINT + A    bench's value (-bench: the bench's output at the case's corner)
 #                            x (1+A), or + A
@@ -118,6 +120,20 @@ proc lf::put {treevar p nums} {
     lset tree {*}$vp 2 [join $rows ", "]
 }
 proc lf::fmt {x} { format %.9g $x }
+# the place in a node's numbers (lf::get) of POINT: (i,j) in a table (row i of index_1,
+# column j of index_2, from 0), - for an attribute; an error when it is not there
+proc lf::index_of {tree p point n} {
+    if {$point eq "-"} {
+        if {$n != 1} { fail "point -: the entry holds $n numbers, not one attribute value" }
+        return 0
+    }
+    if {![regexp {^\((\d+),(\d+)\)$} $point - i j]} { fail "point '$point': (i,j) or - expected" }
+    set n2 [expr {int(round(sqrt($n)))}]
+    set i2 [lf::kid $tree $p {lf::is_attr index_2}]
+    if {$i2 ne ""} { set n2 [llength [lib_numbers [lindex $tree {*}$i2 2]]] }
+    if {$j >= $n2 || $i * $n2 + $j >= $n} { fail "point $point is outside the table ([expr {$n / $n2}] x $n2)" }
+    return [expr {$i * $n2 + $j}]
+}
 # remove the node at path P (a child of a group); returns it
 proc lf::cut {treevar p} {
     upvar $treevar tree
@@ -222,6 +238,18 @@ foreach e [dict get $c edits] {
             lf::put tree $p [lf::get $other [lf::find $other $entry]]
             lappend did "$entry from the $corner Liberty"
         }
+        point {
+            lassign $args entry point mode a
+            if {$mode ni {x =} || ![string is double -strict $a]} { fail "point $entry $point: x FACTOR or = VALUE expected" }
+            set p [lf::find $tree $entry]
+            set nums [lf::get $tree $p]
+            set k [lf::index_of $tree $p $point [llength $nums]]
+            set old [lindex $nums $k]
+            set new [lf::fmt [expr {$mode eq "x" ? $old * $a : $a}]]
+            lset nums $k $new
+            lf::put tree $p $nums
+            lappend did "$entry $point := $new (was $old)"
+        }
         bench {
             lassign $args entry point mode a
             set b ""
@@ -234,13 +262,7 @@ foreach e [dict get $c edits] {
             set p [lf::find $tree $entry]
             set nums [lf::get $tree $p]
             set new [lf::fmt [expr {$mode eq "x" ? $b * (1 + $a) : $b + $a}]]
-            if {$point eq "-"} { set nums [list $new] } else {
-                regexp {\((\d+),(\d+)\)} $point - i j
-                set n2 [expr {int(round(sqrt([llength $nums])))}]
-                set i2 [lf::kid $tree $p {lf::is_attr index_2}]
-                if {$i2 ne ""} { set n2 [llength [lib_numbers [lindex $tree {*}$i2 2]]] }
-                lset nums [expr {$i * $n2 + $j}] $new
-            }
+            lset nums [lf::index_of $tree $p $point [llength $nums]] $new
             lf::put tree $p $nums
             lappend did "$entry $point := $new (bench $b [expr {$mode eq "x" ? "x (1 + $a)" : "+ $a"}])"
         }

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # char/run.tcl: characterise a domino cell of merit-carry (one or several outputs) with ngspice.
-#   tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR? ?-only func? ?-model FILE.v?
+#   tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR? ?-only func? ?-points all|spec|replay? ?-record DIR? ?-model FILE.v?
 # Writes OUT/CELL_<corner>.lib, OUT/CELL.v and OUT/<corner>/ (run folders);
 # OUT defaults to run/CELL/char.  See char/README.md.
 # Each corner is one child process (this script with -worker CORNER) that drives one
@@ -10,7 +10,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 # ---------------------------------------------------------------- arguments
-proc usage {} { ch::die "usage: tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR? ?-only func? ?-points all|spec? ?-model FILE.v?" }
+proc usage {} { ch::die "usage: tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR? ?-only func? ?-points all|spec|replay? ?-record DIR? ?-model FILE.v?" }
 if {[llength $argv] < 1} usage
 set cell [lindex $argv 0]
 set opt(corners) ""
@@ -19,6 +19,7 @@ set opt(out) ""
 set opt(reuse) 0
 set opt(only) ""
 set opt(points) all
+set opt(record) ""
 set opt(model) ""
 set opt(worker) ""
 foreach {k v} [lrange $argv 1 end] {
@@ -28,7 +29,8 @@ foreach {k v} [lrange $argv 1 end] {
         -out     { set opt(out) $v }
         -reuse   { if {$v ni {0 1 setup_hold capacitance}} usage; set opt(reuse) $v }
         -only    { if {$v ne "func"} usage; set opt(only) $v }
-        -points  { if {$v ni {all spec}} usage; set opt(points) $v }
+        -points  { if {$v ni {all spec replay}} usage; set opt(points) $v }
+        -record  { set opt(record) $v }
         -model   { set opt(model) $v }
         -worker  { set opt(worker) $v }
         default  { usage }
@@ -63,6 +65,15 @@ foreach d {cells char tech tests lib lef verilog scripts blocks} {
     if {$out eq $p || [string match $p/* $out]} { ch::die "-out $out is inside committed folder $d/" }
 }
 foreach exe {iverilog vvp} { if {[auto_execok $exe] eq ""} { ch::die "$exe not on PATH" } }
+if {$opt(record) eq ""} { set opt(record) [file join $root lib] }
+set opt(record) [file normalize $opt(record)]
+if {$opt(points) eq "replay" && $opt(worker) eq ""} {
+    foreach c $corners {
+        set f [file join $opt(record) ${cell}_$c.worst]
+        if {[catch {ch::read_worst $f} r]} { ch::die "-points replay: $r" }
+        if {[dict get $r points] ne "all"} { ch::die "-points replay: $f is the record of a -points [dict get $r points] run, not of a full run" }
+    }
+}
 
 set grids [ch::kit_grids]
 set SLEW [dict get $grids delay1]
@@ -463,9 +474,121 @@ proc candidates {res mems} {
     return $c
 }
 
+# ---- -points replay: the committed Liberty's record of worst members (OUT of a full run,
+# released beside the Liberty as lib/CELL_<corner>.worst) re-simulated at every point.
+# Each table value is simulated again on the member the full run found worst there (the
+# worst of the members it ran: those alone, so the value is the full run's, on the netlist
+# given now); setup/hold searched again on the recorded side, from the recorded value;
+# pin capacitance on the recorded conditions; leakage (every state) and the functional
+# check as in a full run.  A record without a member for some key and point is an error.
+proc replay_record {} {
+    global REC opt cell
+    if {[info exists REC]} { return $REC }
+    set f [file join $opt(record) ${cell}_$::CORNER.worst]
+    set REC [ch::read_worst $f]
+    if {[dict get $REC points] ne "all"} { error "$f: a record of a -points [dict get $REC points] run, not of a full run" }
+    return $REC
+}
+proc replay_who {key i j} {
+    set w [dict get [replay_record] who]
+    if {![dict exists $w $key $i $j]} { error "record of worst members: no member for $key at ($i,$j)" }
+    return [dict get $w $key $i $j]
+}
+proc replay_tables {small} {
+    global SLEW LOAD INS OUTS P ARC FIRE RISES
+    # the table keys of each set (as table_key names them)
+    set sets {}
+    set k {}; foreach o $OUTS { foreach q {d t e} { lappend k $o,cr_$q } }; lappend sets eval "" $k
+    set k {}; foreach o $OUTS { foreach q {d t e} { lappend k $o,cf_$q } }; lappend sets pre "" $k
+    foreach p $INS {
+        set k {}; foreach o $OUTS { if {$ARC($p,$o)} { foreach q {d t e} { lappend k $p,$o,$q } } }
+        lappend sets data $p $k
+    }
+    phase replay_func
+    # the functional check of a large cell: every precharge member at the specify point,
+    # extended (as the full run's screening there, which simulated every member)
+    set FL {}
+    if {!$small} {
+        set i $P(spec_i); set j $P(spec_j)
+        foreach v [set_members pre] {
+            set r [member_run pre $v $i $j 1]
+            store pre $v $r $i $j
+            foreach o $OUTS { set n 0; foreach f {f1 h s f4} { lappend FL [list [expr {4 * $v + $n}] $o [dict get $r $o,$f]]; incr n } }
+        }
+        dict set ::RES func $FL
+    }
+    phase replay_tables
+    set cover [dict get [replay_record] replay]
+    lappend ::INFO "replay: [expr {[dict size $cover] ? "the record's cover" : "every recorded winner"}]"
+    set nm 0
+    for {set i 0} {$i < [llength $SLEW]} {incr i} {
+        for {set j 0} {$j < [llength $LOAD]} {incr j} {
+            foreach {kind p keys} $sets {
+                if {!$small && $kind eq "pre" && $i == $P(spec_i) && $j == $P(spec_j)} continue
+                # the record's cover of this point (char/cover.tcl), else every recorded winner
+                set sn [expr {$kind eq "data" ? "data,$p" : $kind}]
+                if {[dict exists $cover $sn $i $j]} {
+                    set mems [dict get $cover $sn $i $j]
+                } else {
+                    set mems {}
+                    foreach key $keys { set m [replay_who $key $i $j]; if {$m ni $mems} { lappend mems $m } }
+                }
+                foreach m $mems {
+                    set r [member_run $kind $m $i $j]
+                    store $kind $m $r $i $j
+                    dict set ::RES vals $sn $i $j $m $r
+                    incr nm
+                }
+            }
+        }
+    }
+    lappend ::INFO "replay: $nm members at 49 points"
+}
+proc replay_caps {} {
+    global INS CK VDD
+    phase capacitance
+    set caps {}; set capwho {}
+    set rc [dict get [replay_record] cap]
+    foreach p [concat $INS [list $CK]] {
+        if {![dict exists $rc $p]} { error "record of worst members: no capacitance conditions of $p" }
+        set r 0; set f 0; set rw ""; set fw ""
+        foreach cond [lsort -unique [dict get $rc $p]] {
+            if {$p eq $CK} { set ev [ev_capc $cond] } else { set ev [ev_capd $p {*}$cond] }
+            set x [run_ev "capacitance of $p" $ev]
+            ch::larger r rw [expr {-[dict get $x qr] / $VDD * 1e12}] $cond
+            ch::larger f fw [expr {[dict get $x qf] / $VDD * 1e12}] $cond
+        }
+        dict set caps $p [list [expr {max($r, $f)}] $r $f]
+        dict set capwho $p [list $rw $fw]
+    }
+    dict set ::RES cap $caps
+    dict set ::RES capwho $capwho
+}
+proc replay_cons {} {
+    global INS CSLEW TAB
+    set nc [llength $CSLEW]
+    foreach p $INS {
+        foreach kind {su ho} {
+            for {set ia 0} {$ia < $nc} {incr ia} {
+                for {set ic 0} {$ic < $nc} {incr ic} {
+                    lassign [replay_who $p,$kind $ia $ic] k g
+                    set sP [lindex $CSLEW $ia]; set sC [lindex $CSLEW $ic]
+                    lassign [cons_frame $sP $sC] t1 eP eC shi hlo hhi
+                    set lo [expr {$kind eq "su" ? -$shi : $hlo}]
+                    set hi [expr {$kind eq "su" ? $shi : $hhi}]
+                    set g [expr {min($hi, max($lo, $g))}]
+                    set TAB($p,$kind,$ia,$ic) [cons_search $kind $p $k $sP $sC $g $lo $hi]
+                    set ::WHO($p,$kind,$ia,$ic) [list $k $TAB($p,$kind,$ia,$ic)]
+                }
+            }
+        }
+    }
+}
+
 proc worker {corner} {
     global MC out cell VDD PINS OUTS INS CK NV SLEW LOAD CSLEW P SIDES RISES FIRE EVALSET
-    global TAB WHO WARN NEV STATS opt netlist
+    global TAB WHO WARN NEV STATS opt netlist RES
+    set ::CORNER $corner
     lassign $MC(corner,$corner) - VDD
     set ::VDD $VDD
     set d [file join $out $corner]
@@ -560,7 +683,11 @@ proc worker {corner} {
             }
         }
         dict set RES leak $lk
-        # ---- timing and power: screening points over the full sets, then the candidates
+        # ---- timing and power: screening points over the full sets, then the candidates;
+        # -points replay: every point on its recorded worst members only
+        if {$opt(points) eq "replay"} {
+            replay_tables $small
+        } else {
         phase screen
         # -points spec: the specify point alone (every member there), no other table point
         set screen [expr {$opt(points) eq "spec" ? {} : $MC(char_screen)}]
@@ -606,8 +733,11 @@ proc worker {corner} {
                 }
             }
         }
+        }
     }
-    if {$redo in {"" capacitance}} {
+    if {$redo eq "" && $opt(points) eq "replay"} {
+        replay_caps
+    } elseif {$redo in {"" capacitance}} {
         # ---- pin capacitance (slew index cap_i, load index cap_j), every condition
         phase capacitance
         set caps {}; set capwho {}
@@ -639,7 +769,11 @@ proc worker {corner} {
     if {$redo in {"" setup_hold}} {
         phase setup_hold
         set ::CTRACE [open cons_trials.txt w]
-        foreach p $INS { cons_pin $p $proxy($p) }
+        if {$opt(points) eq "replay"} {
+            replay_cons
+        } else {
+            foreach p $INS { cons_pin $p $proxy($p) }
+        }
         close $::CTRACE
     }
     phase end
@@ -1005,6 +1139,7 @@ proc start_corner {corner} {
     set cmd [list tclsh [info script] $cell -worker $corner -corners $corner -netlist $netlist -out $out]
     if {$opt(only) ne ""} { lappend cmd -only $opt(only) }
     lappend cmd -points $opt(points)
+    if {$opt(points) eq "replay"} { lappend cmd -record $opt(record) }
     if {$opt(reuse) in {setup_hold capacitance}} { lappend cmd -reuse $opt(reuse) }
     set ::wout($corner) ""
     set fh [open "|$cmd 2>@1" r]
@@ -1146,6 +1281,9 @@ proc write_lib {corner D file} {
     set TP(POWER_7x7ds1) $TP(TIMING_DELAY_7x7ds1)
     set TP(CONSTRAINT_4x4) [expr {$spec ? [lmap x $MC(spec_cons_point) {list $x}] : [list $all4 $all4]}]
     set only [expr {$spec ? "\n   -points spec: every table at the specify point alone (its own index_1/index_2),\n   no max_capacitance (scripts/libcmp.tcl -subset compares it with the full Liberty)." : ""}]
+    if {$opt(points) eq "replay"} {
+        set only "\n   -points replay: every table point simulated again on the member the record\n   [file join $opt(record) ${cell}_$corner.worst] names (the worst of a full run), not searched\n   over the full sets; for comparison with the committed Liberty, never released."
+    }
     set lib ${cell}_$corner
     lassign [area_of $cell] area asrc
     set s1 [join $SLEW {, }]; set l1 [join $LOAD {, }]; set c1 [join $CSLEW {, }]
@@ -1440,7 +1578,7 @@ write_verilog
 # data input of u2 comes from a port, every output of both goes to a port
 proc sta_check {corner lf} {
     global out cell INS CK OUTS
-    if {[auto_execok sta] eq ""} { puts stderr "warning: sta not on PATH, Liberty not checked"; return }
+    if {[auto_execok sta] eq ""} { lerr "sta (OpenSTA) not on PATH: the Liberty cannot be checked"; return }
     set d [file join $out $corner sta]
     file mkdir $d
     set ports {clk}; set ins {}; set outs {}

@@ -21,7 +21,9 @@ if {![lib_released $cell]} {
     exit 0
 }
 set pairs [list $r/$cell.lef $top/lef/$cell.lef $r/char/$cell.v $top/verilog/$cell.v]
-foreach c $MC(corners) { lappend pairs $r/char/${cell}_$c.lib $top/lib/${cell}_$c.lib }
+foreach c $MC(corners) {
+    lappend pairs $r/char/${cell}_$c.lib $top/lib/${cell}_$c.lib $r/char/${cell}_$c.worst $top/lib/${cell}_$c.worst
+}
 foreach {src dst} $pairs {
     if {![file exists $src]} { fail "nothing to release: [file tail $src] is missing (make cell, make char first)" }
 }
@@ -30,6 +32,24 @@ foreach c $MC(corners) {
     set head [string range [read_file $r/char/${cell}_$c.lib] 0 400]
     if {![regexp "corner $c \\($mos, $vdd V, $temp C\\)" $head]} {
         fail "not released: run/$cell/char/${cell}_$c.lib does not say it is corner $c ($mos, $vdd V, $temp C)"
+    }
+}
+# only a full characterisation (not -points spec or replay), of the netlist the bench
+# simulates (run/CELL/CELL.cap.spice as it is now), with its record of worst members of
+# that run: a Liberty made partly from an earlier extraction is refused
+source $top/char/lib.tcl
+set nl $r/$cell.$MC(char_view).spice
+if {![file exists $nl]} { fail "not released: no extracted netlist run/$cell/[file tail $nl] (make cell first)" }
+set sig [ch::netsig $nl]
+foreach c $MC(corners) {
+    set lib [read_file $r/char/${cell}_$c.lib]
+    if {[regexp {(-points (spec|replay))} $lib - how]} { fail "not released: run/$cell/char/${cell}_$c.lib is a $how run, not a full characterisation" }
+    if {![regexp {signature (\w+)} $lib - ls] || $ls ne $sig} {
+        fail "not released: run/$cell/char/${cell}_$c.lib was not characterised on run/$cell/[file tail $nl] as it is now (netlist signature [expr {[info exists ls] ? $ls : "none"}], now $sig): run char/run.tcl $cell in full"
+    }
+    if {[catch {ch::read_worst $r/char/${cell}_$c.worst} w]} { fail "not released: $w" }
+    if {[dict get $w points] ne "all" || [dict get $w netlist] ne $sig} {
+        fail "not released: run/$cell/char/${cell}_$c.worst is not the record of a full run on that netlist"
     }
 }
 set v [read_file $r/char/$cell.v]
@@ -41,8 +61,6 @@ if {![regexp "from ${cell}_(\\w+)\\.lib at input slew" $v - vc] || $vc ne $MC(sp
 # table point it checks (the suite may check a large cell at the specify point only:
 # tech/params.tcl MC(test_full_inputs)), on the extraction char simulated; any entry off
 # refuses the release
-set nl $r/$cell.$MC(char_view).spice
-if {![file exists $nl]} { fail "not released: no extracted netlist run/$cell/[file tail $nl] for the bench (make cell first)" }
 set bout $r/release_bench
 set rc [catch {exec tclsh $top/bench/run.tcl $cell -corners [join $MC(corners) ,] -lib $r/char -netlist $nl -out $bout -points all 2>@1} blog]
 write_file $r/release_bench.log $blog

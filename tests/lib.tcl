@@ -28,6 +28,11 @@ set RELEASED [released_cells]
 proc test_points {c} {
     expr {[llength [dict get [cell_info $c] inputs]] <= $::MC(test_full_inputs) ? "all" : "spec"}
 }
+# how t2 characterises cell c (and so what t3 compares with the committed Liberty): the
+# full run, or for a cell of more than MC(test_full_inputs) data inputs -points replay:
+# every point of every table again, each on the member the committed record of worst
+# members (lib/CELL_<corner>.worst) names (char/README.md, "-points replay")
+proc test_char_points {c} { expr {[test_points $c] eq "all" ? "all" : "replay"} }
 proc pending {c what} { puts "pending $c: $what (its Liberty waits for UNMET.md row [pending_row $c])" }
 # a case file of tests/cases/: "# comment" lines, then a Tcl dict (one key and value a line)
 proc read_case {f} {

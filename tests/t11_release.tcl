@@ -1,7 +1,9 @@
 # Test 11: make release takes only the corners of MC(corners), each Liberty only when its
 # header names its corner, and the Verilog only when its specify delays come from
 # MC(spec_corner), and only when the independent bench passes it (the release runs it at
-# every point); otherwise one error line and nothing copied (tests/cases/release/).
+# every point), and only a full characterisation of the extraction as it is now, with its
+# record of worst members; otherwise one error line and nothing copied
+# (tests/cases/release/).
 # Each case runs in a scratch copy of the tree whose run/CELL/ holds the committed views
 # as char/run.tcl and make cell would write them, changed as the case says.
 source [file join [file dirname [info script]] lib.tcl]
@@ -10,7 +12,7 @@ set base $top/run/tests/release
 file delete -force $base
 foreach f [lsort [glob tests/cases/release/*.case]] {
     set name [file rootname [file tail $f]]
-    set k [dict merge [dict create verilog {} lib {}] [read_case $f]]
+    set k [dict merge [dict create verilog {} lib {} worst {}] [read_case $f]]
     set c [dict get $k cell]
     set s $base/$name
     scratch_tree $s
@@ -26,6 +28,13 @@ foreach f [lsort [glob tests/cases/release/*.case]] {
         lassign [dict get $k lib] lc from to
         if {$lc eq $corner} { set t [string map [list $from $to] $t] }
         write_file $s/run/$c/char/${c}_$corner.lib $t
+        # the record of worst members beside it (worst {CORNER FROM TO}: edited; FROM
+        # "*": left out)
+        set w [read_file lib/${c}_$corner.worst]
+        lassign [dict get $k worst] wc from to
+        if {$wc eq $corner && $from eq "*"} continue
+        if {$wc eq $corner} { set w [string map [list $from $to] $w] }
+        write_file $s/run/$c/char/${c}_$corner.worst $w
     }
     set before {}
     foreach g [glob -nocomplain $s/lib/* $s/verilog/* $s/lef/*] { lappend before $g [file mtime $g] [file size $g] }
@@ -45,4 +54,4 @@ foreach f [lsort [glob tests/cases/release/*.case]] {
         bad "release $name: want '$want', got rc=$rc: [join $lines { | }]"
     } else { ok "release $name: [llength $lines] views released" }
 }
-finish "t11 make release refuses foreign corners and Verilog, and a Liberty the bench fails"
+finish "t11 make release refuses foreign corners and Verilog, a Liberty of another netlist, of a replay run or without its record, and a Liberty the bench fails"

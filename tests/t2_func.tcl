@@ -2,8 +2,9 @@
 # Liberty is characterised from) is simulated at tt and ss:
 #   char/run.tcl  every input vector against the Verilog model (FUNC lines); the same run
 #                 writes the per-corner Liberty and the Verilog with specify that t3 compares
-#                 (at every table point, or for a cell with more than MC(test_full_inputs)
-#                 data inputs at the specify point: `-points spec`);
+#                 (the full run, or for a cell with more than MC(test_full_inputs) data
+#                 inputs `-points replay`: every table point on the member the committed
+#                 record lib/CELL_<corner>.worst names);
 #   func/run.tcl  every input vector against the paper's equations (func/equations.tcl):
 #                 levels, glitches and the settled supply current (EQ lines).
 # Then the cases of tests/cases/func/ (check char: the char gate; check func: the equation
@@ -14,7 +15,7 @@ cd $top
 # the worst settled currents (uA) of each good cell: cur(cell,corner,pre|eval)
 foreach c $CELLS {
     # a cell whose Liberty is pending: char's function check only (no Liberty to compare)
-    set only [expr {$c in $RELEASED ? [list -points [test_points $c]] : {-only func}}]
+    set only [expr {$c in $RELEASED ? [list -points [test_char_points $c]] : {-only func}}]
     if {$c ni $RELEASED} { pending $c "char/run.tcl -only func (no Liberty written)" }
     lassign [run tclsh char/run.tcl $c -corners tt,ss {*}$only] rc out
     foreach l [lsearch -all -inline -regexp [split $out \n] {^char: (tt|ss): ngspice}] { puts "     $l" }

@@ -10,7 +10,9 @@
 #     lefeq (LEF text), pincheck (LEF pin on its GDS shape), specify (Verilog specify
 #     against the Liberty), libcmp_subset (libcmp -subset: the file's -points spec form,
 #     made here by spec_subset, edited and compared with the file).  Each check first
-#     passes the unchanged file.
+#     passes the unchanged file;
+#   - the characteriser's reduction (ch::worst_into, ch::larger) on unequal values in
+#     both orders keeps the largest and names its member.
 # Case files: "# comment" lines, then a Tcl dict.
 #   netcap: cell, expect PASS|FAIL, ?reason REGEXP? (matched against NETCAP's last line),
 #     and scale {NET FACTOR} (every capacitor on NET times FACTOR) or toground {NET1 NET2}
@@ -216,5 +218,29 @@ foreach f [lsort [glob -nocomplain tests/cases/gates/*.case]] {
     write_file $copy $new
     lassign [check $check $cell $copy $file] rc out
     judge "$name ([join $changes {, }][expr {$dbu ne "" ? ", 1 dbu = 1/$dbu um from $unit" : ""}])" $case $rc $out
+}
+
+# ---- the characteriser's reduction (char/lib.tcl ch::worst_into for tables and
+# setup/hold, ch::larger for pin capacitance): every worst-case entry is the LARGEST over
+# its set and names the member that gave it, whatever order the members come in.  Unequal
+# values in both orders (the evaluate delays of c-minmax: least 0.2712, worst 0.5353 ns;
+# two hold times, both negative); a reduction that kept the least fails each.
+foreach {what vals} {
+    delay {{least 0.2712} {worst 0.5353}}
+    hold  {{least -0.5120} {worst -0.3046}}
+} {
+    foreach order {1 2} {
+        set in [expr {$order == 1 ? $vals : [lreverse $vals]}]
+        array unset ::RT; array unset ::RW
+        foreach mv $in { ch::worst_into ::RT ::RW key 1 1 [lindex $mv 1] [lindex $mv 0] }
+        set got "$::RT(key,1,1) from $::RW(key,1,1)"
+        set want "[lindex $vals 1 1] from worst"
+        if {$got eq $want} { ok "ch::worst_into, $what, [join $in {, }]: $got" } else { bad "ch::worst_into, $what, [join $in {, }]: $got, expected $want" }
+        if {$what eq "delay"} {
+            set v 0; set w ""
+            foreach mv $in { ch::larger v w [lindex $mv 1] [lindex $mv 0] }
+            if {"$v from $w" eq $want} { ok "ch::larger, [join $in {, }]: $v from $w" } else { bad "ch::larger, [join $in {, }]: $v from $w, expected $want" }
+        }
+    }
 }
 finish "t9 gates and their boundary cases: $CELLS"

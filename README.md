@@ -34,13 +34,13 @@ is missing (`nokit` for the kit).
 | command | what it does | output |
 |---|---|---|
 | `make cell C=me_dand2_x1` | Magic (batch, kit tech) reads `cells/C.mag`, runs Magic DRC, writes GDS (plus the pSD bands of `tech/params.tcl`), LEF, the LVS netlist (`ext2spice lvs`), the extracted netlist with C and with R+C (`extresist`), and the CDL of the xschem schematic | `run/C/` |
-| `make check C=me_dand2_x1` | ONE kit KLayout DRC run (`run_drc.py --no_density`, maximal rule set, one worker; about 2x a bare run on the cell) on one GDS (`scripts/libdrc.py`) holding the cell alone, beside itself in every orientation (R0 MX MY R180) in rows stacked at the 7.56 um pitch on shared VSS rails, on top of itself, between kit cells (tie, decap, fill, antenna, flop, latch, logic) in both kit rows it spans, and a kit-only control region; each error is named by the placements it touches; then LVS against the schematic twice: netgen with the kit setup (1 % on w and l; a property error fails like a topology error) and the kit's KLayout deck (`run_lvs.py --run_mode=deep`, strict about top-level ports, verdict read from its log and `.lvsdb`, `scripts/lvs_kit.tcl`); runs `make cell` first when run/C/ is missing or older than the sources | `run/C/check/` |
+| `make check C=me_dand2_x1` | ONE kit KLayout DRC run (`run_drc.py --no_density`, maximal rule set, one worker; about 2x a bare run on the cell) on one GDS (`scripts/libdrc.py`) holding the cell alone, beside itself in every orientation (R0 MX MY R180) in rows stacked at the 7.56 um pitch on shared VSS rails, on top of itself, between kit cells (tie, decap, fill, antenna, flop, latch, logic) in both kit rows it spans, and a kit-only control region; each error is named by the placements it touches; then LVS against the schematic twice: netgen with the kit setup (1 % on w and l; a property error fails like a topology error) and the kit's KLayout deck (`run_lvs.py --run_mode=deep`, strict about top-level ports, verdict read from its log and `.lvsdb`, `scripts/lvs_kit.tcl`); both also compare the port order of the cell's `.subckt` line with the interface of `cells/LIST` (data inputs in registry order, clock, outputs in registry order, power, ground): netgen in the layout netlist and the CDL, the kit deck in the CDL (the GDS holds no order), failing with one line naming the cell, the file and the ports (`LVS FAIL C: port order of .subckt C in F: A1 and A0 exchanged (...)`); runs `make cell` first when run/C/ is missing or older than `cells/C.mag`, `schematics/C.sch` or `schematics/C.sym` | `run/C/check/` |
 | `make libcheck` | the same for the whole library in one DRC start-up: every cell beside every other cell in every orientation (a configuration and its mirror image once: 4N^2+2N side-by-side and 8N^2+2N stacked abutments), then both LVS per cell; 17 s for today's library, about 6-8 minutes on one core for 30 cells | `run/libcheck/` |
-| `tclsh char/run.tcl C -corners tt,ss` | one ngspice session per corner on the C-only extracted netlist (`run/C/C.cap.spice`): every input vector against `cells/C.v`, then Liberty per corner (every table the worst over its vector set) and Verilog with specify; OpenSTA and Yosys read the Liberty without warning (`char/README.md`, which is also the contract of what each entry means); builds the cell's views first when missing or stale | `run/C/char/` |
+| `tclsh char/run.tcl C -corners tt,ss ?-points all\|spec\|replay?` | one ngspice session per corner on the C-only extracted netlist (`run/C/C.cap.spice`): every input vector against `cells/C.v`, then Liberty per corner (every table the worst over its vector set), the record of worst members beside it (`C_<corner>.worst`: the member that gave each value) and Verilog with specify; OpenSTA and Yosys read the Liberty without warning (`char/README.md`, which is also the contract of what each entry means); `-points replay` simulates every point of every table again on the member the committed record (`lib/C_<corner>.worst`) names, for comparison with the committed Liberty; builds the cell's views first when missing or stale | `run/C/char/` |
 | `tclsh bench/run.tcl C -corners tt,ss ?-points all\|spec?` | the independent bench: its own decks and measurements re-simulate every Liberty entry kind at the corners and middle of every table and the specify point (`-points spec`: the specify point and the 1 fF report load alone), each over its full vector set, and compare with `lib/C_<corner>.lib` (`bench/README.md`); a corner runs as parts (timing points, pin capacitance, leakage, setup/hold points, max_capacitance loads), MC_JOBS at a time | `run/C/bench/` |
 | `make func C=me_g1new_x1` | `tclsh func/run.tcl C -corners tt,ss`: the extraction on every input vector (each also after the all-ones vector), inputs changing in precharge as flops drive them, against the paper's equations computed by the check itself (`func/equations.tcl`), with a glitch limit (0.3 VDD) and supply-current limits in every precharge and evaluate phase (`func/README.md`) | `run/C/func/` |
-| `tclsh schematics/sizing/me_g1new_x1_hold.tcl ?-netlist F?` | the hold bench behind the keeperless decision: every vector held for `MC(hold_eval_ns)` of evaluate at ss and at tt 125 C, every held dynamic node >= 0.8 VDD, every low output <= 0.1 VDD | `run/sizing/` |
-| `make release C=me_dand2_x1` | copies the regenerated LEF, Liberty (the corners of `MC(corners)`, each only if its header names its corner, and only when the independent bench passes it at every point it checks, `-points all`) and Verilog (only with specify delays from `MC(spec_corner)`, tt) into `lef/`, `lib/`, `verilog/` (the committed views); refuses with one line otherwise | |
+| `tclsh schematics/sizing/me_g1new_x1_hold.tcl ?-netlist F? ?-out D? ?-judge D?` | the hold bench behind the keeperless decision: every vector held for `MC(hold_eval_ns)` of evaluate at ss and at tt 125 C, every held dynamic node >= 0.8 VDD, every low output <= 0.1 VDD; `-judge D` gives the verdict on the levels in `D/<condition>/ngspice.log` without simulating | `run/sizing/` |
+| `make release C=me_dand2_x1` | copies the regenerated LEF, Liberty with its record of worst members (the corners of `MC(corners)`, each only if its header names its corner, only from a full characterisation (not `-points spec` or `replay`) whose netlist signature, and its record's, is that of `run/C/C.cap.spice` as it is now, and only when the independent bench passes it at every point it checks, `-points all`) and Verilog (only with specify delays from `MC(spec_corner)`, tt) into `lef/`, `lib/`, `verilog/` (the committed views); refuses with one line otherwise | |
 | `make report C=me_g1new_x1` | `reports/C.md` and `.png`: size, devices, longest series stack, the dynamic nodes with their stacks and feet (`scripts/stack.tcl`), DRC and LVS verdicts, CLK->output delays and leakage from the committed Liberty (at the specify point and the 1 fF grid load), CLK->output delays at 5 fF (off the grid: its own simulation of the contract, worst over the full vector sets), energy per cycle (mean and worst vector, its own simulation), and for a module the same function synthesised by Yosys onto sg13g2_stdcell (`ref/`: area, OpenSTA delay) (needs `make check` first) | `reports/` |
 | `make lib` | `make cell`, `make check` and `char/run.tcl` for every cell of `cells/LIST` | `run/` |
 | `make block TREE=spine` | the spine block through OpenROAD-flow-scripts (committed LEF and Liberty; GDS and CDL from `make cell`, run first when missing or stale): synthesis to the routed GDS, with the constraints of `blocks/spine/spec.tcl` | `run/block/spine/` |
@@ -102,11 +102,12 @@ line) stops with one `nokit` line.
    pair, an error in a kit-only region fails as a control failure, an error inside a
    cell is named as inside it.
 2. `t2_func` post-extraction function at tt and ss, twice: char's check against the
-   Verilog model (the same run writes the Liberty of a released cell, at every table
-   point, or at the specify point alone (`-points spec`) for a cell with more than
-   `MC(test_full_inputs)` (4) data inputs, me_g1new_x1: its full characterisation costs
-   about 30 CPU-minutes a corner, UNMET.md row 12; a pending cell gets
-   `char/run.tcl -only func`) and `func/run.tcl` against the paper's
+   Verilog model (the same run writes the Liberty of a released cell: the full
+   characterisation, or for a cell with more than `MC(test_full_inputs)` (4) data
+   inputs, me_g1new_x1, whose full characterisation is too costly for CI (UNMET.md row
+   12), `-points replay`: every point of every table simulated again on the member the
+   committed record `lib/C_<corner>.worst` names, so every committed number is judged;
+   a pending cell gets `char/run.tcl -only func`) and `func/run.tcl` against the paper's
    equations (every vector, each also after the all-ones vector, glitch and supply-current
    limits); the stack report of every extraction (`scripts/stack.tcl`: me_g1new_x1 has four
    footed dynamic nodes, stacks 3, 3, 4, 4); their cases (`tests/cases/func/`,
@@ -116,9 +117,22 @@ line) stops with one `nokit` line.
    limit (precharge and evaluate), a missing foot (fails on the precharge current), a
    conventional five-high node and an unfooted node in the stack report.
 3. `t3_views` committed LEF equals the regenerated one and its pins sit on the GDS
-   shapes; committed Liberty within 1 % (or 0.5 ps in timing tables) of the regenerated
-   one (`scripts/libcmp.tcl`; `-subset` for a cell t2 characterised at the specify point:
-   every entry, each table at that point); specify delays equal the Liberty's.
+   shapes; every number of the committed Liberty, at every point of every table and
+   every attribute, within 1 % (or 0.5 ps in timing tables) of t2's (`scripts/libcmp.tcl`);
+   the committed Liberty, its record and the netlist t2 simulated are one netlist (their
+   signatures, `char/lib.tcl` `ch::netsig`); specify delays equal the Liberty's; then the
+   planted single-number cases, each a copy of the committed Liberty with one number
+   edited (`bench/libfault.tcl` `point`) against t2's Liberty: the rows of
+   `tests/fixtures/c-libpoint/cases.tsv` and of `../shared/cases/c-libpoint/` when it is
+   there (a number halved, doubled or x1.012, max_capacitance doubled, on both cells),
+   `tests/fixtures/c-minmax/cases.tsv` (a point of a worst-over-vectors table set to the
+   least vector's value) and `tests/cases/libpoint/cases.tsv` (constraint, internal
+   power, transition and pin capacitance entries x2, x0.5, x1.012, x0.988 fail, x1.008,
+   x0.992 and a factor-1 control pass): each FAIL must name the planted entry.
+   What this does not judge for me_g1new_x1 is whether the recorded member is still the
+   worst of its set: the full characterisation and the full bench (`make release`) do;
+   in the suite the bench checks every entry kind over the full sets at the specify
+   point (t10).
 4. `t4_xor` no kit cell reproduced (KLayout XOR of Activ, GatPoly, Metal1 per half-row,
    both orientations); a copy 0.99x the threshold away is caught, 1.01x passes.
 5. `t5_block` the routed spine block, which uses every cell whose Liberty is released
@@ -137,23 +151,50 @@ line) stops with one `nokit` line.
    values) and compares each with the spec; its cases
    (`tests/cases/blockspec/`: a period 1 % off and one digit off, a derate missing and
    one extra, the corner-RC pairs swapped, no SPEF at ss) must each fail.  Then merged
-   GDS DRC 0 and KLayout LVS match.
+   GDS DRC 0 and KLayout LVS match.  Then the sign-off STA at its limit
+   (`tests/cases/blocksta/`): a patched copy of the scripts reruns only the STA sessions
+   on this run's netlist, SDC and SPEF, raising the clock uncertainty on one capture
+   clock pin at one corner, from the slacks this run measured, so that the worst setup
+   path, the worst hold path not launched by a domino CLK, or the worst precharge race at
+   that corner ends at -0.003 ns (that corner must fail naming that kind, the other must
+   pass) or +0.003 ns (must pass), setup also at -0.0004 ns (shown as -0.000, must fail);
+   no SPEF, a SPEF cut after half its nets, a garbled SPEF value, a session cut before
+   its numbers and a garbled slack line must each fail (21 STA runs).
 6. `t6_faults` planted faults on every cell (`tests/cases/faults/CELL.tcl`), each of which
    must fail its check: a Metal1 gap under M1.b (and one grid step under it; exactly at
    the rule gives 0 errors), a contact and an inner node cut (LVS and function), a LEF pin
    off its shape; on me_g1new_x1 the user's fault, g_(i+3) and g_i swapped (the a3 b3
    branch wired to A0/B0, the a0 b0 branch to A3/B3: 40 Magic edits on a copy), which
-   fails netgen LVS and the equation check; the LVS cases of
-   `tests/cases/lvs/` in netgen and the kit deck (a width 1.5 % off, A/B and VDD/VSS
-   swapped, a device missing).
+   fails netgen LVS and the equation check.  The views of a faulty layout come from a
+   copy of `scripts/views.tcl` in `run/faults/patched/` with the deliberate test bug
+   `tests/cases/faults/no_magic_drc.patch` applied (`patch -p1 --fuzz=0`: its Magic DRC
+   gate removed, since the contact and inner cuts are Magic DRC errors too); a patch that
+   no longer applies fails the test.  The LVS cases of `tests/cases/lvs/` in netgen and
+   the kit deck: W and L of one device +-1.1 % (just past netgen's 1 %: both fail) and
+   +-0.9 % (just inside: netgen passes; the kit deck, with no MOS tolerance, fails:
+   UNMET.md row 11), each printed with the value before and after; A/B and VDD/VSS
+   swapped; a device missing.  The c-portswap rows (`tests/fixtures/c-portswap/`, issue
+   22; `make_case.sh` of `../shared/cases/c-portswap` when present, else the fixture
+   copy, and the test says which) on every cell of `cells/LIST`: two data inputs
+   exchanged in the `.subckt` line of the CDL, the two outputs exchanged there
+   (me_dand2_x1, with one output: X and CLK), two data inputs exchanged in the layout
+   netlist, and unchanged.  These give netgen FAIL, FAIL, FAIL, PASS and the kit deck
+   FAIL, FAIL, n/a, PASS, each failure on the port order naming both ports.  The kit deck
+   cannot judge the third row: its layout side is the GDS, whose labels carry names but
+   no order, and KLayout lists the ports of its own extraction in no fixed order; netgen
+   (which reads the layout netlist) fails it, and so does `make check`.  In a scratch copy
+   of the tree, A0 and A1 exchanged in `schematics/me_g1new_x1.sym` (so the CDL starts
+   `.subckt me_g1new_x1 A1 A0`) make `make check` fail in both LVS.
 7. `t7_nokit` with `PDK_ROOT` at an empty folder every stage (func and the hold bench
    among them) stops with one `nokit` line
    and the suite fails.
 8. `t8_badinput` an unknown cell, a missing `.mag`, a missing schematic, a wrong corner
    (char, bench and func), a cell without an equation proc, `MC_JOBS=0`, `make die`, `make corners`, `make block TREE=bk32`, and
    the broken layouts of `tests/cases/badinput/` (a truncated or garbled `.mag`, an
-   unknown layer, a pin label or port cut): one clear error line each (Magic's own
-   message for a `.mag` it cannot read), committed files untouched.
+   unknown layer, a pin label or port cut, and a Magic DRC error (a Metal1 box 0.10 um
+   above the VDD rail) with `MC_FAULT_NO_MAGIC_DRC=1` in the environment: issue 24, that
+   switch is gone and `make cell` stops on every Magic DRC error): one clear error line
+   each (Magic's own message for a `.mag` it cannot read), committed files untouched.
 9. `t9_gates` every view gate at its limit (`tests/cases/gates/`, `tests/cases/netcap/`):
    the netlist the characteriser simulates against Magic's C-only extraction net by net
    (`scripts/netcap.tcl`: each net's total and each pair's coupling within 2 %; +-2.1 %
@@ -163,7 +204,9 @@ line) stops with one `nokit` line.
    off fails; a LEF pin 5 nm off its shape fails, 5 nm inside passes; a specify delay
    one last digit off fails; `libcmp -subset` (a Liberty at the specify point, made from
    the committed one): x1.012 / x0.988 fail, x1.008 / x0.992 pass, a table point 0.1 ps
-   off the committed grid fails.
+   off the committed grid fails; the characteriser's reduction (`ch::worst_into`,
+   `ch::larger`) fed unequal values in both orders (two delays, two negative hold
+   times) keeps the larger and names its member.
 10. `t10_bench` the independent bench on every cell's committed Liberty at tt and ss (at
    every point it checks, or `-points spec` for a cell with more than
    `MC(test_full_inputs)` data inputs: every entry kind at the specify point and the 1 fF
@@ -187,6 +230,17 @@ line) stops with one `nokit` line.
    x(1 +- 0.8 tol) passing, the best vector in place of the worst and evaluate and
    precharge exchanged failing; the static reference's OpenSTA delay recomputed from
    the kit Liberty's tables (x1.0012 / x0.9988 fail), and a wrong static function caught.
+13. `t13_hold` the hold bench behind me_g1new_x1 having no keepers
+   (`schematics/sizing/me_g1new_x1_hold.tcl`) on the C-only extraction
+   `run/me_g1new_x1/me_g1new_x1.cap.spice`, every one of the 256 vectors held for
+   `MC(hold_eval_ns)` (200 ns) of evaluate at ss and at tt 125 C: HOLD PASS required
+   (every held dynamic node >= 0.8 VDD, every low output <= 0.1 VDD); its verdict
+   (`-judge`, the same proc, on a copy of the measured levels, at each condition in turn)
+   fails with the lowest held node at 0.999 x 0.8 VDD and passes at 1.001 x, fails with
+   the highest low output at 1.001 x 0.1 VDD and passes at 0.999 x, and fails on a nan
+   level, a missing vector and a header naming other nodes (`tests/cases/hold/`); a
+   100 MOhm leak from the lowest held node to VSS on a copy of the extraction makes the
+   real bench fail; a missing and a truncated netlist fail.
 
 The bench's tolerances (`tech/params.tcl`, `MC(bench_tol_*)`; reasons in
 `bench/README.md`): delay and transition max(3 %, 2 ps); setup and hold 2 ps; internal

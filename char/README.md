@@ -6,7 +6,7 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
 
 ## Usage
 
-    tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR? ?-only func? ?-points all|spec? ?-model FILE.v?
+    tclsh char/run.tcl CELL ?-corners tt,ss? ?-netlist FILE? ?-out DIR? ?-only func? ?-points all|spec|replay? ?-record DIR? ?-model FILE.v?
 
 * `CELL` needs a line in the registry `cells/LIST` (clock, output and supply pins, the
   data inputs and the evaluate function) and a model in `cells/CELL.v`.
@@ -24,6 +24,9 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
   and ss (mos_ss, 1.08 V, 125 C).
 * Output (OUT defaults to `run/CELL/char`):
   * `OUT/CELL_<corner>.lib`
+  * `OUT/CELL_<corner>.worst`, the record of worst members (below): for every value of
+    the Liberty the member of its vector set that gave it; `make release` commits it
+    beside the Liberty as `lib/CELL_<corner>.worst`
   * `OUT/CELL.v`
   * `OUT/<corner>/`, the run folder: `cell.cir` (the one-instance circuit), `cell.spice`
     (the netlist copy), `.spiceinit` copied from the kit, `ngspice.log` (the whole
@@ -36,6 +39,41 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
   `scripts/libcmp.tcl -subset` compares such a file with a full Liberty.  The suite uses
   it for cells with more than `MC(test_full_inputs)` data inputs (t2, t3); the full run
   (`-points all`, the default) is what `make release` takes, after the bench passes it.
+* `-points replay` (the suite's mode for a cell with more than `MC(test_full_inputs)`
+  data inputs, t2 and t3) simulates every point of every table again, each on the
+  member(s) that the record of a full run, `-record DIR` (default `lib/`, the committed
+  `CELL_<corner>.worst`), names as the worst there; setup and hold are searched again on
+  the recorded side, starting from the recorded value; pin capacitance on the recorded
+  conditions; leakage (every state) and the functional check (every precharge member at
+  the specify point, as the full run's screening simulates it) as in a full run.  It
+  writes a full Liberty, every table 7x7 (4x4) and max_capacitance, whose header says
+  `-points replay`; `make release` refuses it.  When the record holds a cover (`replay`
+  lines, written by `char/cover.tcl CELL -from DIR` from a replay run over every winner),
+  only the cover is simulated at each point: a few of the winners such that every value
+  of that point is given within `MC(char_replay_tol_pct)` (0.1 %) below the recorded
+  worst (the keys of a set have different winners: me_g1new_x1 has about 48 winners a
+  point; the cover takes fewer, see "Runtime").  A number moved by 1.2 % is then still
+  more than 1 % (libcmp's tolerance) from the replayed one.  On the netlist of the full run it gives
+  the full run's numbers (on me_dand2_x1 every number equal; on me_g1new_x1 see
+  "Runtime"); so `scripts/libcmp.tcl` of the committed Liberty against it judges every
+  committed number, at every point, against what the sources give for the recorded
+  member.  What it does not judge: whether the recorded member is still the worst of its
+  set on a changed netlist (the full run and the full bench at `make release` do that;
+  the suite's bench, `-points spec`, checks every entry kind over the full sets at the
+  specify point); t3 therefore also requires that the committed Liberty, its record and
+  the netlist the suite extracts are one netlist (the signature below).  A record that
+  is missing, unparsed, of a `-points spec` run, or without a member for some key and
+  point is an error.
+* The netlist's signature (`ch::netsig` in char/lib.tcl): md5 of its statements with
+  continuation lines joined and comments dropped, each capacitor as its two nodes
+  (sorted) and value without its name, the statements sorted.  Magic numbers and orders
+  the coupling capacitors of the same extraction differently from run to run, so the
+  file's own md5 differs where the circuit does not.  The Liberty header, `results.tcl`
+  and the record carry it; `-reuse` refuses the results of another netlist (issue 21:
+  the committed me_g1new_x1 Liberty had tables simulated before the CLK pin was
+  extended and pin capacitance and setup/hold after it, which no full run gives), and
+  `make release` refuses a Liberty or record whose signature is not that of the
+  extraction as it is now.
 * `-only func` runs the functional check alone (seconds for a cell with few inputs, about
   90 CPU-s for the 256 precharge events of an 8-input one); `-model FILE.v` takes another
   Verilog reference than `cells/CELL.v` (the test cases of the check use both).
@@ -48,8 +86,8 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
   gives `error: nokit: ...`.
 * `-reuse setup_hold` or `-reuse capacitance` (for development) runs that phase again on
   the results of the last run in OUT (everything else, and the proxies, from its
-  `results.tcl` and screening files), as a full run would, on the netlist given now, and
-  writes the views.
+  `results.tcl` and screening files), as a full run would, and writes the views; only
+  when that run simulated the same netlist (the signature below), else one error line.
 * `-reuse 1` (for development) skips the simulations and post-processes the existing
   `results.tcl` files.
 * `CELL` may have several outputs (registry `output` a list, `function` a dict output ->
@@ -305,6 +343,22 @@ sensitises P for some output (each event measures every output P raises with it)
   falsi (Illinois), leaning each estimate 0.4 eps to the passing side, to
   `MC(char_cons_eps)` (0.5 ps); it writes the passing end (conservative by at most
   0.5 ps).  me_dand2_x1: 5.9 trials a search (the bisection it replaced took 16).
+
+## The record of worst members
+
+Where a table entry is the worst over a set, the characteriser keeps, with the value, the
+member that gave it (`ch::worst_into` in char/lib.tcl: the larger value replaces the
+smaller, the first of equal values stays; t9 feeds it unequal values in both orders).
+`OUT/CELL_<corner>.worst` holds them, one Tcl list a line:
+
+    netlist SIGNATURE
+    points all
+    who KEY I {J MEMBER J MEMBER ...}    (KEY as in results.tcl: O,cr_d O,cf_t P,O,e P,su ...)
+    cap PIN RISE-CONDITION FALL-CONDITION
+
+MEMBER is a vector number (evaluate, precharge), `{P K}` (data pin P's side K), or for
+setup/hold `{K VALUE}` (the side and the value found); a capacitance condition is
+`{SIDE CLK}` for a data pin and a vector for CLK.  `ch::read_worst` is its one reader.
 
 ## Liberty, OpenSTA and the output function
 
