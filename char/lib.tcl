@@ -176,8 +176,7 @@ proc ch::larger {varv whovar val who} {
 # table value the member of its vector set that gave it, so that -points replay can
 # re-simulate every point on that member alone.  One Tcl list a line:
 #   netlist SIGNATURE | points all|spec|replay | who KEY I {J MEMBER ...} | cap PIN RISE FALL
-#   | replay SET I {J {MEMBER ...} ...}  (the cover of char/cover.tcl: what -points replay
-#   simulates at point I,J of set SET, eval, pre or data,P)
+
 # (MEMBER: a vector number, {P K} a data pin's side, or for setup/hold {K VALUE}; a
 # capacitance condition: {SIDE CLK} of a data pin, a vector of CLK)
 proc ch::write_worst {file cell corner points res} {
@@ -195,15 +194,7 @@ proc ch::write_worst {file cell corner points res} {
     if {[dict exists $res capwho]} {
         dict for {p rf} [dict get $res capwho] { append t [list cap $p {*}$rf] \n }
     }
-    if {[dict exists $res replay]} {
-        foreach set [lsort [dict keys [dict get $res replay]]] {
-            foreach i [lsort -integer [dict keys [dict get $res replay $set]]] {
-                set l {}
-                foreach j [lsort -integer [dict keys [dict get $res replay $set $i]]] { lappend l $j [dict get $res replay $set $i $j] }
-                append t [list replay $set $i $l] \n
-            }
-        }
-    }
+
     set fh [open $file w]; puts -nonewline $fh $t; close $fh
 }
 # the record as a dict: netlist, points, who KEY -> I -> J -> MEMBER, cap PIN -> {RISE FALL};
@@ -211,7 +202,7 @@ proc ch::write_worst {file cell corner points res} {
 proc ch::read_worst {file} {
     if {![file readable $file]} { error "no record of worst members $file" }
     set fh [open $file]; set txt [read $fh]; close $fh
-    set r [dict create who {} cap {} replay {}]
+    set r [dict create who {} cap {}]
     set n 0
     foreach l [split $txt \n] {
         incr n
@@ -224,10 +215,7 @@ proc ch::read_worst {file} {
                 foreach {j m} [lindex $l 3] { dict set r who [lindex $l 1] [lindex $l 2] $j $m }
             }
             cap { if {[llength $l] != 4} { error "$file:$n: cap PIN RISE FALL expected" }; dict set r cap [lindex $l 1] [lrange $l 2 3] }
-            replay {
-                if {[llength $l] != 4 || [llength [lindex $l 3]] % 2} { error "$file:$n: replay SET I {J {MEMBER ...} ...} expected" }
-                foreach {j m} [lindex $l 3] { dict set r replay [lindex $l 1] [lindex $l 2] $j $m }
-            }
+
             default { error "$file:$n: unknown line '[lindex $l 0]'" }
         }
     }

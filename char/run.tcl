@@ -518,27 +518,14 @@ proc replay_tables {small} {
         dict set ::RES func $FL
     }
     phase replay_tables
-    set cover [dict get [replay_record] replay]
-    lappend ::INFO "replay: [expr {[dict size $cover] ? "the record's cover" : "every recorded winner"}]"
     set nm 0
     for {set i 0} {$i < [llength $SLEW]} {incr i} {
         for {set j 0} {$j < [llength $LOAD]} {incr j} {
             foreach {kind p keys} $sets {
                 if {!$small && $kind eq "pre" && $i == $P(spec_i) && $j == $P(spec_j)} continue
-                # the record's cover of this point (char/cover.tcl), else every recorded winner
-                set sn [expr {$kind eq "data" ? "data,$p" : $kind}]
-                if {[dict exists $cover $sn $i $j]} {
-                    set mems [dict get $cover $sn $i $j]
-                } else {
-                    set mems {}
-                    foreach key $keys { set m [replay_who $key $i $j]; if {$m ni $mems} { lappend mems $m } }
-                }
-                foreach m $mems {
-                    set r [member_run $kind $m $i $j]
-                    store $kind $m $r $i $j
-                    dict set ::RES vals $sn $i $j $m $r
-                    incr nm
-                }
+                set mems {}
+                foreach key $keys { set m [replay_who $key $i $j]; if {$m ni $mems} { lappend mems $m } }
+                foreach m $mems { store $kind $m [member_run $kind $m $i $j] $i $j; incr nm }
             }
         }
     }

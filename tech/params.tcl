@@ -164,11 +164,6 @@ set MC(netcap_tol)     2
 # or within the floor (ns) in timing tables (cell_rise .. fall_constraint)
 set MC(libcmp_tol)     1
 set MC(libcmp_floor_ns) 0.0005
-# char/run.tcl -points replay with a cover (char/cover.tcl): at each table point a few
-# members such that every table value they give is within this many percent below the
-# recorded worst (never above it); well under libcmp_tol, so a number moved by 1.2 % is
-# still more than 1 % from the replayed one (char/README.md, "-points replay")
-set MC(char_replay_tol_pct) 0.1
 
 # ---- the event timeline of the Liberty contract (char/README.md, "What is measured") --
 # Both char/run.tcl and bench/ build every timing event on it, each in its own code: the

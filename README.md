@@ -48,14 +48,15 @@ is missing (`nokit` for the kit).
 | `make test` | the test suite | `run/tests/` |
 | `make die`, `make corners`, `make block TREE=bk32` | not built yet: one line naming their row in UNMET.md | |
 
-Times on 2 cores (`taskset -c 0,1`, `MC_JOBS=2`): `make cell` 1-2 s; `make check` about 20 s;
-`char/run.tcl C -corners tt,ss` (one core a corner) 44-45 CPU-s a corner for me_dand2_x1,
-about 65 CPU-minutes a corner for me_g1new_x1 (UNMET.md row 12; `-points spec` about 10);
-`func/run.tcl` 0.2 CPU-s a corner for me_dand2_x1, about 20 for me_g1new_x1;
-`bench/run.tcl` about 25 CPU-s a corner for me_dand2_x1, 85 CPU-minutes a corner for
-me_g1new_x1 (22 minutes wall on 8 cores; `-points spec` about 18 CPU-minutes a corner;
-cached after: about 1 s); `make release` runs the full bench; `make block` and `make block_signoff` together about
-130 s; `make test` about 470 s (750-759 CPU-s, 12.6 CPU-minutes; a fresh clone, CI=true, empty HOME).
+Times, each from the run named beside it (all on this workplace's machine: 8-core Intel
+Xeon @ 2.00 GHz, Debian; "2 cores" = `taskset` to two of them with `MC_JOBS=2`, "4 cores"
+likewise; CPU = user + sys of everything the command started; dates 2026-12-17).  This
+machine is slower than the one the figures of earlier notes came from (me_dand2_x1's
+characterisation: 83 CPU-s a corner here against 44-45 there), so those figures are gone.
+
+| command | wall | CPU | run |
+|---|---|---|---|
+@TIMES@
 
 Cores: `MC_JOBS` (environment; default `nproc`) is the most processes one stage runs at
 once: `char/run.tcl` simulates at most MC_JOBS corners at a time, `bench/run.tcl` at

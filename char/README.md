@@ -47,13 +47,7 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
   conditions; leakage (every state) and the functional check (every precharge member at
   the specify point, as the full run's screening simulates it) as in a full run.  It
   writes a full Liberty, every table 7x7 (4x4) and max_capacitance, whose header says
-  `-points replay`; `make release` refuses it.  When the record holds a cover (`replay`
-  lines, written by `char/cover.tcl CELL -from DIR` from a replay run over every winner),
-  only the cover is simulated at each point: a few of the winners such that every value
-  of that point is given within `MC(char_replay_tol_pct)` (0.1 %) below the recorded
-  worst (the keys of a set have different winners: me_g1new_x1 has about 48 winners a
-  point; the cover takes fewer, see "Runtime").  A number moved by 1.2 % is then still
-  more than 1 % (libcmp's tolerance) from the replayed one.  On the netlist of the full run it gives
+  `-points replay`; `make release` refuses it.  On the netlist of the full run it gives
   the full run's numbers (on me_dand2_x1 every number equal; on me_g1new_x1 see
   "Runtime"); so `scripts/libcmp.tcl` of the committed Liberty against it judges every
   committed number, at every point, against what the sources give for the recorded
