@@ -13,9 +13,9 @@ independent bench, routed in the test block, and reported beside its static equi
 
 ## Quick start (fresh machine)
 
-Set up and run the main job (build, check and characterise every cell; about 70 minutes
-on 2 cores, about 7900 CPU-s, nearly all of it me_g1new_x1's full characterisation, one
-core a corner: UNMET.md row 12):
+Set up and run the main job (build, check and characterise every cell; 8908 s wall
+(2 h 28 min), 17541 CPU-s on 2 cores, nearly all of it me_g1new_x1's full
+characterisation, one core a corner: UNMET.md row 12; the run is named under "Times"):
 
     make setup lib
 
@@ -56,7 +56,19 @@ characterisation: 83 CPU-s a corner here against 44-45 there), so those figures 
 
 | command | wall | CPU | run |
 |---|---|---|---|
-@TIMES@
+| `make setup lib` (every cell: views, check, libcheck, full characterisation) | 8908 s | 17541 s | fresh clone of commit 529170a, 2 cores, empty HOME |
+| of which `make cell` | 3 s a cell | | the same run |
+| of which the LVS of `make libcheck` / its one kit DRC run | 15 s (me_dand2_x1), 28 s (me_g1new_x1) / 76 s | | the same run |
+| of which `char/run.tcl me_dand2_x1 -corners tt,ss` | 84 s | ngspice 83.2 (tt) + 82.0 (ss) | the same run |
+| of which `char/run.tcl me_g1new_x1 -corners tt,ss` (full) | 8740 s | ngspice 8656 (tt) + 8556 (ss) | the same run |
+| `char/run.tcl me_g1new_x1 -points replay -record run/me_g1new_x1/char` | 2100 s (both corners, one core each) | ngspice 2045 (tt) + 1949 (ss) | work tree of commit 7d36b48, 2 cores, on the record of the run above: every number within 1 % of that run's Liberty |
+| `make release C=me_dand2_x1` (its bench `-points all`) | 35 s | 128 s | work tree of commit b1dcbd7, 4 cores |
+| `make release C=me_g1new_x1` (its bench `-points all`) | 2920 s (bench 2916 s: BENCH PASS, 1066 entries a corner) | 16683 s | work tree of commit 7d36b48, 6 cores (`MC_JOBS=6`) |
+| `make check C=me_dand2_x1` / `C=me_g1new_x1` | 46.5 s / 48.4 s | 54 s / 55 s | work tree of commit e1a28b2, 2 cores |
+| `make libcheck` | 66.8 s | 81.5 s | the same |
+| `tclsh schematics/sizing/me_g1new_x1_hold.tcl -netlist run/me_g1new_x1/me_g1new_x1.cap.spice` | 57 s | ss 31.4 + tt125 25.5 (ngspice) | work tree of commit b870939, 2 cores |
+| `make block TREE=spine` + `make block_signoff TREE=spine` + t5's cases (`tests/run.tcl -only t5`) | 259 s | 322 s | the same |
+| `make test` (`.ci/run`) | @CIWALL@ | @CICPU@ | @CIRUN@ |
 
 Cores: `MC_JOBS` (environment; default `nproc`) is the most processes one stage runs at
 once: `char/run.tcl` simulates at most MC_JOBS corners at a time, `bench/run.tcl` at
@@ -130,6 +142,11 @@ line) stops with one `nokit` line.
    least vector's value) and `tests/cases/libpoint/cases.tsv` (constraint, internal
    power, transition and pin capacitance entries x2, x0.5, x1.012, x0.988 fail, x1.008,
    x0.992 and a factor-1 control pass): each FAIL must name the planted entry.
+   On the extraction t1 makes, t2's replay of me_g1new_x1 differs from the full run of
+   the committed Liberty (on another extraction of the same layout: Magic orders the
+   coupling capacitors otherwise) at 37 (tt) and 52 (ss) of 6869 numbers, by up to
+   0.77 % in internal power at the heaviest load and 0.25 ps in setup/hold; there a
+   number moved by 1.2 % toward the replayed value can pass (char/README.md).
    What this does not judge for me_g1new_x1 is whether the recorded member is still the
    worst of its set: the full characterisation and the full bench (`make release`) do;
    in the suite the bench checks every entry kind over the full sets at the specify

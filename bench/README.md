@@ -338,8 +338,12 @@ values: within 0.52 ps. Every error is a small fraction of its tolerance. (Measu
 
 ## Runtime
 
-On this machine (8 cores, other helpers' runs sharing it). CPU-s are user + sys of each
-part's process (`/usr/bin/time`), summed.
+The figures of this section are from an earlier session's 8-core machine, other helpers'
+runs sharing it, 2026-12-17: the parts table and wall times at commit 98ec324, the
+one-session table at d1a3e46.  That machine was about 1.9x faster than the machine
+of the later runs of the same day (me_dand2_x1's characterisation: 44-45 CPU-s a corner on the earlier,
+83 on the later; README.md "Times" has the later machine's figures, each with its run).  CPU-s are
+user + sys of each part's process (`/usr/bin/time`), summed.
 
 Parts, `MC_JOBS=4` (2026-12-17):
 

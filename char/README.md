@@ -48,8 +48,15 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
   the specify point, as the full run's screening simulates it) as in a full run.  It
   writes a full Liberty, every table 7x7 (4x4) and max_capacitance, whose header says
   `-points replay`; `make release` refuses it.  On the netlist of the full run it gives
-  the full run's numbers (on me_dand2_x1 every number equal; on me_g1new_x1 see
-  "Runtime"); so `scripts/libcmp.tcl` of the committed Liberty against it judges every
+  the full run's numbers: me_dand2_x1 every number equal; me_g1new_x1, replayed on
+  another extraction of the same layout (Magic orders its coupling capacitors otherwise,
+  so ngspice's matrix differs), 6832 of 6869 numbers of the tt Liberty equal and 6817 of
+  the ss one, the rest within 0.77 % (internal power at the heaviest load, 0.3 pF, where
+  the cell's 0.006 pJ is the difference of a supply energy and C_load VDD^2 some 70x
+  larger) and 0.25 ps (setup/hold: the search's half step; within libcmp's 0.5 ps
+  floor).  At those few internal power numbers a change of 1.2 % toward the replayed
+  value can stay within 1 % of it and pass; that noise is in any regeneration on another
+  extraction, the full one too.  Elsewhere `scripts/libcmp.tcl` of the committed Liberty against it judges every
   committed number, at every point, against what the sources give for the recorded
   member.  What it does not judge: whether the recorded member is still the worst of its
   set on a changed netlist (the full run and the full bench at `make release` do that;
@@ -69,7 +76,8 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
   `make release` refuses a Liberty or record whose signature is not that of the
   extraction as it is now.
 * `-only func` runs the functional check alone (seconds for a cell with few inputs, about
-  90 CPU-s for the 256 precharge events of an 8-input one); `-model FILE.v` takes another
+  90 CPU-s for the 256 precharge events of an 8-input one, on the machine of commit
+  0124112); `-model FILE.v` takes another
   Verilog reference than `cells/CELL.v` (the test cases of the check use both).
 * Exit status:
   * 0 when every check passes.
@@ -126,7 +134,7 @@ Example with the hand netlist (2 corners in parallel, one core each):
   A1 A2 A3 B0 high, A0 B3 high) at slew/load (0,0), (0,6), (6,0), (6,6), (2,3), both
   outputs): delay within 0.10 % (1.4 ps on 1.4 ns), transition
   within 1.06 % (0.65 ps, on a 61 ps transition; within 0.5 % above 130 ps), energy within
-  0.19 %; 15 events in 2.7 CPU-s.  Breakpoints every tau/2 over +-4 tau cost 15 % more
+  0.19 %; 15 events in 2.7 CPU-s (commit 0124112, an earlier session's machine).  Breakpoints every tau/2 over +-4 tau cost 15 % more
   time points for 0.084 % / 0.80 % / 0.04 %; none at all (only the 50 % point) gave
   0.43 % on energy; `reltol=1e-4` with the same TMAX gave up to 3.4 % (2.1 ps) on
   transitions, `reltol=2e-5` 1.7 % (1.3 ps); a global TMAX of a tenth of the faster edge
@@ -407,27 +415,29 @@ One core per corner; both corners run at the same time; the figures are ngspice'
 CPU time (user + system, from /proc at the end of the session), printed per corner with
 its phases (`char: tt: ngspice ... CPU-s, N events (...)`).
 
-* me_dand2_x1 on the C-only extraction (both corners at once, one core each): tt 44 CPU-s,
-  ss 45 CPU-s (the setup/hold sweeps add about 8 s to the 36-38 / 33 CPU-s before them).
-  The earlier deck-per-point characteriser took 209 s (tt) and 215 s (ss).
-* me_g1new_x1 on the C-only extraction (one core a corner): about 4000 CPU-s (tt) and
-  3800 CPU-s (ss): leakage (281 operating points) 3-5 s; screening 1175 / 1154 s for
-  3910 events (782 members at each of the five screening points: 136 evaluate, 256
-  precharge, 390 data); tables 588 / 538 s for 2332 / 2156 events (46-54 candidates at
-  44 points); pin capacitance 144 / 125 s for 576 events (8 x 40 groups, 256 CLK
-  vectors); setup/hold 2087 / 1988 s for 5690 / 5590 trials (the five sweep points over
-  every side, 390 sides a kind, and 11 points over 3-4 candidates).  With the two
-  screening points and two setup/hold candidates of the first version it took 1321 /
-  1478 CPU-s, and the bench found its Liberty off (above).
-  **The goal of issue 7, 60 CPU-s a corner, is not met, by a factor of about 65.**  An
-  event costs 0.1-0.3 CPU-s (38 PSP devices, 100-500 time points at `reltol=1e-5`, the
-  device evaluation 90 % of it; a looser step control is cheaper but misses the
-  0.5 %/1 % accuracy on transitions and energy), and the contract's sets are large: even
-  one event per arc and table point (20 arcs x 49 points) is about 1000 events.  So the
-  suite (t2, t3) characterises such a cell at the specify point only (`-points spec`,
-  about 10 CPU-minutes a corner), and the full run is `make release`'s, with the full
-  bench.  What would cut it further: grouping the data-arc sides by identical near-input
-  values and far dynamic-node states as for the pin capacitance (about 4x fewer
-  screening events and sweep trials, with a measured spread to document); fewer,
+The figures below are from `make setup lib` on a fresh clone of commit 529170a (2026-12-17,
+this workplace's 8-core Intel Xeon @ 2.00 GHz, `taskset` to 2 cores, empty HOME); an
+earlier session's machine was about 1.9x faster (me_dand2_x1: 44-45 CPU-s a corner there).
+
+* me_dand2_x1 on the C-only extraction (both corners at once, one core each): tt 83.2
+  CPU-s (741 events: tables 32.9 s, setup/hold 43.3 s), ss 82.0 CPU-s; 84 s wall.
+* me_g1new_x1 on the C-only extraction (one core a corner): tt 8656 CPU-s, ss 8556 CPU-s
+  (8740 s wall): leakage 6 / 14 s; screening 2627 / 2662 s for 3910 events (782 members
+  at each of the five screening points: 136 evaluate, 256 precharge, 390 data); tables
+  1284 / 1236 s for 2288 / 2244 events (candidates at 44 points); pin capacitance 299 /
+  283 s for 576 events (8 x 40 groups, 256 CLK vectors); setup/hold 4440 / 4362 s for
+  5692 / 5628 trials (the five sweep points over every side, 390 sides a kind, and 11
+  points over 3-4 candidates).
+  **The goal of issue 7, 60 CPU-s a corner, is not met, by a factor of about 140 on this
+  machine.**  An event costs 0.3-0.8 CPU-s here (38 PSP devices, 100-500 time points at
+  `reltol=1e-5`, the device evaluation most of it; a looser step control is cheaper but
+  misses the 0.5 %/1 % accuracy on transitions and energy), and the contract's sets are
+  large.  So the suite (t2, t3) takes such a cell by `-points replay` (above: every table
+  point on its recorded worst members, about 48 events a point, with the functional
+  check's 256 precharge events and a setup/hold search of two or three trials an entry;
+  its time is under README.md "Times"), and the full run is `make release`'s, with the
+  full bench.  What would cut it further: grouping the data-arc sides by identical
+  near-input values and far dynamic-node states as for the pin capacitance (about 4x
+  fewer screening events and sweep trials, with a measured spread to document); fewer,
   shared settling windows (an event's 120 ns/pF x load settle is most of its time points
   at heavy load).
