@@ -109,7 +109,7 @@ foreach {what how} {c-libpoint factor c-minmax value} {
         # a FAIL must name the planted entry (its pin, and its table or attribute)
         set named [expr {[string match "*pin($pin)*" $why] && [string match "*[expr {$related_pin eq "-" ? $timing_type : $table}]*" $why]}]
         if {$got eq [string toupper $expect] && ($got eq "PASS" || $named)} {
-            ok "$name: $got as expected, caught by t3's libcmp against the regenerated Liberty: $why"
+            ok "$name: $got as expected, [expr {$got eq "FAIL" ? "caught by" : "passes"}] t3's libcmp against the regenerated Liberty: $why"
         } else {
             bad "$name: $got, expected [string toupper $expect]: $why"
         }

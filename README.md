@@ -68,7 +68,7 @@ characterisation: 83 CPU-s a corner here against 44-45 there), so those figures 
 | `make libcheck` | 66.8 s | 81.5 s | the same |
 | `tclsh schematics/sizing/me_g1new_x1_hold.tcl -netlist run/me_g1new_x1/me_g1new_x1.cap.spice` | 57 s | ss 31.4 + tt125 25.5 (ngspice) | work tree of commit b870939, 2 cores |
 | `make block TREE=spine` + `make block_signoff TREE=spine` + t5's cases (`tests/run.tcl -only t5`) | 259 s | 322 s | the same |
-| `make test` (`.ci/run`) | @CIWALL@ | @CICPU@ | @CIRUN@ |
+| `.ci/run` (`make test`: 13 passed, 0 failed; t2 2528 s of it, t10 1437 s, t6 1050 s) | 2610 s | 12077 s | fresh clone of commit 94ddbb6 with ../shared beside it, CI=true, empty HOME, all 8 cores (`MC_JOBS=8`); on 2 cores it would take at least 12077 / 2 = 6039 s, not measured (UNMET.md row 14) |
 
 Cores: `MC_JOBS` (environment; default `nproc`) is the most processes one stage runs at
 once: `char/run.tcl` simulates at most MC_JOBS corners at a time, `bench/run.tcl` at
@@ -162,9 +162,10 @@ line) stops with one `nokit` line.
    ABC.  Sign-off STA at tt (kit typ + our tt Liberty) and ss (kit slow + our ss), both
    with the platform's one RC set (OpenRCX `rcx_patterns.rules`, identical to the kit's
    `IHP_rcx_patterns.rules`) through the flow's SPEF, every output of every domino cell
-   (from the registry) timed: tt setup 1.367, hold 0.072, precharge race 0.072 ns,
-   shortest period 2.267 ns; ss setup 0.694, hold 0.151, race 0.151 ns, shortest period
-   3.614 ns (the worst setup path: me_g1new_x1's GG into me_dand2_x1's A, a half-cycle
+   (from the registry) timed (the CI run of commit 94ddbb6, a fresh clone on 8 cores,
+   2026-12-17): tt setup 1.365, hold 0.072, precharge race 0.072 ns, shortest period
+   2.270 ns; ss setup 0.690, hold 0.151, race 0.151 ns, shortest period 3.620 ns (the
+   worst setup path: me_g1new_x1's GG into me_dand2_x1's A, a half-cycle
    evaluate path).  `block_spec` reads back what the flow and each STA session really used (381
    values) and compares each with the spec; its cases
    (`tests/cases/blockspec/`: a period 1 % off and one digit off, a derate missing and

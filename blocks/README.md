@@ -135,15 +135,16 @@ our cells break M1.b).
 
 ## Results (spine: me_dand2_x1 and me_g1new_x1, real views)
 Sign-off STA with the spec (period 5 ns, derates +-5 %, max_capacitance 0.07 pF: below
-GP's ss max_capacitance of 0.0713 pF), slacks in ns:
+GP's ss max_capacitance of 0.0713 pF), slacks in ns (`make block` and `make block_sta`
+in t5 of the CI run of commit 94ddbb6, a fresh clone on 8 cores, 2026-12-17):
 
 | corner | worst setup | worst hold | precharge race | shortest passing period |
 | --- | --- | --- | --- | --- |
-| tt | 1.367 | 0.072 | 0.072 | 2.267 |
-| ss | 0.694 | 0.151 | 0.151 | 3.614 |
+| tt | 1.365 | 0.072 | 0.072 | 2.270 |
+| ss | 0.690 | 0.151 | 0.151 | 3.620 |
 
 Both corners pass at 5 ns.  The worst setup path at both corners is the half-cycle
-evaluate path from me_g1new_x1 (u_g1 CLK rise -> GG rise, 0.342 ns at tt into 6 fF) into
+evaluate path from me_g1new_x1 (u_g1 CLK rise -> GG rise, 0.344 ns at tt into 6 fF) into
 me_dand2_x1's A (u_gg, setup_falling against its CLK fall: 0.728 ns at tt), which sets
 the shortest period.  me_g1new_x1's CLK pin reaches down to y 1.96 so that the detailed
 router finds an access point clear of the cell's CLK Metal2 jumper (with the pin ending
