@@ -243,11 +243,7 @@ proc ch::netsig {file} {
         }
         lappend out $l
     }
-    set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] netsig.[pid]]
-    set fh [open $tmp w]; puts -nonewline $fh [join [lsort $out] \n]; close $fh
-    set s [lindex [exec md5sum $tmp] 0]
-    file delete $tmp
-    return $s
+    return [lindex [exec md5sum << [join [lsort $out] \n]] 0]
 }
 
 # ---- ngspice log ---------------------------------------------------------------------

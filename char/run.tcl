@@ -58,7 +58,7 @@ if {$opt(netlist) eq "" && $opt(worker) eq ""} {
 set netlist [expr {$opt(netlist) eq "" ? [file join $root run $cell $cell.$MC(char_view).spice] : $opt(netlist)}]
 set netlist [file normalize $netlist]
 if {![file readable $netlist]} { ch::die "missing netlist $netlist (extract it, or pass -netlist FILE)" }
-set NETMD5 [ch::netsig $netlist]
+set NETSIG [ch::netsig $netlist]
 set out [file normalize [expr {$opt(out) eq "" ? [file join $root run $cell char] : $opt(out)}]]
 foreach d {cells char tech tests lib lef verilog scripts blocks} {
     set p [file normalize [file join $root $d]]
@@ -594,8 +594,8 @@ proc worker {corner} {
         source results.tcl
         # only results of this very netlist: a phase run again on another extraction
         # beside tables kept from the last would give a Liberty that no full run gives
-        if {![dict exists $RES netlist] || [dict get $RES netlist] ne $::NETMD5} {
-            error "-reuse $redo: the last run in [file dirname $d] simulated another netlist than [netlist_rel] (signature [expr {[dict exists $RES netlist] ? [dict get $RES netlist] : "not recorded"}], now $::NETMD5): run it in full"
+        if {![dict exists $RES netlist] || [dict get $RES netlist] ne $::NETSIG} {
+            error "-reuse $redo: the last run in [file dirname $d] simulated another netlist than [netlist_rel] (signature [expr {[dict exists $RES netlist] ? [dict get $RES netlist] : "not recorded"}], now $::NETSIG): run it in full"
         }
         foreach {a x} {TAB tab WHO who} {
             dict for {k ijv} [dict get $RES $x] {
@@ -772,7 +772,7 @@ proc worker {corner} {
         }
         dict set RES $d $tab
     }
-    dict set RES netlist $::NETMD5
+    dict set RES netlist $::NETSIG
     dict set RES warn [concat [dict get $RES warn] $WARN]
     set cpu [ch::sp_close]
     dict set RES stats [list cpu $cpu phases $STATS events $NEV info $::INFO]
@@ -1256,7 +1256,7 @@ proc netlist_desc {} {
     if {$netlist eq [file join $root run $cell $cell.$::MC(char_view).spice]} {
         set how "Magic [tool_version magic --version {[0-9.]+}] extraction of cells/$cell.mag: ext2spice, C only\n   with coupling capacitors kept as coupling (cthresh 0), no resistance"
     }
-    return "[netlist_rel]\n   (signature $::NETMD5, char/lib.tcl ch::netsig; $how)"
+    return "[netlist_rel]\n   (signature $::NETSIG, char/lib.tcl ch::netsig; $how)"
 }
 
 proc write_lib {corner D file} {
