@@ -1,5 +1,15 @@
 # Test 12: every figure of the cell reports of issue 7 item 6 (reports/CELL.md of each
-# cell with a static reference ref/CELL.v) against an independent derivation.
+# cell with a static reference ref/CELL.v) against an independent derivation, and a FAIL
+# naming the line of every table cell or number that no check reads (issue 28):
+#   * the figure table: size and sites (the LEF's SIZE, tech/me_site.lef), transistors
+#     (the C-only extraction's devices), the longest series stacks and the dynamic nodes
+#     (this test's own derivation on the extraction, tried on tests/cases/stack/five_*);
+#     the DRC and LVS rows must be the verdicts t1 gates; the specify-point table and its
+#     line equal to the committed Liberty;
+#   * the numbers of the method text against tech/params.tcl, the Liberty and own counts;
+#   * the planted report cases (tests/fixtures/c-report, ../shared/cases/c-report,
+#     tests/cases/report/cases.tsv): one text edit of a copy, judged on what this test
+#     derived (no new simulation), each FAIL naming the edited line;
 #   * CLK->output delays at MC(report_loads): at a table load (index_2) equal to the
 #     committed Liberty's value at (the report slew, that load) (the bench, t10,
 #     re-simulates the Liberty); at any other load (0.005 pF, simulated by the report)
@@ -22,7 +32,10 @@
 #     mean evaluate, mean cycle, worst cycle) within MC(report_energy_tol_pct) of it;
 #     planted on the report's numbers, x1.06 and x0.94 of the tolerance (5 % -> x1.06,
 #     x0.94) must fail, x1.04 and x0.96 must pass.
-#   * leakage: equal to the committed Liberty (the bench re-simulates the leakage states).
+#   * leakage: equal to the committed Liberty (the bench re-simulates the leakage states),
+#     the least and largest states named as in it;
+#   * the worst vectors named by the report: their delay (energy) in this test's
+#     simulation within the tolerance of the worst;
 #   * the static reference: ref/run.tcl again (Yosys, its function on every vector,
 #     OpenSTA); the report's cells, area and delays equal its; then OpenSTA's delay at the
 #     last load of MC(report_loads) against the same delay computed here from the kit
@@ -34,7 +47,8 @@
 # makes ngspice -b simulate everything twice).
 # Time for me_g1new_x1 (CPU-s a corner): delays about 63, energy about 30; the rest about 40 s.
 # Development: ?-cell CELL? (pending or not) ?-report FILE.md? ?-lib DIR? ?-only PARTS?
-# (PARTS from {delays leakage static energy}): one cell's report and Liberty from elsewhere.
+# (PARTS from {figures delays leakage static energy}): one cell's report and Liberty from
+# elsewhere; with fewer parts, no coverage and no planted report cases.
 source [file join [file dirname [info script]] lib.tcl]
 source $top/scripts/liberty.tcl
 cd $top
@@ -43,15 +57,102 @@ set work $top/run/tests/t12
 file delete -force $work
 file mkdir $work
 
-# ---- the report's figures ----------------------------------------------------------------
-# the rows of a markdown table after the line that starts with HEAD: lists of cells
-proc md_table {md head} {
-    set ls [split $md \n]
-    set i [lsearch -glob $ls "$head*"]
-    if {$i < 0} { error "no table headed '$head'" }
+# ---- the report's figures, and what checks each ---------------------------------------------
+# The report is read into ::ML (its lines).  A check that reads a figure claims it: a table
+# cell (line, column) or, on any other line, the characters of a regexp capture.  At the
+# end every cell of every table and every number on every other line must have been
+# claimed, or t12 fails naming the line: no figure of the report is checked by nothing.
+# A check's verdicts go through jok/jbad: printed (::JMODE main) or, for a planted case
+# (::JMODE case), collected in ::JFAIL.
+proc jok {msg} { if {$::JMODE eq "main"} { ok $msg } }
+proc jbad {msg} { if {$::JMODE eq "main"} { bad $msg } else { lappend ::JFAIL $msg } }
+proc md_init {md} {
+    set ::ML [split $md \n]
+    array unset ::CL
+    array set ::CL {}
+}
+proc md_cells {l} { lmap c [lrange [split $l |] 1 end-1] {string trim $c} }
+# the table whose header line is HEAD exactly: list of rows {line-index cells}; the header
+# is claimed (a table no check asks for is left unclaimed)
+proc md_table {head} {
+    set i [lsearch -exact [lmap l $::ML {string trim $l}] $head]
+    if {$i < 0} { jbad "the report has no table headed '$head'"; return {} }
+    set ::CL($i,h) 1
     set out {}
-    for {incr i 2} {$i < [llength $ls] && [string match |* [lindex $ls $i]]} {incr i} {
-        lappend out [lmap c [lrange [split [lindex $ls $i] |] 1 end-1] {string trim $c}]
+    for {incr i 2} {$i < [llength $::ML] && [string match |* [lindex $::ML $i]]} {incr i} {
+        lappend out [list $i [md_cells [lindex $::ML $i]]]
+    }
+    return $out
+}
+# the row of ROWS whose first cells are KEYS (claimed), or "" after a FAIL
+proc md_row {rows what args} {
+    foreach r $rows {
+        lassign $r ln cells
+        if {[lrange $cells 0 [expr {[llength $args] - 1}]] eq $args} {
+            for {set k 0} {$k < [llength $args]} {incr k} { set ::CL($ln,$k) 1 }
+            return $r
+        }
+    }
+    jbad "the report has no row '[join $args { | }]' in $what"
+    return ""
+}
+# cell COL of ROW, claimed; the report's line number of a row
+proc md_cell {row col} { set ::CL([lindex $row 0],$col) 1; lindex $row 1 $col }
+proc md_ln {row} { expr {[lindex $row 0] + 1} }
+# two figures the same: numbers as numbers, anything else as text
+proc same {a b} {
+    if {[string is double -strict $a] && [string is double -strict $b]} { return [expr {abs($a - $b) <= 1e-9 * max(1.0, abs($b))}] }
+    expr {$a eq $b}
+}
+# the first line outside the tables that RE matches: its captures (claimed) against WANT
+# (one value a capture); a FAIL names the line; no such line is a FAIL too
+proc md_prose {what re want} {
+    for {set i 0} {$i < [llength $::ML]} {incr i} {
+        set l [lindex $::ML $i]
+        if {[string match |* $l]} continue
+        set m [regexp -indices -inline -- $re $l]
+        if {![llength $m]} continue
+        set got {}
+        foreach span [lrange $m 1 end] {
+            lassign $span x y
+            lappend got [string range $l $x $y]
+            for {set k $x} {$k <= $y} {incr k} { set ::CL($i,@$k) 1 }
+        }
+        set good [expr {[llength $got] == [llength $want]}]
+        foreach g $got w $want { if {![same $g $w]} { set good 0 } }
+        if {$good} { jok "$what: [join $got {, }] (report line [expr {$i + 1}])" } else {
+            jbad "report line [expr {$i + 1}] '[string trim $l]': $what '[join $got {', '}]', this test '[join $want {', '}]'"
+        }
+        return
+    }
+    jbad "the report has no line stating $what (/$re/)"
+}
+# every figure nothing claimed: cells of table rows (and headers no check asked for), and
+# numbers (not part of a name: no letter, digit, '_' or '.' before, no letter, digit or
+# '_' after) on the other lines
+proc md_unclaimed {} {
+    set out {}
+    set hcells {}
+    for {set i 0} {$i < [llength $::ML]} {incr i} {
+        set l [lindex $::ML $i]
+        if {[string match |* $l]} {
+            if {$i == 0 || ![string match |* [lindex $::ML [expr {$i - 1}]]]} {
+                set hcells [md_cells $l]
+                if {![info exists ::CL($i,h)]} { lappend out "report line [expr {$i + 1}]: a table no check reads ('[string trim $l]')" }
+                continue
+            }
+            if {[regexp {^\|[-|: ]+\|$} [string trim $l]]} continue
+            set cells [md_cells $l]
+            for {set k 0} {$k < [llength $cells]} {incr k} {
+                if {![info exists ::CL($i,$k)]} { lappend out "report line [expr {$i + 1}], column '[lindex $hcells $k]': '[lindex $cells $k]' is checked by nothing" }
+            }
+            continue
+        }
+        foreach r [regexp -all -indices -inline {\d+(?:\.\d+)?(?:[eE][-+]?\d+)?} $l] {
+            lassign $r x y
+            if {[regexp {[A-Za-z_0-9.]} [string index $l [expr {$x - 1}]]] || [regexp {[A-Za-z_0-9]} [string index $l [expr {$y + 1}]]]} continue
+            if {![info exists ::CL($i,@$x)]} { lappend out "report line [expr {$i + 1}]: '[string range $l $x $y]' is checked by nothing ('[string trim $l]')" }
+        }
     }
     return $out
 }
@@ -205,7 +306,8 @@ proc fval {info o vec} {
 # source and, for the data pins, a DC high, ground or (precharge) one falling source;
 # every output its own load; ngspice's .meas takes the 50 % crossings (from the edge's span
 # on) and the levels before the edge and at the window's end.
-# Returns dict O -> {rise_max rise_vec rise_min fall_max fall_vec fall_min} (ns)
+# Returns dict O -> {rise_max rise_vec rise_min fall_max fall_vec fall_min} (ns), and
+# per,O,E|P,V -> the delay (ns) of vector V (evaluate E, precharge P)
 proc delay_check {cell netlist corner s a load dir} {
     global MC
     set info [cell_info $cell]
@@ -303,6 +405,7 @@ proc delay_check {cell netlist corner s a load dir} {
                     }
                 }
                 set dl [expr {[dict get $m d${v}_$lo] * 1e9}]
+                dict set res per,$o,$kind,$v $dl
                 set i [expr {$kind eq "E" ? 0 : 3}]
                 set r [dict get $res $o]
                 if {$dl > [lindex $r $i]} { set r [lreplace $r $i [expr {$i + 1}] $dl $v] }
@@ -449,8 +552,11 @@ proc static_delay {netfile kit slew load outs} {
 proc within {got want tol} { expr {abs($got - $want) <= $tol / 100.0 * abs($want)} }
 # a gate and its planted cases: the value itself must pass; x(1 + k tol) for k = +-1.2
 # must fail, for k = +-0.8 pass (on a 5 % tolerance: x1.06, x0.94 fail, x1.04, x0.96 pass)
+# (the planted cases in the main pass only: they judge the gate, not the report)
 proc gate {what got want tol} {
-    if {[within $got $want $tol]} { ok "$what: $got vs $want (tol $tol %)" } else { bad "$what: $got vs $want, off by more than $tol %" }
+    if {![string is double -strict $got]} { jbad "$what: '$got' is not a number"; return }
+    if {[within $got $want $tol]} { jok "$what: $got vs $want (tol $tol %)" } else { jbad "$what: $got vs $want, off by more than $tol %" }
+    if {$::JMODE ne "main"} return
     foreach k {1.2 -1.2 0.8 -0.8} {
         set f [expr {1 + $k * $tol / 100.0}]
         set p [within [expr {$got * $f}] $want $tol]
@@ -472,53 +578,568 @@ proc child_cpu {} {
     expr {([lindex $w 13] + [lindex $w 14]) / double([exec getconf CLK_TCK])}
 }
 
-# the static reference part of a report
-proc static_check {cell md outs} {
-    global MC top work
-    lassign [run tclsh $top/ref/run.tcl $cell -out $work/ref] rc out
-    if {$rc} { bad "$cell: ref/run.tcl: [lastline $out]"; return }
-    set R [read_file $work/ref/ref.tcl]
-    set cl [join [lmap {t n} [dict get $R cells] {string cat "$n x $t"}] ", "]
-    if {![string match "*[dict get $R ncells] cells ($cl), [format %.2f [dict get $R area]] um2 from the kit Liberty*" [string map {\n " "} $md]]} {
-        bad "$cell: the report's static cells and area are not ref/run.tcl's ([dict get $R ncells] cells ($cl), [format %.2f [dict get $R area]] um2)"
-    } else { ok "$cell static: [dict get $R ncells] cells, [format %.2f [dict get $R area]] um2 as reported" }
-    set srows [md_table $md "| corner | load pF | static"]
+# ---- the views: size, devices, stacks, derived here -------------------------------------------
+# the MOS devices of a SPICE netlist: {ports devices}, a device {name n|p drain gate source}
+# (Magic's trailing '#' of a net name dropped)
+proc mos_devices {f} {
+    regsub -all {\n\+} [read_file $f] { } txt
+    set ports {}; set devs {}
+    foreach l [split $txt \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[string tolower [lindex $w 0]] eq ".subckt"} { set ports [lsearch -all -inline -not -glob [lrange $w 2 end] *=*]; continue }
+        set i [lsearch -regexp $w {^sg13_lv_[np]mos$}]
+        if {$i < 0} continue
+        if {$i != 5} { error "$f: cannot read the device line '$l'" }
+        lappend devs [list [lindex $w 0] [string index [lindex $w 5] 8] {*}[lmap n [lrange $w 1 3] {string trimright $n #}]]
+    }
+    if {![llength $ports]} { error "$f: no .subckt line" }
+    list $ports $devs
+}
+# the longest series chain of type T: devices joined by nets that touch exactly two channel
+# terminals, both of type T, and no gate and no port
+proc series_max {ports devs t} {
+    set touch {}
+    foreach d $devs {
+        lassign $d n dt a g b
+        dict lappend touch $g gate
+        foreach x [list $a $b] { dict lappend touch $x $dt:$n }
+    }
+    set parent {}
+    foreach d $devs { if {[lindex $d 1] eq $t} { dict set parent [lindex $d 0] [lindex $d 0] } }
+    proc ::uf_root {pv x} { upvar $pv p; while {[dict get $p $x] ne $x} { set x [dict get $p $x] }; return $x }
+    dict for {net who} $touch {
+        if {$net in $ports || [llength $who] != 2 || "gate" in $who} continue
+        lassign $who u v
+        if {![string match $t:* $u] || ![string match $t:* $v]} continue
+        set ru [uf_root parent [string range $u 2 end]]; set rv [uf_root parent [string range $v 2 end]]
+        if {$ru ne $rv} { dict set parent $ru $rv }
+    }
+    set size {}
+    foreach x [dict keys $parent] { dict incr size [uf_root parent $x] }
+    expr {[dict size $size] ? [tcl::mathfunc::max {*}[dict values $size]] : 0}
+}
+# the dynamic nodes: a PMOS gated by the clock with one channel terminal on the power pin;
+# its other terminal, when an NMOS channel touches it.  Each one's stack: the most NMOS
+# levels on a simple path over nets from it to ground (channels in parallel one level),
+# never through another port or dynamic node; footed: ground cannot be reached once the
+# NMOS gated by the clock are taken out.  Returns dict node -> {stack footed|unfooted}
+proc dyn_stacks {ports devs clk pwr gnd} {
+    set adj {}
+    foreach d $devs {
+        lassign $d n t a g b
+        if {$t ne "n" || $a eq $b} continue
+        dict lappend adj $a [list $b $g]; dict lappend adj $b [list $a $g]
+    }
+    set dyn {}
+    foreach d $devs {
+        lassign $d n t a g b
+        if {$t ne "p" || $g ne $clk} continue
+        foreach {x y} [list $a $b $b $a] { if {$x eq $pwr && $y ne $pwr && [dict exists $adj $y]} { lappend dyn $y } }
+    }
+    set dyn [lsort -unique $dyn]
+    set stop [lmap x [concat $ports $dyn] { if {$x eq $gnd} continue; set x }]
+    set res {}
+    foreach x $dyn {
+        set n [levels $adj $x $gnd $stop [list $x]]
+        dict set res $x [list $n [expr {[reaches $adj $x $gnd $stop $clk] ? "unfooted" : "footed"}]]
+    }
+    return $res
+}
+proc levels {adj at gnd stop seen} {
+    set best -1
+    if {![dict exists $adj $at]} { return -1 }
+    foreach o [lsort -unique [lmap e [dict get $adj $at] {lindex $e 0}]] {
+        if {$o eq $gnd} { set best [expr {max($best, 1)}]; continue }
+        if {$o in $seen || $o in $stop} continue
+        set r [levels $adj $o $gnd $stop [concat $seen [list $o]]]
+        if {$r > 0} { set best [expr {max($best, $r + 1)}] }
+    }
+    return $best
+}
+proc reaches {adj from gnd stop clk} {
+    set todo [list $from]; set seen [list $from]
+    while {[llength $todo]} {
+        set todo [lassign $todo at]
+        if {![dict exists $adj $at]} continue
+        foreach e [dict get $adj $at] {
+            lassign $e o g
+            if {$g eq $clk} continue
+            if {$o eq $gnd} { return 1 }
+            if {$o in $seen || $o in $stop} continue
+            lappend seen $o; lappend todo $o
+        }
+    }
+    return 0
+}
+# a vector from the report's name of it (the data pins at 1, joined by +, or none); "" when
+# the name is not one
+proc vector_of {ins name} {
+    if {$name eq "none"} { return 0 }
+    set v 0
+    foreach p [split $name +] {
+        set b [lsearch -exact $ins $p]
+        if {$b < 0} { return "" }
+        set v [expr {$v | (1 << $b)}]
+    }
+    return $v
+}
+proc fmt_fF {loads} { join [lmap x $loads {format %g [expr {$x * 1000}]}] { and } }
+
+# ---- what this test derives, once a cell (the simulations) ----------------------------------
+# dict: figures {w h site site_w nn np dyn pmax}; liberty (corner -> parsed); slew aux
+# specload; simloads; delays (corner,load -> delay_check's dict); energy (corner ->
+# energy_check's dict); ref (ref/run.tcl's dict) and sta (corner -> output -> ns)
+proc derive {cell md} {
+    global MC top work libdir parts
+    set info [cell_info $cell]
+    set outs [dict get $info output]; set clk [dict get $info clock]
+    set T [dict create]
+    set L {}
     foreach c $MC(corners) {
-        foreach load $MC(report_loads) {
-            set row [lsearch -inline -index 1 [lsearch -inline -index 0 -all $srows $c] $load]
-            set col 2
-            foreach o $outs {
-                lassign [dict get $R delay,$c,$load,$o] ds from
-                set want "[format %.1f [expr {$ds * 1000}]] ($from)"
-                if {[lindex $row $col] ne $want} { bad "$cell static $c $load pF ->$o: report [lindex $row $col], OpenSTA $want" }
-                incr col 3
+        if {![file exists $libdir/${cell}_$c.lib]} { error "no $libdir/${cell}_$c.lib" }
+        dict set L $c [lib_parse [read_file $libdir/${cell}_$c.lib]]
+    }
+    dict set T liberty $L
+    set tr [lib_table [dict get $L [lindex $MC(corners) 0]] $cell [lindex $outs 0] $clk rising_edge cell_rise]
+    dict set T slew [lindex $tr 0 [lindex $MC(spec_point) 0]]
+    dict set T aux [lindex $tr 0 1]
+    dict set T specload [lindex $tr 1 [lindex $MC(spec_point) 1]]
+    dict set T simloads [lmap x $MC(report_loads) { if {[llength [lmap y [lindex $tr 1] { if {abs($y - $x) < 1e-9} { set y } else continue }]]} continue; set x }]
+    # the views of the same run (make cell), for the figures and the simulations
+    lassign [run tclsh $top/scripts/cell.tcl $cell -ifstale] rc out
+    if {$rc} { error "make cell: [lastline $out]" }
+    set nl $top/run/$cell/$cell.$MC(char_view).spice
+    if {"figures" in $parts} {
+        lassign [lef_size $top/run/$cell/$cell.lef] w h
+        set sl [read_file $top/tech/me_site.lef]
+        if {![regexp {SITE\s+(\S+)} $sl - site] || ![regexp {SIZE\s+([\d.]+)\s+BY} $sl - sw]} { error "tech/me_site.lef: no SITE or SIZE" }
+        lassign [mos_devices $nl] ports devs
+        set nn [llength [lsearch -all -index 1 $devs n]]; set np [llength [lsearch -all -index 1 $devs p]]
+        set dyn [dyn_stacks $ports $devs $clk [dict get $info power] [dict get $info ground]]
+        dict set T figures [dict create w $w h $h site $site site_w $sw nn $nn np $np dyn $dyn pmax [series_max $ports $devs p]]
+        puts "     t12: $cell from the views: LEF $w x $h um, site $site $sw um, $nn nmos + $np pmos, dynamic nodes [dict size $dyn], pmos series [series_max $ports $devs p]"
+    }
+    if {"delays" in $parts && [llength [dict get $T simloads]]} {
+        # the netlist the report names for its simulated delays
+        if {![regexp {one session a corner on\s+`([^`]+)`} $md - dnl]} { error "the report names no delay netlist" }
+        if {[file pathtype $dnl] ne "absolute"} { set dnl $top/$dnl }
+        if {![file exists $dnl]} { error "the report's delay netlist $dnl does not exist" }
+        set ddir $work/delays
+        file mkdir $ddir
+        file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $ddir/.spiceinit
+        foreach c $MC(corners) {
+            foreach load [dict get $T simloads] {
+                set t0 [clock milliseconds]; set c0 [child_cpu]
+                dict set T delays $c,$load [delay_check $cell $dnl $c [dict get $T slew] [dict get $T aux] $load $ddir]
+                puts "     t12: delays of $cell at $c, $load pF: [format %.1f [expr {[child_cpu] - $c0}]] CPU-s, [secs_since $t0] s"
             }
         }
     }
-    # OpenSTA's delay at the last report load against the kit Liberty's tables, here
-    set load [lindex $MC(report_loads) end]
-    foreach c $MC(corners) {
-        set mine [static_delay $work/ref/net.v $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/$MC(ref_kit_lib,$c).lib [dict get $R slew] $load $outs]
-        foreach o $outs {
-            gate "$cell static ->$o $c $load pF: OpenSTA vs the kit tables" [lindex [dict get $R delay,$c,$load,$o] 0] [dict get $mine $o] $MC(ref_sta_tol_pct)
+    if {"static" in $parts} {
+        lassign [run tclsh $top/ref/run.tcl $cell -out $work/ref] rc out
+        if {$rc} { error "ref/run.tcl: [lastline $out]" }
+        set R [read_file $work/ref/ref.tcl]
+        dict set T ref $R
+        set load [lindex $MC(report_loads) end]
+        foreach c $MC(corners) {
+            dict set T sta $c [static_delay $work/ref/net.v $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/$MC(ref_kit_lib,$c).lib [dict get $R slew] $load $outs]
+        }
+        # a wrong static function must fail ref/run.tcl
+        foreach f [glob -nocomplain $top/tests/cases/report/${cell}_*.v] {
+            lassign [run tclsh $top/ref/run.tcl $cell -out $work/ref_case -v $f] rc out
+            if {$rc && [string match "*ref function*" $out]} { ok "planted [file tail $f] fails: [lastline $out]" } else { bad "planted [file tail $f] was not caught: [lastline $out]" }
         }
     }
-    # a wrong static function must fail
-    foreach f [glob -nocomplain $top/tests/cases/report/${cell}_*.v] {
-        lassign [run tclsh $top/ref/run.tcl $cell -out $work/ref_case -v $f] rc out
-        if {$rc && [string match "*ref function*" $out]} { ok "planted [file tail $f] fails: [lastline $out]" } else { bad "planted [file tail $f] was not caught: [lastline $out]" }
+    if {"energy" in $parts} {
+        if {![regexp {netlist\s+`([^`]+)`} $md - enl]} { error "the report names no energy netlist" }
+        if {[file pathtype $enl] ne "absolute"} { set enl $top/$enl }
+        if {![file exists $enl]} { error "no energy netlist $enl" }
+        set dir $work/energy
+        file mkdir $dir
+        file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $dir/.spiceinit
+        foreach c $MC(corners) {
+            set t0 [clock milliseconds]; set c0 [child_cpu]
+            dict set T energy $c [energy_check $cell $enl $c [dict get $T slew] [lindex $MC(report_loads) end] $dir]
+            puts "     t12: energy of $cell at $c: [format %.1f [expr {[child_cpu] - $c0}]] CPU-s, [secs_since $t0] s"
+        }
+    }
+    return $T
+}
+proc lef_size {f} {
+    if {![regexp {SIZE\s+([\d.]+)\s+BY\s+([\d.]+)} [read_file $f] - w h]} { error "no SIZE in $f" }
+    list $w $h
+}
+
+# ---- the verdict on a report's text, against what derive found -----------------------------
+proc judge {cell md T} {
+    global MC parts
+    md_init $md
+    set info [cell_info $cell]
+    set ins [dict get $info inputs]; set outs [dict get $info output]; set clk [dict get $info clock]
+    set N [expr {1 << [llength $ins]}]
+    set L [dict get $T liberty]
+    set slew [dict get $T slew]; set aux [dict get $T aux]; set simloads [dict get $T simloads]
+    set tlab [list apply {{ln} { string cat "report line " $ln }}]
+
+    # -- the figure table: size, devices, stacks (from the views), verdicts --
+    if {"figures" in $parts} {
+        set F [dict get $T figures]
+        dict with F {}
+        set sites [expr {$w / $site_w}]
+        set sites [expr {abs($sites - round($sites)) < 1e-6 ? round($sites) : "not a whole number of"}]
+        set smax [tcl::mathfunc::max -1 {*}[lmap {k v} $dyn {lindex $v 0}]]
+        set rows [md_table "| figure | value |"]
+        # DRC and LVS: the verdicts t1 gates (make libcheck: every cell 0 kit DRC errors, alone
+        # and in its arrays, and a match in netgen and in the kit deck), so the only true ones
+        foreach {key want} [list size "$w x $h um ([format %.2f [expr {$w * $h}]] um2), $sites sites of $site" \
+                transistors "[expr {$nn + $np}] ($nn nmos, $np pmos)" \
+                "longest series stack (extracted)" "nmos $smax (dynamic node to ground, foot counted), pmos $pmax" \
+                "kit DRC, cell" "0 errors" "kit DRC, abutment array" "0 errors" \
+                "netgen LVS" "match (no property error)" "kit KLayout LVS (strict ports)" "match"] {
+            set r [md_row $rows "the figure table" $key]
+            if {$r eq ""} continue
+            set v [md_cell $r 1]
+            if {$v eq $want} { jok "$cell $key: $v" } else { jbad "[{*}$tlab [md_ln $r]] ($key): '$v', from the views '$want'" }
+        }
+        set r [md_row $rows "the figure table" "dynamic nodes (extracted, scripts/stack.tcl)"]
+        if {$r ne ""} {
+            set v [md_cell $r 1]
+            set got {}
+            set parsed [regexp {^(\d+): (.*)$} $v - n list]
+            if {$parsed} {
+                set items [regexp -all -inline {(\S+) \(stack (\d+), (footed|unfooted)\)} $list]
+                foreach {x node k ft} $items { dict set got $node [list $k $ft] }
+                # the list must be those items and nothing else
+                if {[join [lmap {x node k ft} $items {set x}] ", "] ne $list} { set parsed 0 }
+            }
+            set want [join [lmap {k x} $dyn {string cat "$k (stack [lindex $x 0], [lindex $x 1])"}] ", "]
+            set same [expr {$parsed && $n == [dict size $dyn] && [dict size $got] == [dict size $dyn]}]
+            if {$same} { dict for {k x} $dyn { if {![dict exists $got $k] || [dict get $got $k] ne $x} { set same 0 } } }
+            if {$same} { jok "$cell dynamic nodes: $v" } else { jbad "[{*}$tlab [md_ln $r]] (dynamic nodes): '$v', from the extraction '[dict size $dyn]: $want'" }
+        }
+        # the specify point: the committed Liberty's delays there and its mean leakage
+        md_prose "the specify point (Liberty index_1, index_2)" {^(CLK->\S+) at input slew (\S+) ns, load (\S+) pF \(committed Liberty} \
+            [list "CLK->[join $outs /]" $slew [dict get $T specload]]
+        set head "| corner |"
+        foreach o $outs { append head " evaluate ($o rise) ps | precharge ($o fall) ps |" }
+        set rows [md_table "$head leakage pW (mean of states) |"]
+        foreach c $MC(corners) {
+            set r [md_row $rows "the specify-point table" "$c ($MC(corner,$c))"]
+            if {$r eq ""} continue
+            set lib [dict get $L $c]
+            set col 1
+            set want {}
+            foreach o $outs {
+                foreach {type tbl} {rising_edge cell_rise falling_edge cell_fall} {
+                    lappend want $col [format %.1f [expr {[lib_at [lib_table $lib $cell $o $clk $type $tbl] $slew [dict get $T specload]] * 1000}]]
+                    incr col
+                }
+            }
+            foreach e [lib_flat $lib] { if {[lindex $e 0 end] eq "cell_leakage_power"} { set leak [lindex $e 1] } }
+            lappend want $col [format %.1f $leak]
+            foreach {k x} $want {
+                set v [md_cell $r $k]
+                if {$v eq $x} { jok "$cell $c specify point, column $k: $v = the Liberty's" } else { jbad "[{*}$tlab [md_ln $r]] ($c, column $k): '$v', the committed Liberty $x" }
+            }
+        }
     }
 
+    # -- delays at MC(report_loads): a table load = the committed Liberty's value; any other =
+    #    this test's own simulation within the bench's time tolerance; the worst vectors --
+    if {"delays" in $parts} {
+        md_prose "the report loads (fF)" {^## Delays at (.+) fF$} [list [fmt_fF $MC(report_loads)]]
+        md_prose "the report slew and its index" {^CLK->output at input slew (\S+) ns \(index_1\[(\d+)\] of the committed Liberty\)} [list $slew [lindex $MC(spec_point) 0]]
+        set th [format %g [expr {$MC(delay_th) * 100}]]
+        md_prose "the delay thresholds (%)" {precharge \(output fall at CLK fall\), (\S+) %-(\S+) %\.} [list $th $th]
+        if {[llength $simloads]} {
+            set nE 0; set per {}
+            for {set v 0} {$v < $N} {incr v} {
+                set f 0
+                foreach o $outs { if {[fval $info $o $v]} { incr f; dict incr per $o } }
+                if {$f} { incr nE }
+            }
+            md_prose "the simulated loads (fF)" {^at any other load \((.+) fF\), this script's own simulation} [list [fmt_fF $simloads]]
+            md_prose "the evaluate sets" {every vector that fires O \((.+) of (\d+)\), held from} \
+                [list [join [lmap o $outs {string cat $o " " [dict get $per $o]}] ", "] $N]
+            md_prose "the precharge set" {precharge of O: every vector \((\d+)\): all data inputs high} [list $N]
+            md_prose "the precharge slews and levels" {^rises \((\S+) ns\) and every output fires, the inputs (\d) in the vector fall \((\S+) ns\)} [list $aux 0 $aux]
+            md_prose "the events" {between its (\d+) events$} [list [expr {[llength $simloads] * ($nE + $N)}]]
+            md_prose "the delay simulation's options" {^\((.+), TMAX (\S+) ns: `MC\(report_delay_\*\)`\)} [list $MC(report_delay_options) $MC(report_delay_tmax_ns)]
+        }
+        set head "| corner | load pF |"
+        foreach o $outs { append head " CLK->$o evaluate ps | CLK->$o precharge ps |" }
+        set drows [md_table "$head from |"]
+        foreach c $MC(corners) {
+            set lib [dict get $L $c]
+            foreach load $MC(report_loads) {
+                set r [md_row $drows "the delay table" $c $load]
+                if {$r eq ""} continue
+                set grid [expr {$load ni $simloads}]
+                set col 2
+                set src [md_cell $r [expr {2 + 2 * [llength $outs]}]]
+                if {$src ne [expr {$grid ? "Liberty" : "simulated"}]} { jbad "[{*}$tlab [md_ln $r]] ($c $load pF): the report says '$src', but the load is [expr {$grid ? "" : "not "}]a table load" }
+                foreach o $outs {
+                    if {$grid} {
+                        foreach {type tbl} {rising_edge cell_rise falling_edge cell_fall} {
+                            set want [format %.1f [expr {[lib_at [lib_table $lib $cell $o $clk $type $tbl] $slew $load] * 1000}]]
+                            set v [md_cell $r $col]
+                            if {$v ne $want} { jbad "[{*}$tlab [md_ln $r]] ($c $load pF CLK->$o $type): '$v' ps, the committed Liberty $want ps" } else { jok "$cell $c $load pF CLK->$o $type $v ps = the Liberty's" }
+                            incr col
+                        }
+                        continue
+                    }
+                    lassign [dict get $T delays $c,$load $o] rmax rvec rmin fmax fvec fmin
+                    foreach {what mx mn vec} [list evaluate $rmax $rmin $rvec precharge $fmax $fmin $fvec] {
+                        set rep [md_cell $r $col]
+                        set want [format %.4f [expr {$mx * 1000}]]
+                        time_gate "[{*}$tlab [md_ln $r]] ($cell $c $load pF CLK->$o $what, ps; the report, this test's worst, vector $vec)" $rep $want
+                        if {$::JMODE eq "main"} {
+                            # planted: the best vector's delay in place of the worst must fail
+                            set best [expr {$mn * 1000}]
+                            if {[within $best $want [time_tol $want]]} { bad "  planted min-for-max on $cell $c CLK->$o $what ([format %.1f $best] ps against $want ps): passes" } else { ok "  planted min-for-max ([format %.1f $best] ps): fails" }
+                        }
+                        incr col
+                    }
+                    if {$::JMODE eq "main"} {
+                        # planted: evaluate and precharge swapped must fail
+                        set rep_r [lindex $r 1 [expr {$col - 2}]]; set rep_f [lindex $r 1 [expr {$col - 1}]]
+                        set wr [expr {$rmax * 1000}]; set wf [expr {$fmax * 1000}]
+                        if {[string is double -strict $rep_r] && [string is double -strict $rep_f] && [within $rep_f $wr [time_tol $wr]] && [within $rep_r $wf [time_tol $wf]]} { bad "  planted swap on $cell $c CLK->$o: evaluate $rep_f / precharge $rep_r passes" } else { ok "  planted evaluate/precharge swapped on CLK->$o: fails" }
+                    }
+                }
+            }
+        }
+        # the worst vectors of the simulated loads: each named vector is in its set, and in this
+        # test's simulation its delay is within the time tolerance of the set's worst
+        if {[llength $simloads]} {
+            md_prose "the worst vectors' naming" {^The worst vectors of the simulated figures \(the data pins at (\d)\):$} [list 1]
+            set head "| corner | load pF |"
+            foreach o $outs { append head " worst vector, CLK->$o evaluate | worst vector, CLK->$o precharge |" }
+            set vrows [md_table $head]
+            foreach c $MC(corners) {
+                foreach load $simloads {
+                    set r [md_row $vrows "the worst-vector table" $c $load]
+                    if {$r eq ""} continue
+                    set S [dict get $T delays $c,$load]
+                    set col 2
+                    foreach o $outs {
+                        lassign [dict get $S $o] rmax rvec rmin fmax fvec fmin
+                        foreach {kind mx wv} [list E $rmax $rvec P $fmax $fvec] {
+                            set name [md_cell $r $col]
+                            set v [vector_of $ins $name]
+                            set what "[{*}$tlab [md_ln $r]] ($c $load pF CLK->$o [expr {$kind eq "E" ? "evaluate" : "precharge"}] worst vector '$name')"
+                            if {$v eq ""} { jbad "$what: not a vector of [join $ins {, }]"
+                            } elseif {![dict exists $S per,$o,$kind,$v]} { jbad "$what: not in the set ([expr {$kind eq "E" ? "it does not fire $o" : "?"}])"
+                            } else {
+                                set d [expr {[dict get $S per,$o,$kind,$v] * 1000}]
+                                set want [expr {$mx * 1000}]
+                                if {[within $d $want [time_tol $want]]} { jok "$what: [format %.1f $d] ps here, the worst [format %.1f $want] ps" } else {
+                                    jbad "$what: [format %.1f $d] ps in this test's simulation, the worst is [format %.1f $want] ps ([vector_name_of $ins $wv])"
+                                }
+                            }
+                            incr col
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    # -- leakage: the committed Liberty's, the least and largest states named --
+    if {"leakage" in $parts} {
+        set rows [md_table "| corner | cell_leakage_power pW (mean of states) | states | least pW (state) | largest pW (state) |"]
+        foreach c $MC(corners) {
+            set r [md_row $rows "the leakage table" $c]
+            if {$r eq ""} continue
+            set cl ""; set st {}
+            foreach e [lib_flat [dict get $L $c]] {
+                set k [lindex $e 0 end]; set g [lindex $e 0 end-1]
+                if {$k eq "cell_leakage_power"} { set cl [lindex $e 1] }
+                if {[string match leakage_power* $g] && $k in {value when}} { dict set st $g $k [lindex $e 1] }
+            }
+            set vals [lmap {g x} $st {dict get $x value}]
+            foreach {col want} [list 1 [format %.1f $cl] 2 [dict size $st]] {
+                set v [md_cell $r $col]
+                if {$v eq $want} { jok "$cell $c leakage column $col: $v = the Liberty's" } else { jbad "[{*}$tlab [md_ln $r]] ($c leakage, column $col): '$v', the committed Liberty $want" }
+            }
+            foreach {col ext} {3 min 4 max} {
+                set x [tcl::mathfunc::$ext {*}$vals]
+                set whens [lmap {g s} $st { if {[dict get $s value] == $x} { dict get $s when } else continue }]
+                set v [md_cell $r $col]
+                if {[regexp {^(\S+) \(`(.*)`\)$} $v - n w] && $n eq [format %.1f $x] && $w in $whens} { jok "$cell $c leakage $ext: $v = the Liberty's" } else {
+                    jbad "[{*}$tlab [md_ln $r]] ($c leakage, the [expr {$ext eq "min" ? "least" : "largest"}] state): '$v', the committed Liberty [format %.1f $x] (`[join $whens {` or `}]`)"
+                }
+            }
+        }
+    }
+
+    # -- energy per cycle: this test's own simulation; the worst vector named --
+    if {"energy" in $parts} {
+        md_prose "the energy sequence's length" {^One transient over every vector of the data inputs \((\d+) cycles in the order$} [list $N]
+        md_prose "the energy sequence" {^s_k = (\d+) k mod (\d+), after (\d+) cycles of the sequence's last vectors\), netlist$} [list $MC(report_vector_mul) $N $MC(report_history)]
+        md_prose "the energy cycle (ns)" {A cycle of (\S+) ns: precharge \(CLK low\)} [list $MC(report_period_ns)]
+        # the slews are 20-80 % (this test's tanh edges: 2 atanh(0.6))
+        md_prose "the slew's thresholds (%)" {CLK and data edges tanh, (\d+)-(\d+) %$} {20 80}
+        md_prose "the energy slew and load" {^(\S+) ns; every output \((.+)\) loaded by (\S+) fF\.} [list $slew [join $outs {, }] [fmt_fF [lindex $MC(report_loads) end]]]
+        md_prose "the load energy's exponent" {the loads' C V\^(\d) included} {2}
+        set rows [md_table "| corner | precharge, mean | evaluate, mean | cycle, mean | cycle, worst (data pins at 1) |"]
+        foreach c $MC(corners) {
+            set r [md_row $rows "the energy table" $c]
+            if {$r eq ""} continue
+            set E [dict get $T energy $c]
+            set sp 0.0; set se 0.0; set worst -1e99; set wv ""; set byv {}
+            dict for {k x} $E {
+                lassign $x p e vec
+                set sp [expr {$sp + $p}]; set se [expr {$se + $e}]
+                dict set byv $vec [expr {$p + $e}]
+                if {$p + $e > $worst} { set worst [expr {$p + $e}]; set wv $vec }
+            }
+            set n [dict size $E]
+            foreach {what col val} [list "mean precharge" 1 [expr {$sp / $n}] "mean evaluate" 2 [expr {$se / $n}] \
+                    "mean cycle" 3 [expr {($sp + $se) / $n}] "worst cycle" 4 $worst] {
+                set cellv [md_cell $r $col]
+                gate "[{*}$tlab [md_ln $r]] ($cell $c energy, $what, fJ; the report, this test)" [lindex $cellv 0] [format %.4f $val] $MC(report_energy_tol_pct)
+            }
+            set wname ""
+            regexp {^\S+ \((.*)\)$} [lindex $r 1 4] - wname
+            set v [vector_of $ins $wname]
+            set what "[{*}$tlab [md_ln $r]] ($c energy, worst vector '$wname')"
+            if {$v eq "" || ![dict exists $byv $v]} { jbad "$what: not a vector of [join $ins {, }]" } elseif {[within [dict get $byv $v] $worst $MC(report_energy_tol_pct)]} {
+                jok "$what: [format %.3f [dict get $byv $v]] fJ here, the worst [format %.3f $worst] fJ"
+            } else { jbad "$what: [format %.3f [dict get $byv $v]] fJ in this test's simulation, the worst is [format %.3f $worst] fJ ([vector_name_of $ins $wv])" }
+        }
+    }
+
+    # -- the static reference: ref/run.tcl again; the CDL area and delays beside it --
+    if {"static" in $parts} {
+        set R [dict get $T ref]
+        md_prose "the equations of the static reference" {\(equations \((\d)\)-\((\d)\) as the prefix tree\)} {1 2}
+        set cl [join [lmap {t n} [dict get $R cells] {string cat "$n x $t"}] ", "]
+        md_prose "the static cells and area (um2)" {^(\d+) cells \((.*)\), (\S+) um2 from the kit Liberty\.$} [list [dict get $R ncells] $cl [format %.2f [dict get $R area]]]
+        if {"figures" in $parts} {
+            set F [dict get $T figures]
+            set area [expr {[dict get $F w] * [dict get $F h]}]
+            md_prose "the CDL area (um2, LEF) and its ratio to the static area" {^The CDL cell: (\S+) um2, (\S+) x the static area\.$} \
+                [list [format %.2f $area] [format %.2f [expr {$area / [dict get $R area]}]]]
+        }
+        md_prose "the static reference's input transition (ns)" {^(\S+) ns, every output loaded as given} [list [dict get $R slew]]
+        set head "| corner | load pF |"
+        foreach o $outs { append head " static ->$o ps (from) | CDL CLK->$o ps | CDL / static |" }
+        set rows [md_table $head]
+        foreach c $MC(corners) {
+            set lib [dict get $L $c]
+            foreach load $MC(report_loads) {
+                set r [md_row $rows "the static table" $c $load]
+                if {$r eq ""} continue
+                set col 2
+                foreach o $outs {
+                    lassign [dict get $R delay,$c,$load,$o] ds from
+                    set want "[format %.1f [expr {$ds * 1000}]] ($from)"
+                    set v [md_cell $r $col]
+                    if {$v ne $want} { jbad "[{*}$tlab [md_ln $r]] (static $c $load pF ->$o): '$v', OpenSTA $want" } else { jok "$cell static $c $load pF ->$o: $v" }
+                    # the CDL evaluate delay: the Liberty's at a table load, this test's simulation else
+                    set cdl [md_cell $r [expr {$col + 1}]]
+                    if {$load ni $simloads} {
+                        set x [format %.1f [expr {[lib_at [lib_table $lib $cell $o $clk rising_edge cell_rise] $slew $load] * 1000}]]
+                        if {$cdl eq $x} { jok "$cell static table $c $load pF CDL CLK->$o $cdl = the Liberty's" } else { jbad "[{*}$tlab [md_ln $r]] ($c $load pF CDL CLK->$o): '$cdl', the committed Liberty $x" }
+                    } elseif {"delays" in $parts} {
+                        time_gate "[{*}$tlab [md_ln $r]] ($cell static table $c $load pF CDL CLK->$o, ps; the report, this test's worst)" $cdl [format %.4f [expr {[lindex [dict get $T delays $c,$load $o] 0] * 1000}]]
+                    }
+                    # the ratio: the report's CDL delay over OpenSTA's (rounding of both allowed)
+                    set q [md_cell $r [expr {$col + 2}]]
+                    if {[string is double -strict $q] && [string is double -strict $cdl] && abs($q - $cdl / ($ds * 1000)) <= 0.005 + 0.05 / ($ds * 1000) + 1e-9} {
+                        jok "$cell static table $c $load pF CDL/static ->$o $q"
+                    } else { jbad "[{*}$tlab [md_ln $r]] ($c $load pF CDL / static ->$o): '$q', $cdl / [format %.1f [expr {$ds * 1000}]] = [format %.3f [expr {[string is double -strict $cdl] ? $cdl / ($ds * 1000) : 0}]]" }
+                    incr col 3
+                }
+            }
+        }
+        # OpenSTA's delay at the last report load against the kit Liberty's tables, here
+        if {$::JMODE eq "main"} {
+            set load [lindex $MC(report_loads) end]
+            foreach c $MC(corners) {
+                foreach o $outs {
+                    gate "$cell static ->$o $c $load pF: OpenSTA vs the kit tables" [lindex [dict get $R delay,$c,$load,$o] 0] [dict get $T sta $c $o] $MC(ref_sta_tol_pct)
+                }
+            }
+        }
+    }
+    # the tolerances the closing words state
+    if {"delays" in $parts} {
+        md_prose "the time tolerance" {within max\((\S+) %, (\S+) ps\), the bench's time tolerance} [list $MC(bench_tol_time_pct) [format %g [expr {$MC(bench_tol_time_ns) * 1000}]]]
+    }
+    if {"energy" in $parts} {
+        md_prose "the energy tolerance" {^(\S+) %, `MC\(report_energy_tol_pct\)`\)} [list $MC(report_energy_tol_pct)]
+    }
+    # every figure of the report checked by something above
+    if {[llength $parts] == 5} {
+        set un [md_unclaimed]
+        foreach u $un { jbad $u }
+        if {![llength $un]} { jok "$cell: every figure of the report is checked (every table cell, every number on the other lines)" }
+    }
+}
+proc vector_name_of {ins v} {
+    set ones [lmap p $ins { if {($v >> [lsearch $ins $p]) & 1} { set p } else continue }]
+    expr {[llength $ones] ? [join $ones +] : "none"}
+}
+
+# ---- planted report cases: rows {file from to expect} (a header line naming them), each one
+# text edit of a copy of the report (from found exactly once; "-" no edit); a FAIL must name
+# the edited line ("report line N")
+proc report_cases {cell md T} {
+    global top
+    set files [list $top/tests/fixtures/c-report/cases.tsv $top/tests/cases/report/cases.tsv]
+    set sh [file normalize $top/../shared/cases/c-report/cases.tsv]
+    if {[file exists $sh]} { lappend files $sh } else { puts "note: no $sh: the rows of tests/fixtures/c-report and tests/cases/report alone" }
+    set seen {}; set n 0
+    foreach f $files {
+        if {![file exists $f]} { bad "no case file $f"; continue }
+        set lines [lsearch -all -inline -not -regexp [split [read_file $f] \n] {^\s*(#|$)}]
+        if {[split [lindex $lines 0] \t] ne {file from to expect}} { bad "$f: the header is not 'file from to expect' (tab-separated)"; continue }
+        foreach l [lrange $lines 1 end] {
+            set row [split $l \t]
+            if {[llength $row] != 4} { bad "$f: cannot read the row '$l'"; continue }
+            lassign $row file from to expect
+            if {$file ne "reports/$cell.md"} continue
+            if {$expect ni {PASS FAIL}} { bad "$f: expect '$expect' is neither PASS nor FAIL"; continue }
+            if {$row in $seen} continue
+            lappend seen $row
+            incr n
+            set tag "[file tail [file dirname $f]] '[string range $from 0 40]' -> '[string range $to 0 40]'"
+            set m $md; set ln 0
+            if {$from ne "-"} {
+                set k [llength [regexp -all -inline -indices -- [regsub -all {[][\\^$.|?*+(){}]} $from {\\&}] $md]]
+                if {$k != 1} { bad "case $tag: the text is in the report $k times, not once"; continue }
+                set at [string first $from $md]
+                set ln [expr {[llength [split [string range $md 0 $at] \n]]}]
+                set m [string replace $md $at [expr {$at + [string length $from] - 1}] $to]
+            }
+            set ::JMODE case; set ::JFAIL {}
+            if {[catch {judge $cell $m $T} err]} { lappend ::JFAIL "crash: $err" }
+            set ::JMODE main
+            set got [expr {[llength $::JFAIL] ? "FAIL" : "PASS"}]
+            set named [llength [lsearch -all -glob $::JFAIL "*report line $ln\[ ,:(\]*"]]
+            if {$got ne $expect} {
+                bad "case $tag: $got, want $expect[expr {[llength $::JFAIL] ? " ([lindex $::JFAIL 0])" : ""}]"
+            } elseif {$expect eq "FAIL" && !$named} {
+                bad "case $tag: fails, but no FAIL names report line $ln: [lindex $::JFAIL 0]"
+            } else {
+                ok "case $tag: $got as expected[expr {$expect eq "FAIL" ? " ([lindex [lsearch -all -inline -glob $::JFAIL "*report line $ln\[ ,:(\]*"] 0])" : ""}]"
+            }
+        }
+    }
+    if {!$n} { bad "no report case of $cell ran" }
 }
 
 # development: one cell (pending or not), its report and Liberty from elsewhere, some parts
-set opt [dict create -cell "" -report "" -lib $top/lib -only {delays leakage static energy}]
+set allparts {figures delays leakage static energy}
+set opt [dict create -cell "" -report "" -lib $top/lib -only $allparts]
 foreach {k v} $argv {
-    if {![dict exists $opt $k]} { puts "error: usage: tclsh tests/t12_report.tcl ?-cell CELL? ?-report FILE.md? ?-lib DIR? ?-only {delays leakage static energy}?"; exit 1 }
+    if {![dict exists $opt $k]} { puts "error: usage: tclsh tests/t12_report.tcl ?-cell CELL? ?-report FILE.md? ?-lib DIR? ?-only {$allparts}?"; exit 1 }
     dict set opt $k $v
 }
 set parts [dict get $opt -only]
-foreach p $parts { if {$p ni {delays leakage static energy}} { puts "error: -only takes parts of {delays leakage static energy}, not '$p'"; exit 1 } }
+foreach p $parts { if {$p ni $allparts} { puts "error: -only takes parts of {$allparts}, not '$p'"; exit 1 } }
 set libdir [file normalize [dict get $opt -lib]]
 if {[dict get $opt -cell] ne ""} {
     check_cell_name [dict get $opt -cell]
@@ -531,137 +1152,20 @@ if {[dict get $opt -cell] ne ""} {
     foreach c $full { if {$c ni $RELEASED} { pending $c "no report (its delays and leakage come from the Liberty)" } }
     set full [lmap c $full { if {$c in $RELEASED} { set c } else continue }]
 }
+set JMODE main
+# this test's own stack derivation on the written netlists of tests/cases/stack/: a
+# five-high footed node ((A|E) in parallel one level) and the same without its foot
+foreach {f want} {five_footed.spice {dn {5 footed}} five_nofoot.spice {dn {4 unfooted}}} {
+    lassign [mos_devices $top/tests/cases/stack/$f] ports devs
+    set got [dyn_stacks $ports $devs CLK VDD VSS]
+    if {$got eq $want} { ok "t12's stack derivation on tests/cases/stack/$f: $got" } else { bad "t12's stack derivation on tests/cases/stack/$f: $got, want $want" }
+}
 foreach cell $full {
-    set info [cell_info $cell]
-    set outs [dict get $info output]; set clk [dict get $info clock]
     set rfile [expr {[dict get $opt -report] ne "" ? [file normalize [dict get $opt -report]] : "$top/reports/$cell.md"}]
     if {![file exists $rfile]} { bad "$cell: no $rfile (make report C=$cell)"; continue }
     set md [read_file $rfile]
-    set L {}
-    foreach c $MC(corners) {
-        if {![file exists $libdir/${cell}_$c.lib]} { bad "$cell: no $libdir/${cell}_$c.lib"; continue }
-        dict set L $c [lib_parse [read_file $libdir/${cell}_$c.lib]]
-    }
-    if {[dict size $L] != [llength $MC(corners)]} continue
-    set slew [lindex [lib_table [dict get $L [lindex $MC(corners) 0]] $cell [lindex $outs 0] $clk rising_edge cell_rise] 0 [lindex $MC(spec_point) 0]]
-    set aux [lindex [lib_table [dict get $L [lindex $MC(corners) 0]] $cell [lindex $outs 0] $clk rising_edge cell_rise] 0 1]
-
-    # -- delays at MC(report_loads): a table load = the committed Liberty's value at that
-    #    point; any other = this test's own simulation, within the bench's time tolerance --
-    set drows [md_table $md "| corner | load pF | CLK->"]
-    set nd 0; set ns 0
-    if {"delays" in $parts} {
-        set dnl ""
-        if {![regexp {one session a corner on\s+`([^`]+)`} $md - dnl]} { set dnl "" }
-        if {$dnl ne "" && [file pathtype $dnl] ne "absolute"} { set dnl $top/$dnl }
-        if {$dnl eq "$top/run/$cell/$cell.$MC(char_view).spice"} {
-            lassign [run tclsh $top/scripts/cell.tcl $cell -ifstale] rc out
-            if {$rc} { bad "$cell: make cell: [lastline $out]"; continue }
-        }
-        set ddir $work/delays
-        file mkdir $ddir
-        file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $ddir/.spiceinit
-        foreach c $MC(corners) {
-            set lib [dict get $L $c]
-            foreach load $MC(report_loads) {
-                set row [lsearch -inline -index 0 -all $drows $c]
-                set row [lsearch -inline -index 1 $row $load]
-                if {$row eq ""} { bad "$cell $c $load pF: no delay row in the report"; continue }
-                set i2 [lindex [lib_table $lib $cell [lindex $outs 0] $clk rising_edge cell_rise] 1]
-                set grid [expr {[llength [lmap x $i2 { if {abs($x - $load) < 1e-9} { set x } else continue }]] > 0}]
-                set src [lindex $row end]
-                if {$src ne [expr {$grid ? "Liberty" : "simulated"}]} { bad "$cell $c $load pF: the report says '$src', but the load is [expr {$grid ? "" : "not "}]a table load" }
-                if {$grid} {
-                    set col 2
-                    foreach o $outs {
-                        foreach {type tbl} {rising_edge cell_rise falling_edge cell_fall} {
-                            set want [format %.1f [expr {[lib_at [lib_table $lib $cell $o $clk $type $tbl] $slew $load] * 1000}]]
-                            if {[lindex $row $col] ne $want} { bad "$cell $c $load pF CLK->$o $type: report [lindex $row $col] ps, Liberty $want ps" } else { incr nd }
-                            incr col
-                        }
-                    }
-                    continue
-                }
-                # off the grid: this test's own simulation
-                if {$dnl eq "" || ![file exists $dnl]} { bad "$cell: the report names no delay netlist that exists ('$dnl')"; continue }
-                set t0 [clock milliseconds]; set c0 [child_cpu]
-                if {[catch {delay_check $cell $dnl $c $slew $aux $load $ddir} S]} { bad "$cell $c $load pF delays: $S"; continue }
-                puts "     t12: delays of $cell at $c, $load pF: [format %.1f [expr {[child_cpu] - $c0}]] CPU-s, [secs_since $t0] s"
-                set col 2
-                set got {}
-                foreach o $outs {
-                    lassign [dict get $S $o] rmax rvec rmin fmax fvec fmin
-                    set rep_r [lindex $row $col]; set rep_f [lindex $row [expr {$col + 1}]]
-                    foreach {what rep mx mn vec} [list evaluate $rep_r $rmax $rmin $rvec precharge $rep_f $fmax $fmin $fvec] {
-                        set want [format %.4f [expr {$mx * 1000}]]
-                        time_gate "$cell $c $load pF CLK->$o $what (ps; report, this test's worst, vector $vec)" $rep $want
-                        incr ns
-                        # planted: the best vector's delay in place of the worst must fail
-                        set best [expr {$mn * 1000}]
-                        if {[within $best $want [time_tol $want]]} { bad "  planted min-for-max on $cell $c CLK->$o $what ([format %.1f $best] ps against $want ps): passes" } else { ok "  planted min-for-max ([format %.1f $best] ps): fails" }
-                    }
-                    # planted: evaluate and precharge swapped must fail
-                    set wr [expr {$rmax * 1000}]; set wf [expr {$fmax * 1000}]
-                    if {[within $rep_f $wr [time_tol $wr]] && [within $rep_r $wf [time_tol $wf]]} { bad "  planted swap on $cell $c CLK->$o: evaluate $rep_f / precharge $rep_r passes" } else { ok "  planted evaluate/precharge swapped on CLK->$o: fails" }
-                    incr col 2
-                }
-            }
-        }
-        ok "$cell: $nd delays at table loads = the committed Liberty's, $ns off the grid checked by this test's simulation"
-    }
-
-    # -- leakage: the committed Liberty's --
-    set lrows [md_table $md "| corner | cell_leakage_power"]
-    if {"leakage" in $parts} {
-        foreach c $MC(corners) {
-            set lib [dict get $L $c]
-            set lrow [lsearch -inline -index 0 $lrows $c]
-            set cl ""; set vals {}
-            foreach e [lib_flat $lib] {
-                if {[lindex $e 0 end] eq "cell_leakage_power"} { set cl [lindex $e 1] }
-                if {[string match leakage_power* [lindex $e 0 end-1]] && [lindex $e 0 end] eq "value"} { lappend vals [lindex $e 1] }
-            }
-            set want [list [format %.1f $cl] [llength $vals] [format %.1f [tcl::mathfunc::min {*}$vals]] [format %.1f [tcl::mathfunc::max {*}$vals]]]
-            set got [list [lindex $lrow 1] [lindex $lrow 2] [lindex [lindex $lrow 3] 0] [lindex [lindex $lrow 4] 0]]
-            if {$got ne $want} { bad "$cell $c leakage: report $got, Liberty $want" } else { ok "$cell $c leakage $got pW (mean, states, least, largest) = the Liberty's" }
-        }
-    }
-
-    # -- the static reference --
-    if {"static" in $parts} { static_check $cell $md $outs }
-    # -- energy per cycle: this test's own simulation --
-    if {"energy" ni $parts} continue
-    if {![regexp {netlist\s+`([^`]+)`} $md - nl]} { bad "$cell: the report names no energy netlist"; continue }
-    if {[file pathtype $nl] ne "absolute"} { set nl $top/$nl }
-    if {$nl eq "$top/run/$cell/$cell.$MC(char_view).spice"} {
-        lassign [run tclsh $top/scripts/cell.tcl $cell -ifstale] rc out
-        if {$rc} { bad "$cell: make cell: [lastline $out]"; continue }
-    }
-    if {![file exists $nl]} { bad "$cell: no energy netlist $nl"; continue }
-    set erows [md_table $md "| corner | precharge, mean"]
-    set dir $work/energy
-    file mkdir $dir
-    file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $dir/.spiceinit
-    foreach c $MC(corners) {
-        set t0 [clock milliseconds]
-        set c0 [child_cpu]
-        if {[catch {energy_check $cell $nl $c $slew [lindex $MC(report_loads) end] $dir} E]} { bad "$cell $c energy: $E"; continue }
-        puts "     t12: energy of $cell at $c, [dict size $E] vectors: [format %.1f [expr {[child_cpu] - $c0}]] CPU-s, [secs_since $t0] s"
-        set sp 0.0; set se 0.0; set worst -1e99; set wv ""
-        dict for {k v} $E {
-            lassign $v p e vec
-            set sp [expr {$sp + $p}]; set se [expr {$se + $e}]
-            if {$p + $e > $worst} { set worst [expr {$p + $e}]; set wv $vec }
-        }
-        set N [dict size $E]
-        set row [lsearch -inline -index 0 $erows $c]
-        if {$row eq ""} { bad "$cell $c: no energy row in the report"; continue }
-        foreach {what col val} [list "mean precharge" 1 [expr {$sp / $N}] "mean evaluate" 2 [expr {$se / $N}] \
-                "mean cycle" 3 [expr {($sp + $se) / $N}] "worst cycle" 4 $worst] {
-            gate "$cell $c energy, $what (fJ; report, this test)" [lindex [lindex $row $col] 0] [format %.4f $val] $MC(report_energy_tol_pct)
-        }
-        set ones [lmap p [dict get $info inputs] {if {($wv >> [lsearch [dict get $info inputs] $p]) & 1} { set p } else continue}]
-        puts "     this test's worst vector at $c: ([join $ones +]) [format %.3f $worst] fJ; the report's: [lindex $row 4]"
-    }
+    if {[catch {derive $cell $md} T]} { bad "$cell: $T"; continue }
+    judge $cell $md $T
+    if {[llength $parts] == [llength $allparts]} { report_cases $cell $md $T } else { puts "note: -only $parts: no figure coverage and no planted report cases" }
 }
-finish [expr {[llength $full] ? "t12 reports of [join $full {, }] ($parts): delays off the grid and energy by independent simulations, delays at table loads and leakage = Liberty, static reference re-derived" : "t12 no released module with a static reference yet (pending lines above)"}]
+finish [expr {[llength $full] ? "t12 reports of [join $full {, }] ($parts): size, devices, stacks from the views; delays off the grid and energy by independent simulations; delays at table loads and leakage = Liberty; static reference re-derived; every figure checked; planted report cases" : "t12 no released module with a static reference yet (pending lines above)"}]

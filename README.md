@@ -100,7 +100,8 @@ line) stops with one `nokit` line.
   `blocks/` test blocks for OpenROAD-flow-scripts.
 - `lef/`, `lib/`, `verilog/` committed views; `reports/` one short report per cell.
 - `tests/` the suite; `tests/cases/` inputs the project wrote, `tests/fixtures/` inputs
-  taken from elsewhere (none yet).
+  taken from elsewhere (the `../shared/cases/c-*` cases the suite runs, listed in
+  `tests/fixtures/README.md`).
 - `run/` everything generated (git-ignored): GDS, extraction, logs, flow results.
 
 ## Tests
@@ -240,15 +241,38 @@ line) stops with one `nokit` line.
    line and nothing copied (`tests/cases/release/`); the views as char writes them are
    released.
 12. `t12_report` (modules with a released Liberty and a static reference in `ref/`:
-   me_g1new_x1) every figure of a module's report against a second, independent
-   simulation: the energy per cycle (mean and worst) by decks of its own
-   within 5 % (x1.06 / x0.94 planted on the numbers fail, x1.04 / x0.96 pass); the
-   delays at grid loads (the specify point, 1 fF) and the leakage equal the committed
-   Liberty's (which t10's bench re-simulates); the 5 fF delays against its own simulation
-   (every vector its own instance) within max(3 %, 2 ps), x(1 +- 1.2 tol) failing and
-   x(1 +- 0.8 tol) passing, the best vector in place of the worst and evaluate and
-   precharge exchanged failing; the static reference's OpenSTA delay recomputed from
-   the kit Liberty's tables (x1.0012 / x0.9988 fail), and a wrong static function caught.
+   me_g1new_x1) every figure of a module's report, and a FAIL naming the report line of
+   any table cell or number that no check reads (every cell of every table, every number
+   outside the tables that is not part of a name):
+   - from the views, read by the test itself: the size and sites (the LEF's SIZE, the
+     site width of `tech/me_site.lef`), the area ratio to the static reference, the
+     transistors (the C-only extraction's sg13_lv_nmos and sg13_lv_pmos), the longest
+     series stacks and the dynamic nodes with their stacks and feet (its own derivation,
+     which gives 5 footed and 4 unfooted on `tests/cases/stack/five_*.spice`); the DRC and
+     LVS rows must be the verdicts t1 gates (0 errors, match);
+   - equal to the committed Liberty (which t3 compares with t2's characterisation at every
+     point and t10's bench re-simulates at the specify point): the delays at the specify
+     point and the 1 fF table load, the leakage, its state count and its least and largest
+     states;
+   - against its own simulations (its own decks): the 5 fF delays (every vector its own
+     instance) within max(3 %, 2 ps), x(1 +- 1.2 tol) failing and x(1 +- 0.8 tol) passing,
+     the best vector in place of the worst and evaluate and precharge exchanged failing,
+     and each named worst vector's delay within that tolerance of the worst; the energy
+     per cycle (mean and worst) within 5 % (x1.06 / x0.94 planted on the numbers fail,
+     x1.04 / x0.96 pass), and the named worst vector's energy within 5 % of the worst;
+   - the static reference: ref/run.tcl again (cells, area, OpenSTA delays), OpenSTA's
+     delay recomputed from the kit Liberty's tables (x1.0012 / x0.9988 fail), a wrong
+     static function caught, the CDL delay and ratio columns;
+   - the numbers of the method text (slews, loads, vector and event counts, the energy
+     sequence, simulator options, tolerances) against `tech/params.tcl`, the Liberty and
+     its own counts;
+   - planted report cases, each one text edit of a copy of the report judged without new
+     simulation, each FAIL naming the edited line: `tests/fixtures/c-report/cases.tsv`
+     (size, transistors, stack, a dynamic node's stack, the area ratio, and a control)
+     and `../shared/cases/c-report/` when it is there, and `tests/cases/report/cases.tsv`
+     (29 rows: every other kind of figure, tolerance cases just inside and past, a number
+     added that nothing checks, a garbled table header and number, and a wording edit
+     that must pass).
 13. `t13_hold` the hold bench behind me_g1new_x1 having no keepers
    (`schematics/sizing/me_g1new_x1_hold.tcl`) on the C-only extraction
    `run/me_g1new_x1/me_g1new_x1.cap.spice`, every one of the 256 vectors held for
