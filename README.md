@@ -14,7 +14,7 @@ independent bench, routed in the test block, and reported beside its static equi
 ## Quick start (fresh machine)
 
 Set up and run the main job (build, check and characterise every cell; 8908 s wall
-(2 h 28 min), 17541 CPU-s on 2 cores, nearly all of it me_g1new_x1's full
+(2 h 28 min), 17541 CPU-s on 2 cores of machine X of "Times", nearly all of it me_g1new_x1's full
 characterisation, one core a corner: UNMET.md row 12; the run is named under "Times"):
 
     make setup lib
@@ -35,7 +35,7 @@ is missing (`nokit` for the kit).
 |---|---|---|
 | `make cell C=me_dand2_x1` | Magic (batch, kit tech) reads `cells/C.mag`, runs Magic DRC, writes GDS (plus the pSD bands of `tech/params.tcl`), LEF, the LVS netlist (`ext2spice lvs`), the extracted netlist with C and with R+C (`extresist`), and the CDL of the xschem schematic | `run/C/` |
 | `make check C=me_dand2_x1` | ONE kit KLayout DRC run (`run_drc.py --no_density`, maximal rule set, one worker; about 2x a bare run on the cell) on one GDS (`scripts/libdrc.py`) holding the cell alone, beside itself in every orientation (R0 MX MY R180) in rows stacked at the 7.56 um pitch on shared VSS rails, on top of itself, between kit cells (tie, decap, fill, antenna, flop, latch, logic) in both kit rows it spans, and a kit-only control region; each error is named by the placements it touches; then LVS against the schematic twice: netgen with the kit setup (1 % on w and l; a property error fails like a topology error) and the kit's KLayout deck (`run_lvs.py --run_mode=deep`, strict about top-level ports, verdict read from its log and `.lvsdb`, `scripts/lvs_kit.tcl`); both also compare the port order of the cell's `.subckt` line with the interface of `cells/LIST` (data inputs in registry order, clock, outputs in registry order, power, ground): netgen in the layout netlist and the CDL, the kit deck in the CDL (the GDS holds no order), failing with one line naming the cell, the file and the ports (`LVS FAIL C: port order of .subckt C in F: A1 and A0 exchanged (...)`); runs `make cell` first when run/C/ is missing or older than `cells/C.mag`, `schematics/C.sch` or `schematics/C.sym` | `run/C/check/` |
-| `make libcheck` | the same for the whole library in one DRC start-up: every cell beside every other cell in every orientation (a configuration and its mirror image once: 4N^2+2N side-by-side and 8N^2+2N stacked abutments), then both LVS per cell; 17 s for today's library, about 6-8 minutes on one core for 30 cells | `run/libcheck/` |
+| `make libcheck` | the same for the whole library in one DRC start-up: every cell beside every other cell in every orientation (a configuration and its mirror image once: 4N^2+2N side-by-side and 8N^2+2N stacked abutments), then both LVS per cell, beside the DRC run (time: "Times" below) | `run/libcheck/` |
 | `tclsh char/run.tcl C -corners tt,ss ?-points all\|spec\|replay?` | one ngspice session per corner on the C-only extracted netlist (`run/C/C.cap.spice`): every input vector against `cells/C.v`, then Liberty per corner (every table the worst over its vector set), the record of worst members beside it (`C_<corner>.worst`: the member that gave each value) and Verilog with specify; OpenSTA and Yosys read the Liberty without warning (`char/README.md`, which is also the contract of what each entry means); `-points replay` simulates every point of every table again on the member the committed record (`lib/C_<corner>.worst`) names, for comparison with the committed Liberty; builds the cell's views first when missing or stale | `run/C/char/` |
 | `tclsh bench/run.tcl C -corners tt,ss ?-points all\|spec?` | the independent bench: its own decks and measurements re-simulate every Liberty entry kind at the corners and middle of every table and the specify point (`-points spec`: the specify point and the 1 fF report load alone), each over its full vector set, and compare with `lib/C_<corner>.lib` (`bench/README.md`); a corner runs as parts (timing points, pin capacitance, leakage, setup/hold points, max_capacitance loads), MC_JOBS at a time | `run/C/bench/` |
 | `make func C=me_g1new_x1` | `tclsh func/run.tcl C -corners tt,ss`: the extraction on every input vector (each also after the all-ones vector), inputs changing in precharge as flops drive them, against the paper's equations computed by the check itself (`func/equations.tcl`), with a glitch limit (0.3 VDD) and supply-current limits in every precharge and evaluate phase (`func/README.md`) | `run/C/func/` |
@@ -48,27 +48,28 @@ is missing (`nokit` for the kit).
 | `make test` | the test suite | `run/tests/` |
 | `make die`, `make corners`, `make block TREE=bk32` | not built yet: one line naming their row in UNMET.md | |
 
-Times, each from the run named beside it (all on this workplace's machine: 8-core Intel
-Xeon @ 2.00 GHz, Debian; "2 cores" = `taskset` to two of them with `MC_JOBS=2`, "4 cores"
-likewise; CPU = user + sys of everything the command started; dates 2026-12-17).  This
-machine is slower than the one the figures of earlier notes came from (me_dand2_x1's
-characterisation: 83 CPU-s a corner here against 44-45 there), so those figures are gone.
+Times, each from the run named beside it, on one of two machines of this workplace:
+**X**, an 8-core Intel Xeon @ 2.00 GHz (Debian; runs of 2026-12-17), and **E**, an 8-core
+AMD EPYC (Debian 13; runs of 2026-12-18); "2 cores" = `taskset` to two of them with
+`MC_JOBS=2`, "4 cores" likewise; CPU = user + sys of everything the command started.
+X is slower than the machine the figures of earlier notes came from (me_dand2_x1's
+characterisation: 83 CPU-s a corner on X against 44-45 there), so those figures are gone.
+One figure a command: where a command was timed again, the older figure is gone.
 
 | command | wall | CPU | run |
 |---|---|---|---|
-| `make setup lib` (every cell: views, check, libcheck, full characterisation) | 8908 s | 17541 s | fresh clone of commit 529170a, 2 cores, empty HOME |
+| `make setup lib` (every cell: views, check, libcheck, full characterisation) | 8908 s | 17541 s | X, fresh clone of commit 529170a, 2 cores, empty HOME |
 | of which `make cell` | 3 s a cell | | the same run |
-| of which the LVS of `make libcheck` / its one kit DRC run | 15 s (me_dand2_x1), 28 s (me_g1new_x1) / 76 s | | the same run |
 | of which `char/run.tcl me_dand2_x1 -corners tt,ss` | 84 s | ngspice 83.2 (tt) + 82.0 (ss) | the same run |
 | of which `char/run.tcl me_g1new_x1 -corners tt,ss` (full) | 8740 s | ngspice 8656 (tt) + 8556 (ss) | the same run |
-| `char/run.tcl me_g1new_x1 -points replay -record run/me_g1new_x1/char` | 2100 s (both corners, one core each) | ngspice 2045 (tt) + 1949 (ss) | work tree of commit 7d36b48, 2 cores, on the record of the run above: every number within 1 % of that run's Liberty |
-| `make release C=me_dand2_x1` (its bench `-points all`) | 35 s | 128 s | work tree of commit b1dcbd7, 4 cores |
-| `make release C=me_g1new_x1` (its bench `-points all`) | 2920 s (bench 2916 s: BENCH PASS, 1066 entries a corner) | 16683 s | work tree of commit 7d36b48, 6 cores (`MC_JOBS=6`) |
-| `make check C=me_dand2_x1` / `C=me_g1new_x1` | 46.5 s / 48.4 s | 54 s / 55 s | work tree of commit e1a28b2, 2 cores |
-| `make libcheck` | 66.8 s | 81.5 s | the same |
-| `tclsh schematics/sizing/me_g1new_x1_hold.tcl -netlist run/me_g1new_x1/me_g1new_x1.cap.spice` | 57 s | ss 31.4 + tt125 25.5 (ngspice) | work tree of commit b870939, 2 cores |
+| `char/run.tcl me_g1new_x1 -points replay -record run/me_g1new_x1/char` | 2100 s (both corners, one core each) | ngspice 2045 (tt) + 1949 (ss) | X, work tree of commit 7d36b48, 2 cores, on the record of the run above: every number within 1 % of that run's Liberty |
+| `make release C=me_dand2_x1` (its bench `-points all`) | 35 s | 128 s | X, work tree of commit b1dcbd7, 4 cores |
+| `make release C=me_g1new_x1` (its bench `-points all`) | 2920 s (bench 2916 s: BENCH PASS, 1066 entries a corner) | 16683 s | X, work tree of commit 7d36b48, 6 cores (`MC_JOBS=6`) |
+| `make check C=me_dand2_x1` / `C=me_g1new_x1` | 46.5 s / 48.4 s | 54 s / 55 s | X, work tree of commit e1a28b2, 2 cores |
+| `make libcheck` | 34.0 s: its one kit DRC run 34 s, beside it the LVS of me_dand2_x1 4 s and of me_g1new_x1 9 s (netgen and kit deck each) | 41.7 s | E, work tree of commit 6b0ad95, 2 cores (`taskset -c 4,5`), other jobs on the other six |
+| `tclsh schematics/sizing/me_g1new_x1_hold.tcl -netlist run/me_g1new_x1/me_g1new_x1.cap.spice` | 57 s | ss 31.4 + tt125 25.5 (ngspice) | X, work tree of commit b870939, 2 cores |
 | `make block TREE=spine` + `make block_signoff TREE=spine` + t5's cases (`tests/run.tcl -only t5`) | 259 s | 322 s | the same |
-| `.ci/run` (`make test`: 13 passed, 0 failed; t2 2528 s of it, t10 1437 s, t6 1050 s) | 2610 s | 12077 s | fresh clone of commit 94ddbb6 with ../shared beside it, CI=true, empty HOME, all 8 cores (`MC_JOBS=8`); on 2 cores it would take at least 12077 / 2 = 6039 s, not measured (UNMET.md row 14) |
+| `.ci/run` (`make test`: 13 passed, 0 failed; t2 2528 s of it, t10 1437 s, t6 1050 s) | 2610 s | 12077 s | X, fresh clone of commit 94ddbb6 with ../shared beside it, CI=true, empty HOME, all 8 cores (`MC_JOBS=8`); on 2 cores it would take at least 12077 / 2 = 6039 s, not measured (UNMET.md row 14) |
 
 Cores: `MC_JOBS` (environment; default `nproc`) is the most processes one stage runs at
 once: `char/run.tcl` simulates at most MC_JOBS corners at a time, `bench/run.tcl` at
