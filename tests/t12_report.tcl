@@ -720,13 +720,8 @@ proc derive {cell md} {
         puts "     t12: $cell from the views: LEF $w x $h um, site $site $sw um, $nn nmos + $np pmos, dynamic nodes [dict size $dyn], pmos series [series_max $ports $devs p]"
     }
     if {"delays" in $parts && [llength [dict get $T simloads]]} {
-        # the netlist the report names for its simulated delays
-        if {![regexp {one session a corner on\s+`([^`]+)`} $md - dnl]} { error "the report names no delay netlist" }
-        if {[file pathtype $dnl] ne "absolute"} { set dnl $top/$dnl }
-        if {![file exists $dnl]} { error "the report's delay netlist $dnl does not exist" }
-        set ddir $work/delays
-        file mkdir $ddir
-        file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $ddir/.spiceinit
+        set dnl [report_netlist $md {one session a corner on\s+`([^`]+)`} delay]
+        set ddir [deck_dir delays]
         foreach c $MC(corners) {
             foreach load [dict get $T simloads] {
                 set t0 [clock milliseconds]; set c0 [child_cpu]
@@ -751,12 +746,8 @@ proc derive {cell md} {
         }
     }
     if {"energy" in $parts} {
-        if {![regexp {netlist\s+`([^`]+)`} $md - enl]} { error "the report names no energy netlist" }
-        if {[file pathtype $enl] ne "absolute"} { set enl $top/$enl }
-        if {![file exists $enl]} { error "no energy netlist $enl" }
-        set dir $work/energy
-        file mkdir $dir
-        file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $dir/.spiceinit
+        set enl [report_netlist $md {netlist\s+`([^`]+)`} energy]
+        set dir [deck_dir energy]
         foreach c $MC(corners) {
             set t0 [clock milliseconds]; set c0 [child_cpu]
             dict set T energy $c [energy_check $cell $enl $c [dict get $T slew] [lindex $MC(report_loads) end] $dir]
@@ -764,6 +755,20 @@ proc derive {cell md} {
         }
     }
     return $T
+}
+# the netlist the report names (RE's capture), relative to the tree or absolute; it must exist
+proc report_netlist {md re what} {
+    if {![regexp $re $md - f]} { error "the report names no $what netlist" }
+    if {[file pathtype $f] ne "absolute"} { set f $::top/$f }
+    if {![file exists $f]} { error "the report's $what netlist $f does not exist" }
+    return $f
+}
+# a folder of this test's decks, with the kit's .spiceinit
+proc deck_dir {name} {
+    set d $::work/$name
+    file mkdir $d
+    file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $d/.spiceinit
+    return $d
 }
 proc lef_size {f} {
     if {![regexp {SIZE\s+([\d.]+)\s+BY\s+([\d.]+)} [read_file $f] - w h]} { error "no SIZE in $f" }
