@@ -143,7 +143,7 @@ if {[lindex $argv 0] eq "-specify"} {
     lassign $argv - vfile libdir c
     lassign [specify_check $vfile $libdir $c] bad lines
     foreach l $lines { puts "  $l" }
-    if {[llength $bad]} { puts "SPECIFY FAIL $c: [lindex $bad 0]"; exit 1 }
+    if {[llength $bad]} { puts "SPECIFY FAIL $c: [file tail $vfile]: [lindex $bad 0]"; exit 1 }
     puts "SPECIFY PASS $c: [llength $lines] specify paths of [file tail $vfile] equal the Liberty"
     exit 0
 }

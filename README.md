@@ -39,6 +39,7 @@ is missing (`nokit` for the kit).
 | `tclsh char/run.tcl C -corners tt,ss ?-points all\|spec\|replay?` | one ngspice session per corner on the C-only extracted netlist (`run/C/C.cap.spice`): every input vector against `cells/C.v`, then Liberty per corner (every table the worst over its vector set), the record of worst members beside it (`C_<corner>.worst`: the member that gave each value) and Verilog with specify; OpenSTA and Yosys read the Liberty without warning (`char/README.md`, which is also the contract of what each entry means); `-points replay` simulates every point of every table again on the member the committed record (`lib/C_<corner>.worst`) names, for comparison with the committed Liberty; builds the cell's views first when missing or stale | `run/C/char/` |
 | `tclsh bench/run.tcl C -corners tt,ss ?-points all\|spec?` | the independent bench: its own decks and measurements re-simulate every Liberty entry kind at the corners and middle of every table and the specify point (`-points spec`: the specify point and the 1 fF report load alone), each over its full vector set, and compare with `lib/C_<corner>.lib` (`bench/README.md`); a corner runs as parts (timing points, pin capacitance, leakage, setup/hold points, max_capacitance loads), MC_JOBS at a time | `run/C/bench/` |
 | `make func C=me_g1new_x1` | `tclsh func/run.tcl C -corners tt,ss`: the extraction on every input vector (each also after the all-ones vector), inputs changing in precharge as flops drive them, against the paper's equations computed by the check itself (`func/equations.tcl`), with a glitch limit (0.3 VDD) and supply-current limits in every precharge and evaluate phase (`func/README.md`) | `run/C/func/` |
+| `tclsh scripts/vmodel.tcl C verilog/C.v ?-source S.v? ?-out D?` | the delivered Verilog model: `structure` (the file is `cells/C.v`, or S.v, plus exactly `char/run.tcl`'s header line and specify block, byte for byte) and `simulation` (the file under `iverilog -gspecify`, every input vector through CLK low, inputs set, CLK high, CLK low: every output 0 in precharge, the paper's equations in evaluate, rising only in evaluate and falling only in precharge); one line each, then `VMODEL PASS` or `VMODEL FAIL` naming the file and the first difference (the line, or the vector and output) | `run/C/vmodel/` |
 | `tclsh schematics/sizing/me_g1new_x1_hold.tcl ?-netlist F? ?-out D? ?-judge D?` | the hold bench behind the keeperless decision: every vector held for `MC(hold_eval_ns)` of evaluate at ss and at tt 125 C, every held dynamic node >= 0.8 VDD, every low output <= 0.1 VDD; `-judge D` gives the verdict on the levels in `D/<condition>/ngspice.log` without simulating | `run/sizing/` |
 | `make release C=me_dand2_x1` | copies the regenerated LEF, Liberty with its record of worst members (the corners of `MC(corners)`, each only if its header names its corner, only from a full characterisation (not `-points spec` or `replay`) whose netlist signature, and its record's, is that of `run/C/C.cap.spice` as it is now, and only when the independent bench passes it at every point it checks, `-points all`) and Verilog (only with specify delays from `MC(spec_corner)`, tt) into `lef/`, `lib/`, `verilog/` (the committed views); refuses with one line otherwise | |
 | `make report C=me_g1new_x1` | `reports/C.md` and `.png`: size, devices, longest series stack, the dynamic nodes with their stacks and feet (`scripts/stack.tcl`), DRC and LVS verdicts, CLK->output delays and leakage from the committed Liberty (at the specify point and the 1 fF grid load), CLK->output delays at 5 fF (off the grid: its own simulation of the contract, worst over the full vector sets), energy per cycle (mean and worst vector, its own simulation), and for a module the same function synthesised by Yosys onto sg13g2_stdcell (`ref/`: area, OpenSTA delay) (needs `make check` first) | `reports/` |
@@ -100,7 +101,7 @@ line) stops with one `nokit` line.
   `blocks/` test blocks for OpenROAD-flow-scripts.
 - `lef/`, `lib/`, `verilog/` committed views; `reports/` one short report per cell.
 - `tests/` the suite; `tests/cases/` inputs the project wrote, `tests/fixtures/` inputs
-  taken from elsewhere (none yet).
+  taken from elsewhere (`tests/fixtures/README.md`).
 - `run/` everything generated (git-ignored): GDS, extraction, logs, flow results.
 
 ## Tests
@@ -133,15 +134,42 @@ line) stops with one `nokit` line.
    shapes; every number of the committed Liberty, at every point of every table and
    every attribute, within 1 % (or 0.5 ps in timing tables) of t2's (`scripts/libcmp.tcl`);
    the committed Liberty, its record and the netlist t2 simulated are one netlist (their
-   signatures, `char/lib.tcl` `ch::netsig`); specify delays equal the Liberty's; then the
-   planted single-number cases, each a copy of the committed Liberty with one number
-   edited (`bench/libfault.tcl` `point`) against t2's Liberty: the rows of
-   `tests/fixtures/c-libpoint/cases.tsv` and of `../shared/cases/c-libpoint/` when it is
-   there (a number halved, doubled or x1.012, max_capacitance doubled, on both cells),
-   `tests/fixtures/c-minmax/cases.tsv` (a point of a worst-over-vectors table set to the
-   least vector's value) and `tests/cases/libpoint/cases.tsv` (constraint, internal
-   power, transition and pin capacitance entries x2, x0.5, x1.012, x0.988 fail, x1.008,
-   x0.992 and a factor-1 control pass): each FAIL must name the planted entry.
+   signatures, `char/lib.tcl` `ch::netsig`); the delivered Verilog model `verilog/C.v` of
+   every released cell (the file a user simulates), three ways: its specify delays equal
+   the committed Liberty's (`scripts/libcmp.tcl -specify`); it is `cells/C.v` (the model
+   t2 checks against the extraction) plus exactly what `char/run.tcl` adds, its header
+   line and one specify block before `endmodule` (the paths of `ch::specify_arcs` in
+   order, corner `MC(spec_corner)`, the kit grid's slew and load at `MC(spec_point)`),
+   byte for byte; and the file itself, compiled with `iverilog -gspecify` under a
+   testbench of its own (`scripts/vmodel.tcl`, `vm::testbench`), takes every input vector
+   (4 for me_dand2_x1, 256 for me_g1new_x1) through CLK low with the inputs set, CLK high,
+   CLK low, every output 0 in both precharge samples and equal to the paper's equations
+   (`func/equations.tcl`, not `cells/C.v`) in evaluate, and no output moving other than
+   rising in evaluate or falling in precharge; a compiler or simulator message,
+   an output line not of the testbench's form, a missing or repeated vector or a wrong
+   count fails.  Its cases, each a copy of the committed files with one text edit (it
+   must occur exactly once, else the case fails) through the same three checks, with the
+   expected verdict, a FAIL naming the file and the line, path or vector and output: the
+   rows of `tests/fixtures/c-vmodel/cases.tsv` and of `../shared/cases/c-vmodel/` when it
+   is there (issue 29: GG's last term `g0` made `p0`, wrong on 16 of 256 vectors, FAIL;
+   unchanged, PASS) and `tests/cases/vmodel/cases.tsv` (each naming the checks that must
+   catch it: a specify path made conditional or `*>` and a comment or the header line
+   edited (structure alone), a statement added after the specify block (GP set at every
+   rising clock edge, or pulsed high for 1 ns there and set back to its function), a
+   precharge value 1 or x, GP's term `p0` made `g0`, AND made OR in me_dand2_x1, the
+   model stopping the simulation early, printing a line of its own or a forged vector,
+   the module renamed (structure and simulation), the issue's edit in both `cells/C.v`
+   and `verilog/C.v` (simulation alone), a delay's first digit changed (specify alone),
+   an unchanged me_dand2_x1 (PASS)); `tclsh tests/t3_views.tcl -only vmodel` runs this
+   part alone (it needs no t1 or t2 output).  Then the planted single-number cases, each
+   a copy of the committed Liberty with one number edited (`bench/libfault.tcl` `point`)
+   against t2's Liberty: the rows of `tests/fixtures/c-libpoint/cases.tsv` and of
+   `../shared/cases/c-libpoint/` when it is there (a number halved, doubled or x1.012,
+   max_capacitance doubled, on both cells), `tests/fixtures/c-minmax/cases.tsv` (a point
+   of a worst-over-vectors table set to the least vector's value) and
+   `tests/cases/libpoint/cases.tsv` (constraint, internal power, transition and pin
+   capacitance entries x2, x0.5, x1.012, x0.988 fail, x1.008, x0.992 and a factor-1
+   control pass): each FAIL must name the planted entry.
    On the extraction t1 makes, t2's replay of me_g1new_x1 differs from the full run of
    the committed Liberty (on another extraction of the same layout: Magic orders the
    coupling capacitors otherwise) at 37 (tt) and 52 (ss) of 6869 numbers, by up to

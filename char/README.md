@@ -401,7 +401,13 @@ delays come from the **tt** Liberty (or from the first corner run, if tt is not 
 and for every output O of a cell with several, `(CLK => O)` and `(P => O)` for every
 data arc P->O.  An output only ever falls because of CLK, so a fall "from" a data pin
 uses the precharge delay. The
-file is compiled with `iverilog -gspecify`.
+file is compiled with `iverilog -gspecify`.  Its paths and their order come from
+`ch::specify_arcs` (for each output: CLK, then every data input that can raise it) and
+its text from `ch::verilog_text` (`char/lib.tcl`): one header line, `cells/CELL.v`, and
+the specify block before the last `endmodule`, nothing else.  `scripts/vmodel.tcl`
+rebuilds a delivered `verilog/CELL.v` with the same two procs (delays read from the
+file) and requires it byte for byte, and simulates it against the paper's equations
+(t3).
 
 ## Independent check
 
