@@ -2,6 +2,7 @@
 # that maps each cell of cells/LIST to its proc.  func/run.tcl computes every expected
 # output from these procs alone: not from the registry's `function` nor from the Verilog
 # model (both are written by the same hands as the cell; the equations are the paper's).
+# scripts/vmodel.tcl judges the delivered Verilog model (verilog/CELL.v) by the same procs.
 #
 # A proc takes a dict input pin -> 0/1 and returns a dict output pin -> 0/1, one entry
 # for each output of the cell.  Reference: ../shared/refs/perri-corsonello-radix4-prefix-trees.txt

@@ -8,6 +8,8 @@ compares its outputs with the paper's equations, computed by the check itself
 are written by the same hands as the cell; char/'s functional check compares with the
 Verilog model).  It also flags glitches on outputs that must stay low and checks the
 settled supply current of every precharge and every evaluate phase against written limits.
+The same equation procs judge the delivered Verilog model `verilog/CELL.v` in t3
+(`scripts/vmodel.tcl`: the file under `iverilog -gspecify` on every input vector).
 
 * `CELL`: a cell of `cells/LIST` (pins from there) with an equation proc in
   `func/equations.tcl`.
