@@ -50,7 +50,7 @@ proc case_rows {what {own ""}} {
     set files [list $top/tests/fixtures/$what/cases.tsv]
     if {$own ne ""} { lappend files $own }
     set sh [file normalize $top/../shared/cases/$what/cases.tsv]
-    if {[file exists $sh]} { lappend files $sh } else { puts "note: no $sh: the rows of tests/fixtures/$what/cases.tsv alone" }
+    if {[file exists $sh]} { lappend files $sh } else { puts "note: no $sh: the rows of tests/fixtures/$what/cases.tsv stand for it" }
     set rows {}
     foreach f $files {
         if {![file exists $f]} { bad "no case file $f"; continue }
