@@ -5,7 +5,9 @@
 # It releases the corners of MC(corners) only, each Liberty only when its header names
 # its corner, and the Verilog only when its specify delays come from MC(spec_corner)'s
 # Liberty (char/run.tcl -corners ff writes a Verilog with ff delays: that is refused),
-# and only when the independent bench passes that Liberty at every point it checks.
+# only when that Verilog is cells/CELL.v plus char's specify block and computes the paper's
+# equations (scripts/vmodel.tcl), and only when the independent bench passes that Liberty
+# at every point it checks.
 set top [file dirname [file dirname [file normalize [info script]]]]
 source $top/tech/params.tcl
 source $top/scripts/common.tcl
@@ -56,6 +58,15 @@ set v [read_file $r/char/$cell.v]
 if {![regexp "from ${cell}_(\\w+)\\.lib at input slew" $v - vc] || $vc ne $MC(spec_corner)} {
     set got [expr {[info exists vc] ? "the $vc Liberty" : "no Liberty named"}]
     fail "not released: run/$cell/char/$cell.v has specify delays from $got, not $MC(spec_corner) (run char/run.tcl $cell -corners [join $MC(corners) ,])"
+}
+# the model a user simulates: cells/CELL.v (the model the characterisation checked against
+# the extraction) plus char's header and specify block, and its function the paper's
+# equations on every vector (scripts/vmodel.tcl, the check t3 runs on verilog/CELL.v)
+set rc [catch {exec tclsh $top/scripts/vmodel.tcl $cell $r/char/$cell.v -out $r/release_vmodel 2>@1} vlog]
+if {$rc} {
+    set last [lsearch -inline -regexp [split $vlog \n] {^(VMODEL FAIL|error|nokit)}]
+    if {$last eq ""} { set last [lindex [split [string trim $vlog] \n] end] }
+    fail "not released: run/$cell/char/$cell.v is not the checked model: $last"
 }
 # the gate: the independent bench (bench/run.tcl) on the Liberty to be released, at every
 # table point it checks (the suite may check a large cell at the specify point only:

@@ -1,6 +1,7 @@
 # Test 11: make release takes only the corners of MC(corners), each Liberty only when its
 # header names its corner, and the Verilog only when its specify delays come from
-# MC(spec_corner), and only when the independent bench passes it (the release runs it at
+# MC(spec_corner) and is cells/CELL.v plus char's specify block computing the paper's
+# equations (scripts/vmodel.tcl), and only when the independent bench passes it (the release runs it at
 # every point), and only a full characterisation of the extraction as it is now, with its
 # record of worst members; otherwise one error line and nothing copied
 # (tests/cases/release/).
@@ -54,4 +55,4 @@ foreach f [lsort [glob tests/cases/release/*.case]] {
         bad "release $name: want '$want', got rc=$rc: [join $lines { | }]"
     } else { ok "release $name: [llength $lines] views released" }
 }
-finish "t11 make release refuses foreign corners and Verilog, a Liberty of another netlist, of a replay run or without its record, and a Liberty the bench fails"
+finish "t11 make release refuses foreign corners and Verilog, a Verilog model of another function, a Liberty of another netlist, of a replay run or without its record, and a Liberty the bench fails"

@@ -41,7 +41,7 @@ is missing (`nokit` for the kit).
 | `make func C=me_g1new_x1` | `tclsh func/run.tcl C -corners tt,ss`: the extraction on every input vector (each also after the all-ones vector), inputs changing in precharge as flops drive them, against the paper's equations computed by the check itself (`func/equations.tcl`), with a glitch limit (0.3 VDD) and supply-current limits in every precharge and evaluate phase (`func/README.md`) | `run/C/func/` |
 | `tclsh scripts/vmodel.tcl C verilog/C.v ?-source S.v? ?-out D?` | the delivered Verilog model: `structure` (the file is `cells/C.v`, or S.v, plus exactly `char/run.tcl`'s header line and specify block, byte for byte) and `simulation` (the file under `iverilog -gspecify`, every input vector through CLK low, inputs set, CLK high, CLK low: every output 0 in precharge, the paper's equations in evaluate, rising only in evaluate and falling only in precharge); one line each, then `VMODEL PASS` or `VMODEL FAIL` naming the file and the first difference (the line, or the vector and output) | `run/C/vmodel/` |
 | `tclsh schematics/sizing/me_g1new_x1_hold.tcl ?-netlist F? ?-out D? ?-judge D?` | the hold bench behind the keeperless decision: every vector held for `MC(hold_eval_ns)` of evaluate at ss and at tt 125 C, every held dynamic node >= 0.8 VDD, every low output <= 0.1 VDD; `-judge D` gives the verdict on the levels in `D/<condition>/ngspice.log` without simulating | `run/sizing/` |
-| `make release C=me_dand2_x1` | copies the regenerated LEF, Liberty with its record of worst members (the corners of `MC(corners)`, each only if its header names its corner, only from a full characterisation (not `-points spec` or `replay`) whose netlist signature, and its record's, is that of `run/C/C.cap.spice` as it is now, and only when the independent bench passes it at every point it checks, `-points all`) and Verilog (only with specify delays from `MC(spec_corner)`, tt) into `lef/`, `lib/`, `verilog/` (the committed views); refuses with one line otherwise | |
+| `make release C=me_dand2_x1` | copies the regenerated LEF, Liberty with its record of worst members (the corners of `MC(corners)`, each only if its header names its corner, only from a full characterisation (not `-points spec` or `replay`) whose netlist signature, and its record's, is that of `run/C/C.cap.spice` as it is now, and only when the independent bench passes it at every point it checks, `-points all`) and Verilog (only with specify delays from `MC(spec_corner)`, tt, and only when `scripts/vmodel.tcl` passes it: `cells/C.v` plus char's header and specify block, computing the paper's equations on every vector) into `lef/`, `lib/`, `verilog/` (the committed views); refuses with one line otherwise | |
 | `make report C=me_g1new_x1` | `reports/C.md` and `.png`: size, devices, longest series stack, the dynamic nodes with their stacks and feet (`scripts/stack.tcl`), DRC and LVS verdicts, CLK->output delays and leakage from the committed Liberty (at the specify point and the 1 fF grid load), CLK->output delays at 5 fF (off the grid: its own simulation of the contract, worst over the full vector sets), energy per cycle (mean and worst vector, its own simulation), and for a module the same function synthesised by Yosys onto sg13g2_stdcell (`ref/`: area, OpenSTA delay) (needs `make check` first) | `reports/` |
 | `make lib` | `make cell`, `make check` and `char/run.tcl` for every cell of `cells/LIST` | `run/` |
 | `make block TREE=spine` | the spine block through OpenROAD-flow-scripts (committed LEF and Liberty; GDS and CDL from `make cell`, run first when missing or stale): synthesis to the routed GDS, with the constraints of `blocks/spine/spec.tcl` | `run/block/spine/` |
@@ -265,7 +265,8 @@ line) stops with one `nokit` line.
    flipped, a table transposed, the least-leaky state as the cell's leakage, a pin
    capacitance at its smallest condition, a tt table in the ss file) that must each fail
    on their entry, and 28 tolerance boundary cases (`tests/cases/libfaults/`).
-11. `t11_release` `make release` refuses a Verilog with ff delays, a Liberty whose
+11. `t11_release` `make release` refuses a Verilog with ff delays, a Verilog whose function
+   is not the checked model's (issue 29's edit: `scripts/vmodel.tcl` fails it), a Liberty whose
    header names another corner and a Liberty the bench fails (its area doubled), with one
    line and nothing copied (`tests/cases/release/`); the views as char writes them are
    released.
