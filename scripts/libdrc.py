@@ -7,11 +7,15 @@ SPEC, one directive a line ('#' starts a comment):
                               case (a planted test case, reported apart)
   cell NAME GDS [SRC]         a library cell of the current group: cell SRC (default NAME)
                               of GDS, named NAME here (a renamed copy when SRC != NAME)
-  plant WHERE LAYER DT x0 y0 x1 y1
-                              a rectangle added to cell WHERE (cell coordinates; a cell of
-                              this group only) or to the region WHERE of this group (region
-                              coordinates: x from its left, y from its bottom)
-Regions, one above the other, MC(libdrc_gap) apart:
+  plant WHERE LAYER DT x0 y0 x1 y1 [x2 y2 ...]
+                              a shape added to cell WHERE (cell coordinates; a cell of this
+                              group only) or to the region WHERE of this group (region
+                              coordinates: x from its left, y from its bottom): with two
+                              points the rectangle they span, with three or more the polygon
+                              through them.  A cell's shapes go in before the group is
+                              placed, so its bounding box in OUT.place holds them
+Regions, one above the other, MC(libdrc_gap) apart (above the highest frame of a region
+or, when a planted shape reaches higher, above its placement's bounding box):
   alone    every cell alone
   pairs    every cell beside itself and every other cell, every orientation on each side
            (R0 MX MY R180), in rows of at most MC(libdrc_row_w) stacked at the double-row
@@ -38,8 +42,9 @@ shapes in the top cell).
 Writes OUT.gds (top cell TOP) and OUT.place:
   group NAME ROLE
   region GROUP NAME KIND x0 y0 x1 y1         (KIND: check, or control for control)
-  place GROUP REGION CELL ORIENT x0 y0 x1 y1 X0 Y0 X1 Y1
-                                   (the placed frame, prBoundary 189/4, and bounding box)
+  place GROUP REGION CELL ORIENT x0 y0 x1 y1 X0 Y0 X1 Y1 OX OY
+                                   (the placed frame, prBoundary 189/4, its bounding box
+                                   and where the cell's origin lies)
 """
 import os, sys
 import klayout.db as db
@@ -122,6 +127,15 @@ def cut(seq, size, limit):
     return pieces
 
 
+def shape(pts):
+    """The shape of a plant's coordinates: two points the rectangle they span, three or
+    more the polygon through them."""
+    v = [float(p) for p in pts]
+    if len(v) == 4:
+        return db.DBox(*v)
+    return db.DPolygon([db.DPoint(v[i], v[i + 1]) for i in range(0, len(v), 2)])
+
+
 class Builder:
     def __init__(self, top):
         mc = params.load()
@@ -131,7 +145,7 @@ class Builder:
         self.row_w = params.num(mc, 'libdrc_row_w')
         self.kit_names = params._tcl_list(mc['libdrc_kit_cells'])
         self.ly = db.Layout()
-        self.ly.dbu = 0.001
+        self.ly.dbu = params.num(mc, 'gds_dbu')
         self.top = self.ly.create_cell(top)
         self.frame = self.ly.layer(189, 4)
         self.cells = {}          # name -> Cell (ours and the kit's)
@@ -139,6 +153,7 @@ class Builder:
         self.boxes = {}          # name -> its bounding box, all layers (DBox)
         self.lines = []          # the .place file
         self.y = 0.0             # the next region starts here
+        self.reach = 0.0         # the highest top of a bounding box placed so far
         root = os.environ.get('PDK_ROOT') or '/opt/pdk'
         kit = os.path.join(root, 'ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds')
         if not os.path.exists(kit):
@@ -191,8 +206,10 @@ class Builder:
         else:
             self.top.insert(db.DCellInstArray(c.cell_index(), t))
         bb = t * self.boxes[name]
+        self.reach = max(self.reach, bb.top)
+        org = t * db.DPoint(0, 0)
         self.lines.append(f'place {group} {region} {name} {o} {x:.3f} {y:.3f} {x + b.width():.3f} {y + b.height():.3f}'
-                          f' {bb.left:.3f} {bb.bottom:.3f} {bb.right:.3f} {bb.top:.3f}')
+                          f' {bb.left:.3f} {bb.bottom:.3f} {bb.right:.3f} {bb.top:.3f} {org.x:.3f} {org.y:.3f}')
         return b.width()
 
     def kit_row(self, group, region, seq, x, y, rows='both'):
@@ -266,6 +283,12 @@ class Builder:
         def control(y0):
             return self.kit_row(name, 'control', kit_seq, 0.0, y0), H
 
+        # the shapes planted into this group's cells first, so that each placement's
+        # bounding box (OUT.place) holds them
+        for where, layer, dt, *pts in plants:
+            if where in cells:
+                self.cells[where].shapes(self.ly.layer(int(layer), int(dt))).insert(shape(pts))
+                self.boxes[where] = self.cells[where].dbbox()
         body = {'alone': alone, 'pairs': pairs, 'stack': stack, 'kit': kit, 'control': control}
         origin = {}
         for r in regions:
@@ -277,16 +300,15 @@ class Builder:
             w, h = body[r](y0)
             kind = 'control' if r == 'control' else 'check'
             self.lines.append(f'region {name} {r} {kind} 0.000 {y0:.3f} {w:.3f} {y0 + h:.3f}')
-            self.y = y0 + h + self.gap
-        for where, layer, dt, *box in plants:
-            x0, y0, x1, y1 = (float(v) for v in box)
+            # the next region MC(libdrc_gap) above this one, and above every shape placed in
+            # it (a planted shape may reach above the frames)
+            self.y = max(y0 + h, self.reach) + self.gap
+        for where, layer, dt, *pts in plants:
             if where in origin:
-                target, y0, y1 = self.top, y0 + origin[where], y1 + origin[where]
-            elif where in cells:
-                target = self.cells[where]
-            else:
+                self.top.shapes(self.ly.layer(int(layer), int(dt))).insert(
+                    db.DTrans(db.DVector(0, origin[where])) * shape(pts))
+            elif where not in cells:
                 sys.exit(f'error: plant: {where} is neither a region nor a cell of group {name}')
-            target.shapes(self.ly.layer(int(layer), int(dt))).insert(db.DBox(x0, y0, x1, y1))
 
     def write(self, out):
         for k in self.kit_names:
@@ -308,7 +330,7 @@ def main(spec, out, top):
         elif w[0] == 'cell' and len(w) in (3, 4) and groups:
             b.load(w[1], w[2], w[3] if len(w) == 4 else None)
             groups[-1][3].append(w[1])
-        elif w[0] == 'plant' and len(w) == 8 and groups:
+        elif w[0] == 'plant' and (len(w) == 8 or (len(w) >= 10 and len(w) % 2 == 0)) and groups:
             groups[-1][4].append(w[1:])
         else:
             sys.exit(f'error: {spec}:{n}: cannot read "{line.strip()}"')
