@@ -2,11 +2,13 @@
 # make check C=CELL, make libcheck: sign-off of the views that `make cell` wrote into run/CELL/.
 #   tclsh scripts/check.tcl CELL                    one cell; DRC in run/CELL/check/drc/
 #   tclsh scripts/check.tcl -lib ?-cases SPEC?      every cell of cells/LIST; DRC in run/libcheck/
-#   1. ONE kit KLayout DRC run (scripts/drc.tcl: maximal rules, no density, MC(drc_threads)
-#      workers) on one GDS (scripts/libdrc.py) that holds every cell alone and in its
-#      abutment arrays: beside itself and every other cell in every orientation, stacked on
-#      shared VSS rails in every orientation, between kit cells in both kit rows it spans;
-#      and a kit-only control region.  0 errors; each error is named by the placements it
+#   1. ONE kit KLayout DRC run (scripts/drc.tcl: every rule group run_drc.py has on by
+#      default, FEOL, BEOL, forbidden layers, pins, off-grid, angle, recommended and the
+#      extra-rules deck, but not density or antenna; MC(drc_threads) workers) on one GDS
+#      (scripts/libdrc.py) that holds every cell alone and in its abutment arrays: beside
+#      itself and every other cell in every orientation, stacked on shared VSS rails in
+#      every orientation, between kit cells in both kit rows it spans; and a kit-only
+#      control region.  0 errors; each error is named by the placements it
 #      touches; per cell run/CELL/check/drc_cell/drc.report (the cell alone) and
 #      drc_abut/drc.report (its arrays)
 #   2. netgen LVS of the extracted layout against the xschem schematic: unique match and

@@ -1,5 +1,12 @@
 #!/usr/bin/env tclsh
-# Kit KLayout DRC (maximal rule set, no density) on one GDS; counts the .lyrdb items.
+# Kit KLayout DRC on one GDS; counts the .lyrdb items.  The call (below) switches off
+# density alone (--no_density), so it runs every rule group run_drc.py has on by default:
+# the main deck's front end (FEOL), back end (BEOL), forbidden layers, pins, off-grid and
+# angle checks, the recommended rules, and the extra-rules deck sg13g2_maximal.drc; not
+# density (window fill ratios of a whole chip, not of a cell) and not antenna (off unless
+# --antenna is given).  tests/cases/drc/groups.tcl holds a case just past and one just
+# inside a rule of each group (tests/t1_cell.tcl), and tests/t6_faults.tcl shows that the
+# call with any one group's flag added fails them.
 #   tclsh scripts/drc.tcl GDS TOPCELL RUNDIR ?PLACES?
 # Last line: "DRC PASS <top> (0 errors)" or "DRC FAIL <top>: N errors (rule:count ...)".
 # With PLACES (the .place file of scripts/libdrc.py) every error is named by the placements
@@ -24,6 +31,7 @@ set deck $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 file delete -force $rundir
 file mkdir $rundir
 set py [python_exe]
+# run_drc.py: every rule group but density; one worker (MC(drc_threads), at most MC_JOBS)
 set cmd [list $py $deck --path=[file normalize $gds] --topcell=$cell --run_dir=[file normalize $rundir] \
     --no_density --mp=[set nt [expr {min($MC(drc_threads), [mc_jobs])}]] --density_thr=$nt]
 if {[catch {exec {*}$cmd > $rundir/drc.log 2>@1} err]} {

@@ -224,6 +224,25 @@ set MC(bench_cons_options)     "reltol=1e-5 trtol=1"
 set MC(grid)           0.005
 # M1.b: min. Metal1 space or notch ("M1_b" in the same file; rule_decks/beol/5_16_metal1.drc)
 set MC(m1_b)           0.18
+# the rules the DRC rule-group cases sit on (tests/cases/drc/groups.tcl; t1 compares each
+# with the kit's value: the key named in the same file, or the deck's own number)
+# Gat.a, Gat.b: min. GatPoly width, space or notch ("Gat_a", "Gat_b"; feol/5_8_gatpoly.drc)
+set MC(gat_a)          0.13
+set MC(gat_b)          0.18
+# M2.a, M2.b: min. Metal2 width, space or notch ("Mn_a", "Mn_b"; beol/5_17_metaln.drc)
+set MC(m2_a)           0.20
+set MC(m2_b)           0.21
+# M2.d: min. Metal2 area, um^2 (a number of the extra-rules deck, rule_decks/sg13g2_maximal.drc)
+set MC(m2_d)           0.144
+# TM2.a: min. TopMetal2 width ("TM2_a"; beol/5_25_topmetal2.drc)
+set MC(tm2_a)          2.0
+# TM2.bR (recommended): min. space of TopMetal2 lines when one of them is wider than
+# tm2_br_w and they run parallel for more than tm2_br_cr ("TM2_bR", "TM2_bR_w", "TM2_bR_cr")
+set MC(tm2_br)         5.0
+set MC(tm2_br_w)       5.0
+set MC(tm2_br_cr)      50.0
+# the database unit of the GDS that Magic and scripts/libdrc.py write (1 nm: a fifth of the grid)
+set MC(gds_dbu)        0.001
 # scripts/xor_kit.py: a window reproduces a kit cell when, on each of Activ, GatPoly and
 # Metal1, area(ours XOR kit) < xor_thresh x max(area ours, area kit)
 set MC(xor_thresh)     0.01

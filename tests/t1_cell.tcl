@@ -6,9 +6,14 @@
 # The same DRC run holds the mapping cases of tests/cases/drc/libmap.tcl: a Metal1 bar that
 # breaks M1.b only beside the cell's own mirror image must be reported at exactly the pairs
 # where the run placed it so, a planted error in a kit-only region must come out as a
-# control failure, and one inside a cell must be named as inside that cell.
+# control failure, and one inside a cell must be named as inside that cell.  The same run
+# holds the rule-group cases (tests/drccases.tcl: tests/cases/drc/groups.tcl and the c-feol
+# rows of issue 30): for every rule group the call runs, a case just past one of its rules
+# must fail naming that rule on the planted shapes and a case just inside it must give 0
+# errors, so the run shows which rule set it applies.
 source [file join [file dirname [info script]] lib.tcl]
 source $top/tests/cases/drc/libmap.tcl
+source $top/tests/drccases.tcl
 cd $top
 foreach c $CELLS {
     lassign [run make -s cell C=$c] rc out
@@ -42,7 +47,7 @@ lassign $LIBMAP_BAR bw bl by
 set x1 [expr {$w - $LIBMAP_EDGE}]
 lassign $LIBMAP_SQ sx sy ss
 lassign $LIBMAP_IN ix iy is
-write_file $d/cases.spec "group m1b case alone pairs
+set spec "group m1b case alone pairs
 cell $LIBMAP_COPY $top/run/$c/$c.gds $c
 plant $LIBMAP_COPY 8 0 [format {%.3f %.3f %.3f %.3f} [expr {$x1 - $bw}] $by $x1 [expr {$by + $bl}]]
 group ctl case control
@@ -51,6 +56,13 @@ group in case alone
 cell mc_case_in $top/run/$c/$c.gds $c
 plant mc_case_in 8 0 [format {%.3f %.3f %.3f %.3f} $ix $iy [expr {$ix + $is}] [expr {$iy + $is}]]
 "
+# the rule-group cases on the same cell, and the c-feol rows on theirs
+foreach b [drc_kit_values] { bad "kit rule: $b" }
+if {[catch {drc_cases $c} cases]} { bad "rule-group cases: $cases"; set cases {} }
+set shared [file normalize $top/../shared/cases/c-feol/cases.tsv]
+puts "     c-feol: tests/fixtures/c-feol/cases.tsv[expr {[file exists $shared] ? " and $shared (a row in both runs once)" : " (no $shared)"}]: [llength [lsearch -all -exact [lmap x $cases { dict get $x group }] c-feol]] rows"
+append spec [drc_case_spec $cases]
+write_file $d/cases.spec $spec
 lassign [run tclsh scripts/check.tcl -lib -cases $d/cases.spec] rc out
 foreach l [split $out \n] { if {[regexp {^(case )?(DRC|LVS|KLVS|CHECK) } $l]} { puts "     $l" } }
 if {$rc} { bad "library check: [lastline $out]" } else { ok "library check: [lastline $out]" }
@@ -95,4 +107,10 @@ if {[llength $in] && $where eq [list {inside mc_case_in}] && [lsearch -all -not 
 } else {
     bad "in: want Metal1 errors inside mc_case_in only, got [llength $in]: [join [lmap m $in { lrange $m 1 3 }] {; }]"
 }
-finish "t1 cells rebuilt; one DRC run (cells alone and in abutment arrays, kit-only control) 0 errors, errors mapped to their placements; LVS match (netgen and kit deck): $CELLS"
+# the rule-group cases: each as it must come out
+set places [split [read_file run/libcheck/lib.place] \n]
+foreach x $cases {
+    lassign [drc_case_verdict $x $map $places] good msg
+    if {$good} { ok $msg } else { bad $msg }
+}
+finish "t1 cells rebuilt; one DRC run (cells alone and in abutment arrays, kit-only control) 0 errors, errors mapped to their placements, every rule group shown by its cases; LVS match (netgen and kit deck): $CELLS"

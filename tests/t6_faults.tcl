@@ -21,9 +21,16 @@
 #              netlist -> both LVS scripts on their own (port order against cells/LIST)
 #   symbol     two data-input pins exchanged in schematics/CELL.sym (a scratch copy of the
 #              tree, one cell) -> make check
+#   drcflags   the kit DRC call of scripts/drc.tcl with one rule group switched off (a copy
+#              patched with the deliberate test bug tests/cases/faults/drc_FLAG.patch, FLAG
+#              each of --no_feol --no_beol --no_offgrid --no_angle --no_recommended
+#              --disable_extra_rules --precheck_drc) on a GDS of the rule-group cases alone
+#              (tests/drccases.tcl) -> the case just past a rule of that group gives no error
+#              and the suite fails; the unpatched call on the same GDS judges every case right
 # The views of a faulty .mag come from a copy of scripts/views.tcl with the deliberate test
 # bug tests/cases/faults/no_magic_drc.patch applied (its Magic DRC gate removed).
 source [file join [file dirname [info script]] lib.tcl]
+source $top/tests/drccases.tcl
 cd $top
 set base0 $top/run/faults
 file delete -force $base0
@@ -208,6 +215,13 @@ foreach c $CELLS {
             caught "$c lefpin" "pin check" $rc $out
         }
     }
+}
+
+# drcflags: the kit DRC call with each rule group's flag added in turn (one DRC run a flag on
+# the rule-group cases' GDS, and one of the unpatched call), tests/drccases.tcl
+foreach r [drc_flag_check $base0/drcflags [lindex $CELLS 0]] {
+    lassign $r good msg
+    if {$good} { ok "drcflags: $msg" } else { bad "drcflags: $msg" }
 }
 
 # c-portswap (issue 22; tests/fixtures/c-portswap/README.md): two ports exchanged in the

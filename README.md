@@ -34,8 +34,8 @@ is missing (`nokit` for the kit).
 | command | what it does | output |
 |---|---|---|
 | `make cell C=me_dand2_x1` | Magic (batch, kit tech) reads `cells/C.mag`, runs Magic DRC, writes GDS (plus the pSD bands of `tech/params.tcl`), LEF, the LVS netlist (`ext2spice lvs`), the extracted netlist with C and with R+C (`extresist`), and the CDL of the xschem schematic | `run/C/` |
-| `make check C=me_dand2_x1` | ONE kit KLayout DRC run (`run_drc.py --no_density`, maximal rule set, one worker; about 2x a bare run on the cell) on one GDS (`scripts/libdrc.py`) holding the cell alone, beside itself in every orientation (R0 MX MY R180) in rows stacked at the 7.56 um pitch on shared VSS rails, on top of itself, between kit cells (tie, decap, fill, antenna, flop, latch, logic) in both kit rows it spans, and a kit-only control region; each error is named by the placements it touches; then LVS against the schematic twice: netgen with the kit setup (1 % on w and l; a property error fails like a topology error) and the kit's KLayout deck (`run_lvs.py --run_mode=deep`, strict about top-level ports, verdict read from its log and `.lvsdb`, `scripts/lvs_kit.tcl`); both also compare the port order of the cell's `.subckt` line with the interface of `cells/LIST` (data inputs in registry order, clock, outputs in registry order, power, ground): netgen in the layout netlist and the CDL, the kit deck in the CDL (the GDS holds no order), failing with one line naming the cell, the file and the ports (`LVS FAIL C: port order of .subckt C in F: A1 and A0 exchanged (...)`); runs `make cell` first when run/C/ is missing or older than `cells/C.mag`, `schematics/C.sch` or `schematics/C.sym` | `run/C/check/` |
-| `make libcheck` | the same for the whole library in one DRC start-up: every cell beside every other cell in every orientation (a configuration and its mirror image once: 4N^2+2N side-by-side and 8N^2+2N stacked abutments), then both LVS per cell; 17 s for today's library, about 6-8 minutes on one core for 30 cells | `run/libcheck/` |
+| `make check C=me_dand2_x1` | ONE kit KLayout DRC run (`scripts/drc.tcl`: `run_drc.py --no_density`, so every rule group the kit's runner has on by default but density, and not antenna, which it leaves off: "What the kit DRC call runs" below; one worker; about 2x a bare run on the cell) on one GDS (`scripts/libdrc.py`) holding the cell alone, beside itself in every orientation (R0 MX MY R180) in rows stacked at the 7.56 um pitch on shared VSS rails, on top of itself, between kit cells (tie, decap, fill, antenna, flop, latch, logic) in both kit rows it spans, and a kit-only control region; each error is named by the placements it touches; then LVS against the schematic twice: netgen with the kit setup (1 % on w and l; a property error fails like a topology error) and the kit's KLayout deck (`run_lvs.py --run_mode=deep`, strict about top-level ports, verdict read from its log and `.lvsdb`, `scripts/lvs_kit.tcl`); both also compare the port order of the cell's `.subckt` line with the interface of `cells/LIST` (data inputs in registry order, clock, outputs in registry order, power, ground): netgen in the layout netlist and the CDL, the kit deck in the CDL (the GDS holds no order), failing with one line naming the cell, the file and the ports (`LVS FAIL C: port order of .subckt C in F: A1 and A0 exchanged (...)`); runs `make cell` first when run/C/ is missing or older than `cells/C.mag`, `schematics/C.sch` or `schematics/C.sym` | `run/C/check/` |
+| `make libcheck` | the same for the whole library in one DRC start-up (the same call and rule groups): every cell beside every other cell in every orientation (a configuration and its mirror image once: 4N^2+2N side-by-side and 8N^2+2N stacked abutments), then both LVS per cell; 17 s for today's library, about 6-8 minutes on one core for 30 cells | `run/libcheck/` |
 | `tclsh char/run.tcl C -corners tt,ss ?-points all\|spec\|replay?` | one ngspice session per corner on the C-only extracted netlist (`run/C/C.cap.spice`): every input vector against `cells/C.v`, then Liberty per corner (every table the worst over its vector set), the record of worst members beside it (`C_<corner>.worst`: the member that gave each value) and Verilog with specify; OpenSTA and Yosys read the Liberty without warning (`char/README.md`, which is also the contract of what each entry means); `-points replay` simulates every point of every table again on the member the committed record (`lib/C_<corner>.worst`) names, for comparison with the committed Liberty; builds the cell's views first when missing or stale | `run/C/char/` |
 | `tclsh bench/run.tcl C -corners tt,ss ?-points all\|spec?` | the independent bench: its own decks and measurements re-simulate every Liberty entry kind at the corners and middle of every table and the specify point (`-points spec`: the specify point and the 1 fF report load alone), each over its full vector set, and compare with `lib/C_<corner>.lib` (`bench/README.md`); a corner runs as parts (timing points, pin capacitance, leakage, setup/hold points, max_capacitance loads), MC_JOBS at a time | `run/C/bench/` |
 | `make func C=me_g1new_x1` | `tclsh func/run.tcl C -corners tt,ss`: the extraction on every input vector (each also after the all-ones vector), inputs changing in precharge as flops drive them, against the paper's equations computed by the check itself (`func/equations.tcl`), with a glitch limit (0.3 VDD) and supply-current limits in every precharge and evaluate phase (`func/README.md`) | `run/C/func/` |
@@ -84,6 +84,45 @@ set, `MC(corners)`); ff, sf and fs are known to char and bench too.  `PDK_ROOT` 
 means `/opt/pdk` everywhere; `make ... PDK=nokit` (any PDK but ihp-sg13g2 on the command
 line) stops with one `nokit` line.
 
+### What the kit DRC call runs
+
+`scripts/drc.tcl`, the one kit DRC call of `make check`, `make libcheck` and the suite,
+starts the kit's `run_drc.py` with `--no_density` and switches nothing else off (one
+worker, `MC(drc_threads)`).  So it runs these rule groups, each shown by a planted case
+just past one of its rules (must fail naming that rule on the planted shapes) and one just
+inside it (must give 0 errors) in the same DRC run as the library (Tests, item 1;
+`tests/cases/drc/groups.tcl`, on a renamed copy of me_dand2_x1, shapes in its empty upper
+half-row or, for TopMetal2, over and above it); item 6 adds each flag in turn to a patched
+copy of the call and the suite must fail:
+
+| rule group | in the kit (`libs.tech/klayout/tech/drc/`) | flag that drops it | case past (FAIL) / inside (PASS) |
+|---|---|---|---|
+| front end (FEOL): NWell, PWell block, nBuLay, Activ, ThickGateOx, GatPoly, pSD, Cont, ContBar, npn substrate tie, Schottky diode, latch-up, Activ and GatPoly fillers | `rule_decks/feol/` in `ihp-sg13g2.drc` | `--no_feol` | Gat.a: GatPoly 0.125 / 0.130 wide; c-feol (issue 30): Gat.b, two GatPoly boxes 0.175 / 0.180 apart |
+| back end (BEOL): Metal1 to TopMetal2, vias, passivation, pads, seal ring, MIM, metal slits, LBE | `rule_decks/beol/` | `--no_beol` | M2.b: Metal2 gap 0.205 / 0.210 |
+| forbidden layers | `rule_decks/forbidden/` | none (always on) | a BasPoly square / the same square on GatPoly (a presence rule: no distance) |
+| pins | `rule_decks/pin/` | none (always on) | Pin.e: a Metal1 pin 0.005 past its Metal1 / flush with it |
+| off-grid (5 nm) | `rule_decks/geometry/3_1_offgrid.drc` | `--no_offgrid` | a Metal2 edge 1 nm off the grid / on it |
+| angle | `rule_decks/geometry/3_2_angle.drc` | `--no_angle` | a Metal2 corner cut at 45.71 / 45 degrees |
+| recommended rules of both decks | the `if RECOMMENDED` (main deck) and `if $recommendedRules` (extra-rules deck) blocks | `--no_recommended` | TM2.bR: TopMetal2 lines 4.995 / 5.000 apart |
+| extra rules (NW, pSD, Cnt, M1.d, M2.d, LU, ...) | `rule_decks/sg13g2_maximal.drc` | `--disable_extra_rules` | M2.d: a Metal2 box of 0.142 / 0.144 um^2 |
+| the main deck's rules outside the foundry precheck set | the `unless PRECHECK_DRC` blocks | `--precheck_drc` (adds the restriction) | TM2.bR (above) |
+
+Not run:
+- density (`rule_decks/density.drc`, dropped by `--no_density`): global minimum and
+  maximum densities of Activ, GatPoly and every metal over the whole layout, coverage in
+  every 800 x 800 um window, and the slit density of metal plates bigger than 35 x 35 um.
+  These are rules of a filled die: on the library GDS of `make libcheck` `run_drc.py
+  --density_only` (3 s) reports one error on each minimum global density (AFil.g, GFil.g,
+  M1.j to M5.j, TM1.c, TM2.c), the layout being unfilled and mostly empty, whatever the
+  cells.
+- antenna (`rule_decks/antenna.drc`, off unless `--antenna`): ratios of the metal and via
+  area a net collects to the gate area it reaches, which routing decides, not the cell.
+  On the library GDS of `make libcheck` (2 cells, 303 placements) `run_drc.py
+  --antenna_only` took 5 s (one worker, against 33 s for the call) and found 0 errors;
+  it is not part of the call (measured 2026-12-18 on this machine, work tree of branch i30).
+- the block's merged GDS (`make block_signoff`, `scripts/block_drc.sh`) gets its own
+  `run_drc.py --no_density` call; no planted case checks that one.
+
 ## Layout
 
 - `tech/` the conventions, written once: `params.tcl` (numbers every script reads),
@@ -100,7 +139,7 @@ line) stops with one `nokit` line.
   `blocks/` test blocks for OpenROAD-flow-scripts.
 - `lef/`, `lib/`, `verilog/` committed views; `reports/` one short report per cell.
 - `tests/` the suite; `tests/cases/` inputs the project wrote, `tests/fixtures/` inputs
-  taken from elsewhere (none yet).
+  taken from elsewhere (the case sets of `../shared/cases/`: `tests/fixtures/README.md`).
 - `run/` everything generated (git-ignored): GDS, extraction, logs, flow results.
 
 ## Tests
@@ -113,7 +152,16 @@ line) stops with one `nokit` line.
    same run three planted mapping cases (`tests/cases/drc/libmap.tcl`): a Metal1 bar that
    breaks M1.b only beside the cell's own mirror image is named against exactly that
    pair, an error in a kit-only region fails as a control failure, an error inside a
-   cell is named as inside it.
+   cell is named as inside it; and in the same run the rule-group cases
+   (`tests/drccases.tcl`; table under "What the kit DRC call runs"): for each rule group
+   the call runs (FEOL, BEOL, forbidden layers, pins, off-grid, angle, recommended, the
+   extra-rules deck) a case just past one of its rules that must fail naming exactly that
+   rule on its planted shapes and a case just inside it that must give 0 errors in its
+   group, each a renamed copy of me_dand2_x1 alone, every size from the rule in
+   `tech/params.tcl` (each compared with the kit's own value) and `MC(grid)`; and the
+   c-feol rows (issue 30, `tests/fixtures/c-feol/cases.tsv`, and
+   `../shared/cases/c-feol/cases.tsv` when present, a row in both run once): two GatPoly
+   boxes 0.175 apart must fail naming Gat.b, 0.180 apart must give 0 errors.
 2. `t2_func` post-extraction function at tt and ss, twice: char's check against the
    Verilog model (the same run writes the Liberty of a released cell: the full
    characterisation, or for a cell with more than `MC(test_full_inputs)` (4) data
@@ -203,7 +251,16 @@ line) stops with one `nokit` line.
    no order, and KLayout lists the ports of its own extraction in no fixed order; netgen
    (which reads the layout netlist) fails it, and so does `make check`.  In a scratch copy
    of the tree, A0 and A1 exchanged in `schematics/me_g1new_x1.sym` (so the CDL starts
-   `.subckt me_g1new_x1 A1 A0`) make `make check` fail in both LVS.
+   `.subckt me_g1new_x1 A1 A0`) make `make check` fail in both LVS.  The kit DRC call
+   with one rule group switched off: the deliberate test bugs
+   `tests/cases/faults/drc_FLAG.patch` each add one flag (`--no_feol`, `--no_beol`,
+   `--no_offgrid`, `--no_angle`, `--no_recommended`, `--disable_extra_rules`,
+   `--precheck_drc`) to a copy of `scripts/drc.tcl` (`patch -p1 --fuzz=0`; a patch that
+   no longer applies fails the test), which runs on a GDS of t1's rule-group and c-feol
+   cases alone (one DRC run a flag, 8-18 s each here, and one of the unpatched call, which
+   must judge every case right): each must make the case past the rule of its group give
+   no error, so that the suite fails (`--no_beol` also loses TM2.bR, a BEOL rule;
+   `--precheck_drc` loses TM2.bR).
 7. `t7_nokit` with `PDK_ROOT` at an empty folder every stage (func and the hold bench
    among them) stops with one `nokit` line
    and the suite fails.
