@@ -121,9 +121,10 @@ Not run:
   area a net collects to the gate area it reaches, which routing decides, not the cell.
   On the library GDS of `make libcheck` (2 cells, 303 placements) `run_drc.py
   --antenna_only` took 5 s (one worker, against 33 s for the call) and found 0 errors;
-  it is not part of the call (measured 2026-12-18 on this machine, work tree of branch i30).
-- the block's merged GDS (`make block_signoff`, `scripts/block_drc.sh`) gets its own
-  `run_drc.py --no_density` call; no planted case checks that one.
+  it is not part of the call (measured on machine E of "Times", 2026-12-18, work tree of
+  commit 91e2d58).
+- (not a group) the block's merged GDS (`make block_signoff`, `scripts/block_drc.sh`)
+  goes through the same call, `scripts/drc.tcl`, so the same groups.
 
 ## Layout
 

@@ -121,11 +121,13 @@ our cells break M1.b).
   must equal the kit's).  `spec/readback.txt` holds the read-back, `spec/mismatches.txt`
   the differences.  `-case FILE` applies a planted fault (tests/cases/blockspec/) to a
   copy of the read-back and runs the same comparison.
-* **block_drc** (`scripts/block_drc.sh`): `run_drc.py --no_density --mp=2 --density_thr=2`
-  with the maximal rule set (no --disable_extra_rules); errors counted from the .lyrdb
-  (`scripts/block_lyrdb_count.py`, per-rule counts in `drc/count.txt`), 0 required. The
-  flow's GDS here has Metal pins on datatype 2 (the deck's pin layer), so no datatype copy
-  is needed.
+* **block_drc** (`scripts/block_drc.sh`): the project's one kit DRC call,
+  `scripts/drc.tcl` (`run_drc.py --no_density`, one worker: the call of `make check` and
+  `make libcheck`, whose rule groups t1 and t6 show by planted cases just past and just
+  inside a rule of each group; README.md, "What the kit DRC call runs"), on the merged
+  GDS; errors counted from the .lyrdb reports (per-rule counts in `drc/drc.report`),
+  0 required.  The flow's GDS here has Metal pins on datatype 2 (the deck's pin layer),
+  so no datatype copy is needed.
 * **block_lvs** (`scripts/block_lvs.sh`, `scripts/block_cdl.tcl`): openroad
   `write_cdl -include_fillers` with the kit CDL and our cell CDL as masters (write_cdl
   writes only the top subcircuit, so the masters are appended to form `lvs/<tree>.cdl`);
