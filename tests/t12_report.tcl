@@ -693,7 +693,7 @@ proc derive {cell md} {
     global MC top work libdir parts
     set info [cell_info $cell]
     set outs [dict get $info output]; set clk [dict get $info clock]
-    set T [dict create]
+    set T [dict create full [file exists $top/ref/$cell.v]]
     set L {}
     foreach c $MC(corners) {
         if {![file exists $libdir/${cell}_$c.lib]} { error "no $libdir/${cell}_$c.lib" }
@@ -716,7 +716,7 @@ proc derive {cell md} {
         lassign [mos_devices $nl] ports devs
         set nn [llength [lsearch -all -index 1 $devs n]]; set np [llength [lsearch -all -index 1 $devs p]]
         set dyn [dyn_stacks $ports $devs $clk [dict get $info power] [dict get $info ground]]
-        dict set T figures [dict create w $w h $h site $site site_w $sw nn $nn np $np dyn $dyn pmax [series_max $ports $devs p]]
+        dict set T figures [dict create w $w h $h site $site site_w $sw nn $nn np $np dyn $dyn pmax [series_max $ports $devs p] nser [series_max $ports $devs n]]
         puts "     t12: $cell from the views: LEF $w x $h um, site $site $sw um, $nn nmos + $np pmos, dynamic nodes [dict size $dyn], pmos series [series_max $ports $devs p]"
     }
     if {"delays" in $parts && [llength [dict get $T simloads]]} {
@@ -798,7 +798,7 @@ proc judge {cell md T} {
         # and in its arrays, and a match in netgen and in the kit deck), so the only true ones
         foreach {key want} [list size "$w x $h um ([format %.2f [expr {$w * $h}]] um2), $sites sites of $site" \
                 transistors "[expr {$nn + $np}] ($nn nmos, $np pmos)" \
-                "longest series stack (extracted)" "nmos $smax (dynamic node to ground, foot counted), pmos $pmax" \
+                "longest series stack (extracted)" [expr {[dict get $T full] ? "nmos $smax (dynamic node to ground, foot counted), pmos $pmax" : "nmos $nser, pmos $pmax"}] \
                 "kit DRC, cell" "0 errors" "kit DRC, abutment array" "0 errors" \
                 "netgen LVS" "match (no property error)" "kit KLayout LVS (strict ports)" "match"] {
             set r [md_row $rows "the figure table" $key]
@@ -806,7 +806,8 @@ proc judge {cell md T} {
             set v [md_cell $r 1]
             if {$v eq $want} { jok "$cell $key: $v" } else { jbad "[{*}$tlab [md_ln $r]] ($key): '$v', from the views '$want'" }
         }
-        set r [md_row $rows "the figure table" "dynamic nodes (extracted, scripts/stack.tcl)"]
+        # a module's report (a cell with a static reference) names its dynamic nodes
+        set r [expr {[dict get $T full] ? [md_row $rows "the figure table" "dynamic nodes (extracted, scripts/stack.tcl)"] : ""}]
         if {$r ne ""} {
             set v [md_cell $r 1]
             set got {}
@@ -1077,7 +1078,7 @@ proc judge {cell md T} {
         md_prose "the energy tolerance" {^(\S+) %, `MC\(report_energy_tol_pct\)`\)} [list $MC(report_energy_tol_pct)]
     }
     # every figure of the report checked by something above
-    if {[llength $parts] == 5} {
+    if {$::COVER} {
         set un [md_unclaimed]
         foreach u $un { jbad $u }
         if {![llength $un]} { jok "$cell: every figure of the report is checked (every table cell, every number on the other lines)" }
@@ -1146,18 +1147,21 @@ foreach {k v} $argv {
 set parts [dict get $opt -only]
 foreach p $parts { if {$p ni $allparts} { puts "error: -only takes parts of {$allparts}, not '$p'"; exit 1 } }
 set libdir [file normalize [dict get $opt -lib]]
+# the cells: every released cell has a report; a module (a static reference ref/CELL.v) the
+# full one, any other the figure table and the specify point (parts: figures)
 if {[dict get $opt -cell] ne ""} {
     check_cell_name [dict get $opt -cell]
-    set full [list [dict get $opt -cell]]
+    set cells [list [dict get $opt -cell]]
 } else {
-    set full [lsort [lmap f [glob -nocomplain $top/ref/*.v] {
-        set c [file rootname [file tail $f]]; if {$c in $CELLS} { set c } else continue
-    }]]
-    if {![llength $full]} { bad "no cell of cells/LIST has a static reference (ref/CELL.v)" }
-    foreach c $full { if {$c ni $RELEASED} { pending $c "no report (its delays and leakage come from the Liberty)" } }
-    set full [lmap c $full { if {$c in $RELEASED} { set c } else continue }]
+    set cells $RELEASED
+    if {![llength [lmap c $cells { if {[file exists $top/ref/$c.v]} { set c } else continue }]]} { bad "no released cell of cells/LIST has a static reference (ref/CELL.v)" }
+    foreach f [glob -nocomplain $top/ref/*.v] {
+        set c [file rootname [file tail $f]]
+        if {$c in $CELLS && $c ni $RELEASED} { pending $c "no report (its delays and leakage come from the Liberty)" }
+    }
 }
 set JMODE main
+set COVER [expr {[llength $parts] == [llength $allparts]}]
 # this test's own stack derivation on the written netlists of tests/cases/stack/: a
 # five-high footed node ((A|E) in parallel one level) and the same without its foot
 foreach {f want} {five_footed.spice {dn {5 footed}} five_nofoot.spice {dn {4 unfooted}}} {
@@ -1165,12 +1169,16 @@ foreach {f want} {five_footed.spice {dn {5 footed}} five_nofoot.spice {dn {4 unf
     set got [dyn_stacks $ports $devs CLK VDD VSS]
     if {$got eq $want} { ok "t12's stack derivation on tests/cases/stack/$f: $got" } else { bad "t12's stack derivation on tests/cases/stack/$f: $got, want $want" }
 }
-foreach cell $full {
+set userparts $parts
+foreach cell $cells {
+    set parts [expr {[file exists $top/ref/$cell.v] ? $userparts : [lmap p $userparts { if {$p eq "figures"} { set p } else continue }]}]
     set rfile [expr {[dict get $opt -report] ne "" ? [file normalize [dict get $opt -report]] : "$top/reports/$cell.md"}]
     if {![file exists $rfile]} { bad "$cell: no $rfile (make report C=$cell)"; continue }
     set md [read_file $rfile]
     if {[catch {derive $cell $md} T]} { bad "$cell: $T"; continue }
     judge $cell $md $T
-    if {[llength $parts] == [llength $allparts]} { report_cases $cell $md $T } else { puts "note: -only $parts: no figure coverage and no planted report cases" }
+    if {$COVER} { report_cases $cell $md $T } else { puts "note: -only $userparts: no figure coverage and no planted report cases" }
 }
-finish [expr {[llength $full] ? "t12 reports of [join $full {, }] ($parts): size, devices, stacks from the views; delays off the grid and energy by independent simulations; delays at table loads and leakage = Liberty; static reference re-derived; every figure checked; planted report cases" : "t12 no released module with a static reference yet (pending lines above)"}]
+set parts $userparts
+set full [lmap c $cells { if {[file exists $top/ref/$c.v]} { set c } else continue }]
+finish [expr {[llength $full] ? "t12 reports of [join $cells {, }] (modules: [join $full {, }]; $parts): size, devices, stacks from the views; delays off the grid and energy by independent simulations; delays at table loads and leakage = Liberty; static reference re-derived; every figure checked; planted report cases" : "t12 no released module with a static reference yet (pending lines above)"}]

@@ -328,8 +328,10 @@ Not run:
    header names another corner and a Liberty the bench fails (its area doubled), with one
    line and nothing copied (`tests/cases/release/`); the views as char writes them are
    released.
-12. `t12_report` (modules with a released Liberty and a static reference in `ref/`:
-   me_g1new_x1) every figure of a module's report, and a FAIL naming the report line of
+12. `t12_report` the report of every released cell (`reports/C.md`): of a module, one with a
+   static reference in `ref/` (me_g1new_x1), every section; of any other cell
+   (me_dand2_x1) its figure table and specify-point table, the parts below that it has;
+   every figure of each report is checked, and a FAIL names the report line of
    any table cell or number that no check reads (every cell of every table, every number
    outside the tables that is not part of a name):
    - from the views, read by the test itself: the size and sites (the LEF's SIZE, the
@@ -358,9 +360,10 @@ Not run:
      simulation, each FAIL naming the edited line: `tests/fixtures/c-report/cases.tsv`
      (size, transistors, stack, a dynamic node's stack, the area ratio, and a control)
      and `../shared/cases/c-report/` when it is there, and `tests/cases/report/cases.tsv`
-     (29 rows: every other kind of figure, tolerance cases just inside and past, a number
-     added that nothing checks, a garbled table header and number, and a wording edit
-     that must pass).
+     (29 rows on me_g1new_x1's report: every other kind of figure, tolerance cases just
+     inside and past, a number added that nothing checks, a garbled table header and
+     number, and a wording edit that must pass; 6 on me_dand2_x1's: sites, devices,
+     stack, leakage, a delay, and a control).
 13. `t13_hold` the hold bench behind me_g1new_x1 having no keepers
    (`schematics/sizing/me_g1new_x1_hold.tcl`) on the C-only extraction
    `run/me_g1new_x1/me_g1new_x1.cap.spice`, every one of the 256 vectors held for
