@@ -16,13 +16,16 @@ the cell (`scripts/report.tcl`); a cell with a file here gets the long report.
 
 ABC needs a short TMPDIR (or TERM set): `run.tcl` sets TMPDIR=/tmp.
 
-me_g1new_x1 (today): 10 cells (5 nor2_1, 2 a22oi_1, o21ai_1, or2_1, or3_1), 88.83 um2;
-worst A2 -> GG 292.3 / 320.5 ps at 1 / 5 fF (typ), 440.8 / 484.1 ps (slow); A2 -> GP
-258.9 / 283.4 ps (typ), 392.7 / 430.4 ps (slow).  About 4 s.
+me_g1new_x1 (`tclsh ref/run.tcl me_g1new_x1` on a work tree of commit 6b0ad95, this
+workplace's 8-core AMD EPYC with `taskset -c 6,7`, 2026-12-18): 10 cells (5 nor2_1,
+2 a22oi_1, o21ai_1, or2_1, or3_1), 88.83 um2; worst A2 -> GG 292.3 / 320.5 ps at 1 / 5 fF
+(typ), 440.8 / 484.1 ps (slow); A2 -> GP 258.9 / 283.4 ps (typ), 392.7 / 430.4 ps (slow);
+4.1 s wall, 4.1 CPU-s.
 
 Checked by `tests/t12_report.tcl`: the report's static figures equal a fresh run; OpenSTA's
 delay at the last load of MC(report_loads) equals the same delay computed by the test from
 the kit Liberty's tables (its own slew propagation over every arc, the upper end of each pin's
 capacitance range as a max path sees it, bilinear interpolation) within MC(ref_sta_tol_pct)
-(0.1 %; they agree to 1e-6 ns); and a planted wrong function
+(0.1 %; they agreed to 1e-6 ns in t12 at commit 0124112, an earlier session's machine,
+2026-12-17); and a planted wrong function
 (`tests/cases/report/me_g1new_x1_wrong.v`, GP = P32 + P10) fails `run.tcl`'s vector check.
