@@ -23,6 +23,12 @@ The paper (ST 45 nm, minimum W 0.12 um) uses three rules. Elementary 2-input AND
 
 ## Keeper (task 4; deck `schematics/sizing/`, results in `run/sizing/summary.txt`)
 
+The figures of this section (the trip points above too) are those of `run/sizing/summary.txt`
+from `tclsh schematics/sizing/run.tcl` on a work tree of commit 6b0ad95 (this workplace's
+8-core AMD EPYC, `taskset -c 6,7`, 2026-12-18: 95 s wall, 95 CPU-s), which gives the same
+numbers as the run of commit 7a17965 (an earlier session's machine, 2026-12-16) that first
+wrote them, except where a line names another source.
+
 The keeper width is fixed at 0.30. Each candidate L was checked on the xschem netlist of this schematic, with a 2 fF load on X.
 
 * **Fight** (A = B = CLK = 1, X starts low, so the keeper is fully on) at tt, ss (1.08 V, 125 C), sf and fs. Pass: D falls through VDD/2, X rises through VDD/2, and D ends below 0.1 VDD.
@@ -44,7 +50,7 @@ DC currents at sf (1.2 V, 25 C):
 
 * **Ratio at the other corners (L = 0.65):** tt 38 %, ss 40 %, fs 32 %, ff 38 %.
 * **Hold:** every passing candidate clamps D at VDD. In all four hold cases, D_min equals VDD and X_max is about 0 V.
-* **Without a keeper:** at tt 125 C, D droops from 1.30 V to 1.215 V over 110 ns. The 1.30 V start is CLK feedthrough boost. So a 100 ns hold barely needs the keeper. The keeper is there for noise and charge sharing, and for long stalls.
+* **Without a keeper:** at tt 125 C, D droops to 1.215 V over 110 ns, from 1.30 V (that start level from the waveform of commit 7a17965's run; the summary does not print it). The 1.30 V start is CLK feedthrough boost. So a 100 ns hold barely needs the keeper. The keeper is there for noise and charge sharing, and for long stalls.
 
 **Choice: L = 0.65, the longest candidate.** No candidate in {0.13, 0.26, 0.39, 0.50, 0.65} reaches the 10-25 % target at sf. At W = 0.30 the sg13_lv pmos is about 2× the 3-high nmos stack at L = 0.13. To reach the band, extra L values in the same deck give:
 
@@ -55,4 +61,4 @@ DC currents at sf (1.2 V, 25 C):
 | 1.60 | 19 % |
 | 2.00 | 15 % |
 
-A longer keeper would cut the fight delay penalty further. At L = 0.65 that penalty is +73 % CLK->X at sf against no keeper. The longer keeper costs about 0.7 to 1.4 um of cell width, or it could be made as a split/series keeper. That is a decision to make at layout.
+A longer keeper would cut the fight delay penalty further. At L = 0.65 that penalty is +73 % CLK->X at sf against no keeper. The longer keeper costs cell width, or it could be made as a split/series keeper. That is a decision to make at layout.
