@@ -70,15 +70,19 @@ vector (the verdict still comes from the equations).
   ramps start when CLK's falling ramp has ended, at the earliest, so that the precharge
   PMOS has the least time to recharge stack nodes through the previous vector's devices
   (the worst case for charge sharing a flop can give).
-* What the all-ones pass does (me_g1new_x1 hand netlist, tt, internal nodes probed): at the
+* What the all-ones pass does (me_g1new_x1 hand netlist, tt, internal nodes probed by a
+  deck of commit 0124112 that is not kept; an earlier session's machine, 2026-12-17): at the
   start of evaluate after all-ones, the stack node right under a dynamic node has been
   recharged to about 0.72-0.80 V through the old vector's devices in the overlap, and the
   nodes under it are still at 0 V.  The deepest sag of ~P32 on a vector that must leave it
   high is 1.103 V after all-ones against 1.144 V in counting order (VDD 1.2 V); ~G32
-  sags to 1.199 V at worst.  No output comes near the glitch limit (0.015 VDD at worst).
+  sags to 1.199 V at worst.  No output comes near the glitch limit: the worst glitch is
+  0.012 (tt) and 0.019 VDD (ss) on the hand netlist, 0.015 and 0.014 VDD on the extraction
+  (the runs of commit 6b0ad95 named under "Time step, accuracy and cost").
 * Each output is loaded by `MC(func_load_pf)` 0.001 pF (index_2[0], the kit's lightest
   table load): outputs settle soonest, so the settled current is the cell's own, and a
-  glitch is highest unloaded.  Both cells' outputs settle within 0.6 ns at ss.
+  glitch is highest unloaded.  Both cells' outputs settled within 0.6 ns at ss (commit
+  0124112, an earlier session's machine, 2026-12-17).
 
 ## What is checked, per cycle
 
@@ -94,24 +98,32 @@ vector (the verdict still comes from the equations).
   precharge and `MC(func_ieval_ua,<corner>)` in evaluate.  The mean is taken over
   ngspice's own time points (trapezoids), which is the charge its integration delivered:
   the step-to-step ringing of a source current under the trapezoidal rule (+-0.5 uA seen
-  on me_dand2_x1) cancels, where a maximum would report it.
+  on me_dand2_x1 at commit 0124112, 2026-12-17) cancels, where a maximum would report it.
 
 ### The current limits
 
-| corner | precharge limit | evaluate limit | good cells' worst precharge | worst evaluate |
+| corner | precharge limit | evaluate limit | worst precharge (uA): me_g1new_x1 extraction / hand netlist / me_dand2_x1 extraction | worst evaluate (uA), the same three |
 |---|---|---|---|---|
-| tt | 2.1 uA | 1.0 uA | 1.04 (me_g1new_x1 extracted) | 0.49 (me_g1new_x1 extracted) |
-| ss | 2.5 uA | 0.5 uA | 1.24 (me_g1new_x1 extracted) | 0.24 (me_g1new_x1 extracted) |
+| tt | 2.1 uA | 1.0 uA | 1.04 / 0.996 / 0.141 | 0.395 / 0.346 / 0.0101 |
+| ss | 2.5 uA | 0.5 uA | 1.21 / 1.17 / 0.09 | 0.185 / 0.188 / 0.174 |
 
-Each limit is twice the largest settled current a good cell showed at that corner
-(me_dand2_x1 extracted; me_g1new_x1 hand netlist and two extractions of its layout as it
-was being drawn), rounded up to 0.1 uA.
+The worst currents are those of `make func C=me_g1new_x1`, `make func C=me_dand2_x1` and
+`tclsh func/run.tcl me_g1new_x1 -netlist tests/cases/char/me_g1new_x1.sch.spice` on a work
+tree of commit 6b0ad95 (this workplace's 8-core AMD EPYC, `taskset -c 6,7`, `MC_JOBS=2`,
+2026-12-18).  Each limit was set at commit 0124112 (2026-12-17) as twice the largest
+settled current a good cell showed at that corner then (me_dand2_x1 extracted;
+me_g1new_x1 hand netlist and two extractions of its layout as it was being drawn: 1.04 and
+0.49 uA at tt, 1.24 and 0.24 uA at ss), rounded up to 0.1 uA.
 The precharge current of a good cell is not leakage: it is the tail of the stack nodes'
 recharge through the new vector's devices (an NMOS passing a node up to VDD - Vt conducts
-less and less), still about 0.5-1 uA 1.1 ns after the inputs moved, at tt as at ss.  The
-evaluate current is mostly leakage (median 0.03 uA), at most the tail of an output still
-settling from an overshoot coupled onto it (GG at 0.999 VDD, 0.49 uA at tt).  A missing foot draws 33 uA (me_dand2_x1, ss)
-to 64 uA (me_g1new_x1, tt) in precharge whenever the inputs open a pull-down path, and in
+less and less), still 0.54 uA (tt) and 0.67 uA (ss) in the median cycle of the extraction
+about 1.1 ns after the inputs moved (`run/me_g1new_x1/func/<corner>/cycles.txt` of the
+`make func` run above).  The evaluate current is mostly leakage (median 0.028 uA at tt),
+at most the tail of an output still settling from an overshoot coupled onto it (GG at
+0.999 VDD, 0.395 uA at tt, cycle 175).  A missing foot draws 33 uA (me_dand2_x1, ss)
+to 62.7 uA (me_g1new_x1, tt) in precharge whenever the inputs open a pull-down path (the
+worst precharge currents of `func/run.tcl` on copies of the extractions of the runs above
+with the first CLK-gated NMOS on VSS shorted, as t2's `foot` cases make them), and in
 me_g1new_x1 nothing else shows it: the static gates read the sagging node as high, so
 every output level stays right.  A larger module may need its own limits (a cell name in
 the key) when its good currents come near these.
@@ -121,18 +133,24 @@ the key) when its good currents come near these.
 `tran` with TMAX `MC(func_tmax_ns)` 0.2 ns and ngspice's own step control; every PWL
 corner is a breakpoint, and the clock's PWL carries an extra corner (same value) at the
 start of each current window, so the steps are fine through the windows and the samples
-in them, whatever the step before.  Against a 10 ps step on me_g1new_x1 (hand netlist, ss,
+in them, whatever the step before.  The accuracy figures of this paragraph come from
+study decks of commit 0124112 that are not kept (an earlier session's machine,
+2026-12-17).  Against a 10 ps step on me_g1new_x1 (hand netlist, ss,
 768 cycles): sampled levels within 1 mV, glitch peaks within 7 mV, settled currents within
 0.11 uA.  Without the window breakpoints (TMAX 0.5 ns) the currents were off by up to
 4 uA and the levels by 18 mV; with tanh B-source edges (no breakpoints) at TMAX 0.5 ns a
 rising output was 0.13 V short.
 
-CPU time of ngspice per corner (one thread, this machine), 768 cycles of me_g1new_x1 (38
-devices, PSP 103): about 19 s (hand netlist tt 20.8 s, ss 18.9 s; extraction tt 18.7 s,
-ss 18.0 s), i.e. 6.3 s per 256 cycles; me_dand2_x1 (12 cycles) 0.2 s.  The same 768 cycles at a forced 10 ps step
-took 134 s.  Almost all of it is model evaluation (about 150 us per Newton iteration,
-3.8 iterations per time point, about 40 time points per cycle, most of them the steps
-ngspice restarts from at each of the five ramp corners of a cycle).
+CPU time of ngspice per corner (one thread; the runs of commit 6b0ad95 named under "The
+current limits": this workplace's 8-core AMD EPYC, `taskset -c 6,7`, `MC_JOBS=2`,
+2026-12-18), 768 cycles of me_g1new_x1 (38 devices, PSP 103): about 19 s (hand netlist
+tt 19.4 s, ss 18.8 s; extraction tt 19.6 s, ss 19.3 s), i.e. 6.4 s per 256 cycles;
+me_dand2_x1 (12 cycles) 0.2 s.  `make func C=me_g1new_x1` took 20.4 s wall and 39.7 CPU-s
+(both corners at once).  On an earlier session's machine at commit 0124112 (2026-12-17)
+the same 768 cycles at a forced 10 ps step took 134 s, against 18-21 s at the step of
+record there; almost all of it is model evaluation (there: about 150 us per Newton
+iteration, 3.8 iterations per time point, about 40 time points per cycle, most of them
+the steps ngspice restarts from at each of the five ramp corners of a cycle).
 
 ## Tests
 
