@@ -33,11 +33,16 @@
    | sch_swapab | A and B exchanged in the stack | FAIL (pins) | FAIL (pin A is pin B) |
    | sch_swappwr | VDD and VSS exchanged in every device | FAIL (pins) | FAIL (pin VDD is pin VSS) |
 
+`bash tests/cases/lvs/run.sh` on a work tree of commit 6b0ad95 (this workplace's
+8-core AMD EPYC, `taskset -c 6,7`, 2026-12-18; 46 s wall, 46 CPU-s) gave every verdict of
+both tables ("lvs self-test: all ok").
+
 ## How close W and L must agree
 
 - netgen: the kit setup gives MOS devices `tolerance {w 0.01} {l 0.01}`
   (`libs.tech/netgen/ihp-sg13g2_setup.tcl`, lines 136 and 145), delta taken against the
-  mean of the two values (its report: `delta=1.09%` for +1.1 %, `delta=1.11%` for -1.1 %).
+  mean of the two values (its report: `delta=1.09%` for +1.1 %, `delta=1.11%` for -1.1 %,
+  W and L alike, in the run above).
   So the cases sit just past the limit on each side, W and L (+-1.1 % of the drawn value:
   1.094 % and 1.106 % of the mean, fail) and just inside it (+-0.9 %: 0.896 % and 0.904 %
   of the mean, pass).  The changed values (0.3033, 0.2967, 0.3027, 0.2973; 0.13143,
@@ -50,8 +55,11 @@
   sets `equal_parameters` only for inductors (5 %, `rule_decks/custom_devices.lvs` line 85) and
   diodes (1 %, line 141). So KLayout's default compare applies: the primary parameters W and L
   agree to a relative 1e-6 of their mean (`default_relative_tolerance` in KLayout's
-  `dbDeviceClass.cc`). Measured here with KLayout 0.30.8: W 0.3000001 against a drawn 0.30
-  passes, 0.300001 fails. So a 0.9 % difference (W or L, either sign) fails in the kit deck
+  `dbDeviceClass.cc`). Measured with KLayout 0.30.8 (`tclsh scripts/lvs_kit.tcl` on
+  `run/me_dand2_x1/me_dand2_x1.gds` against copies of `me_dand2_x1.ref.cdl` with MNB's w
+  edited, on a work tree of commit 6b0ad95, this workplace's 8-core AMD EPYC, 2026-12-18;
+  first at commit ad552dd, 2026-12-16): W 0.3000001 against a drawn 0.30 passes, 0.300001
+  fails. So a 0.9 % difference (W or L, either sign) fails in the kit deck
   (UNMET.md row 11). The four inside cases record that as the expected verdict. The deck is
   not changed and no tolerance is added.
 - With `--ignore_top_ports_mismatch` the kit deck passes `sch_swapab` and `sch_swappwr`, because
