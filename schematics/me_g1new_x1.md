@@ -76,10 +76,17 @@ be 0 stays <= 0.1 VDD (`MC(hold_out_max)`).
 | ss, 200 ns | 0.945 VDD | np32, v=53 | 0.0032 VDD |
 | tt 125 C, 200 ns | 0.923 VDD | np32, v=39 | 0.0022 VDD |
 | tt 125 C, 500 ns (not the limit) | 0.805 VDD | ng32, v=47 (A3 A2 on, both 0.675 level-3 devices off) | 0.0022 VDD |
-| ss, 200 ns, C-only extraction | 0.891 VDD | v=119 | 0.0016 VDD |
-| tt 125 C, 200 ns, C-only extraction | 0.879 VDD | v=117 | 0.0015 VDD |
+| ss, 200 ns, C-only extraction | 0.891 VDD | v=119 | 0.0015 VDD |
+| tt 125 C, 200 ns, C-only extraction | 0.879 VDD | v=117 | 0.0016 VDD |
 
-(v: bit i is A_i for i < 4 and B_(i-4) otherwise.)  `tests/t13_hold.tcl` runs the bench on the
+(v: bit i is A_i for i < 4 and B_(i-4) otherwise.)  The rows are those of runs on a work
+tree of commit 6b0ad95 (this workplace's 8-core AMD EPYC, `taskset -c 6,7`, 2026-12-18):
+`tclsh schematics/sizing/me_g1new_x1_hold.tcl` (24 s wall, 24 CPU-s), the same in a
+scratch copy of the tree with `MC(hold_eval_ns)` set to 500 (45 s), and `-netlist
+run/me_g1new_x1/me_g1new_x1.cap.spice` after `make cell` (31 s wall, 31 CPU-s).  The
+schematic rows equal those that commit 7b117cb first wrote; the extraction rows of
+commit 0124112 had the highest low outputs of ss and tt 125 C the other way round (0.0016
+and 0.0015 VDD), on an extraction of before the CLK pin was extended.  `tests/t13_hold.tcl` runs the bench on the
 C-only extraction and requires HOLD PASS; `-judge DIR` gives its verdict (the same proc) on
 measured levels without simulating, which t13 uses for the cases at the limits.  The typical models leak more than the slow
 ones even at the same temperature; the wide tapered level-3 devices are the main leak of ng32.
