@@ -55,8 +55,9 @@ searches are its own.
   capacitance and leakage. The decks are those of the former one-session run (the
   pin-capacitance deck split by pin); only the sessions that run them differ, and the
   merged measurements are the same: me_dand2_x1 (C-only
-  netlist, tt and ss, `-points all`): all 148 entries of meas.tcl and the 7 of each
-  maxcap file are equal, as strings, to those of the one-session run. (The results do not
+  netlist, tt and ss, `-points all`; commit 98ec324, an earlier session's machine,
+  2026-12-17): all 148 entries of meas.tcl and the 7 of each maxcap file were equal, as
+  strings, to those of the one-session run. (The results do not
   depend on which other circuits share a session, and each setup/hold search's trials
   depend on its own samples only.) The bench prints one line a part
   `bench: CELL corner PART simulated in T s, C CPU-s`, then
@@ -182,7 +183,7 @@ vector fails it.
   * per timing point, one deck per kind of event (RE evaluate, FE precharge, CO data
     arc): me_g1new_x1 has 136 RE vectors (120 fire GG, 81 fire GP), 256 FE vectors and
     390 (P, s) CO events (456 (P, O, s) triples: one event measures every output it
-    raises), 782 transients a point, 8 points (`-points spec`: 3);
+    raises), 782 transients a point, 7 points (`-points spec`: 2);
   * per pin, one pin-capacitance deck (me_g1new_x1: 8 x 256 + 256 conditions);
   * leakage decks, one per pattern of output values (for its `.nodeset`), each DC state
     an `op` (me_g1new_x1: 281 states).
@@ -195,23 +196,26 @@ vector fails it.
   `MC(ev_settle_ns)`/2); it crosses 50 % once; an output that does not switch stays
   within 10 % of VDD of its rail through the window (a keeperless cell's output rests a
   little off the rail, and drifts, while a floating dynamic node that shared its charge
-  leaks: GG of me_g1new_x1 reaches 24 mV in a data event at ss). Windows are an edge
+  leaks: GG of me_g1new_x1 reached 24 mV in a data event at ss in the bench run of
+  commit d1a3e46, 2026-12-17). Windows are an edge
   (+-2.5 slews) plus `MC(ev_settle_ns)` plus `MC(ev_settle_ns_per_pf)` x load (the
   inputs falling in FE, while the outputs hold, get the edge plus `MC(ev_settle_ns)`).
   A pin-capacitance window must hold its whole charge: the charge of its last
   `MC(ev_settle_ns)`/2 is under 5 % of the window's (the pin current rings step to
   step, trapezoidal integration of a source driving gates, about 1 % of the charge at a
-  window's ends). The outputs are not checked there: with the pin's edges, an output of
-  a keeperless cell may rise part way and drift (GG of me_g1new_x1 reaches 0.245 V,
-  23 % of VDD, at ss on the schematic netlist when A1 pulses with A0, B2 and B3 high and
+  window's ends, commit 0124112). The outputs are not checked there: with the pin's
+  edges, an output of a keeperless cell may rise part way and drift (GG of me_g1new_x1
+  reached 0.245 V, 23 % of VDD, at ss on the schematic netlist (commit 0124112) when A1 pulses with A0, B2 and B3 high and
   CLK high: ng10 shares its charge with its stack, and GG = AOI21 reads it).
-  120 ns/pF: GP of me_g1new_x1 (two series PMOS) rises at ss into 0.3 pF in 11 ns
-  (20-80 %) and reaches 99 % only after 26 ns; 80 ns/pF ended its window at 98.6 %, where
-  the supply still owed about 5 fJ of its charge.
+  120 ns/pF: GP of me_g1new_x1 (two series PMOS) rose at ss into 0.3 pF in 11 ns
+  (20-80 %) and reached 99 % only after 26 ns; 80 ns/pF ended its window at 98.6 %, where
+  the supply still owed about 5 fJ of its charge (commit 0124112, an earlier session's
+  machine, 2026-12-17).
 * **Time steps**: ngspice's own step control, tightened (`reltol=1e-5 trtol=1`,
   `MC(bench_options)`), places the time points; TMAX is half the expected output edge
   (0.05 ns + 12 ns/pF x load), kept within 0.5-400 ps. Against references with 20x finer
-  TMAX and `reltol=1e-6`: me_g1new_x1 (schematic, tt; RE and FE events at slew/load
+  TMAX and `reltol=1e-6` (a study of commit 0124112 whose decks are not kept, an earlier
+  session's machine, 2026-12-17): me_g1new_x1 (schematic, tt; RE and FE events at slew/load
   0.0186/0.001, 0.0966/0.0234, 2.5074/0.3 and 2.5074/0.001) within 0.8 ps on delay and
   transition and 0.1 % on energy; me_dand2_x1's data arcs at (0,6) (C-only netlist, tt)
   within 1.4 ps (0.05 %) on delay, 5.4 ps (0.16 %) on transition, 0.15 % on energy.
@@ -237,7 +241,7 @@ vector fails it.
   Every member is simulated at every constraint point at least once. Trials use TMAX
   `MC(bench_cons_tmax_x)` x the deck's TMAX, with `MC(bench_cons_options)`.
 
-### Own error: the step halved (`-step 0.5`, me_dand2_x1, C-only netlist, against the step of record)
+### Own error: the step halved (`-step 0.5`, me_dand2_x1, C-only netlist, against the step of record; commit 0124112, an earlier session's machine, 2026-12-17)
 
 | quantity | tt | ss |
 | --- | --- | --- |
@@ -249,23 +253,28 @@ vector fails it.
 | setup/hold | <= 0.07 ps | <= 0.07 ps |
 
 Setup/hold against a reference (`reltol=1e-6`, half the TMAX), me_dand2_x1 tt, all 24
-values: within 0.52 ps. Every error is a small fraction of its tolerance. (Measured with
+values: within 0.52 ps (the same commit). Every error is a small fraction of its tolerance. (Measured with
 `MC(ev_settle_ns_per_pf)` 80; 120 lengthens the windows only.)
 
 ## Tolerances (`tech/params.tcl`: `MC(bench_tol_*)`)
 
 * **Delay and transition: max(3 %, 2 ps)** (`bench_tol_time_pct`, `bench_tol_time_ns`).
   * The two tools sample the same ideal edge on different time grids, and each tool's
-    time step costs up to about 0.3 %. Crossings are interpolated on different grids.
+    time step costs up to about 0.1 % on delays and about 1 % on transitions (char's
+    "Accuracy" in char/README.md, the bench's "Own error" above: studies of commit
+    0124112). Crossings are interpolated on different grids.
   * 3 % covers these with margin, yet real errors are far outside it. The wrong
-    precharge vector was 17 % off on the old Liberty (fall_transition at (6,0)), and a
-    wrong window or load is larger still.
+    precharge vector was 17 % off on the old Liberty (fall_transition at (6,0): "Findings"
+    below), and a wrong window or load is larger still.
   * The 2 ps floor applies where 3 % is under 2 ps (values under 67 ps, such as the
-    50-70 ps transitions at the lightest load). There the fixed sub-ps errors above are
+    transitions at the lightest load: from 50 ps (me_dand2_x1) and 28 ps (me_g1new_x1) at
+    tt in the committed Liberty). There the fixed sub-ps errors above are
     a large share of 3 %.
 * **Setup/hold: 2 ps** (`bench_tol_cons_ns`).
-  * The characteriser writes the passing end of its final bisection interval, which is
-    conservative by up to its step. Its own step error is up to 0.6 ps (char/README.md).
+  * The characteriser writes the passing end of its final search interval, conservative
+    by at most `MC(char_cons_eps)` (0.5 ps, char/README.md).  The time-step error of its
+    setup/hold trials has not been measured for today's settings (the 0.6 ps once written
+    here was the earlier characteriser's, commit bf4eb5f, 2026-12-16).
   * The bench's answer is within 0.52 ps of a finer reference, and under the worst of
     its set by at most 0.2 ps.
 * **Internal power, pin capacitance and leakage: 5 %** (`bench_tol_power_pct`,
@@ -274,11 +283,12 @@ values: within 0.52 ps. Every error is a small fraction of its tolerance. (Measu
     starts and ends, and on how current spikes are integrated. The smallest table
     entries (0.001 pF load) carry a large share of residual.
   * A real error is larger: the old `capacitance` (mean of rise and fall instead of the
-    larger) was 14 % off; an event counted whole on both outputs is 100 % off.
+    larger) was 14 % off ("Findings" below); an event counted whole on both outputs is 100 % off.
 
 ## Findings on the Liberty checked (me_dand2_x1)
 
-* **Old characteriser** (before a908d26, run on the C-only netlist), tt:
+* **Old characteriser** (before a908d26, run on the C-only netlist; the bench of commit
+  bf4eb5f, an earlier session's machine, 2026-12-16), tt:
   * max_capacitance 0.3 pF: at 0.3 pF the worst transition is 3.437 ns, against a
     max_transition of 2.5074 ns.
   * falling_edge fall_transition (6,0): the Liberty has 0.1186 ns, the worst vector
@@ -287,15 +297,18 @@ values: within 0.52 ps. Every error is a small fraction of its tolerance. (Measu
   * Three setup/hold points 2.0-3.5 ps off (steps of 20-50 ps).
   * No function or dont_use.
 * **The Liberty of the new characteriser** (lib/me_dand2_x1_{tt,ss}.lib as regenerated
-  in the work tree at the time of writing) passed all 216 entries at tt and at ss,
+  in the work tree of commit 0124112, 2026-12-17) passed all 216 entries at tt and at ss,
   including the report loads (1,0) and (1,@0.005) (when the bench still compared the
-  interpolated table there). Committed lib/me_dand2_x1_{tt,ss}.lib, 2026-12-17: all 204
-  entries pass at tt and at ss (`-points all`), 124 with `-points spec`.
+  interpolated table there). Committed lib/me_dand2_x1_{tt,ss}.lib (released at commit
+  b1dcbd7, 2026-12-17): all 204 entries pass at tt and at ss (`-points all`), 124 with
+  `-points spec` (`tclsh bench/run.tcl me_dand2_x1`, then `-points spec`, on a work tree
+  of commit 6b0ad95, this workplace's 8-core AMD EPYC, 2026-12-18).
 
 ## Findings on me_g1new_x1
 
 * **The 5 fF report load is not on the grid.** (Schematic netlist,
-  tests/cases/char/me_g1new_x1.sch.spice.) A Liberty written from the bench's own
+  tests/cases/char/me_g1new_x1.sch.spice; the bench of commit d1a3e46, an earlier
+  session's machine, 2026-12-17.) A Liberty written from the bench's own
   values (exact at every grid point the bench checks) fails at (1,@0.005) at tt: the
   table interpolated between 1 fF and 23.4 fF is off the simulation at 5 fF by 4 % on
   GP's falling_edge cell_fall (0.1586 against 0.1651 ns), 8.4 ps on GP's fall_transition
@@ -304,12 +317,13 @@ values: within 0.52 ps. Every error is a small fraction of its tolerance. (Measu
   The bench no longer simulates or compares (1,@0.005) (the report gives its 5 fF
   figures from its own simulation, checked by t12).
 * **Structure of the released Liberty** (lib/me_g1new_x1_tt.lib, characterised on the
-  C-only extraction): every arc (rising_edge and falling_edge of GG and GP, 16
+  C-only extraction; the bench of commit d1a3e46, 2026-12-17, on the Liberty of then): every arc (rising_edge and falling_edge of GG and GP, 16
   combinational arcs, 8 x 2 constraints), the 281 leakage states and both functions are
   what the bench expects (checked against the schematic netlist's measurements; its
   numbers differ from the extraction's by the parasitics, so they are not a verdict).
-* **The released Liberty against the C-only extraction** (`run/me_g1new_x1/
-  me_g1new_x1.cap.spice` of 02:20; timing, internal power, pin capacitance and leakage
+* **The released Liberty against the C-only extraction** (the Liberty committed at
+  0124112, checked by the bench of commit d1a3e46, an earlier session's machine,
+  2026-12-17, on `run/me_g1new_x1/me_g1new_x1.cap.spice` of 02:20 that day; timing, internal power, pin capacitance and leakage
   only: setup/hold and max_capacitance were not simulated in time): tt 11 of 1028 entries
   off, ss 41. The characteriser's screening missed the worst vector: GG falling_edge
   fall_transition (6,0) tt 0.0842 against 0.0974 ns (vector A0..A3 B0..B3 = 11101110;
@@ -319,7 +333,8 @@ values: within 0.52 ps. Every error is a small fraction of its tolerance. (Measu
   the bench's share (GG/A0 rise_power (0,6) 0.0110 against 0.0066 pJ; 30 entries). And the
   5 fF point of GP's falling_edge (above) at both corners.
 * **The characteriser's Liberty of 2026-12-17 05:55** (`run/me_g1new_x1/char/`, C-only
-  extraction `run/me_g1new_x1/me_g1new_x1.cap.spice`, `-points spec`): tt 2 of 686
+  extraction `run/me_g1new_x1/me_g1new_x1.cap.spice`, `-points spec`; the bench of commit
+  98ec324, an earlier session's machine): tt 2 of 686
   entries off, ss 3. `hold_falling` of A2 and B2 at (1,1) is 19-33 ps below the bench's
   worst member (tt A2 -0.2725 against -0.2533 ns, worst member GG with side vector
   A0 A1 A3 B0 B1 B2 B3 = 1000111; B2 -0.2715 against -0.2386 ns, GG:0110101; ss A2
@@ -330,7 +345,7 @@ values: within 0.52 ps. Every error is a small fraction of its tolerance. (Measu
   max_capacitance, structure, both functions) passes. With those five values set to the
   bench's, all 40 `g1_*` cases of `tests/t10_bench.tcl` behave (faults caught on their
   entries, boundary cases fail just outside and pass just inside).
-* **Charge sharing without keepers.** At ss, with CLK high, A0, B2 and B3 high, a pulse
+* **Charge sharing without keepers** (commit 0124112, 2026-12-17). At ss, with CLK high, A0, B2 and B3 high, a pulse
   on A1 lowers ng10 by sharing its charge with its stack, and GG (AOI21 of ng32 and
   np32 | ng10, np32 discharged) rises to 0.245 V (23 % of VDD) and keeps drifting; in
   the A1 data event with A0, B2, B3 high (GP rises, GG must stay low) GG reaches 24 mV
@@ -340,10 +355,13 @@ values: within 0.52 ps. Every error is a small fraction of its tolerance. (Measu
 
 The figures of this section are from an earlier session's 8-core machine, other helpers'
 runs sharing it, 2026-12-17: the parts table and wall times at commit 98ec324, the
-one-session table at d1a3e46.  That machine was about 1.9x faster than the machine
+one-session table at d1a3e46, except the paragraph "On this workplace's machine" below.
+That machine was about 1.9x faster than the machine
 of the later runs of the same day (me_dand2_x1's characterisation: 44-45 CPU-s a corner on the earlier,
 83 on the later; README.md "Times" has the later machine's figures, each with its run).  CPU-s are
-user + sys of each part's process (`/usr/bin/time`), summed.
+user + sys of each part's process (`/usr/bin/time`), summed.  The parts table's runs
+still simulated the off-grid report load (1,@0.005) as a timing part (8 timing parts of
+me_dand2_x1, where today's bench has 7; 3 of me_g1new_x1's spec run, where it has 2).
 
 Parts, `MC_JOBS=4` (2026-12-17):
 
@@ -361,6 +379,13 @@ a corner: each part pays a tclsh start, its cache key (an md5 in Tcl, about 0.13
 an ngspice start (about 0.2 s), and each setup/hold round a session of its own, about
 7 CPU-s a corner for this small cell, under 1 % for me_g1new_x1.
 
+On this workplace's machine (8-core AMD EPYC, a work tree of commit 6b0ad95, `taskset -c
+6,7`, `MC_JOBS=2`, 2026-12-18): `tclsh bench/run.tcl me_dand2_x1` (`-points all`, 18
+parts a corner) took 29 s wall and 56 CPU-s (`/usr/bin/time`); the bench's own sums: tt
+27.9 CPU-s (timing 7 parts 8.1, pin capacitance 3 parts 1.6, leakage 0.6, setup/hold 6
+parts 16.5, max_capacitance 0.9), ss 27.5 CPU-s (7.1, 1.8, 0.6, 17.2, 1.1).  The same
+command again, every part cached, took 0.7 s wall.
+
 The former one-session full bench of me_g1new_x1 (schematic netlist), for scale:
 
 | cell (netlist) | corner | timing, capacitance, leakage | setup/hold | total |
@@ -376,8 +401,8 @@ points an event), a setup/hold trial about 0.17 CPU-s. A timing point of me_g1ne
 
 `tests/t10_bench.tcl`: me_dand2_x1 (both corners, `-points all`, and its 66 cases)
 takes 71 CPU-s, 35 s wall with `MC_JOBS=4`. me_g1new_x1 (`-points spec`) adds about
-2400 CPU-s for both corners (10 minutes wall on 4 cores, about 20 on 2) plus its 40
-cases (about 1 s each). The full sets are the cost: per timing point 782 transients, and
+2400 CPU-s for both corners (10 minutes wall on 4 cores) plus its 40 cases (about 1 s
+each, commit d1a3e46). The full sets are the cost: per timing point 782 transients, and
 every member of every setup/hold set simulated at every constraint point; the bench
 neither screens nor groups (that is what it checks the characteriser's screening
 against). Of the spec run, the max_capacitance loads are a quarter; the off-grid report
