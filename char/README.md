@@ -16,7 +16,10 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
   stale.  Why not the R+C netlist `CELL.rcx.spice` (extresist): it turns coupling into
   ground capacitance and counts the pins' coupling twice (the dynamic node of
   me_dand2_x1 carries 0.655 fF in it against 1.030 fF; `scripts/netcap.tcl` prints the
-  comparison), and its resistors are 15-18 ohm, far too small to matter.  It stays as a
+  comparison), and its resistors are at most 18.5 ohm, far too small to matter (both from
+  `make cell C=me_dand2_x1` and `tclsh scripts/netcap.tcl run/me_dand2_x1/me_dand2_x1.cap.spice
+  run/me_dand2_x1/me_dand2_x1.rcx.spice me_dand2_x1` on a work tree of commit 6b0ad95,
+  this workplace's 8-core AMD EPYC, 2026-12-18).  It stays as a
   cross-check: `tests/t9_gates.tcl` prints its net-by-net comparison.  Devices can be
   X-calls of `sg13_lv_nmos/pmos`, or M-lines, which are rewritten to X-calls in the run
   folder's copy `cell.spice`.
@@ -48,7 +51,12 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
   the specify point, as the full run's screening simulates it) as in a full run.  It
   writes a full Liberty, every table 7x7 (4x4) and max_capacitance, whose header says
   `-points replay`; `make release` refuses it.  On the netlist of the full run it gives
-  the full run's numbers: me_dand2_x1 every number equal; me_g1new_x1, replayed on
+  the full run's numbers: me_dand2_x1 every number equal (`-points replay -record` on the
+  folder of a full run of `tclsh char/run.tcl me_dand2_x1`: the two Liberty files differ
+  only in their header comment; commit 6b0ad95, this workplace's 8-core AMD EPYC,
+  2026-12-18, 28 s wall, 50 CPU-s); me_g1new_x1 (the replay of
+  README.md "Times", work tree of commit 7d36b48, against the Liberty of the full run of a
+  fresh clone of 529170a, both on that day's 8-core Intel Xeon, 2026-12-17), replayed on
   another extraction of the same layout (Magic orders its coupling capacitors otherwise,
   so ngspice's matrix differs), 6832 of 6869 numbers of the tt Liberty equal and 6817 of
   the ss one, the rest within 0.77 % (internal power at the heaviest load, 0.3 pF, where
@@ -75,9 +83,11 @@ written in Tcl (tclsh 8.6). They always set `PDK=ihp-sg13g2` for their child pro
   extended and pin capacitance and setup/hold after it, which no full run gives), and
   `make release` refuses a Liberty or record whose signature is not that of the
   extraction as it is now.
-* `-only func` runs the functional check alone (seconds for a cell with few inputs, about
-  90 CPU-s for the 256 precharge events of an 8-input one, on the machine of commit
-  0124112); `-model FILE.v` takes another
+* `-only func` runs the functional check alone (on a work tree of commit 6b0ad95, this
+  workplace's 8-core AMD EPYC, `taskset -c 6,7`, `MC_JOBS=2`, 2026-12-18, both corners at
+  once: `tclsh char/run.tcl me_dand2_x1 -only func` 1.8 s wall, 2.7 CPU-s; for the 256
+  precharge events of an 8-input cell, `tclsh char/run.tcl me_g1new_x1 -only func` 107 s
+  wall, 212 CPU-s); `-model FILE.v` takes another
   Verilog reference than `cells/CELL.v` (the test cases of the check use both).
 * Exit status:
   * 0 when every check passes.
@@ -113,8 +123,9 @@ Example with the hand netlist (2 corners in parallel, one core each):
 * **Stimulus:** every input is a B-source, its base level plus three tanh edges
   `v = V/2 (1 + tanh((t - t50)/tau))`, `tau = slew / (2 atanh 0.6)` (20-80 % time = the
   table slew), whose amplitude, 50 % time and tau sit on DC nodes: altering those moves
-  the edges exactly (no sampling).  A tanh edge matches the kit's inv_1 Liberty within
-  -3..-6 %; a linear ramp is off by up to 21 %.
+  the edges exactly (no sampling).  A tanh edge matched the kit's inv_1 Liberty within
+  -3..-6 %, a linear ramp was off by up to 21 % (a study of commit 7a17965 whose deck is
+  not kept, an earlier session's machine, 2026-12-16).
 * **Thresholds** (tech/params.tcl, matching the kit): delay 50 % to 50 %, transition
   20-80 %, `slew_derate_from_library 1`, tables 7x7; `index_1` (input slew, ns) and
   `index_2` (load, pF) from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`
@@ -129,12 +140,13 @@ Example with the hand netlist (2 corners in parallel, one core each):
   (`MC(char_cons_tmax)`).  Every timing event follows the contract's timeline (below,
   "The event timeline"); a warning is printed when an output has not settled to within
   1 % at the end of its window (the window is never stretched: it is the contract's).
-* **Accuracy** (these settings against 0.5 ps fixed steps at default tolerances, on
+* **Accuracy** (a study of commit 0124112 whose decks are not kept, an earlier session's
+  machine, 2026-12-17: these settings against 0.5 ps fixed steps at default tolerances, on
   me_g1new_x1's schematic netlist at tt, the evaluate events of three vectors (all ones,
   A1 A2 A3 B0 high, A0 B3 high) at slew/load (0,0), (0,6), (6,0), (6,6), (2,3), both
   outputs): delay within 0.10 % (1.4 ps on 1.4 ns), transition
   within 1.06 % (0.65 ps, on a 61 ps transition; within 0.5 % above 130 ps), energy within
-  0.19 %; 15 events in 2.7 CPU-s (commit 0124112, an earlier session's machine).  Breakpoints every tau/2 over +-4 tau cost 15 % more
+  0.19 %; 15 events in 2.7 CPU-s.  Breakpoints every tau/2 over +-4 tau cost 15 % more
   time points for 0.084 % / 0.80 % / 0.04 %; none at all (only the 50 % point) gave
   0.43 % on energy; `reltol=1e-4` with the same TMAX gave up to 3.4 % (2.1 ps) on
   transitions, `reltol=2e-5` 1.7 % (1.3 ps); a global TMAX of a tenth of the faster edge
@@ -143,13 +155,15 @@ Example with the hand netlist (2 corners in parallel, one core each):
   the bench's max(3 %, 2 ps).
 * **me_dand2_x1 against the earlier characteriser** (a deck per table point, a tenth of
   the faster edge as TMAX; the Liberty committed before this change), both on the
-  extraction: delays within 0.35 % (2.7 ps on 0.78 ns), transitions within 1.05 %
+  extraction (commit 0124112, an earlier session's machine, 2026-12-17): delays within 0.35 % (2.7 ps on 0.78 ns), transitions within 1.05 %
   (0.8 ps), pin capacitance within 0.42 %, leakage equal, setup/hold within 0.9 ps,
   internal power within 1.8 % (CLK `rise_power` at the lightest load, where the bench had
   found the earlier window ending before X settled).  Beyond libcmp's 1 %, so
   me_dand2_x1's Liberty and Verilog were released again from this characteriser; the
-  bench passes both corners (216 entries each; the earlier ss Liberty failed one, that
-  `rise_power`).
+  bench passed both corners then (216 entries each, the off-grid report load still among
+  them; the earlier ss Liberty failed one, that `rise_power`).  The Liberty committed
+  today (released at b1dcbd7) passes all 204 entries of each corner (bench/README.md,
+  "Findings", the run of commit 6b0ad95).
 
 ## What is measured (the contract)
 
@@ -175,7 +189,8 @@ end.  A window in which no output switches (the data inputs falling in a prechar
 outputs holding) gets W(0).  Every "until settled" below means the end of that window, so
 the energy of an event and the time a keeperless cell's floating nodes drift before the
 next edge are the same in every tool (me_g1new_x1's data arcs at ss differed by up to
-70 % in internal power while each tool waited for its own idea of "settled").
+70 % in internal power while each tool waited for its own idea of "settled": the bench run
+of commit d1a3e46, 2026-12-17, bench/README.md "Findings on me_g1new_x1").
 
 Where a table claims a worst case it is the **largest value over the vector set named
 for it**, taken point by point (delay, transition and energy each on their own).
@@ -294,19 +309,20 @@ sensitises P for some output (each event measures every output P raises with it)
   the fastest slew and the heaviest load, where the output stages do; (6,0), the slowest
   slew at the lightest load, where the clock's and the data's own edges do: screening at
   (1,1) and (0,6) alone missed the worst vectors there, GG fall_transition 0.0842 against
-  the bench's 0.0974 ns at tt) every member is
+  the bench's 0.0974 ns at tt in the bench run of commit d1a3e46, 2026-12-17) every member is
   simulated, so those points are exact over the full set.  The other 46 points simulate
   candidates only: a few members such that every quantity (delay, transition, energy of
   every output) at every screening point has a candidate within
   `MC(char_screen_tie_pct)` (0.2 %) of its worst there, chosen greedily (the member near
   the worst of the most quantities first).  The sets are full of near-ties (vectors that
-  differ in an input whose transistor is off or parallel to one that is on: all 27 sides
-  of A0->GP lie within 1 % of each other in delay and transition), so a few members cover
-  everything: me_g1new_x1's extraction at tt, 39 candidates for its 10 sets (782
-  members), against 78 for "the largest member of each quantity".  Why more than one point: the
-  (1,1) worst of every quantity is within 0.3 % of the (0,6) worst except the GP energy
-  of the A0 and B0 arcs, 5.4 % under it (a side vector that also raises GG halves the
-  share at heavy load).  A member more than 0.2 % behind at all three points is taken
+  differ in an input whose transistor is off or parallel to one that is on), so a few
+  members cover everything.  At commit 0124112 (an earlier session's machine, 2026-12-17;
+  me_g1new_x1's extraction of then, before its CLK pin was extended), all 27 sides of
+  A0->GP lay within 1 % of each other in delay and transition, and at tt 39 candidates
+  covered its 10 sets (782 members), against 78 for "the largest member of each quantity".
+  Why more than one point: there the (1,1) worst of every quantity was within 0.3 % of the
+  (0,6) worst except the GP energy of the A0 and B0 arcs, 5.4 % under it (a side vector
+  that also raises GG halves the share at heavy load).  A member more than 0.2 % behind at all three points is taken
   not to become the worst elsewhere; the bench checks that at the corners and the middle
   of every table.
 * **Functional check of a large cell:** the precharge events at the specify point are
@@ -331,7 +347,8 @@ sensitises P for some output (each event measures every output P raises with it)
   value found and searched only when it fails there (then the value grows), so the
   value is the worst over the full set.  At the other 11 points the candidates are the
   sides found worst at the sweep points and the proxy's first `MC(char_cons_top)` (2).
-  Why: with the two proxy sides alone, me_g1new_x1's hold tables were up to 160 ps short
+  Why: with the two proxy sides alone (commit 98ec324, an earlier session's machine,
+  2026-12-17), me_g1new_x1's hold tables were up to 160 ps short
   of the bench's at (0,3) (a slow CLK fall, where the side that discharges fastest with
   the foot fully on is not the one that wins the race with the foot turning off) and its
   setup tables up to 83 ps at the slowest data slew; the sweep at (1,1) alone still left
@@ -344,7 +361,10 @@ sensitises P for some output (each event measures every output P raises with it)
   a Newton step with the slope found at the last root, brackets, and narrows by regula
   falsi (Illinois), leaning each estimate 0.4 eps to the passing side, to
   `MC(char_cons_eps)` (0.5 ps); it writes the passing end (conservative by at most
-  0.5 ps).  me_dand2_x1: 5.9 trials a search (the bisection it replaced took 16).
+  0.5 ps).  me_dand2_x1: 5.8 trials a search (746 trials for the 128 setup/hold searches
+  of both corners, `OUT/<corner>/cons_trials.txt` of `tclsh char/run.tcl
+  me_dand2_x1` on a work tree of commit 6b0ad95, this workplace's 8-core AMD EPYC,
+  2026-12-18; the bisection it replaced took 16 at commit 0124112).
 
 ## The record of worst members
 
@@ -380,7 +400,8 @@ setup/hold `{K VALUE}` (the side and the value found); a capacitance condition i
   the netlist.
 * `max_capacitance` of X comes from the cell's own tables (see the contract above): about
   0.217 pF at tt and 0.136 pF at ss for me_dand2_x1, where the table's last load, 0.3 pF,
-  would let X rise in 3.45 ns (tt) and 5.41 ns (ss), past the 2.5074 ns max_transition.
+  would let X rise in 3.44 ns (tt) and 5.41 ns (ss), past the 2.5074 ns max_transition
+  (the committed `lib/me_dand2_x1_{tt,ss}.lib`, released at commit b1dcbd7, 2026-12-17).
 * The check in `OUT/<corner>/sta/` builds two chained cells: u1 is fed from inputs
   launched on the falling clock edge, and u2 evaluates u1's first output on its first
   data input (its other data inputs from ports; every output goes to a port). With a
@@ -422,11 +443,16 @@ CPU time (user + system, from /proc at the end of the session), printed per corn
 its phases (`char: tt: ngspice ... CPU-s, N events (...)`).
 
 The figures below are from `make setup lib` on a fresh clone of commit 529170a (2026-12-17,
-this workplace's 8-core Intel Xeon @ 2.00 GHz, `taskset` to 2 cores, empty HOME); an
+the 8-core Intel Xeon @ 2.00 GHz this workplace had that day, `taskset` to 2 cores, empty
+HOME), except the one named run of this workplace's later machine; an
 earlier session's machine was about 1.9x faster (me_dand2_x1: 44-45 CPU-s a corner there).
 
 * me_dand2_x1 on the C-only extraction (both corners at once, one core each): tt 83.2
-  CPU-s (741 events: tables 32.9 s, setup/hold 43.3 s), ss 82.0 CPU-s; 84 s wall.
+  CPU-s (741 events: tables 32.9 s, setup/hold 43.3 s), ss 82.0 CPU-s; 84 s wall.  On
+  this workplace's 8-core AMD EPYC (`tclsh char/run.tcl me_dand2_x1` on a work tree of
+  commit 6b0ad95, `taskset -c 6,7`, `MC_JOBS=2`, 2026-12-18): tt 52.8 CPU-s (741 events:
+  tables 23.1 s, setup/hold 26.0 s), ss 48.4 CPU-s (715 events); 54 s wall, 103 CPU-s;
+  its Liberty within libcmp's 1 % of the committed one at all 951 numbers a corner.
 * me_g1new_x1 on the C-only extraction (one core a corner): tt 8656 CPU-s, ss 8556 CPU-s
   (8740 s wall): leakage 6 / 14 s; screening 2627 / 2662 s for 3910 events (782 members
   at each of the five screening points: 136 evaluate, 256 precharge, 390 data); tables
@@ -434,16 +460,18 @@ earlier session's machine was about 1.9x faster (me_dand2_x1: 44-45 CPU-s a corn
   283 s for 576 events (8 x 40 groups, 256 CLK vectors); setup/hold 4440 / 4362 s for
   5692 / 5628 trials (the five sweep points over every side, 390 sides a kind, and 11
   points over 3-4 candidates).
-  **The goal of issue 7, 60 CPU-s a corner, is not met, by a factor of about 140 on this
-  machine.**  An event costs 0.3-0.8 CPU-s here (38 PSP devices, 100-500 time points at
+  **The goal of issue 7, 60 CPU-s a corner, is not met, by a factor of about 140 on that
+  machine.**  An event cost 0.3-0.8 CPU-s there (38 PSP devices, 100-500 time points at
   `reltol=1e-5`, the device evaluation most of it; a looser step control is cheaper but
   misses the 0.5 %/1 % accuracy on transitions and energy), and the contract's sets are
   large.  So the suite (t2, t3) takes such a cell by `-points replay` (above: every table
-  point on its recorded worst members, about 48 events a point, with the functional
+  point on its recorded worst members, about 48 events a point (the count of commit
+  7d36b48's message, 2026-12-17), with the functional
   check's 256 precharge events and a setup/hold search of two or three trials an entry;
   its time is under README.md "Times"), and the full run is `make release`'s, with the
   full bench.  What would cut it further: grouping the data-arc sides by identical
-  near-input values and far dynamic-node states as for the pin capacitance (about 4x
-  fewer screening events and sweep trials, with a measured spread to document); fewer,
+  near-input values and far dynamic-node states as for the pin capacitance (fewer
+  screening events and sweep trials; how many fewer, and the spread inside a group, are
+  not measured); fewer,
   shared settling windows (an event's 120 ns/pF x load settle is most of its time points
   at heavy load).
