@@ -445,7 +445,8 @@ its phases (`char: tt: ngspice ... CPU-s, N events (...)`).
 The figures below are from `make setup lib` on a fresh clone of commit 529170a (2026-12-17,
 the 8-core Intel Xeon @ 2.00 GHz this workplace had that day, `taskset` to 2 cores, empty
 HOME), except the one named run of this workplace's later machine; an
-earlier session's machine was about 1.9x faster (me_dand2_x1: 44-45 CPU-s a corner there).
+earlier session's machine was about 1.9x faster (me_dand2_x1: 44-45 CPU-s a corner there,
+commit 98ec324).
 
 * me_dand2_x1 on the C-only extraction (both corners at once, one core each): tt 83.2
   CPU-s (741 events: tables 32.9 s, setup/hold 43.3 s), ss 82.0 CPU-s; 84 s wall.  On
