@@ -12,7 +12,8 @@ the other 8 into `me_g1new_x1` (A0..A3 = d[11:8], B0..B3 = d[15:12]), whose GG a
 captured and also drive a `me_dand2_x1` (`u_gg`: a CDL output into a domino input), a
 fifth output.  Every output is captured by a kit flop on the falling edge.  All domino
 CLK pins are on `clk` (evaluate while high). Constraints from the block's spec (below; clock 5 ns), die 100 x 96 um (the
-platform PDN's TopMetal ring and straps need > 53.6 um of core), OR_SEED = MC(or_seed) = 42.
+platform PDN's TopMetal ring and straps need > 53.6 um of core, as found at commit 7a17965,
+2026-12-16), OR_SEED = MC(or_seed) = 42.
 
 ## The spec: one source of the timing numbers
 `blocks/<TREE>/spec.tcl` (one `set SPEC(key) value` a line, ns and pF) states: the clock
