@@ -107,7 +107,7 @@ vector fails it.
   0.001 pF is the grid point (1,0). The off-grid report load 0.005 pF is no Liberty
   entry: the bench neither simulates nor compares it (it once compared the table
   interpolated linearly between 1 and 23.4 fF there, 2-8 % off a simulation at 5 fF,
-  which made a correct Liberty fail); `scripts/report.tcl` simulates its 5 fF figures
+  which made a correct Liberty fail: "Findings on me_g1new_x1" below); `scripts/report.tcl` simulates its 5 fF figures
   and `tests/t12_report.tcl` checks them with a simulation of its own.
 * **Arcs of each output O**: each arc's `timing_type` and `related_pin` come from what
   the simulation shows, and the simulation must agree with the functions (an event in
@@ -455,7 +455,7 @@ me_g1new_x1 (`g1_*`, 12 faults, 28 boundary cases; they need `lib/me_g1new_x1_tt
 * the share rule broken (the precharge energy counted whole on both outputs);
 * a leakage entry for a floating state (CLK high, only A0 high);
 * boundary cases as for me_dand2_x1, at the points the spec run compares: GG's
-  cell_rise (1,1) (0.53 ns at tt: 3 % rules), GP's fall_transition (1,0) (0.029 ns: the
-  2 ps floor rules), A0's setup (1,1), B0's hold (1,1), GP's CLK rise_power (1,1), A0's
+  cell_rise (1,1) (0.53 ns at tt in the committed Liberty: 3 % rules), GP's
+  fall_transition (1,0) (0.029 ns there: the 2 ps floor rules), A0's setup (1,1), B0's hold (1,1), GP's CLK rise_power (1,1), A0's
   rise_capacitance and cell_leakage_power. (Before `-points spec` they sat at (3,3) and
   (0,0).)
