@@ -45,20 +45,20 @@ the platform lacks).
 ## Commands (all from the repo root)
 | command | what it does | time (wall; the run is named below the table) |
 | --- | --- | --- |
-| `make block TREE=spine` | fresh run in `run/block/spine/` (ORFS WORK_HOME, results/, logs/, objects/, reports/ inside): gathers the views (runs `make cell` first when a cell's views are missing or stale), synth .. finish | 75 s |
+| `make block TREE=spine` | fresh run in `run/block/spine/` (ORFS WORK_HOME, results/, logs/, objects/, reports/ inside): gathers the views (runs `make cell` first when a cell's views are missing or stale), synth .. finish | 81 s |
 | `make block_check TREE=spine` | placement/PDN check of the final DEF (below) | 0.2 s |
 | `make block_sta TREE=spine` | sign-off STA at every corner of the spec -> `run/block/spine/sta.rpt` (summary), `sta_<corner>.rpt` | 0.7 s |
-| `make block_spec TREE=spine` | what the flow and the STA used against the spec (after block_sta) -> `run/block/spine/spec/` | 0.03 s |
-| `make block_drc TREE=spine` | kit KLayout DRC on 6_final.gds -> `run/block/spine/drc/` | 34 s |
-| `make block_lvs TREE=spine` | write_cdl + kit KLayout LVS -> `run/block/spine/lvs/` | 8 s |
-| `make block_signoff TREE=spine` | the five checks above | 40 s |
+| `make block_spec TREE=spine` | what the flow and the STA used against the spec (after block_sta) -> `run/block/spine/spec/` | 0.02 s |
+| `make block_drc TREE=spine` | kit KLayout DRC on 6_final.gds -> `run/block/spine/drc/` | 42 s |
+| `make block_lvs TREE=spine` | write_cdl + kit KLayout LVS -> `run/block/spine/lvs/` | 10 s |
+| `make block_signoff TREE=spine` | the five checks above | 53 s |
 | `make block_orfs TREE=spine T=<target>` | any ORFS target in the block's folder (e.g. `gui_final`) | |
 
 The times: one run of each command, in the order of the table, on a work tree of commit
-6b0ad95 after `make setup` and `make cell` of both cells, on this workplace's 8-core AMD
-EPYC (Debian 13) with `taskset -c 6,7` and `MC_JOBS=2`, 2026-12-18; CPU (user + sys of
-everything the command started): `make block` 102 s, `block_drc` 33 s, `block_lvs` 8 s,
-`block_signoff` 40 s, each of the others under 1 s.
+50f4927 after `make setup` and `make cell` of both cells, on this workplace's 8-core AMD
+EPYC (Debian 13) with `taskset -c 6,7` and `MC_JOBS=2`, other jobs on the other cores,
+2026-12-18; CPU (user + sys of everything the command started): `make block` 112 s,
+`block_drc` 42 s, `block_lvs` 10 s, `block_signoff` 53 s, each of the others under 1 s.
 
 Each sign-off step prints one `PASS ...`/`FAIL ...` line and exits non-zero on failure; the
 scripts can also be called directly: `scripts/block_{sta,drc,lvs}.sh RUN_DIR TREE`,
@@ -146,7 +146,7 @@ our cells break M1.b).
 Sign-off STA with the spec (period 5 ns, derates +-5 %, max_capacitance 0.07 pF: below
 GP's ss max_capacitance of 0.0713 pF), slacks in ns (`make block` and `make block_sta`
 in t5 of the CI run of commit 94ddbb6, a fresh clone on 8 cores, 2026-12-17; the same
-numbers from the run of commit 6b0ad95 named under the command table, AMD EPYC, 2 cores,
+numbers from the run of commit 50f4927 named under the command table, AMD EPYC, 2 cores,
 2026-12-18):
 
 | corner | worst setup | worst hold | precharge race | shortest passing period |
@@ -157,10 +157,10 @@ numbers from the run of commit 6b0ad95 named under the command table, AMD EPYC, 
 Both corners pass at 5 ns.  The worst setup path at both corners is the half-cycle
 evaluate path from me_g1new_x1 (u_g1 CLK rise -> GG rise, 0.344 ns at tt into 6 fF) into
 me_dand2_x1's A (u_gg, setup_falling against its CLK fall: 0.728 ns at tt; both from
-`run/block/spine/sta_tt.rpt` of the run of 6b0ad95), which sets the shortest period.  me_g1new_x1's CLK pin reaches down to y 1.96 so that the detailed
+`run/block/spine/sta_tt.rpt` of the run of 50f4927), which sets the shortest period.  me_g1new_x1's CLK pin reaches down to y 1.96 so that the detailed
 router finds an access point clear of the cell's CLK Metal2 jumper (with the pin ending
 at y 2.32 it found none: DRT-0073).
-block_spec: 381 values read back, all equal the spec (`make block_spec`, the run of 6b0ad95).
+block_spec: 381 values read back, all equal the spec (`make block_spec`, the run of 50f4927).
 
 Before me_g1new_x1 joined (me_dand2_x1 only; commit a0b01e3, an earlier session's 8-core
 machine, 2026-12-16): tt setup 1.487, hold 0.091, race 0.091, period 2.026; ss 0.876,
