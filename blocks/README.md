@@ -159,7 +159,7 @@ evaluate path from me_g1new_x1 (u_g1 CLK rise -> GG rise, 0.344 ns at tt into 6 
 me_dand2_x1's A (u_gg, setup_falling against its CLK fall: 0.728 ns at tt; both from
 `run/block/spine/sta_tt.rpt` of the run of 50f4927), which sets the shortest period.  me_g1new_x1's CLK pin reaches down to y 1.96 so that the detailed
 router finds an access point clear of the cell's CLK Metal2 jumper (with the pin ending
-at y 2.32 it found none: DRT-0073).
+at y 2.32 it found none: DRT-0073, commit 98ec324, 2026-12-17).
 block_spec: 381 values read back, all equal the spec (`make block_spec`, the run of 50f4927).
 
 Before me_g1new_x1 joined (me_dand2_x1 only; commit a0b01e3, an earlier session's 8-core
