@@ -34,7 +34,7 @@ is missing (`nokit` for the kit).
 | command | what it does | output |
 |---|---|---|
 | `make cell C=me_dand2_x1` | Magic (batch, kit tech) reads `cells/C.mag`, runs Magic DRC, writes GDS (plus the pSD bands of `tech/params.tcl`), LEF, the LVS netlist (`ext2spice lvs`), the extracted netlist with C and with R+C (`extresist`), and the CDL of the xschem schematic | `run/C/` |
-| `make check C=me_dand2_x1` | ONE kit KLayout DRC run (`scripts/drc.tcl`: `run_drc.py --no_density`, so every rule group the kit's runner has on by default but density, and not antenna, which it leaves off: "What the kit DRC call runs" below; one worker; about 2x a bare run on the cell) on one GDS (`scripts/libdrc.py`) holding the cell alone, beside itself in every orientation (R0 MX MY R180) in rows stacked at the 7.56 um pitch on shared VSS rails, on top of itself, between kit cells (tie, decap, fill, antenna, flop, latch, logic) in both kit rows it spans, and a kit-only control region; each error is named by the placements it touches; then LVS against the schematic twice: netgen with the kit setup (1 % on w and l; a property error fails like a topology error) and the kit's KLayout deck (`run_lvs.py --run_mode=deep`, strict about top-level ports, verdict read from its log and `.lvsdb`, `scripts/lvs_kit.tcl`); both also compare the port order of the cell's `.subckt` line with the interface of `cells/LIST` (data inputs in registry order, clock, outputs in registry order, power, ground): netgen in the layout netlist and the CDL, the kit deck in the CDL (the GDS holds no order), failing with one line naming the cell, the file and the ports (`LVS FAIL C: port order of .subckt C in F: A1 and A0 exchanged (...)`); runs `make cell` first when run/C/ is missing or older than `cells/C.mag`, `schematics/C.sch` or `schematics/C.sym` | `run/C/check/` |
+| `make check C=me_dand2_x1` | ONE kit KLayout DRC run (`scripts/drc.tcl`: `run_drc.py --no_density`, so every rule group the kit's runner has on by default but density, and not antenna, which it leaves off: "What the kit DRC call runs" below; one worker) on one GDS (`scripts/libdrc.py`) holding the cell alone, beside itself in every orientation (R0 MX MY R180) in rows stacked at the 7.56 um pitch on shared VSS rails, on top of itself, between kit cells (tie, decap, fill, antenna, flop, latch, logic) in both kit rows it spans, and a kit-only control region; each error is named by the placements it touches; then LVS against the schematic twice: netgen with the kit setup (1 % on w and l; a property error fails like a topology error) and the kit's KLayout deck (`run_lvs.py --run_mode=deep`, strict about top-level ports, verdict read from its log and `.lvsdb`, `scripts/lvs_kit.tcl`); both also compare the port order of the cell's `.subckt` line with the interface of `cells/LIST` (data inputs in registry order, clock, outputs in registry order, power, ground): netgen in the layout netlist and the CDL, the kit deck in the CDL (the GDS holds no order), failing with one line naming the cell, the file and the ports (`LVS FAIL C: port order of .subckt C in F: A1 and A0 exchanged (...)`); runs `make cell` first when run/C/ is missing or older than `cells/C.mag`, `schematics/C.sch` or `schematics/C.sym` | `run/C/check/` |
 | `make libcheck` | the same for the whole library in one DRC start-up (the same call and rule groups): every cell beside every other cell in every orientation (a configuration and its mirror image once: 4N^2+2N side-by-side and 8N^2+2N stacked abutments), then both LVS per cell, beside the DRC run (time: "Times" below) | `run/libcheck/` |
 | `tclsh char/run.tcl C -corners tt,ss ?-points all\|spec\|replay?` | one ngspice session per corner on the C-only extracted netlist (`run/C/C.cap.spice`): every input vector against `cells/C.v`, then Liberty per corner (every table the worst over its vector set), the record of worst members beside it (`C_<corner>.worst`: the member that gave each value) and Verilog with specify; OpenSTA and Yosys read the Liberty without warning (`char/README.md`, which is also the contract of what each entry means); `-points replay` simulates every point of every table again on the member the committed record (`lib/C_<corner>.worst`) names, for comparison with the committed Liberty; builds the cell's views first when missing or stale | `run/C/char/` |
 | `tclsh bench/run.tcl C -corners tt,ss ?-points all\|spec?` | the independent bench: its own decks and measurements re-simulate every Liberty entry kind at the corners and middle of every table and the specify point (`-points spec`: the specify point and the 1 fF report load alone), each over its full vector set, and compare with `lib/C_<corner>.lib` (`bench/README.md`); a corner runs as parts (timing points, pin capacitance, leakage, setup/hold points, max_capacitance loads), MC_JOBS at a time | `run/C/bench/` |
@@ -54,8 +54,10 @@ Times, each from the run named beside it, on one of two machines of this workpla
 AMD EPYC (Debian 13; runs of 2026-12-18); "2 cores" = `taskset` to two of them with
 `MC_JOBS=2`, "4 cores" likewise; CPU = user + sys of everything the command started.
 X is slower than the machine the figures of earlier notes came from (me_dand2_x1's
-characterisation: 83 CPU-s a corner on X against 44-45 there), so those figures are gone.
-One figure a command: where a command was timed again, the older figure is gone.
+characterisation: 83 CPU-s a corner on X against 44-45 there, commit 98ec324 of
+2026-12-17), so those figures are gone.  One figure a command in this table: where a
+command was timed again, the older figure is gone (other docs give runs of their own, each
+named).
 
 | command | wall | CPU | run |
 |---|---|---|---|
@@ -66,10 +68,10 @@ One figure a command: where a command was timed again, the older figure is gone.
 | `char/run.tcl me_g1new_x1 -points replay -record run/me_g1new_x1/char` | 2100 s (both corners, one core each) | ngspice 2045 (tt) + 1949 (ss) | X, work tree of commit 7d36b48, 2 cores, on the record of the run above: every number within 1 % of that run's Liberty |
 | `make release C=me_dand2_x1` (its bench `-points all`) | 35 s | 128 s | X, work tree of commit b1dcbd7, 4 cores |
 | `make release C=me_g1new_x1` (its bench `-points all`) | 2920 s (bench 2916 s: BENCH PASS, 1066 entries a corner) | 16683 s | X, work tree of commit 7d36b48, 6 cores (`MC_JOBS=6`) |
-| `make check C=me_dand2_x1` / `C=me_g1new_x1` | 46.5 s / 48.4 s | 54 s / 55 s | X, work tree of commit e1a28b2, 2 cores |
+| `make check C=me_dand2_x1` / `C=me_g1new_x1` | 21.0 s / 21.8 s | 24.4 s / 25.5 s | E, work tree of commit 6b0ad95, 2 cores (`taskset -c 6,7`), other jobs on the other six |
 | `make libcheck` | 34.0 s: its one kit DRC run 34 s, beside it the LVS of me_dand2_x1 4 s and of me_g1new_x1 9 s (netgen and kit deck each) | 41.7 s | E, work tree of commit 6b0ad95, 2 cores (`taskset -c 4,5`), other jobs on the other six |
-| `tclsh schematics/sizing/me_g1new_x1_hold.tcl -netlist run/me_g1new_x1/me_g1new_x1.cap.spice` | 57 s | ss 31.4 + tt125 25.5 (ngspice) | X, work tree of commit b870939, 2 cores |
-| `make block TREE=spine` + `make block_signoff TREE=spine` + t5's cases (`tests/run.tcl -only t5`) | 259 s | 322 s | the same |
+| `tclsh schematics/sizing/me_g1new_x1_hold.tcl -netlist run/me_g1new_x1/me_g1new_x1.cap.spice` | 31 s | 31 s | E, work tree of commit 6b0ad95, 2 cores (`taskset -c 6,7`), other jobs on the other six |
+| `make block TREE=spine` + `make block_signoff TREE=spine` + t5's cases (`tests/run.tcl -only t5`) | 259 s | 322 s | X, work tree of commit b870939, 2 cores |
 | `.ci/run` (`make test`: 13 passed, 0 failed; t2 2528 s of it, t10 1437 s, t6 1050 s) | 2610 s | 12077 s | X, fresh clone of commit 94ddbb6 with ../shared beside it, CI=true, empty HOME, all 8 cores (`MC_JOBS=8`); on 2 cores it would take at least 12077 / 2 = 6039 s, not measured (UNMET.md row 14) |
 
 Cores: `MC_JOBS` (environment; default `nproc`) is the most processes one stage runs at
@@ -78,8 +80,8 @@ most MC_JOBS parts (of every corner together),
 `tests/run.tcl` runs at most MC_JOBS tests at a time and passes MC_JOBS on, `make block`
 gives the flow `NUM_CORES=$MC_JOBS`, and the kit DRC takes at most MC_JOBS workers.
 Anything but a positive integer stops with one `error:` line.  Long stages print one
-progress line as each part ends, with its elapsed seconds (`char: C tt done in 234 s`,
-`tests: t2_func ended at 357 s`).
+progress line as each part ends, with its elapsed seconds (`char: C tt done in N s`,
+`tests: t2_func ended at N s`).
 
 Corners: tt = `mos_tt` 1.20 V 25 C, ss = `mos_ss` 1.08 V 125 C (the default and released
 set, `MC(corners)`); ff, sf and fs are known to char and bench too.  `PDK_ROOT` unset
@@ -114,13 +116,13 @@ Not run:
   maximum densities of Activ, GatPoly and every metal over the whole layout, coverage in
   every 800 x 800 um window, and the slit density of metal plates bigger than 35 x 35 um.
   These are rules of a filled die: on the library GDS of `make libcheck` `run_drc.py
-  --density_only` (3 s) reports one error on each minimum global density (AFil.g, GFil.g,
+  --density_only` (3 s on machine E of "Times", 2026-12-18, commit 91e2d58) reports one error on each minimum global density (AFil.g, GFil.g,
   M1.j to M5.j, TM1.c, TM2.c), the layout being unfilled and mostly empty, whatever the
   cells.
 - antenna (`rule_decks/antenna.drc`, off unless `--antenna`): ratios of the metal and via
   area a net collects to the gate area it reaches, which routing decides, not the cell.
   On the library GDS of `make libcheck` (2 cells, 303 placements) `run_drc.py
-  --antenna_only` took 5 s (one worker, against 33 s for the call) and found 0 errors;
+  --antenna_only` took 5 s (one worker; the call itself took 33 s in that run) and found 0 errors;
   it is not part of the call (measured on machine E of "Times", 2026-12-18, work tree of
   commit 91e2d58).
 - (not a group) the block's merged GDS (`make block_signoff`, `scripts/block_drc.sh`)
@@ -223,7 +225,8 @@ Not run:
    control pass): each FAIL must name the planted entry.
    On the extraction t1 makes, t2's replay of me_g1new_x1 differs from the full run of
    the committed Liberty (on another extraction of the same layout: Magic orders the
-   coupling capacitors otherwise) at 37 (tt) and 52 (ss) of 6869 numbers, by up to
+   coupling capacitors otherwise; the replay of commit 7d36b48 against the full run of
+   commit 529170a, machine X of "Times") at 37 (tt) and 52 (ss) of 6869 numbers, by up to
    0.77 % in internal power at the heaviest load and 0.25 ps in setup/hold; there a
    number moved by 1.2 % toward the replayed value can pass (char/README.md).
    What this does not judge for me_g1new_x1 is whether the recorded member is still the
@@ -246,7 +249,7 @@ Not run:
    2.270 ns; ss setup 0.690, hold 0.151, race 0.151 ns, shortest period 3.620 ns (the
    worst setup path: me_g1new_x1's GG into me_dand2_x1's A, a half-cycle
    evaluate path).  `block_spec` reads back what the flow and each STA session really used (381
-   values) and compares each with the spec; its cases
+   values in the CI run of 94ddbb6, and in the runs of blocks/README.md) and compares each with the spec; its cases
    (`tests/cases/blockspec/`: a period 1 % off and one digit off, a derate missing and
    one extra, the corner-RC pairs swapped, no SPEF at ss) must each fail.  Then merged
    GDS DRC 0 and KLayout LVS match.  Then the sign-off STA at its limit
@@ -318,11 +321,14 @@ Not run:
    every point it checks, or `-points spec` for a cell with more than
    `MC(test_full_inputs)` data inputs: every entry kind at the specify point and the 1 fF
    load, each over its full vector set; the full bench is `make release`'s gate),
-   then 38 planted Liberty faults (every entry kind x2 and x0.5, rise and fall tables
+   then the planted Liberty faults of `tests/cases/libfaults/`, 38 on me_dand2_x1 (every entry kind x2 and x0.5, rise and fall tables
    exchanged, rising and falling edge exchanged, setup and hold exchanged, sense
    flipped, a table transposed, the least-leaky state as the cell's leakage, a pin
    capacitance at its smallest condition, a tt table in the ss file) that must each fail
-   on their entry, and 28 tolerance boundary cases (`tests/cases/libfaults/`).
+   on their entry, and 12 on me_g1new_x1 (an output's rise or fall table x2 or x0.5, the
+   outputs exchanged, a data arc on the wrong output or missing, setup and hold
+   exchanged, a floating state's leakage, internal power shared wrongly), and 28
+   tolerance boundary cases on each cell (106 in all).
 11. `t11_release` `make release` refuses a Verilog with ff delays, a Verilog whose function
    is not the checked model's (issue 29's edit: `scripts/vmodel.tcl` fails it), a Liberty whose
    header names another corner and a Liberty the bench fails (its area doubled), with one
