@@ -2,7 +2,8 @@
 # The test suite: tclsh tests/run.tcl ?-only t1,t5? ?-cell CELL?
 # Each test is tests/tN_*.tcl, run as its own process with its log in run/tests/tN.log;
 # a test passes when it exits 0.  t1 (the central cell rebuilt and signed off) runs first,
-# then the rest side by side (each in its own run folder), then t3, which reads t2's output;
+# then the rest side by side (each in its own run folder; t2 and t10, the longest, first),
+# then t3, which reads t2's output;
 # at most MC_JOBS tests at once (env, default the machine's cores; exported to the tests).
 # Ends with "N passed, N failed"; exit status 1 when anything failed or did not run.
 set top [file dirname [file dirname [file normalize [info script]]]]
@@ -98,7 +99,11 @@ proc verdict {name} {
 
 puts "merit-carry tests on [exec nproc] cores, at most $jobs at once (MC_JOBS), PDK_ROOT=$env(PDK_ROOT)"
 run_batch [tests_named t1_*.tcl]
-run_batch [lsearch -all -inline -not -regexp [tests_named t*_*.tcl] {^t(1|3)_}]
+# the longest first (t2, whose output t3 waits for, then t10), so that the short ones fill
+# the cores beside them rather than delay the start of t3
+set mid [lsearch -all -inline -not -regexp [tests_named t*_*.tcl] {^t(1|3)_}]
+set first [concat [lsearch -all -inline -regexp $mid {^t2_}] [lsearch -all -inline -regexp $mid {^t10_}]]
+run_batch [concat $first [lmap t $mid { if {$t in $first} continue; set t }]]
 run_batch [tests_named t3_*.tcl]
 puts "tests took [expr {[clock seconds] - $t0}] s"
 puts "$passed passed, $failed failed"
