@@ -786,8 +786,10 @@ proc judge {cell md T} {
     set slew [dict get $T slew]; set aux [dict get $T aux]; set simloads [dict get $T simloads]
     set tlab [list apply {{ln} { string cat "report line " $ln }}]
 
-    # -- the figure table: size, devices, stacks (from the views), verdicts --
+    # -- the title: the cell's name; the figure table: size, devices, stacks (from the
+    #    views), verdicts --
     if {"figures" in $parts} {
+        md_prose "the cell's name" {^# (\S+)$} [list $cell]
         set F [dict get $T figures]
         dict with F {}
         set sites [expr {$w / $site_w}]
