@@ -18,4 +18,3 @@ is cut while it holds a row.
 | 11 | LVS property boundary in the kit's KLayout deck: a W or L 0.9 % off passes (as in netgen, 1 %) | the deck sets no MOS tolerance (rule_decks/mos_extraction.lvs, custom_reader.lvs), so KLayout compares W and L to a relative 1e-6: W and L +-0.9 % off fail there (tests/cases/lvs/README.md, t6); netgen passes them, and both fail +-1.1 % | - |
 | 12 | Characterisation budget: `tclsh char/run.tcl me_g1new_x1 -corners tt,ss` at most 60 CPU-s per corner | 8656 CPU-s (tt) and 8556 CPU-s (ss) on the C-only extraction, one core a corner (`make setup lib`, commit 529170a, 2 cores of this workplace's 8-core Xeon @ 2.00 GHz, 2026-12-17): screening at five table points 2627 / 2662 s, the other 44 points 1284 / 1236 s, pin capacitance 299 / 283 s, setup/hold 4440 / 4362 s with every side swept at five of the 16 points (me_dand2_x1: 83 / 82 CPU-s).  Fewer screening points, or setup/hold searched for two proxy sides only, missed worst vectors by up to 3.4 % in delay and 160 ps in hold, which the bench caught; an event costs 0.3-0.8 CPU-s here at reltol 1e-5 and the sets are large (char/README.md, Runtime).  So the suite takes a cell with more than 4 data inputs (`MC(test_full_inputs)`) by `char/run.tcl -points replay` (t2, t3: every point of every table on the member the committed record `lib/CELL_<corner>.worst` names, so every committed number is judged) and checks the choice of worst member over the full sets at the specify point only (t10 `bench/run.tcl -points spec`); the full characterisation and the full bench are the gate of `make release` | 7 |
 | 13 | me_g1new_x1 area no larger than its static equivalent | 94.35 um2 (26 sites), 1.06 x the Yosys-mapped static tree on sg13g2_stdcell (88.83 um2); the 38 devices place in 20 sites (72.6 um2) but route there only with Metal2 bridges over the stacks | - |
-| 14 | CI (`.ci/run`) within 60 minutes on 2 cores | not met: the fresh-clone run of commit 94ddbb6 (CI=true, empty HOME, all 8 cores of this workplace's Xeon @ 2.00 GHz, 2026-12-17) passed in 2610 s wall with 12077 CPU-s (user+sys), so 2 cores need at least 6039 s (101 minutes; not measured).  Most of it is me_g1new_x1: t2's `-points replay` (ngspice 1887 + 1816 CPU-s: issue 21's every committed number judged, about 39 events a table point plus the functional check's 256 and a two-or-three-trial setup/hold search an entry) and t10's bench at the specify point over the full vector sets; this machine is about 1.9x slower than the one of the earlier 42-minute figure.  Next: group the vector sets by identical near-input states in bench and char, as the pin capacitance already is, with the spread measured; split a corner's replay into parts by table point (wall time on more cores) | 7, 21 |
