@@ -291,7 +291,7 @@ Not run:
    `--no_offgrid`, `--no_angle`, `--no_recommended`, `--disable_extra_rules`,
    `--precheck_drc`) to a copy of `scripts/drc.tcl` (`patch -p1 --fuzz=0`; a patch that
    no longer applies fails the test), which runs on a GDS of t1's rule-group and c-feol
-   cases alone (one DRC run a flag, 8-18 s each here, and one of the unpatched call, which
+   cases alone (one DRC run a flag, and one of the unpatched call, which
    must judge every case right): each must make the case past the rule of its group give
    no error, so that the suite fails (`--no_beol` also loses TM2.bR, a BEOL rule;
    `--precheck_drc` loses TM2.bR).
