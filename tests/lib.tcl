@@ -52,3 +52,39 @@ proc scratch_tree {dir} {
         file copy $::top/$f $dir/$f
     }
 }
+
+# the rows of a case table: tests/fixtures/WHAT/cases.tsv, then OWN (the project's own
+# rows, when given), then ../shared/cases/WHAT/cases.tsv when it is there; a header line
+# naming the columns, then one row a line (tab-separated; # lines and empty lines
+# skipped); a row identical to one before it runs once
+proc case_rows {what {own ""}} {
+    global top
+    set files [list $top/tests/fixtures/$what/cases.tsv]
+    if {$own ne ""} { lappend files $own }
+    set sh [file normalize $top/../shared/cases/$what/cases.tsv]
+    if {[file exists $sh]} { lappend files $sh } else { puts "note: no $sh: the rows of tests/fixtures/$what/cases.tsv stand for it" }
+    set rows {}
+    foreach f $files {
+        if {![file exists $f]} { bad "no case file $f"; continue }
+        set lines [lsearch -all -inline -not -regexp [split [read_file $f] \n] {^\s*(#|$)}]
+        set head [split [lindex $lines 0] \t]
+        foreach l [lrange $lines 1 end] {
+            set v [split $l \t]
+            if {[llength $v] != [llength $head]} { bad "$f: a row of [llength $v] fields against [llength $head] columns: $l"; continue }
+            set r {}
+            foreach k $head x $v { dict set r $k $x }
+            if {$r ni $rows} { lappend rows $r }
+        }
+    }
+    return $rows
+}
+# one text edit: FROM replaced by TO in TEXT, when it occurs there exactly once.  Returns
+# {count text line}: how often FROM occurs, the edited text (TEXT itself unless once) and
+# the line (from 1) where the edit starts (0 unless once)
+proc edit_once {text from to} {
+    set n [regexp -all ***=$from $text]
+    if {$n != 1} { return [list $n $text 0] }
+    set k [string first $from $text]
+    set line [llength [split [string range $text 0 $k] \n]]
+    list 1 "[string range $text 0 [expr {$k - 1}]]$to[string range $text [expr {$k + [string length $from]}] end]" $line
+}

@@ -98,7 +98,7 @@ proc md_row {rows what args} {
 }
 # cell COL of ROW, claimed; the report's line number of a row
 proc md_cell {row col} { set ::CL([lindex $row 0],$col) 1; lindex $row 1 $col }
-proc md_ln {row} { expr {[lindex $row 0] + 1} }
+proc md_at {row} { return "report line [expr {[lindex $row 0] + 1}]" }
 # two figures the same: numbers as numbers, anything else as text
 proc same {a b} {
     if {[string is double -strict $a] && [string is double -strict $b]} { return [expr {abs($a - $b) <= 1e-9 * max(1.0, abs($b))}] }
@@ -784,7 +784,6 @@ proc judge {cell md T} {
     set N [expr {1 << [llength $ins]}]
     set L [dict get $T liberty]
     set slew [dict get $T slew]; set aux [dict get $T aux]; set simloads [dict get $T simloads]
-    set tlab [list apply {{ln} { string cat "report line " $ln }}]
 
     # -- the title: the cell's name; the figure table: size, devices, stacks (from the
     #    views), verdicts --
@@ -806,7 +805,7 @@ proc judge {cell md T} {
             set r [md_row $rows "the figure table" $key]
             if {$r eq ""} continue
             set v [md_cell $r 1]
-            if {$v eq $want} { jok "$cell $key: $v" } else { jbad "[{*}$tlab [md_ln $r]] ($key): '$v', from the views '$want'" }
+            if {$v eq $want} { jok "$cell $key: $v" } else { jbad "[md_at $r] ($key): '$v', from the views '$want'" }
         }
         # a module's report (a cell with a static reference) names its dynamic nodes
         set r [expr {[dict get $T full] ? [md_row $rows "the figure table" "dynamic nodes (extracted, scripts/stack.tcl)"] : ""}]
@@ -823,7 +822,7 @@ proc judge {cell md T} {
             set want [join [lmap {k x} $dyn {string cat "$k (stack [lindex $x 0], [lindex $x 1])"}] ", "]
             set same [expr {$parsed && $n == [dict size $dyn] && [dict size $got] == [dict size $dyn]}]
             if {$same} { dict for {k x} $dyn { if {![dict exists $got $k] || [dict get $got $k] ne $x} { set same 0 } } }
-            if {$same} { jok "$cell dynamic nodes: $v" } else { jbad "[{*}$tlab [md_ln $r]] (dynamic nodes): '$v', from the extraction '[dict size $dyn]: $want'" }
+            if {$same} { jok "$cell dynamic nodes: $v" } else { jbad "[md_at $r] (dynamic nodes): '$v', from the extraction '[dict size $dyn]: $want'" }
         }
         # the specify point: the committed Liberty's delays there and its mean leakage
         md_prose "the specify point (Liberty index_1, index_2)" {^(CLK->\S+) at input slew (\S+) ns, load (\S+) pF \(committed Liberty} \
@@ -847,7 +846,7 @@ proc judge {cell md T} {
             lappend want $col [format %.1f $leak]
             foreach {k x} $want {
                 set v [md_cell $r $k]
-                if {$v eq $x} { jok "$cell $c specify point, column $k: $v = the Liberty's" } else { jbad "[{*}$tlab [md_ln $r]] ($c, column $k): '$v', the committed Liberty $x" }
+                if {$v eq $x} { jok "$cell $c specify point, column $k: $v = the Liberty's" } else { jbad "[md_at $r] ($c, column $k): '$v', the committed Liberty $x" }
             }
         }
     }
@@ -885,13 +884,13 @@ proc judge {cell md T} {
                 set grid [expr {$load ni $simloads}]
                 set col 2
                 set src [md_cell $r [expr {2 + 2 * [llength $outs]}]]
-                if {$src ne [expr {$grid ? "Liberty" : "simulated"}]} { jbad "[{*}$tlab [md_ln $r]] ($c $load pF): the report says '$src', but the load is [expr {$grid ? "" : "not "}]a table load" }
+                if {$src ne [expr {$grid ? "Liberty" : "simulated"}]} { jbad "[md_at $r] ($c $load pF): the report says '$src', but the load is [expr {$grid ? "" : "not "}]a table load" }
                 foreach o $outs {
                     if {$grid} {
                         foreach {type tbl} {rising_edge cell_rise falling_edge cell_fall} {
                             set want [format %.1f [expr {[lib_at [lib_table $lib $cell $o $clk $type $tbl] $slew $load] * 1000}]]
                             set v [md_cell $r $col]
-                            if {$v ne $want} { jbad "[{*}$tlab [md_ln $r]] ($c $load pF CLK->$o $type): '$v' ps, the committed Liberty $want ps" } else { jok "$cell $c $load pF CLK->$o $type $v ps = the Liberty's" }
+                            if {$v ne $want} { jbad "[md_at $r] ($c $load pF CLK->$o $type): '$v' ps, the committed Liberty $want ps" } else { jok "$cell $c $load pF CLK->$o $type $v ps = the Liberty's" }
                             incr col
                         }
                         continue
@@ -900,7 +899,7 @@ proc judge {cell md T} {
                     foreach {what mx mn vec} [list evaluate $rmax $rmin $rvec precharge $fmax $fmin $fvec] {
                         set rep [md_cell $r $col]
                         set want [format %.4f [expr {$mx * 1000}]]
-                        time_gate "[{*}$tlab [md_ln $r]] ($cell $c $load pF CLK->$o $what, ps; the report, this test's worst, vector $vec)" $rep $want
+                        time_gate "[md_at $r] ($cell $c $load pF CLK->$o $what, ps; the report, this test's worst, vector $vec)" $rep $want
                         if {$::JMODE eq "main"} {
                             # planted: the best vector's delay in place of the worst must fail
                             set best [expr {$mn * 1000}]
@@ -935,7 +934,7 @@ proc judge {cell md T} {
                         foreach {kind mx wv} [list E $rmax $rvec P $fmax $fvec] {
                             set name [md_cell $r $col]
                             set v [vector_of $ins $name]
-                            set what "[{*}$tlab [md_ln $r]] ($c $load pF CLK->$o [expr {$kind eq "E" ? "evaluate" : "precharge"}] worst vector '$name')"
+                            set what "[md_at $r] ($c $load pF CLK->$o [expr {$kind eq "E" ? "evaluate" : "precharge"}] worst vector '$name')"
                             if {$v eq ""} { jbad "$what: not a vector of [join $ins {, }]"
                             } elseif {![dict exists $S per,$o,$kind,$v]} { jbad "$what: not in the set ([expr {$kind eq "E" ? "it does not fire $o" : "?"}])"
                             } else {
@@ -968,14 +967,14 @@ proc judge {cell md T} {
             set vals [lmap {g x} $st {dict get $x value}]
             foreach {col want} [list 1 [format %.1f $cl] 2 [dict size $st]] {
                 set v [md_cell $r $col]
-                if {$v eq $want} { jok "$cell $c leakage column $col: $v = the Liberty's" } else { jbad "[{*}$tlab [md_ln $r]] ($c leakage, column $col): '$v', the committed Liberty $want" }
+                if {$v eq $want} { jok "$cell $c leakage column $col: $v = the Liberty's" } else { jbad "[md_at $r] ($c leakage, column $col): '$v', the committed Liberty $want" }
             }
             foreach {col ext} {3 min 4 max} {
                 set x [tcl::mathfunc::$ext {*}$vals]
                 set whens [lmap {g s} $st { if {[dict get $s value] == $x} { dict get $s when } else continue }]
                 set v [md_cell $r $col]
                 if {[regexp {^(\S+) \(`(.*)`\)$} $v - n w] && $n eq [format %.1f $x] && $w in $whens} { jok "$cell $c leakage $ext: $v = the Liberty's" } else {
-                    jbad "[{*}$tlab [md_ln $r]] ($c leakage, the [expr {$ext eq "min" ? "least" : "largest"}] state): '$v', the committed Liberty [format %.1f $x] (`[join $whens {` or `}]`)"
+                    jbad "[md_at $r] ($c leakage, the [expr {$ext eq "min" ? "least" : "largest"}] state): '$v', the committed Liberty [format %.1f $x] (`[join $whens {` or `}]`)"
                 }
             }
         }
@@ -1006,12 +1005,12 @@ proc judge {cell md T} {
             foreach {what col val} [list "mean precharge" 1 [expr {$sp / $n}] "mean evaluate" 2 [expr {$se / $n}] \
                     "mean cycle" 3 [expr {($sp + $se) / $n}] "worst cycle" 4 $worst] {
                 set cellv [md_cell $r $col]
-                gate "[{*}$tlab [md_ln $r]] ($cell $c energy, $what, fJ; the report, this test)" [lindex $cellv 0] [format %.4f $val] $MC(report_energy_tol_pct)
+                gate "[md_at $r] ($cell $c energy, $what, fJ; the report, this test)" [lindex $cellv 0] [format %.4f $val] $MC(report_energy_tol_pct)
             }
             set wname ""
             regexp {^\S+ \((.*)\)$} [lindex $r 1 4] - wname
             set v [vector_of $ins $wname]
-            set what "[{*}$tlab [md_ln $r]] ($c energy, worst vector '$wname')"
+            set what "[md_at $r] ($c energy, worst vector '$wname')"
             if {$v eq "" || ![dict exists $byv $v]} { jbad "$what: not a vector of [join $ins {, }]" } elseif {[within [dict get $byv $v] $worst $MC(report_energy_tol_pct)]} {
                 jok "$what: [format %.3f [dict get $byv $v]] fJ here, the worst [format %.3f $worst] fJ"
             } else { jbad "$what: [format %.3f [dict get $byv $v]] fJ in this test's simulation, the worst is [format %.3f $worst] fJ ([vector_name_of $ins $wv])" }
@@ -1044,20 +1043,20 @@ proc judge {cell md T} {
                     lassign [dict get $R delay,$c,$load,$o] ds from
                     set want "[format %.1f [expr {$ds * 1000}]] ($from)"
                     set v [md_cell $r $col]
-                    if {$v ne $want} { jbad "[{*}$tlab [md_ln $r]] (static $c $load pF ->$o): '$v', OpenSTA $want" } else { jok "$cell static $c $load pF ->$o: $v" }
+                    if {$v ne $want} { jbad "[md_at $r] (static $c $load pF ->$o): '$v', OpenSTA $want" } else { jok "$cell static $c $load pF ->$o: $v" }
                     # the CDL evaluate delay: the Liberty's at a table load, this test's simulation else
                     set cdl [md_cell $r [expr {$col + 1}]]
                     if {$load ni $simloads} {
                         set x [format %.1f [expr {[lib_at [lib_table $lib $cell $o $clk rising_edge cell_rise] $slew $load] * 1000}]]
-                        if {$cdl eq $x} { jok "$cell static table $c $load pF CDL CLK->$o $cdl = the Liberty's" } else { jbad "[{*}$tlab [md_ln $r]] ($c $load pF CDL CLK->$o): '$cdl', the committed Liberty $x" }
+                        if {$cdl eq $x} { jok "$cell static table $c $load pF CDL CLK->$o $cdl = the Liberty's" } else { jbad "[md_at $r] ($c $load pF CDL CLK->$o): '$cdl', the committed Liberty $x" }
                     } elseif {"delays" in $parts} {
-                        time_gate "[{*}$tlab [md_ln $r]] ($cell static table $c $load pF CDL CLK->$o, ps; the report, this test's worst)" $cdl [format %.4f [expr {[lindex [dict get $T delays $c,$load $o] 0] * 1000}]]
+                        time_gate "[md_at $r] ($cell static table $c $load pF CDL CLK->$o, ps; the report, this test's worst)" $cdl [format %.4f [expr {[lindex [dict get $T delays $c,$load $o] 0] * 1000}]]
                     }
                     # the ratio: the report's CDL delay over OpenSTA's (rounding of both allowed)
                     set q [md_cell $r [expr {$col + 2}]]
                     if {[string is double -strict $q] && [string is double -strict $cdl] && abs($q - $cdl / ($ds * 1000)) <= 0.005 + 0.05 / ($ds * 1000) + 1e-9} {
                         jok "$cell static table $c $load pF CDL/static ->$o $q"
-                    } else { jbad "[{*}$tlab [md_ln $r]] ($c $load pF CDL / static ->$o): '$q', $cdl / [format %.1f [expr {$ds * 1000}]] = [format %.3f [expr {[string is double -strict $cdl] ? $cdl / ($ds * 1000) : 0}]]" }
+                    } else { jbad "[md_at $r] ($c $load pF CDL / static ->$o): '$q', $cdl / [format %.1f [expr {$ds * 1000}]] = [format %.3f [expr {[string is double -strict $cdl] ? $cdl / ($ds * 1000) : 0}]]" }
                     incr col 3
                 }
             }
@@ -1096,44 +1095,30 @@ proc vector_name_of {ins v} {
 # the edited line ("report line N")
 proc report_cases {cell md T} {
     global top
-    set files [list $top/tests/fixtures/c-report/cases.tsv $top/tests/cases/report/cases.tsv]
-    set sh [file normalize $top/../shared/cases/c-report/cases.tsv]
-    if {[file exists $sh]} { lappend files $sh } else { puts "note: no $sh: the rows of tests/fixtures/c-report and tests/cases/report alone" }
-    set seen {}; set n 0
-    foreach f $files {
-        if {![file exists $f]} { bad "no case file $f"; continue }
-        set lines [lsearch -all -inline -not -regexp [split [read_file $f] \n] {^\s*(#|$)}]
-        if {[split [lindex $lines 0] \t] ne {file from to expect}} { bad "$f: the header is not 'file from to expect' (tab-separated)"; continue }
-        foreach l [lrange $lines 1 end] {
-            set row [split $l \t]
-            if {[llength $row] != 4} { bad "$f: cannot read the row '$l'"; continue }
-            lassign $row file from to expect
-            if {$file ne "reports/$cell.md"} continue
-            if {$expect ni {PASS FAIL}} { bad "$f: expect '$expect' is neither PASS nor FAIL"; continue }
-            if {$row in $seen} continue
-            lappend seen $row
-            incr n
-            set tag "[file tail [file dirname $f]] '[string range $from 0 40]' -> '[string range $to 0 40]'"
-            set m $md; set ln 0
-            if {$from ne "-"} {
-                set k [llength [regexp -all -inline -indices -- [regsub -all {[][\\^$.|?*+(){}]} $from {\\&}] $md]]
-                if {$k != 1} { bad "case $tag: the text is in the report $k times, not once"; continue }
-                set at [string first $from $md]
-                set ln [expr {[llength [split [string range $md 0 $at] \n]]}]
-                set m [string replace $md $at [expr {$at + [string length $from] - 1}] $to]
-            }
-            set ::JMODE case; set ::JFAIL {}
-            if {[catch {judge $cell $m $T} err]} { lappend ::JFAIL "crash: $err" }
-            set ::JMODE main
-            set got [expr {[llength $::JFAIL] ? "FAIL" : "PASS"}]
-            set named [llength [lsearch -all -glob $::JFAIL "*report line $ln\[ ,:(\]*"]]
-            if {$got ne $expect} {
-                bad "case $tag: $got, want $expect[expr {[llength $::JFAIL] ? " ([lindex $::JFAIL 0])" : ""}]"
-            } elseif {$expect eq "FAIL" && !$named} {
-                bad "case $tag: fails, but no FAIL names report line $ln: [lindex $::JFAIL 0]"
-            } else {
-                ok "case $tag: $got as expected[expr {$expect eq "FAIL" ? " ([lindex [lsearch -all -inline -glob $::JFAIL "*report line $ln\[ ,:(\]*"] 0])" : ""}]"
-            }
+    set n 0
+    foreach r [case_rows c-report $top/tests/cases/report/cases.tsv] {
+        if {[lsort [dict keys $r]] ne {expect file from to}} { bad "a c-report row has not the columns file, from, to, expect: $r"; continue }
+        dict with r {}
+        if {$file ne "reports/$cell.md"} continue
+        if {$expect ni {PASS FAIL}} { bad "c-report: expect '$expect' is neither PASS nor FAIL"; continue }
+        incr n
+        set tag "'[string range $from 0 40]' -> '[string range $to 0 40]'"
+        set m $md; set ln 0
+        if {$from ne "-"} {
+            lassign [edit_once $md $from $to] k m ln
+            if {$k != 1} { bad "case $tag: the text is in the report $k times, not once"; continue }
+        }
+        set ::JMODE case; set ::JFAIL {}
+        if {[catch {judge $cell $m $T} err]} { lappend ::JFAIL "crash: $err" }
+        set ::JMODE main
+        set got [expr {[llength $::JFAIL] ? "FAIL" : "PASS"}]
+        set named [llength [lsearch -all -glob $::JFAIL "*report line $ln\[ ,:(\]*"]]
+        if {$got ne $expect} {
+            bad "case $tag: $got, want $expect[expr {[llength $::JFAIL] ? " ([lindex $::JFAIL 0])" : ""}]"
+        } elseif {$expect eq "FAIL" && !$named} {
+            bad "case $tag: fails, but no FAIL names report line $ln: [lindex $::JFAIL 0]"
+        } else {
+            ok "case $tag: $got as expected[expr {$expect eq "FAIL" ? " ([lindex [lsearch -all -inline -glob $::JFAIL "*report line $ln\[ ,:(\]*"] 0])" : ""}]"
         }
     }
     if {!$n} { bad "no report case of $cell ran" }

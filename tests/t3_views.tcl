@@ -41,31 +41,6 @@ if {$argv ne ""} {
 set base $top/run/tests/t3
 file delete -force $base
 file mkdir $base
-# the rows of a case table: tests/fixtures/WHAT/cases.tsv, then OWN (the project's own
-# rows, when given), then ../shared/cases/WHAT/cases.tsv when it is there; a header line
-# naming the columns, then one row a line (tab-separated; # lines and empty lines
-# skipped); a row identical to one before it runs once
-proc case_rows {what {own ""}} {
-    global top
-    set files [list $top/tests/fixtures/$what/cases.tsv]
-    if {$own ne ""} { lappend files $own }
-    set sh [file normalize $top/../shared/cases/$what/cases.tsv]
-    if {[file exists $sh]} { lappend files $sh } else { puts "note: no $sh: the rows of tests/fixtures/$what/cases.tsv stand for it" }
-    set rows {}
-    foreach f $files {
-        if {![file exists $f]} { bad "no case file $f"; continue }
-        set lines [lsearch -all -inline -not -regexp [split [read_file $f] \n] {^\s*(#|$)}]
-        set head [split [lindex $lines 0] \t]
-        foreach l [lrange $lines 1 end] {
-            set v [split $l \t]
-            if {[llength $v] != [llength $head]} { bad "$f: a row of [llength $v] fields against [llength $head] columns: $l"; continue }
-            set r {}
-            foreach k $head x $v { dict set r $k $x }
-            if {$r ni $rows} { lappend rows $r }
-        }
-    }
-    return $rows
-}
 
 # ---- the delivered Verilog models
 # the checks of a delivered model VFILE of cell C whose source model is SRC (run folder
@@ -133,11 +108,9 @@ foreach r [case_rows c-vmodel $top/tests/cases/vmodel/cases.tsv] {
         if {$from ne $to} { bad "$name: from and to are both \"-\" (a control) or neither"; continue }
     } else {
         foreach f $files {
-            set txt [read_file $d/$f]
-            set k [string first $from $txt]
-            set n [regexp -all ***=$from $txt]
+            lassign [edit_once [read_file $d/$f] $from $to] n txt
             if {$n != 1} { bad "$name: '$from' occurs $n times in $f, not once: the case cannot be planted"; set planted 0; break }
-            write_file $d/$f "[string range $txt 0 [expr {$k - 1}]]$to[string range $txt [expr {$k + [string length $from]}] end]"
+            write_file $d/$f $txt
         }
     }
     if {!$planted} continue
