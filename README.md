@@ -72,7 +72,7 @@ named).
 | `make libcheck` | 34.0 s: its one kit DRC run 34 s, beside it the LVS of me_dand2_x1 4 s and of me_g1new_x1 9 s (netgen and kit deck each) | 41.7 s | E, work tree of commit 6b0ad95, 2 cores (`taskset -c 4,5`), other jobs on the other six |
 | `tclsh schematics/sizing/me_g1new_x1_hold.tcl -netlist run/me_g1new_x1/me_g1new_x1.cap.spice` | 31 s | 31 s | E, work tree of commit 6b0ad95, 2 cores (`taskset -c 6,7`), other jobs on the other six |
 | `make block TREE=spine` + `make block_signoff TREE=spine` + t5's cases (`tests/run.tcl -only t5`) | 259 s | 322 s | X, work tree of commit b870939, 2 cores |
-| `.ci/run` (`make test`: 13 passed, 0 failed; t10 2269 s of it, t2 1797 s (side by side), t6 378 s, t12 245 s) | 2701 s | 5078 s | E, fresh clone of commit dbf2e79 with ../shared beside it, CI=true, empty HOME, 2 cores (`taskset -c 0,1`, so `MC_JOBS=2`): within the 60 minutes of the rule (the earlier run of commit 94ddbb6 on 8 cores of X, 2610 s and 12077 CPU-s, would have needed over 100 minutes on 2 cores of X) |
+| `.ci/run` (`make test`: 13 passed, 0 failed; t10 2535 s of it, t2 1954 s (side by side), t6 360 s, t12 285 s) | 2943 s | 5531 s | E, fresh clone of commit 7e7b9c4 with a copy of ../shared beside it, CI=true, empty HOME, 2 cores (`taskset -c 0,1`, so `MC_JOBS=2`): within the 60 minutes of the rule (the earlier run of commit 94ddbb6 on 8 cores of X, 2610 s and 12077 CPU-s, would have needed over 100 minutes on 2 cores of X) |
 
 Cores: `MC_JOBS` (environment; default `nproc`) is the most processes one stage runs at
 once: `char/run.tcl` simulates at most MC_JOBS corners at a time, `bench/run.tcl` at
